@@ -1,0 +1,76 @@
+slomar_bias start-up, common-gate load
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/slomar_bias.spice
+.param vdd=1.0 vdig=1.8
+
+* supplies through bond wires
+vdig_src vdig_pad 0 {vdig}
+lvdig vdig_pad vdig_wire 1n
+rvdig vdig_wire vdig 0.1
+vdd_src vdd_pad 0 {vdd}
+lvdd vdd_pad vdd_wire 1n
+rvdd vdd_wire drain 0.1
+
+* enable through the sequencer's buffer
+vpulse pulse_src 0 pulse(0 {vdig} 20n 0.5n 0.5n 1u 2u)
+rpulse pulse_src pulse 50
+xbuf pulse 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
+
+* block under test, its supply current sensed
+vsense vdig vdig_bias 0
+xbias bias_en vcg vdig_bias 0 slomar_bias
+
+* gate resistor as in the top level, about 2 kohm at tt
+xrg vcg gate_cg 0 sky130_fd_pr__res_high_po w=1 l=5
+
+* coupling capacitor to the drain and the gate's capacitor to ground, as in the core
+xcc drain gate_cg sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcgnd0 gate_cg 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcgnd1 gate_cg 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* common-gate stand-in over an off common-source stand-in
+xcg1 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcg2 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcg3 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcg4 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcg5 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcg6 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcg7 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcg8 drain gate_cg mid 0 sky130_fd_pr__nfet_01v8 w=120 nf=24 l=0.15 ad=34.8 as=34.8 pd=134 ps=134
+xcs1 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xcs2 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xcs3 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xcs4 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xcs5 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xcs6 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xcs7 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xcs8 mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 nf=10 l=0.15 ad=14.5 as=14.5 pd=55.8 ps=55.8
+
+.save v(bias_en) v(vcg) v(gate_cg) v(vdig) i(vsense)
+
+.control
+tran 0.05n 300n
+meas tran vcg_v find v(vcg) at=299n
+meas tran vgate_final find v(gate_cg) at=299n
+meas tran ibias_a avg i(vsense) from=280n to=300n
+let ibias_ua = ibias_a*1e6
+meas tran ipeak_a max i(vsense) from=20n to=300n
+let ipeak_ma = ipeak_a*1e3
+meas tran vdig_v find v(vdig) at=10n
+let half = vdig_v/2
+meas tran ten when v(bias_en)=$&half rise=1
+let vcg_band = abs(v(vcg)-vcg_v)-0.01*vcg_v
+let gate_band = abs(v(gate_cg)-vgate_final)-0.01*vgate_final
+meas tran tvcg when vcg_band=0 cross=last
+meas tran tgate when gate_band=0 cross=last
+let settle_ns = (max(tvcg,tgate)-ten)*1e9
+let vcg_settle_ns = (tvcg-ten)*1e9
+let gate_settle_ns = (tgate-ten)*1e9
+echo "settle_ns = $&settle_ns"
+echo "vcg_settle_ns = $&vcg_settle_ns"
+echo "gate_settle_ns = $&gate_settle_ns"
+echo "vcg_v = $&vcg_v"
+echo "ibias_ua = $&ibias_ua"
+echo "ipeak_ma = $&ipeak_ma"
+.endc
+.end

@@ -1,0 +1,44 @@
+Slomar sleep bench: supply current in sleep with the clock running
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/slomar_core.spice
+.include ../circuit/slomar_driver.spice
+.include ../circuit/slomar_bias.spice
+.include ../circuit/slomar_load.spice
+.include ../circuit/slomar.spice
+.include ../build/seq/slomar_seq.spice
+
+.param vdd=1.0 vdig=1.8
+.param tclk=31.25n
+
+* supplies through bond wires
+vvdd vdd_supply 0 {vdd}
+lvdd vdd_supply vdd_bond 1n
+rvdd vdd_bond vdd 0.1
+vvdig vdig_supply 0 {vdig}
+lvdig vdig_supply vdig_bond 1n
+rvdig vdig_bond vdig 0.1
+
+* clock and reset through 50 ohm, wake and the carrier input held low
+vclk clk_source 0 pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 20n 0 20.5n {vdig})
+rrst rst_source rst_n 50
+rwake wake 0 50
+rrf rf_in 0 50
+
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
+rload rf_out 0 50
+rready ready 0 1meg
+
+* sixteen clock periods after reset, once the decoupling has settled
+.tran 50p 800n
+.control
+run
+meas tran ivdd avg i(vvdd) from=300n to=800n
+meas tran ivdig avg i(vvdig) from=300n to=800n
+let idd_ua = -(ivdd + ivdig) * 1e6
+let idd_vdd_ua = -ivdd * 1e6
+let idd_vdig_ua = -ivdig * 1e6
+print idd_ua idd_vdd_ua idd_vdig_ua
+.endc
+.end

@@ -1,0 +1,73 @@
+.subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out
+
+* sequencer and its enable buffers
+xseq clk rst_n wake seq_bias_en seq_drv_en seq_rf_en ready vdig vss slomar_seq
+xbuf_bias seq_bias_en vss vss vdig vdig bias_en sky130_fd_sc_hd__buf_2
+xbuf_drv seq_drv_en vss vss vdig vdig drv_en sky130_fd_sc_hd__buf_2
+xbuf_rf seq_rf_en vss vss vdig vdig rf_en sky130_fd_sc_hd__buf_2
+
+* bias and gate resistor
+* rg near 2 kohm: 8 ns with the 4 pF on gate_cg, far above the 1.1 ns carrier period
+xbias bias_en vcg vdig vss slomar_bias
+xrg vcg gate_cg vss sky130_fd_pr__res_high_po w=1 l=5
+
+xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss slomar_driver
+xcore drain gate_cg gate_cs drive vdrv vss slomar_core
+xload vdd drain rf_out vss slomar_load
+
+* vdd decoupling, 100 pF
+* puts the bond wire resonance near 500 MHz, well below the carrier
+xdecap_vdd0 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd11 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd12 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd13 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd14 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd15 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd16 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd17 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd18 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdd19 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* vdig decoupling, 100 pF
+* keeps the driver's carrier current from ringing the bond wire above 1.89 V
+xdecap_vdig0 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig1 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig2 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig3 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig4 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig5 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig6 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig7 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig8 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig9 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig10 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig11 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig12 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig13 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig14 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig15 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig16 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig17 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig18 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecap_vdig19 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* estimated wire loads
+cwire_drain drain vss 30f
+cwire_rf_out rf_out vss 20f
+cwire_rf_in rf_in vss 20f
+cwire_vcg vcg vss 10f
+cwire_bias_en bias_en vss 10f
+cwire_drv_en drv_en vss 10f
+cwire_rf_en rf_en vss 10f
+
+.ends slomar

@@ -1,0 +1,41 @@
+.subckt slomar_core drain gate_cg gate_cs drive vdrv vss
+
+* common-source switch, 400 um lvt
+* 5 um fingers, ron near 2 ohm at ss_hot with 1.71 V of gate drive
+xcs0 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcs1 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcs2 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcs3 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcs4 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcs5 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcs6 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcs7 mid gate_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
+* common-gate switch, 960 um
+* wide because its gate sits near 1 V while it conducts
+xcg0 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xcg1 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xcg2 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xcg3 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xcg4 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xcg5 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xcg6 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xcg7 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+
+* last driver stage
+* edges under 60 ps into about 1 pF of switch gate
+xlastp gate_cs drive vdrv vdrv sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xlastn gate_cs drive vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+
+* drain to gate coupling, 1 pF
+xcc drain gate_cg sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* gate to ground, 2 pF in two units
+* with cc it sets the share of the drain swing that the gate follows (about 0.3)
+xcgnd0 gate_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcgnd1 gate_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* class-e shunt, 1 pF on top of the switch's own drain capacitance
+xcshunt drain vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+.ends slomar_core

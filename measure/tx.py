@@ -1,0 +1,190 @@
+"""Output power, efficiency, supply power, device voltage and wake-up time from a tx or stuck transient."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import netlist, rawfile
+
+PERIODS = 36
+
+
+class MeasureError(Exception):
+    pass
+
+
+def vector(vectors, name):
+    try:
+        return vectors[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the waveform has no vector {name}") from None
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, by linear interpolation."""
+    above = values > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    edges = edges[above[edges + 1] == rising]
+    share = (level - values[edges]) / (values[edges + 1] - values[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def uniform(time, values, start, stop, count):
+    """values resampled at count points over [start, stop), for a discrete Fourier sum."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    grid = start + (stop - start) * np.arange(count) / count
+    return grid, np.interp(grid, time, values)
+
+
+def amplitude(time, values, start, periods, frequency, per_period=64):
+    """Amplitude of the component at frequency over a whole number of its periods."""
+    grid, samples = uniform(time, values, start, start + periods / frequency, periods * per_period)
+    phasor = np.exp(-2j * math.pi * frequency * grid)
+    return 2 * abs(np.mean(samples * phasor))
+
+
+def mean_power(time, volts, amperes, start, stop):
+    """Mean of volts times amperes over [start, stop), by the trapezoid rule on the simulator's own points."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    product = np.interp(grid, time, volts) * np.interp(grid, time, amperes)
+    return np.trapezoid(product, grid) / (stop - start)
+
+
+def supply_power(vectors, node, source, start, stop):
+    """Power that a supply source delivers. ngspice's branch current flows into the source's positive node."""
+    time = vector(vectors, "time")
+    power = mean_power(time, vector(vectors, node), -vector(vectors, f"{source}#branch"), start, stop)
+    if not power > 0:
+        raise MeasureError(f"the source {source} delivers {power * 1e3:.4g} mW; its current has the wrong sign or it is not connected")
+    return power
+
+
+def enable_edges(vectors, name):
+    time, values = vector(vectors, "time"), vector(vectors, name)
+    level = 0.5 * values.max()
+    if not values.max() > 0.5:
+        raise MeasureError(f"{name} never rises")
+    return crossings(time, values, level, True), crossings(time, values, level, False)
+
+
+def transmit_window(vectors, frequency):
+    """Start and end of the last PERIODS whole periods before rf_en falls."""
+    rises, falls = enable_edges(vectors, "xdut.rf_en")
+    if not len(rises):
+        raise MeasureError("rf_en never rises")
+    falls = falls[falls > rises[0]]
+    if not len(falls):
+        raise MeasureError("rf_en never falls, so the run has no end of transmission")
+    stop = falls[0]
+    start = stop - PERIODS / frequency
+    if start < rises[0]:
+        raise MeasureError(f"rf_en is high for less than {PERIODS} periods")
+    return start, stop
+
+
+def output_power(vectors, start, frequency, load):
+    volts = amplitude(vector(vectors, "time"), vector(vectors, "rf_out"), start, PERIODS, frequency)
+    return volts * volts / (2 * load)
+
+
+def wake_time(vectors, start, frequency):
+    """bias_en rising to the start of the run of periods that stays within 1 dB of the final envelope."""
+    time, out = vector(vectors, "time"), vector(vectors, "rf_out")
+    rises, _ = enable_edges(vectors, "xdut.bias_en")
+    if not len(rises):
+        raise MeasureError("bias_en never rises")
+    enable = rises[0]
+    final = amplitude(time, out, start, PERIODS, frequency)
+    period = 1 / frequency
+    count = int((start + PERIODS * period - enable) / period)
+    settled = None
+    for index in range(count):
+        begin = enable + index * period
+        level = amplitude(time, out, begin, 1, frequency)
+        inside = level > 0 and abs(20 * math.log10(level / final)) <= 1
+        if not inside:
+            settled = None
+        elif settled is None:
+            settled = begin
+    if settled is None:
+        raise MeasureError("the output never stays within 1 dB of its final envelope")
+    return settled - enable
+
+
+def device_voltage(vectors, devices):
+    """(volts, device, quantity, time) of the largest |Vds|, |Vdg| or |Vgs| of any MOS over the whole run."""
+    time = vector(vectors, "time")
+    zero = np.zeros_like(time)
+
+    def volts(net):
+        return zero if net == "0" else vector(vectors, net)
+
+    worst = None
+    for device in devices:
+        drain, gate, source = volts(device.drain), volts(device.gate), volts(device.source)
+        for quantity, difference in (("vds", drain - source), ("vdg", drain - gate), ("vgs", gate - source)):
+            index = int(np.argmax(np.abs(difference)))
+            value = abs(float(difference[index]))
+            if worst is None or value > worst[0]:
+                worst = (value, device.path, quantity, float(time[index]))
+    return worst
+
+
+def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0):
+    """Every figure that the run allows, and notes on those it doesn't."""
+    vectors = rawfile.read(raw)
+    devices = netlist.devices(netlist_path, under)
+    found, notes = {}, []
+    value, where, quantity, moment = device_voltage(vectors, devices)
+    found["stress_v"] = value
+    notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
+    try:
+        start, stop = transmit_window(vectors, frequency)
+    except MeasureError as error:
+        notes.append(f"no transmission figures: {error}")
+        return found, notes
+    pout = output_power(vectors, start, frequency, load)
+    drain = supply_power(vectors, "vdd_supply", "vvdd", start, stop)
+    logic = supply_power(vectors, "vdig_supply", "vvdig", start, stop)
+    drive = mean_power(vector(vectors, "time"), vector(vectors, "rf_in"), -vector(vectors, "vrf#branch"), start, stop)
+    found["pout_dbm"] = 10 * math.log10(pout / 1e-3)
+    found["drain_eff_pct"] = 100 * pout / drain
+    found["pae_pct"] = 100 * (pout - drive) / (drain + logic)
+    found["supply_mw"] = 1e3 * (drain + logic)
+    found["rf_drive_mw"] = 1e3 * drive
+    notes.append(f"transmission window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    try:
+        found["wake_ns"] = 1e9 * wake_time(vectors, start, frequency)
+    except MeasureError as error:
+        notes.append(f"no wake_ns: {error}")
+    return found, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.tx", description=__doc__)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser.add_argument("--raw", default=os.path.join(folder, "tx.raw"))
+    parser.add_argument("--netlist", default=os.path.join(folder, "run.sp"))
+    parser.add_argument("--under", default="xdut", help="the top-level instance whose MOS are judged")
+    parser.add_argument("--frequency", type=float, default=900e6)
+    parser.add_argument("--load", type=float, default=50.0)
+    args = parser.parse_args(argv)
+    try:
+        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load)
+    except (MeasureError, rawfile.RawError, netlist.NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

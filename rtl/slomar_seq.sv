@@ -1,0 +1,84 @@
+`timescale 1ns / 1ps
+
+module slomar_seq (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic wake,
+    output logic bias_en,
+    output logic drv_en,
+    output logic rf_en,
+    output logic ready
+);
+
+  logic wake_meta;
+  logic wake_sync;
+  logic reset_meta;
+  logic reset_sync_n;
+  logic bias_settled;
+  logic clock_enable;
+  logic gated_clk;
+
+  // free-running synchroniser stage
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) wake_meta <= 1'b0;
+    else        wake_meta <= wake;
+
+  // clock gate
+  // The gate stays open while the reset synchroniser is clear, so reset is
+  // released by the gated clock and nothing but wake_meta is clocked in sleep.
+  assign clock_enable = wake_meta | wake_sync | bias_en | !reset_sync_n;
+
+  slomar_seq_clock_gate clock_gate (
+      .clk      (clk),
+      .enable   (clock_enable),
+      .gated_clk(gated_clk)
+  );
+
+  // reset synchroniser
+  always_ff @(posedge gated_clk or negedge rst_n)
+    if (!rst_n) {reset_sync_n, reset_meta} <= 2'b00;
+    else        {reset_sync_n, reset_meta} <= {reset_meta, 1'b1};
+
+  // second synchroniser stage
+  always_ff @(posedge gated_clk or negedge reset_sync_n)
+    if (!reset_sync_n) wake_sync <= 1'b0;
+    else               wake_sync <= wake_meta;
+
+  // step register
+  // Waking shifts a one up the chain and sleeping shifts it back down, so a
+  // change of wake in mid-sequence turns around at the step reached.
+  always_ff @(posedge gated_clk or negedge reset_sync_n)
+    if (!reset_sync_n)
+      {bias_en, bias_settled, drv_en, rf_en} <= 4'b0000;
+    else if (wake_sync)
+      {bias_en, bias_settled, drv_en, rf_en} <= {1'b1, bias_en, bias_settled, drv_en};
+    else
+      {bias_en, bias_settled, drv_en, rf_en} <= {drv_en, drv_en, rf_en, 1'b0};
+
+  assign ready = rf_en;
+
+endmodule
+
+module slomar_seq_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+  // Synthesis keeps the kit cell, so its Liberty must be read before this file.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 latch_gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated_clk)
+  );
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule

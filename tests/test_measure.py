@@ -1,0 +1,96 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from measure import netlist, rawfile, tx
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PAIR = os.path.join(CASES, "two_devices_ab.sp")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_sine_of_known_amplitude_gives_its_power():
+    found, _ = tx.figures(case("sine.raw"), PAIR)
+    # 1 V peak into 50 ohm is 10 mW
+    assert abs(10 ** (found["pout_dbm"] / 10) - 10.0) < 0.1
+    assert found["drain_eff_pct"] == pytest.approx(50.0, rel=0.01)
+    assert found["pae_pct"] == pytest.approx(100 * (10 - 0.5) / 21, rel=0.01)
+    assert found["supply_mw"] == pytest.approx(21.0, rel=0.001)
+    assert found["rf_drive_mw"] == pytest.approx(0.5, rel=0.001)
+
+
+def test_binary_and_ascii_files_agree():
+    ascii_figures, _ = tx.figures(case("sine.raw"), PAIR)
+    binary_figures, _ = tx.figures(case("sine_binary.raw"), PAIR)
+    for name, value in ascii_figures.items():
+        assert binary_figures[name] == pytest.approx(value, rel=1e-6)
+
+
+def test_wake_time_counts_from_bias_enable():
+    found, _ = tx.figures(case("sine.raw"), PAIR)
+    assert found["wake_ns"] == pytest.approx(7e9 / 900e6, abs=0.01)
+
+
+def test_swapped_supply_current_is_refused():
+    with pytest.raises(tx.MeasureError, match="wrong sign"):
+        tx.figures(case("swapped_sign.raw"), PAIR)
+
+
+def test_worst_device_is_the_same_in_either_order():
+    vectors = rawfile.read(case("sine.raw"))
+    first = tx.device_voltage(vectors, netlist.devices(case("two_devices_ab.sp"), "xdut"))
+    second = tx.device_voltage(vectors, netlist.devices(case("two_devices_ba.sp"), "xdut"))
+    assert first == second
+    # drain 1.0 + 0.7 sin against mid 0.5 + 0.5 sin: vdg of xb peaks at 1.5
+    assert first[0] == pytest.approx(1.5, abs=0.01)
+    assert first[1:3] == ("xdut.xb", "vdg")
+
+
+def test_device_order_within_the_list_does_not_matter():
+    vectors = rawfile.read(case("sine.raw"))
+    devices = netlist.devices(case("two_devices_ab.sp"), "xdut")
+    assert tx.device_voltage(vectors, devices) == tx.device_voltage(vectors, devices[::-1])
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(rawfile.RawError, match="truncated"):
+        rawfile.read(case("truncated.raw"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(rawfile.RawError, match="not a count"):
+        rawfile.read(case("garbled.raw"))
+
+
+def test_missing_file_fails():
+    with pytest.raises(rawfile.RawError, match="cannot read"):
+        rawfile.read(case("absent.raw"))
+
+
+def test_command_exits_non_zero_on_a_truncated_waveform():
+    done = subprocess.run([sys.executable, "-m", "measure.tx", "--raw", case("truncated.raw"), "--netlist", PAIR],
+                          capture_output=True, text=True, cwd=os.path.dirname(os.path.dirname(__file__)))
+    assert done.returncode == 1
+    assert "truncated" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_command_prints_figures():
+    done = subprocess.run([sys.executable, "-m", "measure.tx", "--raw", case("sine.raw"), "--netlist", PAIR],
+                          capture_output=True, text=True, cwd=os.path.dirname(os.path.dirname(__file__)))
+    assert done.returncode == 0
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(lines["pout_dbm"]) == pytest.approx(10.0, abs=0.05)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nxdut a b c absent_cell\n.end\n")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit absent_cell"):
+        netlist.devices(str(deck), "xdut")
