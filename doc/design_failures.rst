@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed, with its cause and its fix. Figures are from the schematic.
+
+Switch core and load
+--------------------
+
+Common-gate gate followed the drain
+  With Rg, Cc and the common-gate gate alone on gate_cg, the gate followed about 85 % of the drain swing at tt. The mid node rose to 2.4 V and the common-source device saw more than 1.98 V, while output power was only 7.5 dBm at 35 % drain efficiency. When the switch is open the common-source device is off, so the common-gate device's gate capacitance goes to a source that floats up with it and holds the gate down hardly at all. A 2 pF MIM capacitor (Cg) from gate_cg to vss now sets the share with Cc (1 pF). The mid node peaks at 1.38 V at tt and 1.57 V at ff_cold, and the stage gives 10.4 dBm at 62.6 % drain efficiency at tt.
+
+Bias settling slowed by Cg
+  Cg adds 2 pF to the 2 kohm gate network, so bias.settle_ns at ss_cold went from 44 ns (with the 1 pF and 4 kohm load the bias was first sized for) to 70.8 ns. The specification's limit of 200 ns is met, and so is the wake-up row (97.8 ns), but the plan's 60 ns budget is not. No fix is made yet.
+
+Carrier rising early at the end of a burst
+  In the stuck bench at ff_cold, the carrier was forced high 0.2 ns after a normal pulse had ended, in its low phase, and held there across the fall of rf_en. The switch closed while the drain was still high, the limiter opened it again 0.52 ns later, and the drain reached 3.92 V against a steady peak of 3.22 V. The common-gate device saw 2.09 V. The on-time limiter bounds a long pulse but not an early one. A minimum low time ahead of each pulse is the intended fix, and the row stuck_device_voltage stays open until it is built.
+
+Driver
+------
+
+Kit standard cells at the carrier rate
+  The first driver used sky130_fd_sc_hd flip-flops, a latch and NAND gates clocked by rf_in. In the tx bench their internal stack nodes were kicked up to 0.45 V above vdig by the 900 MHz edges, which gave 2.25 V at tt and 2.31 V at ff_cold on one device. The kit's cell netlists give their transistors no junction areas, so those nodes have almost no capacitance and no junction diode to the well. The cells that toggle at the carrier rate are being replaced by the project's own gates with junction areas.
+
+Decoupling wired gate to vss
+  The nfet capacitors on vdrv were first connected with the gate on vss, so vdrv drooped 340 mV in each pulse and the rising edge slowed. The gate is now on vdrv and the droop is about 50 mV.
+
+Limiter too short
+  The first on-time limiter ended pulses after 0.37 ns, which cut normal pulses to 34 % duty. A larger resistor and capacitor set it near 0.65 ns at ff.
+
+Driver sleep current
+  The driver first drew 0.5 to 1.8 uA in sleep at ff_hot. The driver bench held vcg at 1.3 V, so bias-good drew current (a bench error), vdrv discharged slowly, and a standard-threshold header leaked 2.4 uA with vdrv at 0. vcg now falls in the bench, a larger nfet discharges vdrv, and the header is a pfet_01v8_hvt.
+
+Hold delay too short
+  The delayed turn-off of the header and the clamp first came out at about 3 ns. The resistor was tripled, which gives 7.9 to 8.7 ns.
+
+Edges slower than the plan's budget
+  gate_cs rises in 126 to 177 ps and falls in 94 to 115 ps, against a budget of 60 ps at ss_cold. The core's last inverter (pfet 60 um, nfet 24 um) is too small for the 400 um switch. The rows for output power and efficiency are met with these edges. The inverter is being resized with the driver's own gates.
+
+Bias
+----
+
+res_high_po value
+  The gate resistor and the reference resistor were first sized for 2 kohm/sq, which is the figure of res_xhigh_po. res_high_po is about 325 ohm/sq with 300 to 960 ohm of end resistance depending on width, so the first Rg came out at 1.4 kohm. Every resistor was sized again from a simulated value.
+
+Boost timer capacitors
+  The boost timer's capacitors were first connected at a drain instead of a gate, so the boost lasted about 1 ns. They are now pfet capacitors tied to vdig.
+
+Dip at the end of the boost
+  With nfet switches under the four boost copies, vcg dropped 35 to 45 mV when the boost ended, because the copies still pulled current while their headers turned off. Pass devices on the copy outputs cut this to a 5 mV bump.
+
+Bias sleep current
+  With standard-threshold pfet headers the bias drew 0.57 uA at ff_hot in sleep, over its 0.3 uA share. hvt headers bring it to 0.11 uA.
+
+Enable kick above vdig
+  The fast bias_en edge kicked the first inverter's output to 1.95 V at ff_cold. A small nfet capacitor on that node brings it to 1.92 V. An earlier figure of 2.08 V came from trapezoidal ringing with a 0.2 ns step and went away with gear.
+
+Sequencer and benches
+---------------------
+
+Instance named after a keyword
+  The clock gate's instance was first named ``cell``, which is a SystemVerilog keyword, and read_slang stopped. It is now ``latch_gate``.
+
+Power-management cells in the netlist
+  abc mapped logic to sky130_fd_sc_hd__lpflow_inputiso1p_1, a cell with its own supply rules. The lpflow cells are now excluded in dfflibmap and abc.
+
+Two ports on one net
+  ready and rf_en came out on one net in the synthesised netlist, so the SPICE subcircuit had two ports aliased. A buf_1 now drives ready.
+
+Unused tie output
+  The unused LO pin of conb_1 stopped the netlist writer. It now takes pin directions from the Liberty and names unused outputs.
+
+Bridge unknown band
+  adc_bridge outputs an unknown level between in_low and in_high, and 0 to x to 1 counts as two rising edges in Verilog. Both thresholds are now vdig/2.
+
+Time step too small in the tx bench
+  With a 10 ps print step the tx run stopped at 51.875 ns with a time step too small at a dac_bridge output of the sequencer, and a small deck with the sequencer and three kit buffers failed in the same way. The cause was not found. With a 50 ps step, which ngspice also takes as the largest step, the run completes and the carrier edges still set the step during transmission.

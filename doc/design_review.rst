@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, and D1 from the design work itself. A run marked "not run" has not been done, and its case is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A power-down clamp on gate_cg sees more than 1.98 V, because gate_cg must reach 2.3 to 2.6 V to split the drain swing at ff_cold.
+     - high
+     - The clamp acts on vcg, on the bias side of Rg. Only Rg, Cc, Cg and the common-gate gate touch gate_cg. vcg has 3.4 pF of decoupling.
+     - tx.stress_v over every MOS, clamp included, at every corner (row device_voltage). The bias devices peak at 1.96 V at ff_cold, from vdig ringing. The row is open because of driver cells (see D2 in design failures).
+   * - DR2
+     - An asynchronous rf_en cuts the first or last pulse, and the runt raises the drain 10 to 37 % above its steady peak. The tx bench stopped before the sleep sequence.
+     - high
+     - Two flip-flops clocked by rf_in and a latch transparent while rf_in is low gate the carrier. Lfeed is 2.5 times the load in reactance. tx runs through the sleep sequence.
+     - tx.stress_v over the whole run. At ff_cold the first pulse peaks at 3.26 V against 3.22 V steady. The run with rf_en at four carrier phases is not run.
+   * - DR3
+     - A carrier that stops high keeps the switch closed, and the drain reaches 4 to 17 V when it opens.
+     - high
+     - An RC on-time limiter ends every pulse about 0.65 ns after it starts at ff (0.86 ns at ss_cold).
+     - Bench stuck at ff_cold, row stuck_device_voltage. A carrier held high from its rising edge gives 3.30 V on the drain. A carrier that rises early, in its low phase, gives 3.92 V and 2.09 V on the common-gate device, so the row is open.
+   * - DR4
+     - The sleep bench ran the sequencer through d_cosim, which draws no current, while its flops clock at 32 MHz.
+     - high
+     - The sequencer gates its own clock. The sleep bench runs the synthesised sky130_fd_sc_hd netlist at transistor level with clk running, and idd_ua is vdd plus vdig.
+     - sleep.idd_ua at ff_hot: 0.83 uA (0.004 uA of it from vdd).
+   * - DR5
+     - vdig falling before vdd during a burst drops vcg while rf_en still reads high, and the common-gate device sees about 2.1 V.
+     - medium
+     - Bias-good blocks the carrier until vcg is above about 1.1 V.
+     - The run with vdig ramped from 1.89 V to 0 in 1 us mid-burst at ff_cold is not run.
+   * - DR6
+     - At 50 uA the bias cannot settle gate_cg to 1 % in the 90 ns before rf_en at ss_cold.
+     - medium
+     - A boost of five times the reference current for 45 ns after bias_en. The carrier waits for bias-good.
+     - bias.settle_ns at every corner: 37.6 ns (tt) to 70.8 ns (ss_cold), against 200 ns. tx.wake_ns is 97.8 ns at every corner.
+   * - DR7
+     - Ron was budgeted at ss_cold only, while the lvt device's mobility halves from 0 to 70 C, so output power at ss_hot falls to about 7.5 dBm.
+     - medium
+     - Both switch devices are sized for ss_hot (common-source 400 um, common-gate 960 um).
+     - tx.pout_dbm: 8.84 dBm at ss_hot and 9.14 dBm at ss_cold.
+   * - DR8
+     - A tx run with 250 to 400 BSIM4 instances over 370 ns could take over 3 CPU minutes.
+     - medium
+     - Eight fingers a device, the carrier started 70 ns before rf_en, a 50 ps largest step, and shared mismatch samples.
+     - One tx run at tt takes 74 s on one core. A whole sign-off run took 379 s on 5 cores.
+   * - DR9
+     - With Q = 30 inductors the inductor loss is 17 to 24 % of the dc power, over a 15 % budget.
+     - medium
+     - Budget of 22 %. One series inductor carries both the class-E reactance and the match's series arm.
+     - tx.drain_eff_pct at every corner: 60.4 to 64.3 %.
+   * - DR10
+     - An asynchronous rst_n during a burst drops every enable at once and cuts the last pulse.
+     - medium
+     - The latch ends the burst on a whole pulse. The header, the gate_cs clamp and the bias turn off about 10 ns after their enables fall.
+     - The run at ff_cold with rst_n asserted mid-burst is not run. The reset case of the sequencer bench is not built.
+   * - DR11
+     - A driver on vdd cannot pass the carrier at ss_cold, since pfet_01v8's threshold is near 0.9 V at 0 C.
+     - high
+     - The driver, its header and its latch run from vdig, and gate_cs swings to vdig.
+     - tx at ss_cold: 9.14 dBm, 62.5 % drain efficiency. bench/driver.sp at ss_cold: duty 51.9 %, edges 177 ps rise and 108 ps fall against a 60 ps budget (recorded in the driver bench record).
+   * - R1
+     - A reset during a burst removes the driver header, the gate_cs clamp and the bias at once, so the latched last pulse is cut.
+     - high
+     - The header, the clamp and the bias switch off about 10 ns after their enables fall.
+     - The reset run at several carrier phases is not run.
+   * - R2
+     - A single latch can go metastable when rf_en falls as rf_in rises, and cut the last pulse.
+     - high
+     - rf_en passes two flip-flops clocked by rf_in, cleared by the delayed enable, ahead of the latch.
+     - A fine sweep of rf_en across the capturing edge is not run.
+   * - R3
+     - A delay-line limiter lasts 1.1 to 1.3 ns at slow process, so a stuck carrier gives twice the normal feed current.
+     - high
+     - The limit is set by a res_high_po and a MIM capacitor, so it grows to 0.86 ns at ss_cold rather than with gate delay.
+     - The stuck bench runs at ff_cold only. Runs at the slow corners and at slow process with 1.1 V are not run.
+   * - R4
+     - The binding rows can pass on the schematic core, while layout capacitance moves the device voltage.
+     - high
+     - The core is to be drawn, extracted and simulated in a configuration of kind analog, and tx is to use the extracted core.
+     - Not built: every figure so far is from the schematic.
+   * - D1
+     - With only Rg, Cc and the common-gate gate on gate_cg, the gate follows 85 % of the drain swing and the mid node reaches 2.4 V at tt.
+     - high
+     - A 2 pF MIM capacitor from gate_cg to vss. This changes the architecture and has not had an independent review.
+     - tx.stress_v: the mid node peaks at 1.38 V at tt and 1.57 V at ff_cold.
