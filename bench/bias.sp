@@ -24,7 +24,7 @@ xbias bias_en vcg vdig_bias 0 slomar_bias
 xrg vcg gate_cg 0 sky130_fd_pr__res_high_po w=1 l=5
 
 * coupling capacitor to the drain and the gate's capacitor to ground, as in the core
-xcc drain gate_cg sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcc gate_cg drain sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcgnd0 gate_cg 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcgnd1 gate_cg 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

@@ -23,12 +23,13 @@ xcg6 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as
 xcg7 drain gate_cg mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * last driver stage
-* edges under 60 ps into about 1 pF of switch gate
-xlastp gate_cs drive vdrv vdrv sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xlastn gate_cs drive vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* sized to the 3 mW vdig budget, not to the 60 ps edge target
+xlastp gate_cs drive vdrv vdrv sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xlastn gate_cs drive vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ fall is the easier edge
 
 * drain to gate coupling, 1 pF
-xcc drain gate_cg sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* top plates of cc and cg on gate_cg, so the bottom plates' substrate capacitance stays off the divider
+xcc gate_cg drain sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * gate to ground, 2 pF in two units
 * with cc it sets the share of the drain swing that the gate follows (about 0.3)

@@ -1,47 +1,178 @@
+* logic gates
+* The carrier-rate gates are built here with junction areas on every device.
+* Without drain area a stack node has no capacitance and the carrier edges
+* kick it well past vdig.
+
+.subckt slomar_driver_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
+
+.subckt slomar_driver_inv_wide a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt slomar_driver_inv_strong a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends
+
+.subckt slomar_driver_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast limiter reset
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow input next to the rail
+.ends
+
+.subckt slomar_driver_nor2 a b y vdd vss
+xpb stack b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow input next to the rail
+xpa y a stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
+
+* passes a to y while on is high
+* Equal halves, so the two clock phases inject nearly equal and opposite charge.
+.subckt slomar_driver_pass a y on on_b vdd vss
+xp y on_b a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn y on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* keeper, drives y with the inverse of a while on is high
+* A static inverter and a long pass gate, so no stack node is left floating
+* and the pass gate sets the weakness.
+.subckt slomar_driver_keeper a y on on_b vdd vss
+xp a_b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn a_b a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpass_p y on_b a_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
+xpass_n y on a_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
+.ends
+
+* rising-edge flip-flop, q low while clear is high
+* The clear forces master and slave into the states that a low d leaves, so
+* neither toggles with the carrier while cleared.
+.subckt slomar_driver_dff clk clk_b d clear clear_b q vdd vss
+xmaster_pass d master clk_b clk vdd vss slomar_driver_pass
+xmaster_nand master clear_b master_b vdd vss slomar_driver_nand2
+xmaster_keep master_b master clk clk_b vdd vss slomar_driver_keeper
+xslave_pass master_b slave clk clk_b vdd vss slomar_driver_pass
+xslave_nor slave clear slave_b vdd vss slomar_driver_nor2
+xslave_keep slave_b slave clk_b clk vdd vss slomar_driver_keeper
+
+* storage loads
+* The MIM loads keep clock feedthrough on the storage nodes near 30 mV.
+xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xslave_c slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xq_c q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* output buffer
+* Two inverters delay q so that the next stage has closed before q moves.
+xout1 slave_b q_b vdd vss slomar_driver_inv
+xout2 q_b q vdd vss slomar_driver_inv
+.ends
+
+* latch transparent while clk is low
+.subckt slomar_driver_latch clk clk_b d q vdd vss
+xpass d store clk_b clk vdd vss slomar_driver_pass
+xinv store store_b vdd vss slomar_driver_inv
+xkeep store_b store clk clk_b vdd vss slomar_driver_keeper
+xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps clock feedthrough small
+xout store_b q vdd vss slomar_driver_inv_strong $ holds gate_en against the stack kicks
+.ends
+
+* carrier gate
+* The carrier device sits next to vss, so the stack node moves with y and no
+* device sees more than the supply. The tie holds the stack between bursts.
+.subckt slomar_driver_carrier_gate carrier enable idle y vdd vss
+xpc y carrier vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sets the fall side of the duty
+xpe y enable vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ ends a limited pulse as fast as the carrier
+xne y enable stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two high, drives chain1
+xnc stack carrier vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two high, drives chain1
+xtie stack idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the stack when a stuck pulse ends
+.ends
+
+* limiter gate, same arrangement as the carrier gate
+.subckt slomar_driver_limit_gate carrier enable idle y vdd vss
+xpc y carrier vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset of the limiter
+xpe y enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne y enable stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc stack carrier vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtie stack idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
 .subckt slomar_driver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss
 
 * hold delay
 * The falling edge of drv_en reaches the header and the clamp about 10 ns late
 * through a starved pull-up, so a pulse held by the latch and the load's ring-down
-* finish first. The rising edge acts at once through the strong pull-down.
+* finish first. The rising edge acts at once, and hold_b then falls over a few
+* ns so that the header charges vdrv without ringing vdig through its bond wire.
 xhold_p hold_top drv_en vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only charges hold_rc
 xhold_r hold_top hold_rc vss sky130_fd_pr__res_high_po w=0.35 l=120 $ about 10 ns with hold_c
 xhold_n hold_rc drv_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release on rising drv_en
 xhold_c hold_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF
 xhold_i1 hold_rc vss vss vdig vdig en_hold sky130_fd_sc_hd__inv_1
-xhold_i2 en_hold vss vss vdig vdig hold_b sky130_fd_sc_hd__inv_2
+xhold_up hold_b en_hold vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ header off and clamps on at once
+xhold_down hold_b en_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ soft start, vdrv charges over a few ns
 
 * bias good
 xgood_p good_x vss vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA load
 xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near 1.05 to 1.2 V
 xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode sets the trip
 xgood_i good_x vss vss vdig vdig bias_good sky130_fd_sc_hd__inv_1
-xgood_a rf_en bias_good vss vss vdig vdig request sky130_fd_sc_hd__and2_1
+xgood_nand rf_en bias_good request_b vdig vss slomar_driver_nand2
+xgood_nc request_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the rf_en edge
+xgood_inv request_b request vdig vss slomar_driver_inv
+xgood_c request vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs clock feedthrough
+
+* carrier input
+* The poly resistor slows the carrier edges at the gate inputs, which keeps
+* their feedthrough onto vdig nodes within the device voltage limit.
+xinput_r rf_in carrier vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm
 
 * synchroniser and gating latch
-xsync1 rf_in request en_hold vss vss vdig vdig sync1 sky130_fd_sc_hd__dfrtp_1
-xsync2 rf_in sync1 en_hold vss vss vdig vdig sync2 sky130_fd_sc_hd__dfrtp_1
-xlatch sync2 rf_in vss vss vdig vdig gate_en sky130_fd_sc_hd__dlxtn_1
+* Both clock phases come from small inverters, so their edges match and stay
+* slow.
+xclock1 carrier clock_b vdig vss slomar_driver_inv
+xclock2 clock_b clock vdig vss slomar_driver_inv
+xsync1 clock clock_b request hold_b en_hold sync1 vdig vss slomar_driver_dff
+xsync2 clock clock_b sync1 hold_b en_hold sync2 vdig vss slomar_driver_dff
+xlatch clock clock_b sync2 gate_en vdig vss slomar_driver_latch
 
 * on-time limiter
 * limit_rc charges through the poly resistor while a gated pulse lasts and is
 * reset at once when it ends. The resistor sets the limit, so the slow corner
-* stretches it far less than a gate delay line would.
-xlimit_g rf_in gate_en vss vss vdig vdig pulse_b sky130_fd_sc_hd__nand2_1
-xlimit_p limit_top pulse_b vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resistor dominates
-xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 0.65 ns limit at ff
-xlimit_n limit_rc pulse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half
+* stretches it far less than a gate delay line would. At the fast corners the
+* limit lies within 0.1 ns of a normal pulse, so the limiter also trips just after
+* each pulse has ended, which is harmless.
+xlimit_en gate_en gate_en_b vdig vss slomar_driver_inv_wide
+xlimit_ec gate_en_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs edge feedthrough
+xlimit_g carrier gate_en gate_en_b pulse_b vdig vss slomar_driver_limit_gate
+xlimit_p limit_top pulse_b vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor dominates
+xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 0.6 ns limit at ff_cold
+xlimit_n limit_rc pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets before the limit trips
 xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
-xlimit_i limit_rc vss vss vdig vdig limit_ok sky130_fd_sc_hd__inv_1
+xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
+xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_wide
+xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the pull-up kick below vss
 
 * carrier gate
-xgate rf_in gate_en limit_ok vss vss vdig vdig carrier_b sky130_fd_sc_hd__nand3_2 $ two-fold to drive chain1
+* enable is gate_en and not limit_trip.
+xenable_pg enable_top gate_en_b vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow input next to the rail
+xenable_pt enable limit_trip enable_top vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xenable_ng enable gate_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenable_c enable vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the carrier gate kicks
+xenable_nt enable limit_trip vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fast cut of a stuck pulse
+xgate carrier enable gate_en_b carrier_b vdig vss slomar_driver_carrier_gate
+xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs carrier feedthrough
 
 * tapered chain on vdrv
-xchain1_p chain1 carrier_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=9.16 $ taper 3.4 from the gate
-xchain1_n chain1 carrier_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.36 as=0.73 pd=3.08 ps=5.66 $ taper 3.4 from the gate
-xchain2_p drive chain1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=25.8 $ taper 3 into the last inverter
-xchain2_n drive chain1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=11.2 $ taper 3 into the last inverter
+xchain1_p chain1 carrier_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ taper 2.5 from the gate
+xchain1_n chain1 carrier_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ wide to balance the duty
+xchain2_p drive chain1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ taper 2.6 into the last inverter
+xchain2_n drive chain1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ taper 2.6 into the last inverter
 
 * header and decoupling
 xheader vdrv hold_b vdig vdig sky130_fd_pr__pfet_01v8_hvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=126 ps=132 $ hvt for sleep leakage, wide for the average current

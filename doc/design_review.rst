@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, and D1 from the design work itself. A run marked "not run" has not been done, and its case is on the pending list.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. A run marked "not run" has not been done, and its case is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -90,5 +90,20 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - D1
      - With only Rg, Cc and the common-gate gate on gate_cg, the gate follows 85 % of the drain swing and the mid node reaches 2.4 V at tt.
      - high
-     - A 2 pF MIM capacitor from gate_cg to vss. This changes the architecture and has not had an independent review.
+     - A 2 pF MIM capacitor (Cg) from gate_cg to vss in the core, beside Cc. The top plates of Cc and Cg are on gate_cg.
      - tx.stress_v: the mid node peaks at 1.38 V at tt and 1.57 V at ff_cold.
+   * - D1a
+     - The Cc and Cg branch loads the drain with about 0.62 pF, 28 % of the drain node's capacitance. A model or load bench that takes the switch capacitance without the gate network is off by about 0.6 dB in output power, over the 0.5 dB agreement row.
+     - medium
+     - The model's block runs are to measure the drain capacitance with Cc, Cg, Rg and the common-gate gate in place and vcg at its bias.
+     - model.pout_error_db, not built.
+   * - D1b
+     - The bias must now charge about 10.5 pC onto vcg and gate_cg at ss_cold with MIM high, which takes about 75 ns, over the plan's 60 ns budget.
+     - low
+     - None yet. The specification's 200 ns row and the wake-up row are met.
+     - bias.settle_ns: 70.8 ns at ss_cold. tx.wake_ns: 97.8 ns.
+   * - D1c
+     - The plan still describes gate_cg as loaded by Rg, Cc and the common-gate gate only, so a bias bench written to it leaves out 2 pF and reports settling about a quarter short, and a flipped Cg in the layout would add bottom-plate capacitance to gate_cg.
+     - low
+     - Cg is in slomar_core with Cc, the bias bench loads vcg with Cg, and the netlists put the top plates on gate_cg so that LVS catches a flip.
+     - bench/bias.sp, and LVS of the core when it is drawn.
