@@ -23,6 +23,7 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna y a stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow input next to the rail
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
 .ends
 
 .subckt slomar_driver_nor2 a b y vdd vss
@@ -30,6 +31,7 @@ xpb stack b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xpa y a stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
 .ends
 
 * passes a to y while on is high
@@ -47,6 +49,7 @@ xp a_b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 xn a_b a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpass_p y on_b a_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
 xpass_n y on a_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
+xa_b_c a_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ clock feedthrough from the pass gate
 .ends
 
 * rising-edge flip-flop, q low while clear is high
@@ -62,8 +65,8 @@ xslave_keep slave_b slave clk_b clk vdd vss slomar_driver_keeper
 
 * storage loads
 * The MIM loads keep clock feedthrough on the storage nodes near 30 mV.
-xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xslave_c slave vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xslave_c slave vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xq_c q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * output buffer
@@ -90,7 +93,7 @@ xpe y enable vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=
 xne y enable stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two high, drives chain1
 xnc stack carrier vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two high, drives chain1
 xtie stack idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the stack when a stuck pulse ends
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the stack when a stuck pulse ends
 .ends
 
 * limiter gate, same arrangement as the carrier gate
@@ -100,6 +103,7 @@ xpe y enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xne y enable stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc stack carrier vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtie stack idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
 .ends
 
 .subckt slomar_driver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss
@@ -121,6 +125,7 @@ xhold_down hold_b en_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 a
 xgood_p good_x vss vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA load
 xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near 1.05 to 1.2 V
 xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode sets the trip
+xgood_sc good_s vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps the vcg edge from pulling the diode node below vss
 xgood_i good_x vss vss vdig vdig bias_good sky130_fd_sc_hd__inv_1
 xgood_nand rf_en bias_good request_b vdig vss slomar_driver_nand2
 xgood_nc request_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the rf_en edge
