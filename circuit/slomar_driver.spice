@@ -168,7 +168,8 @@ xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the pull-up
 xenable_pg enable_top gate_en_b vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow input next to the rail
 xenable_pt enable limit_trip enable_top vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xenable_ng enable gate_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenable_c enable vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the carrier gate kicks
+xenable_c enable vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the carrier gate's input bootstraps enable while its pull-up is half off
+xenable_tc enable_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ same kick on the stack node
 xenable_nt enable limit_trip vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fast cut of a stuck pulse
 xgate carrier enable gate_en_b carrier_b vdig vss slomar_driver_carrier_gate
 xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs carrier feedthrough

@@ -13,13 +13,19 @@ Bias settling slowed by Cg
   Cg adds 2 pF to the 2 kohm gate network, so bias.settle_ns at ss_cold went from 44 ns (with the 1 pF and 4 kohm load the bias was first sized for) to 70.8 ns. The specification's limit of 200 ns is met, and so is the wake-up row (97.8 ns), but the plan's 60 ns budget is not. No fix is made yet.
 
 Carrier rising early at the end of a burst
-  In the stuck bench at ff_cold, the carrier was forced high 0.2 ns after a normal pulse had ended, in its low phase, and held there across the fall of rf_en. The switch closed while the drain was still high, the limiter opened it again 0.52 ns later, and the drain reached 3.92 V against a steady peak of 3.22 V. The common-gate device saw 2.09 V. The on-time limiter bounds a long pulse but not an early one. A minimum low time ahead of each pulse is the intended fix, and the row stuck_device_voltage stays open until it is built.
+  In the stuck bench the carrier is forced high 0.2 ns after a normal pulse has ended, in its low phase, and held there across the fall of rf_en. The switch then closes while the drain is still high and the limiter opens it again. With the first driver (limit 0.64 ns at ff_cold) the drain reached 3.92 V against a steady peak of 3.22 V and the common-gate device saw 2.09 V at ff_cold. With the second driver (limit 0.58 ns at ff_cold) it reaches 3.64 V and 1.93 V there, which meets the row. At slow process with vdd at 1.1 V the limit is 0.74 ns and the common-gate device sees 2.26 V, so the row stuck_device_voltage_slow is open.
+
+Minimum low time
+  A timer that arms the gating latch only after the carrier has been low for about 0.3 ns was tried against the early rise. Its RC and the gates after it were too slow at ss_cold, where the latch closed before the armed signal had risen, so every pulse was blocked and the output was lost. At ff_cold it blocked some normal pulses (9.4 dBm). It was taken out. A working version needs the arming path to settle well inside the 0.556 ns low phase at ss_cold with resistors high.
 
 Driver
 ------
 
 Kit standard cells at the carrier rate
-  The first driver used sky130_fd_sc_hd flip-flops, a latch and NAND gates clocked by rf_in. In the tx bench their internal stack nodes were kicked up to 0.45 V above vdig by the 900 MHz edges, which gave 2.25 V at tt and 2.31 V at ff_cold on one device. The kit's cell netlists give their transistors no junction areas, so those nodes have almost no capacitance and no junction diode to the well. The cells that toggle at the carrier rate are being replaced by the project's own gates with junction areas.
+  The first driver used sky130_fd_sc_hd flip-flops, a latch and NAND gates clocked by rf_in. In the tx bench their internal stack nodes were kicked up to 0.45 V above vdig by the 900 MHz edges, which gave 2.25 V at tt and 2.31 V at ff_cold on one device. The kit's cell netlists give their transistors no junction areas, so those nodes have almost no capacitance and no junction diode to the well. The cells that toggle at the carrier rate were replaced by the project's own gates with junction areas, and a 1 kohm poly resistor slows the carrier edges at their inputs.
+
+Stack nodes kicked below vss
+  In the project's own NAND and carrier gates, the node between the two series nfets was kicked to 0.14 V below vss when the lower input fell while both devices were off, so the upper device saw 2.04 V at ff_cold. The flip-flops' keeper nodes were kicked in the same way by the pass gates' clock feedthrough. MIM loads of 20 to 55 fF on the stack nodes, the keeper nodes and the bias-good diode node bring the worst device in the whole amplifier to 1.965 V at ff_cold, most of it vdig's own 1.90 V peak.
 
 Decoupling wired gate to vss
   The nfet capacitors on vdrv were first connected with the gate on vss, so vdrv drooped 340 mV in each pulse and the rising edge slowed. The gate is now on vdrv and the droop is about 50 mV.
@@ -34,7 +40,7 @@ Hold delay too short
   The delayed turn-off of the header and the clamp first came out at about 3 ns. The resistor was tripled, which gives 7.9 to 8.7 ns.
 
 Edges slower than the plan's budget
-  gate_cs rises in 126 to 177 ps and falls in 94 to 115 ps, against a budget of 60 ps at ss_cold. The core's last inverter (pfet 60 um, nfet 24 um) is too small for the 400 um switch. The rows for output power and efficiency are met with these edges. The inverter is being resized with the driver's own gates.
+  gate_cs rises in 126 to 177 ps and falls in 94 to 115 ps, against a budget of 60 ps at ss_cold. The core's last inverter (pfet 60 um, nfet 24 um) is too small for the 400 um switch. The rows for output power and efficiency are met with these edges. The inverter is now pfet 120 um and nfet 35 um, which gives 107 ps rise and 77 ps fall at ss_cold for 3.3 mW from vdig at tt. The driver bench showed that 60 ps needs about 180 um of pfet and more than 3 mW, so the edges stay over the budget.
 
 Bias
 ----

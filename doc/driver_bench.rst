@@ -115,3 +115,11 @@ are not met.
   flip-flop clear gates and the bias-good NAND while the clear is applied
   during the sleep sequence, and on the carrier gate stack node when a stuck
   pulse ends. At tt the figure is 2.02 V with vdig at 1.8 V.
+
+The table was made before MIM loads were added to the stack nodes of the
+NAND, NOR, carrier and limiter gates, to the keepers' inner nodes, to the
+flip-flops' storage nodes (now 3 by 3 um) and to the bias-good diode node.
+bench/driver.sp has not been run again since. With those loads the
+whole-amplifier tx bench gives a highest device voltage of 1.965 V at ff_cold
+(signoff sim of bench tx, schematic), and its output power at ff_cold did not
+change (11.2 dBm).
