@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A power-down clamp on gate_cg sees more than 1.98 V, because gate_cg must reach 2.3 to 2.6 V to split the drain swing at ff_cold.
      - high
      - The clamp acts on vcg, on the bias side of Rg. Only Rg, Cc, Cg and the common-gate gate touch gate_cg. vcg has 3.4 pF of decoupling.
-     - tx.stress_v over every MOS, clamp included, at every corner (row device_voltage). The bias devices peak at 1.96 V at ff_cold, from vdig ringing. The row is open because of driver cells (see D2 in design failures).
+     - tx.stress_v over every MOS, clamp included, at every corner (row device_voltage). The bias devices peak at 1.95 V at ff_cold, where vdig itself peaks at 1.90 V.
    * - DR2
      - An asynchronous rf_en cuts the first or last pulse, and the runt raises the drain 10 to 37 % above its steady peak. The tx bench stopped before the sleep sequence.
      - high
@@ -25,8 +25,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - DR3
      - A carrier that stops high keeps the switch closed, and the drain reaches 4 to 17 V when it opens.
      - high
-     - An RC on-time limiter ends every pulse about 0.65 ns after it starts at ff (0.86 ns at ss_cold).
-     - Bench stuck at ff_cold, row stuck_device_voltage. A carrier held high from its rising edge gives 3.30 V on the drain. A carrier that rises early, in its low phase, gives 3.92 V and 2.09 V on the common-gate device, so the row is open.
+     - An RC on-time limiter ends every pulse 0.58 ns after it starts at ff_cold (0.74 ns at ss_cold, 0.87 ns with resistors high).
+     - Bench stuck, row stuck_device_voltage at ff_cold: 1.97 V. The carrier is held high once from a rising edge and once from 0.2 ns into its low phase, and the early rise is the worse case (3.64 V on the drain at ff_cold).
    * - DR4
      - The sleep bench ran the sequencer through d_cosim, which draws no current, while its flops clock at 32 MHz.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A driver on vdd cannot pass the carrier at ss_cold, since pfet_01v8's threshold is near 0.9 V at 0 C.
      - high
      - The driver, its header and its latch run from vdig, and gate_cs swings to vdig.
-     - tx at ss_cold: 9.14 dBm, 62.5 % drain efficiency. bench/driver.sp at ss_cold: duty 51.9 %, edges 177 ps rise and 108 ps fall against a 60 ps budget (recorded in the driver bench record).
+     - tx at ss_cold (row pout). bench/driver.sp at ss_cold: duty 52.3 %, edges 107 ps rise and 77 ps fall against a 60 ps budget, 2.8 mW (recorded in the driver bench record).
    * - R1
      - A reset during a burst removes the driver header, the gate_cs clamp and the bias at once, so the latched last pulse is cut.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A delay-line limiter lasts 1.1 to 1.3 ns at slow process, so a stuck carrier gives twice the normal feed current.
      - high
      - The limit is set by a res_high_po and a MIM capacitor, so it grows to 0.86 ns at ss_cold rather than with gate delay.
-     - The stuck bench runs at ff_cold only. Runs at the slow corners and at slow process with 1.1 V are not run.
+     - Row stuck_device_voltage_slow, bench stuck at ss_cold and ss_hot with vdd at 1.1 V: 2.26 V and 2.14 V, so the case holds and the row is open. The long pulse alone gives 1.83 V; the early rise of the carrier gives the rest. A minimum low time ahead of each pulse was tried and taken out (see the design failures).
    * - R4
      - The binding rows can pass on the schematic core, while layout capacitance moves the device voltage.
      - high

@@ -1,6 +1,6 @@
 # Slomar: 900 MHz class-E transmit power amplifier for SKY130
 
-Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10 dBm into 50 ohm from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in under 100 ns and draws under 1 uA in sleep.
+Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.5 dBm into 50 ohm from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in under 100 ns and draws about 1.2 uA in sleep.
 
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a one-capacitor match to 50 ohm sits outside the core. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
@@ -62,15 +62,20 @@ Every figure below is from the schematic netlists (no layout is drawn yet), from
 
 | Figure | Specification | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Output power | at least 7 dBm | 10.39 dBm | 8.84 dBm (ss_hot) | met on the schematic |
-| Drain efficiency | at least 35 % | 62.6 % | 60.4 % (ff_hot) | met on the schematic |
-| PAE, driver and bias counted | at least 25 % (stretch 35 % at tt) | 54.5 % | 51.4 % (ss_hot) | met on the schematic |
-| Supply power while transmitting | at most 45 mW at tt | 20.1 mW | | met on the schematic |
-| Wake-up, bias_en to within 1 dB | at most 200 ns | 97.8 ns | 97.8 ns | met on the schematic |
-| Sleep current, vdd plus vdig | at most 5 uA at ff_hot | | 0.83 uA (ff_hot) | met on the schematic |
+| Output power | at least 7 dBm | 10.52 dBm | 9.07 dBm (ss_hot) | met on the schematic |
+| Drain efficiency | at least 35 % | 62.4 % | 59.5 % (ss_hot) | met on the schematic |
+| PAE, driver and bias counted | at least 25 % (stretch 35 % at tt) | 51.7 % | 48.3 % (ss_hot) | met on the schematic |
+| Supply power while transmitting | at most 45 mW at tt | 21.7 mW | | met on the schematic |
+| Wake-up, bias_en to within 1 dB | at most 200 ns | 97.8 ns | 114.4 ns (ss_cold) | met on the schematic |
+| Sleep current, vdd plus vdig | at most 5 uA at ff_hot | | 1.23 uA (ff_hot) | met on the schematic |
 | Bias settling to 1 % | at most 200 ns | 37.6 ns | 70.8 ns (ss_cold) | met on the schematic |
-| Highest device voltage | below 1.98 V | 2.25 V | 2.31 V (ff_cold) | missed, open |
-| Mismatch, 10 samples at tt | as above | 10.25 dBm, 61.3 %, 53.2 % worst | | met on the schematic |
+| Highest device voltage | below 1.98 V | 1.93 V | 2.01 V (ff_hot) | missed at ff_hot, open |
+| Highest device voltage, carrier stuck high | below 1.98 V (own row) | | 1.97 V (ff_cold) | met on the schematic |
+| Same, slow process at 1.1 V | below 1.98 V (own row) | | 2.26 V (ss_cold) | missed, open |
+| Mismatch, 10 samples at tt | as above | 10.36 dBm, 61.2 %, 50.5 % worst | | met on the schematic |
+| Mismatch of device voltage, 10 samples at tt and ff_cold | below 1.98 V | | 1.99 V (ff_cold) | missed in 3 of 20, open |
+
+A whole sign-off run took 4.5 minutes on 8 cores; one tx run takes about 75 s on one core.
 
 The schematic core is not the sign-off figure: the specification wants the binding rows on the extracted core, which is not drawn yet. Open items are listed, with their reasons, in signoff/pending.
 
