@@ -25,7 +25,7 @@ Kit standard cells at the carrier rate
   The first driver used sky130_fd_sc_hd flip-flops, a latch and NAND gates clocked by rf_in. In the tx bench their internal stack nodes were kicked up to 0.45 V above vdig by the 900 MHz edges, which gave 2.25 V at tt and 2.31 V at ff_cold on one device. The kit's cell netlists give their transistors no junction areas, so those nodes have almost no capacitance and no junction diode to the well. The cells that toggle at the carrier rate were replaced by the project's own gates with junction areas, and a 1 kohm poly resistor slows the carrier edges at their inputs.
 
 Stack nodes kicked below vss
-  In the project's own NAND and carrier gates, the node between the two series nfets was kicked to 0.14 V below vss when the lower input fell while both devices were off, so the upper device saw 2.04 V at ff_cold. The flip-flops' keeper nodes were kicked in the same way by the pass gates' clock feedthrough. MIM loads of 20 to 55 fF on the stack nodes, the keeper nodes and the bias-good diode node bring the worst device in the whole amplifier to 1.965 V at ff_cold, most of it vdig's own 1.90 V peak.
+  In the project's own NAND and carrier gates, the node between the two series nfets was kicked to 0.14 V below vss when the lower input fell while both devices were off, so the upper device saw 2.04 V at ff_cold. The flip-flops' keeper nodes were kicked in the same way by the pass gates' clock feedthrough. MIM loads of 20 to 55 fF on the stack nodes, the keeper nodes and the bias-good diode node bring the worst device in the whole amplifier to 1.965 V at ff_cold, most of it vdig's own 1.90 V peak. At tt the carrier gate's enable node was then bootstrapped to 2.0 V while its pull-up was half off, and MIM loads on that node and its stack node brought tt to 1.93 V. At ff_hot the carrier gate's stack node still reaches 2.01 V, so the device voltage row stays open there.
 
 Decoupling wired gate to vss
   The nfet capacitors on vdrv were first connected with the gate on vss, so vdrv drooped 340 mV in each pulse and the rising edge slowed. The gate is now on vdrv and the droop is about 50 mV.
