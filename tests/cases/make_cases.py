@@ -41,7 +41,7 @@ def waveforms(sign=1.0):
 
 def header(vectors, kind):
     names = list(vectors)
-    lines = ["Title: measurement test case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+    lines = ["Title: measurement test case, written by tests/cases/make_cases.py", "Date: none", "Plotname: Transient Analysis", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
     for index, name in enumerate(names):
         unit = "time" if name == "time" else "current" if "#branch" in name else "voltage"
