@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
-.PHONY: all tx test pytest signoff clean
+.PHONY: all tx test pytest signoff readme clean
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice
 
@@ -28,6 +28,10 @@ signoff: all
 	$(SIGNOFF) run signoff/slomar.toml
 
 test: pytest signoff
+
+# the README's results table, from the last sign-off runs' spec/values.csv
+readme:
+	$(PYTHON) scripts/readme_results.py
 
 clean:
 	rm -rf build
