@@ -4,9 +4,9 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
-.PHONY: all tx test pytest signoff clean
+.PHONY: all layout tx test pytest signoff clean
 
-all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice
+all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice layout
 
 include rtl/seq.mk
 
@@ -17,6 +17,13 @@ build/bench/tx_save.spice: $(CIRCUITS) bench/seq_cosim.spice measure/netlist.py 
 	  --cell slomar --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+
+# the drawn core, from its script
+layout: build/layout/slomar_core.gds
+
+build/layout/slomar_core.gds: layout/slomar_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s $@
 
 tx: all
 	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt
