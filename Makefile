@@ -6,7 +6,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 
 .PHONY: all layout tx test pytest signoff clean
 
-all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice layout
+all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice layout
 
 include rtl/seq.mk
 
@@ -17,6 +17,12 @@ build/bench/tx_save.spice: $(CIRCUITS) bench/seq_cosim.spice measure/netlist.py 
 	  --cell slomar --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+
+# every net on a MOS terminal of the core, for its own bench
+build/bench/core_save.spice: circuit/slomar_core.spice measure/netlist.py measure/savelist.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.savelist circuit/slomar_core.spice --cell slomar_core --instance xdut --output $@ \
+	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)'
 
 # the drawn core, from its script
 layout: build/layout/slomar_core.gds

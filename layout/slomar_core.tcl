@@ -129,39 +129,60 @@ rect via1 -16.2 10.555 -5.8 10.815
 rect metal1 -1.2 -3.7 -0.6 5.0
 rect via1 -1.03 3.0 -0.77 5.0
 
-# gate_cg up to metal4 at the left end, bus under the capacitors
+# gate_cg up to metal5 at the left end, bus over the capacitors' lower edge
 stack -3.0 [expr {$row_cg + 2.66}] -1.6 10.4
-rect metal4 -3.0 [expr {$row_cg + 2.66}] -1.6 13.5
-rect metal4 -3.0 12.9 76.0 13.5
+rect metal4 -3.0 [expr {$row_cg + 2.66}] -1.6 15.0
+rect via4 -2.89 13.3 -1.71 14.48
+rect metal5 -3.2 12.7 76.0 14.7
 
-# capacitors: two gate units, coupling, shunt
-set names {xcgnd0 xcgnd1 xcc xcshunt}
-for {set j 0} {$j < 4} {incr j} {
-    box values [expr {26.0 * $j}]um 14.0um [expr {26.0 * $j}]um 14.0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 [lindex $names $j] w 22.2 l 22.2
+# capacitors, bottom plates placed from x = 26 j
+set y_plate 14.0
+proc capacitor {name j} {
+    box values [expr {26.0 * $j}]um ${::y_plate}um [expr {26.0 * $j}]um ${::y_plate}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22.2 l 22.2
 }
 
-# top plates of the gate units and cc onto the gate_cg bus
-foreach j {0 1 2} {
+# top plate up to the gate_cg bus
+proc plate_stub {j} {
     set x [expr {26.0 * $j}]
-    rect metal4 [expr {$x + 2.0}] 13.0 [expr {$x + 20.0}] 15.0
+    rect metal4 [expr {$x + 2.0}] 12.8 [expr {$x + 20.0}] 15.0
 }
 
-# cc bottom plate onto the drain strap
-rect metal3 52.0 12.5 76.06 14.5
+proc plate_via {j} {
+    set x [expr {26.0 * $j}]
+    rect via4 [expr {$x + 2.4}] 12.95 [expr {$x + 19.6}] 14.13
+}
 
-# cshunt top plate down to the drain strap
-rect metal4 80.0 11.6 98.0 15.0
-rect via3 80.3 11.9 97.7 12.5
-
-# bottom plates of the gate units and cshunt up to the ring
-foreach j {0 1 3} {
+# bottom plate up to the substrate ring
+proc plate_ground {j} {
     set x [expr {26.0 * $j}]
     rect metal3 [expr {$x + 2.0}] 36.0 [expr {$x + 22.0}] 38.5
     rect metal2 [expr {$x + 2.0}] 37.7 [expr {$x + 22.0}] 38.5
     rect via2 [expr {$x + 2.2}] 37.85 [expr {$x + 21.8}] 38.35
     rect via1 [expr {$x + 2.2}] 37.985 [expr {$x + 21.8}] 38.245
 }
+
+capacitor xcgnd0 0
+plate_stub 0
+plate_via 0
+plate_ground 0
+
+capacitor xcgnd1 1
+plate_stub 1
+plate_via 1
+plate_ground 1
+
+# cc, bottom plate straight onto the drain strap
+capacitor xcc 2
+plate_stub 2
+plate_via 2
+rect metal3 52.0 12.5 76.06 14.5
+
+# cshunt, top plate down to the drain strap
+capacitor xcshunt 3
+plate_ground 3
+rect metal4 80.0 11.6 98.0 15.0
+rect via3 80.3 11.9 97.7 12.5
 
 # substrate ring, and the source strap onto it
 set ring_left -19.5
