@@ -28,6 +28,7 @@ build/bench/core_save.spice: circuit/slomar_core.spice measure/netlist.py measur
 layout: build/layout/slomar_core.gds
 
 build/layout/slomar_core.gds: layout/slomar_core.tcl
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	test -s $@
 

@@ -51,8 +51,9 @@ xload vdd drain rf_out 0 slomar_load
 
 * pad and bond wire at the output
 cpad rf_out 0 0.4p
-lbond_out rf_out rf_pin 1n
-rload rf_pin 0 50
+lbond_out rf_out bond_out 1n
+rbond_out bond_out rf_load 0.1
+rload rf_load 0 50
 
 * estimated wire loads outside the core
 cwire_rf_out rf_out 0 20f
