@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
-.PHONY: all layout tx test pytest signoff clean
+.PHONY: all layout tx core test pytest signoff clean
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice layout
 
@@ -35,11 +35,18 @@ build/layout/slomar_core.gds: layout/slomar_core.tcl
 tx: all
 	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt
 
+core: all
+	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 signoff: all
-	$(SIGNOFF) run signoff/slomar.toml
+	status=0; \
+	$(SIGNOFF) run signoff/slomar.toml || status=1; \
+	$(SIGNOFF) run signoff/slomar_core.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
 
