@@ -15,7 +15,7 @@ build/bench/tx_save.spice: $(CIRCUITS) bench/seq_cosim.spice measure/netlist.py 
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.savelist circuit/slomar.spice $(filter-out circuit/slomar.spice,$(CIRCUITS)) bench/seq_cosim.spice $(KIT_CELLS) \
 	  --cell slomar --instance xdut --output $@ \
-	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
 
 tx: all

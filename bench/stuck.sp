@@ -41,7 +41,14 @@ vrf rf_drive rf_source 0
 rrf rf_drive rf_in 50
 
 xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
-rload rf_out 0 50
+
+* output pad, bond wire and the board's 50 ohm
+* the pad's own capacitance is an estimate, 0.4 pF to the substrate
+cpad rf_out 0 0.4p
+lbond_out rf_out bond_out 1n
+rbond_out bond_out rf_load 0.1
+rload rf_load 0 50
+
 rready ready 0 1meg
 
 .tran 50p {tstop}

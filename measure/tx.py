@@ -11,6 +11,9 @@ from . import netlist, rawfile
 
 PERIODS = 36
 
+# the 50 ohm load, after the pad and its bond wire
+LOAD = "rf_load"
+
 
 class MeasureError(Exception):
     pass
@@ -88,13 +91,13 @@ def transmit_window(vectors, frequency):
 
 
 def output_power(vectors, start, frequency, load):
-    volts = amplitude(vector(vectors, "time"), vector(vectors, "rf_out"), start, PERIODS, frequency)
+    volts = amplitude(vector(vectors, "time"), vector(vectors, LOAD), start, PERIODS, frequency)
     return volts * volts / (2 * load)
 
 
 def wake_time(vectors, start, frequency):
     """bias_en rising to the start of the run of periods that stays within 1 dB of the final envelope."""
-    time, out = vector(vectors, "time"), vector(vectors, "rf_out")
+    time, out = vector(vectors, "time"), vector(vectors, LOAD)
     rises, _ = enable_edges(vectors, "xdut.bias_en")
     if not len(rises):
         raise MeasureError("bias_en never rises")

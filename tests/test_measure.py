@@ -25,6 +25,18 @@ def test_sine_of_known_amplitude_gives_its_power():
     assert found["rf_drive_mw"] == pytest.approx(0.5, rel=0.001)
 
 
+def test_power_is_read_at_the_load_after_the_bond_wire():
+    found, _ = tx.figures(case("sine.raw"), PAIR)
+    # the die node carries 1.25 V peak, which would read as 15.6 mW
+    assert tx.LOAD == "rf_load"
+    assert 10 ** (found["pout_dbm"] / 10) == pytest.approx(10.0, rel=0.01)
+
+
+def test_waveform_without_the_load_node_fails():
+    with pytest.raises(tx.MeasureError, match="no vector rf_load"):
+        tx.figures(case("die_node_only.raw"), PAIR)
+
+
 def test_binary_and_ascii_files_agree():
     ascii_figures, _ = tx.figures(case("sine.raw"), PAIR)
     binary_figures, _ = tx.figures(case("sine_binary.raw"), PAIR)

@@ -18,13 +18,17 @@ def step(time, at, high):
     return np.clip((time - at) / 50e-12, 0, 1) * high
 
 
-def waveforms(sign=1.0):
+def burst(time, volts, phase=0.0):
+    return np.where(time >= OUT_START, volts * np.sin(2 * math.pi * FREQUENCY * (time - OUT_START) + phase), 0.0)
+
+
+def waveforms(sign=1.0, load=True):
     time = np.linspace(0, STOP, 2201)
     time = np.union1d(time, [OUT_START])
-    out = np.where(time >= OUT_START, 1.0 * np.sin(2 * math.pi * FREQUENCY * (time - OUT_START)), 0.0)
-    return {
+    # the die node swings more than the load beyond the bond wire, so a reading of the wrong node is caught
+    vectors = {
         "time": time,
-        "rf_out": out,
+        "rf_out": burst(time, 1.25, 0.3),
         "vdd_supply": np.full_like(time, 1.0),
         "vvdd#branch": np.full_like(time, -0.020 * sign),
         "vdig_supply": np.full_like(time, 1.8),
@@ -37,6 +41,9 @@ def waveforms(sign=1.0):
         "xdut.mid": 0.5 + 0.5 * np.sin(2 * math.pi * FREQUENCY * time),
         "xdut.gate": np.full_like(time, 0.2),
     }
+    if load:
+        vectors["rf_load"] = burst(time, 1.0)
+    return vectors
 
 
 def header(vectors, kind):
@@ -69,6 +76,7 @@ write_ascii("sine.raw", waveforms())
 write_binary("swapped_sign.raw", waveforms(sign=-1.0))
 write_binary("sine_binary.raw", waveforms())
 write_binary("truncated.raw", waveforms(), keep=0.6)
+write_binary("die_node_only.raw", waveforms(load=False))
 with open(os.path.join(HERE, "sine_binary.raw"), "rb") as stream:
     data = stream.read()
 with open(os.path.join(HERE, "garbled.raw"), "wb") as stream:
