@@ -31,3 +31,30 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# recorded runs, each writing doc/records/NAME.rst
+# scripts/records.py calls signoff sim once per corner and point, so only one ngspice runs at a time.
+RECORDS := run_rf_en_sweep run_rf_en_phases run_reset_mid_burst run_vdig_collapse run_block_crossings
+RECORD_BUILD := all build/records/slomar_analog.spice build/records/analog_save.spice
+
+.PHONY: records $(RECORDS)
+
+records: $(RECORD_BUILD)
+	$(PYTHON) scripts/records.py $(RECORDS)
+
+$(RECORDS): $(RECORD_BUILD)
+	$(PYTHON) scripts/records.py $@
+
+# the macro without its sequencer, for the decks that time rf_en against the carrier themselves
+build/records/slomar_analog.spice: circuit/slomar.spice
+	mkdir -p $(dir $@)
+	sed -e 's/^\.subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out$$/.subckt slomar_analog vdd vdig vss seq_bias_en seq_drv_en seq_rf_en rf_in rf_out/' \
+	  -e '/^xseq /d' -e 's/^\.ends slomar$$/.ends slomar_analog/' $< > $@.tmp
+	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -q slomar_seq $@.tmp
+	mv $@.tmp $@
+
+build/records/analog_save.spice: build/records/slomar_analog.spice $(CIRCUITS) measure/netlist.py measure/savelist.py
+	$(PYTHON) -m measure.savelist $< $(filter-out circuit/slomar.spice,$(CIRCUITS)) $(KIT_CELLS) \
+	  --cell slomar_analog --instance xdut --output $@ \
+	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'

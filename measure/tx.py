@@ -138,14 +138,16 @@ def device_voltage(vectors, devices):
     return worst
 
 
-def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0):
-    """Every figure that the run allows, and notes on those it doesn't."""
+def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True):
+    """Every figure that the run allows, and notes on those it doesn't. Without transmission, only the device voltage."""
     vectors = rawfile.read(raw)
     devices = netlist.devices(netlist_path, under)
     found, notes = {}, []
     value, where, quantity, moment = device_voltage(vectors, devices)
     found["stress_v"] = value
     notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
+    if not transmission:
+        return found, notes
     try:
         start, stop = transmit_window(vectors, frequency)
     except MeasureError as error:
@@ -176,9 +178,10 @@ def main(argv=None):
     parser.add_argument("--under", default="xdut", help="the top-level instance whose MOS are judged")
     parser.add_argument("--frequency", type=float, default=900e6)
     parser.add_argument("--load", type=float, default=50.0)
+    parser.add_argument("--stress-only", action="store_true", help="only the device voltage, for runs with no steady transmission")
     args = parser.parse_args(argv)
     try:
-        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load)
+        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only)
     except (MeasureError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,50 @@
+Slomar record: the tx run with rst_n asserted mid-burst at a share of the carrier period
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../circuit/slomar_core.spice
+.include ../../circuit/slomar_driver.spice
+.include ../../circuit/slomar_bias.spice
+.include ../../circuit/slomar_load.spice
+.include ../../circuit/slomar.spice
+.include ../seq_cosim.spice
+.include ../../build/bench/tx_save.spice
+
+.param vdd=1.0 vdig=1.8 phase=0
+.param f0=900e6 tclk=31.25n
+.param twake=40n tcarrier=150n treset={320n+phase/f0} tstop=370n
+
+* supplies through bond wires
+vvdd vdd_supply 0 {vdd}
+lvdd vdd_supply vdd_bond 1n
+rvdd vdd_bond vdd 0.1
+vvdig vdig_supply 0 {vdig}
+lvdig vdig_supply vdig_bond 1n
+rvdig vdig_bond vdig 0.1
+
+* clock, reset and wake through 50 ohm, reset asserted for good mid-burst and wake left high
+vclk clk_source 0 pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 20n 0 20.5n {vdig} {treset} {vdig} {treset+0.5n} 0)
+rrst rst_source rst_n 50
+vwake wake_source 0 pwl(0 0 {twake} 0 {twake+0.5n} {vdig})
+rwake wake_source wake 50
+
+* carrier through 50 ohm
+vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
+rrf rf_source rf_in 50
+
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
+
+* output pad, bond wire and the board's 50 ohm
+cpad rf_out 0 0.4p
+lbond_out rf_out bond_out 1n
+rbond_out bond_out rf_load 0.1
+rload rf_load 0 50
+
+rready ready 0 1meg
+
+.tran 50p {tstop}
+.control
+run
+write tx.raw
+.endc
+.end

@@ -1,0 +1,53 @@
+Slomar record: vdig rising from 0 V to its top in 1 us with vdd already up
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../circuit/slomar_core.spice
+.include ../../circuit/slomar_driver.spice
+.include ../../circuit/slomar_bias.spice
+.include ../../circuit/slomar_load.spice
+.include ../../circuit/slomar.spice
+.include ../seq_cosim.spice
+.include ../../build/bench/tx_save.spice
+
+.param vdd=1.0 vdig=1.8
+.param f0=900e6 tclk=31.25n
+.param twake=40n tcarrier=500n trise=20n tramp=1u tstop=1100n
+
+* supplies through bond wires, vdig ramped up from 0 V
+vvdd vdd_supply 0 {vdd}
+lvdd vdd_supply vdd_bond 1n
+rvdd vdd_bond vdd 0.1
+vvdig vdig_supply 0 pwl(0 0 {trise} 0 {trise+tramp} {vdig})
+lvdig vdig_supply vdig_bond 1n
+rvdig vdig_bond vdig 0.1
+
+* clock, reset, wake and carrier come from the vdig domain, so they rise with it
+vclk clk_unit 0 pulse(0 1 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+vrst rst_unit 0 pwl(0 0 20n 0 20.5n 1)
+vwake wake_unit 0 pwl(0 0 {twake} 0 {twake+0.5n} 1)
+vcarrier carrier_unit 0 pulse(0 1 {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
+bclk clk_source 0 v = v(clk_unit)*v(vdig_supply)
+brst rst_source 0 v = v(rst_unit)*v(vdig_supply)
+bwake wake_source 0 v = v(wake_unit)*v(vdig_supply)
+brf rf_drive 0 v = v(carrier_unit)*v(vdig_supply)
+rclk clk_source clk 50
+rrst rst_source rst_n 50
+rwake wake_source wake 50
+vrf rf_drive rf_source 0
+rrf rf_source rf_in 50
+
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
+
+* output pad, bond wire and the board's 50 ohm
+cpad rf_out 0 0.4p
+lbond_out rf_out bond_out 1n
+rbond_out bond_out rf_load 0.1
+rload rf_load 0 50
+
+rready ready 0 1meg
+
+.tran 50p {tstop}
+.control
+run
+write tx.raw
+.endc
+.end

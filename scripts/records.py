@@ -1,0 +1,365 @@
+"""Recorded runs outside CI. Each record runs its benches through signoff sim, one at a time, and writes doc/records/NAME.rst."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "bench/records/records.toml"
+SIGNOFF = os.environ.get("SIGNOFF", "signoff")
+STORE = os.path.join(ROOT, "build", "records")
+OUTPUT = os.path.join(ROOT, "doc", "records")
+
+DEVICE_LIMIT = 1.98
+POWER_LIMIT = 7.0
+WHOLE = 0.9
+
+PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf)$")
+NOTE = re.compile(r"^\s*note:\s*(.*)$")
+
+
+class RunError(Exception):
+    pass
+
+
+def revision():
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return described.stdout.strip() or "unknown"
+
+
+def simulate(bench, corner, at=None):
+    """Figures and notes of one signoff sim call, one corner and one point, so only one ngspice runs."""
+    command = [SIGNOFF, "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    if at:
+        command += ["--at", ",".join(f"{name}={value}" for name, value in at.items())]
+    print("+ " + " ".join(command), flush=True)
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = finished.stdout + finished.stderr
+    figures = {}
+    for line in output.splitlines():
+        if not line.startswith(f"{bench} ") or ": " not in line:
+            continue
+        pairs = [PAIR.match(item.strip()) for item in line.rsplit(": ", 1)[1].split(",")]
+        if pairs and all(pairs):
+            figures.update((pair.group(1), float(pair.group(2))) for pair in pairs)
+    notes = []
+    for folder, _, files in os.walk(os.path.join(ROOT, "build", "signoff", f"records.sim.{bench}")):
+        for log_name in ("post.log", "run.log"):
+            if log_name in files:
+                with open(os.path.join(folder, log_name), errors="replace") as log:
+                    notes += [found.group(1).strip() for found in map(NOTE.match, log) if found]
+    if finished.returncode != 0 or not figures:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise RunError(f"signoff sim {bench} at {corner} {at or ''} failed (exit {finished.returncode}):\n{tail}")
+    return {"bench": bench, "corner": corner, "at": at or {}, "figures": figures, "notes": notes}
+
+
+def attempt(bench, corner, at=None):
+    """A failed run is kept as a row of the record, not dropped."""
+    try:
+        return simulate(bench, corner, at)
+    except RunError as error:
+        print(error, file=sys.stderr, flush=True)
+        return {"bench": bench, "corner": corner, "at": at or {}, "figures": {}, "notes": [], "error": str(error).splitlines()[0]}
+
+
+def value(run, name, digits=3):
+    found = run["figures"].get(name)
+    return "-" if found is None else f"{found:.{digits}f}"
+
+
+def stress_miss(run):
+    found = run["figures"].get("stress_v")
+    return found is not None and found > DEVICE_LIMIT
+
+
+def runt(run):
+    figures = run["figures"]
+    if figures.get("partial_pulses", 0) > 0 or figures.get("short_pulses", 0) > 0:
+        return True
+    return False
+
+
+def worst_device(run):
+    for note in run["notes"]:
+        if note.startswith("highest device voltage:"):
+            return note.split(":", 1)[1].strip()
+    return "-"
+
+
+# records
+
+def run_rf_en_phases():
+    return [attempt("rf_en_phases", "ff_cold", {"phase": phase}) for phase in (0, 0.25, 0.5, 0.75)], {}
+
+
+def rf_en_phases(runs, info):
+    header = ["carrier delay (periods)", "first peak (V)", "steady peak (V)", "last peak (V)", "first / steady",
+              "last / steady", "first width", "last width", "device (V)", "pout (dBm)"]
+    rows, misses = [], []
+    for run in runs:
+        phase = run["at"]["phase"]
+        rows.append([f"{phase}", value(run, "drain_first_v"), value(run, "drain_steady_v"), value(run, "drain_last_v"),
+                     value(run, "first_to_steady"), value(run, "last_to_steady"), value(run, "first_width_ratio", 2),
+                     value(run, "last_width_ratio", 2), value(run, "stress_v"), value(run, "pout_dbm", 2)])
+        misses += common_misses(run, f"carrier delayed by {phase} period")
+        figures = run["figures"]
+        for edge in ("first", "last"):
+            ratio = figures.get(f"{edge}_width_ratio")
+            if ratio is not None and ratio < WHOLE:
+                misses.append(f"carrier delayed by {phase} period: the {edge} gate_cs pulse is {ratio:.2f} of a steady one (runt)")
+    return header, rows, misses, ""
+
+
+def run_reset_mid_burst():
+    return [attempt("reset_mid_burst", "ff_cold", {"phase": phase}) for phase in (0, 0.2, 0.4, 0.6, 0.8)], {}
+
+
+def reset_mid_burst(runs, info):
+    header = ["rst_n delay (periods)", "steady peak (V)", "last peak (V)", "last / steady", "last width",
+              "short pulses", "partial pulses", "device (V)"]
+    rows, misses = [], []
+    for run in runs:
+        phase = run["at"]["phase"]
+        rows.append([f"{phase}", value(run, "drain_steady_v"), value(run, "drain_last_v"), value(run, "last_to_steady"),
+                     value(run, "last_width_ratio", 2), value(run, "short_pulses", 0), value(run, "partial_pulses", 0),
+                     value(run, "stress_v")])
+        misses += common_misses(run, f"rst_n delayed by {phase} period")
+        if runt(run):
+            misses.append(f"rst_n delayed by {phase} period: runt pulse (last width {value(run, 'last_width_ratio', 2)} of a steady one)")
+    return header, rows, misses, ""
+
+
+def first_pulse(offset, runs):
+    run = attempt("rf_en_sweep", "ff_cold", {"offset": offset})
+    runs.append(run)
+    return run["figures"].get("first_pulse_ns")
+
+
+def run_rf_en_sweep():
+    """Find the offset at which the first gate pulse moves by a period, then step 5 ps across 100 ps around it."""
+    period_ps = 1e12 / 900e6
+    probes = []
+    low, high = 0.0, round(period_ps)
+    first_low, first_high = first_pulse(low, probes), first_pulse(high, probes)
+    if first_low is None or first_high is None or abs(first_high - first_low) < 0.5 * period_ps * 1e-3:
+        centre = None
+    else:
+        while high - low > 20:
+            middle = round((low + high) / 2)
+            found = first_pulse(middle, probes)
+            if found is None:
+                break
+            if abs(found - first_low) < 0.5 * period_ps * 1e-3:
+                low = middle
+            else:
+                high = middle
+        centre = round((low + high) / 2)
+    if centre is None:
+        centre = round(period_ps / 2)
+    steps = [centre - 50 + 5 * index for index in range(21)]
+    runs = [attempt("rf_en_sweep", "ff_cold", {"offset": offset}) for offset in steps]
+    return runs, {"centre": centre, "probes": probes}
+
+
+def rf_en_sweep(runs, info):
+    header = ["rf_en offset (ps)", "first pulse (ns)", "pulses", "shortest pulse (ns)", "longest pulse (ns)",
+              "short pulses", "partial pulses", "device (V)"]
+    rows, misses = [], []
+    for run in runs:
+        offset = run["at"]["offset"]
+        rows.append([f"{offset}", value(run, "first_pulse_ns", 3), value(run, "pulses", 0), value(run, "shortest_pulse_ns", 3),
+                     value(run, "longest_pulse_ns", 3), value(run, "short_pulses", 0), value(run, "partial_pulses", 0),
+                     value(run, "stress_v")])
+        misses += common_misses(run, f"offset {offset} ps")
+        if runt(run):
+            misses.append(f"offset {offset} ps: runt pulse (shortest {value(run, 'shortest_pulse_ns')} ns)")
+    search = ", ".join(f"{run['at']['offset']} ps: {value(run, 'first_pulse_ns')} ns" for run in info["probes"])
+    extra = (f"The search put the capturing edge at an offset of {info['centre']} ps. First gate_cs pulse at each "
+             f"offset of the search: {search}.")
+    return header, rows, misses, extra
+
+
+def run_vdig_collapse():
+    return [attempt("vdig_fall", "ff_cold"), attempt("vdig_rise", "ff_cold")], {}
+
+
+def vdig_collapse(runs, info):
+    header = ["case", "device (V)", "worst device", "pulses", "shortest pulse (ns)", "short pulses", "partial pulses"]
+    rows, misses = [], []
+    for run, label in zip(runs, ("vdig falls during a burst", "vdig rises with vdd up")):
+        rows.append([label, value(run, "stress_v"), worst_device(run), value(run, "pulses", 0),
+                     value(run, "shortest_pulse_ns"), value(run, "short_pulses", 0), value(run, "partial_pulses", 0)])
+        misses += common_misses(run, label)
+        if runt(run):
+            misses.append(f"{label}: runt pulse (shortest {value(run, 'shortest_pulse_ns')} ns)")
+    return header, rows, misses, ""
+
+
+CROSSINGS = ("ss_cold_cross", "ss_hot_cross", "ff_cold_cross", "ff_hot_cross")
+
+# figure, bound, kind of bound, what it is held to
+CROSSING_ROWS = {
+    "bias": [("settle_ns", 200, "max", "bias_startup")],
+    "driver": [],
+    "sleep": [("idd_ua", 5, "max", "sleep_current")],
+    "tx": [("pout_dbm", 7, "min", "pout"), ("drain_eff_pct", 35, "min", "drain_efficiency"), ("pae_pct", 25, "min", "pae"),
+           ("stress_v", DEVICE_LIMIT, "max", "device_voltage"), ("wake_ns", 200, "max", "wakeup")],
+}
+
+
+def run_block_crossings():
+    return [attempt(bench, corner) for bench in ("bias", "driver", "sleep", "tx") for corner in CROSSINGS], {}
+
+
+def block_crossings(runs, info):
+    header = ["bench", "figure"] + list(CROSSINGS)
+    rows, misses = [], []
+    for bench in ("bias", "driver", "sleep", "tx"):
+        mine = [run for run in runs if run["bench"] == bench]
+        names = []
+        for run in mine:
+            names += [name for name in run["figures"] if name not in names]
+        for name in names:
+            rows.append([bench, name] + [value(run, name) for run in mine])
+        for run in mine:
+            if "error" in run:
+                rows.append([bench, "run"] + ["failed" if other is run else "" for other in mine])
+                misses.append(f"{bench} at {run['corner']}: {run['error']}")
+            for figure, bound, kind, row in CROSSING_ROWS[bench]:
+                found = run["figures"].get(figure)
+                if found is None:
+                    continue
+                if (kind == "max" and found > bound) or (kind == "min" and found < bound):
+                    misses.append(f"{bench} at {run['corner']}: {figure} = {found:.3f} against the row {row} ({kind} {bound})")
+    return header, rows, misses, ""
+
+
+def common_misses(run, label):
+    misses = []
+    if "error" in run:
+        misses.append(f"{label}: {run['error']}")
+    if stress_miss(run):
+        misses.append(f"{label}: device voltage {run['figures']['stress_v']:.3f} V ({worst_device(run)})")
+    power = run["figures"].get("pout_dbm")
+    if power is not None and power < POWER_LIMIT:
+        misses.append(f"{label}: output power {power:.2f} dBm")
+    return misses
+
+
+# pages
+
+TEXT = {
+    "run_rf_en_phases": (
+        "rf_en at four carrier phases",
+        "The tx testbench at ff_cold (bench/records/rf_en_phases.sp) is run four times with the carrier's start delayed by "
+        "a quarter period each time, so rf_en reaches the driver's synchroniser at four phases of the carrier. The first "
+        "and the last gate_cs pulse must be whole, and the drain peaks that follow them are compared with the steady peak "
+        "of the last 36 periods. The width columns give each edge pulse's width as a share of a steady pulse "
+        "(below 0.9 is a runt). The architecture's budget for the edge peaks is 5 % above the steady peak."),
+    "run_reset_mid_burst": (
+        "rst_n asserted mid-burst",
+        "The tx testbench at ff_cold (bench/records/reset_mid_burst.sp) asserts rst_n for good 320 ns into the run, "
+        "during the burst, delayed by a share of the carrier period in each run. The reset clears the sequencer at once, "
+        "rf_en falls and the driver's latch must still end the burst on a whole pulse. The last peak is the highest drain "
+        "voltage in the five periods after the last gate_cs pulse, against the steady peak of the 36 periods before rf_en falls. "
+        "A short pulse is narrower than 0.9 of a steady one at half height, and a partial pulse rises above a fifth of the "
+        "gate_cs swing without reaching half."),
+    "run_rf_en_sweep": (
+        "rf_en swept across the synchroniser's capturing edge",
+        "bench/records/rf_en_sweep.sp drives the macro without its sequencer, so the enables come from sources with the "
+        "sequencer's spacing and reach the analog blocks through the kit buffers as in the macro. rf_en is asserted for "
+        "10 ns (exactly 9 carrier periods), so both of its edges cross the capturing edge together. The offset moves rf_en "
+        "against a fixed carrier. The capturing edge is found first by bisection on the time of the first gate_cs pulse, "
+        "which moves by one period across it, and rf_en is then stepped by 5 ps over 100 ps around it at ff_cold."),
+    "run_vdig_collapse": (
+        "vdig collapse and late vdig",
+        "bench/records/vdig_fall.sp runs a burst at ff_cold and ramps vdig from 1.89 V to 0 V in 1 us, starting 300 ns "
+        "into the run, with vdd held at 1.1 V. bench/records/vdig_rise.sp holds vdd at 1.1 V and ramps vdig from 0 V to "
+        "1.89 V in 1 us, with wake asserted at 40 ns and the carrier from 500 ns. In both, clk, rst_n, wake and the "
+        "carrier are scaled with vdig, as logic on that supply would drive them. The sequencer model's bridges keep their "
+        "thresholds and output levels at vdig's nominal value, and the kit buffers after them run from the ramped vdig. "
+        "The device voltage is taken over every MOS of the macro for the whole run."),
+    "run_block_crossings": (
+        "Block testbenches at the crossings of the ranges",
+        "Each block's shortest testbench is run at four crossings that the specification's ranges allow but the corners "
+        "do not contain: slow process with vdd at 1.1 V and vdig at 1.89 V, and fast process with vdd at 0.9 V and "
+        "vdig at 1.71 V, each at 0 C and 70 C, with the passives on the other side of the transistors (resistors and "
+        "capacitors low with ss, high with ff). The bias is run by its own testbench, the driver by its own, the "
+        "sequencer and the sleep state by the sleep testbench, and the core and load by the tx testbench. The rows "
+        "named in the misses are the specification's, applied here outside their corners."),
+}
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def page(name, made, header, rows, misses, extra=""):
+    title, text = TEXT[name]
+    parts = [title, "=" * len(title), "", text, "",
+             f"Made by ``make {name}`` at revision ``{made}``. The figures are from the schematic, with the kit's models "
+             f"through ``signoff sim`` and the corners of bench/records/records.toml.", ""]
+    if extra:
+        parts += [extra, ""]
+    parts += [table(header, rows), ""]
+    if misses:
+        parts += ["Misses", "------", ""] + [f"* {miss}" for miss in misses] + [""]
+    else:
+        parts += ["Every run met the device voltage row, produced no runt pulse and, where it transmits, at least 7 dBm.", ""]
+    return "\n".join(parts)
+
+
+RECORDS = {
+    "run_rf_en_phases": (run_rf_en_phases, rf_en_phases),
+    "run_reset_mid_burst": (run_reset_mid_burst, reset_mid_burst),
+    "run_rf_en_sweep": (run_rf_en_sweep, rf_en_sweep),
+    "run_vdig_collapse": (run_vdig_collapse, vdig_collapse),
+    "run_block_crossings": (run_block_crossings, block_crossings),
+}
+
+
+def record(name):
+    made = revision()
+    runs, info = RECORDS[name][0]()
+    os.makedirs(STORE, exist_ok=True)
+    with open(os.path.join(STORE, f"{name}.json"), "w") as stored:
+        json.dump({"revision": made, "runs": runs, "info": info}, stored, indent=1)
+    return render(name)
+
+
+def render(name):
+    with open(os.path.join(STORE, f"{name}.json")) as stored:
+        kept = json.load(stored)
+    header, rows, misses, extra = RECORDS[name][1](kept["runs"], kept["info"])
+    os.makedirs(OUTPUT, exist_ok=True)
+    with open(os.path.join(OUTPUT, f"{name}.rst"), "w") as written:
+        written.write(page(name, kept["revision"], header, rows, misses, extra))
+    for miss in misses:
+        print(f"miss: {name}: {miss}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("records", nargs="+", choices=sorted(RECORDS))
+    parser.add_argument("--render", action="store_true", help="write the pages again from the stored results, simulating nothing")
+    args = parser.parse_args(argv)
+    for name in args.records:
+        if args.render:
+            render(name)
+        else:
+            record(name)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
