@@ -336,11 +336,44 @@ def record(name):
     return render(name)
 
 
+def draw_vdig_collapse(label):
+    """vdig, drain and gate_cs over both vdig runs, from the waveforms that the last runs left."""
+    sys.path.insert(0, ROOT)
+    from measure import rawfile
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), dpi=90, sharey=True)
+    for axis, bench, title in zip(axes, ("vdig_fall", "vdig_rise"), ("vdig falls during a burst", "vdig rises with vdd up")):
+        raw = os.path.join(ROOT, "build", "signoff", f"records.sim.{bench}", "spec", bench, "ff_cold", "tx.raw")
+        if not os.path.exists(raw):
+            return None
+        vectors = rawfile.read(raw)
+        time = vectors["time"] * 1e9
+        for name, shown in (("xdut.drain", "drain"), ("xdut.gate_cs", "gate_cs"), ("vdig", "vdig"), ("xdut.vcg", "vcg")):
+            axis.plot(time, vectors[name], label=shown, linewidth=0.6 if shown in ("drain", "gate_cs") else 1.2)
+        axis.set_title(title, fontsize=9)
+        axis.set_ylabel("voltage (V)")
+        axis.grid(True, alpha=0.3)
+    axes[0].legend(loc="upper right", fontsize=7, ncol=4)
+    axes[1].set_xlabel("time (ns)")
+    figure.suptitle(f"ff_cold, schematic, {label}", fontsize=8)
+    figure.tight_layout()
+    path = os.path.join(OUTPUT, "run_vdig_collapse.png")
+    figure.savefig(path)
+    return os.path.basename(path)
+
+
 def render(name):
     with open(os.path.join(STORE, f"{name}.json")) as stored:
         kept = json.load(stored)
     header, rows, misses, extra = RECORDS[name][1](kept["runs"], kept["info"])
     os.makedirs(OUTPUT, exist_ok=True)
+    if name == "run_vdig_collapse":
+        picture = draw_vdig_collapse(f"make {name} at {kept['revision']}")
+        if picture:
+            extra = f".. image:: {picture}\n   :alt: vdig, vcg, drain and gate_cs in both runs"
     with open(os.path.join(OUTPUT, f"{name}.rst"), "w") as written:
         written.write(page(name, kept["revision"], header, rows, misses, extra))
     for miss in misses:
