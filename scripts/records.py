@@ -177,9 +177,15 @@ def rf_en_sweep(runs, info):
         misses += common_misses(run, f"offset {offset} ps")
         if runt(run):
             misses.append(f"offset {offset} ps: runt pulse (shortest {value(run, 'shortest_pulse_ns')} ns)")
-    search = ", ".join(f"{run['at']['offset']} ps: {value(run, 'first_pulse_ns')} ns" for run in info["probes"])
+    search = ", ".join(f"{run['at']['offset']:g} ps: {value(run, 'first_pulse_ns')} ns" for run in info["probes"])
     extra = (f"The search put the capturing edge at an offset of {info['centre']} ps. First gate_cs pulse at each "
              f"offset of the search: {search}.")
+    counts = [run["figures"].get("pulses") for run in runs]
+    usual = max(set(counts), key=counts.count)
+    odd = [f"{run['at']['offset']:g} ps ({count:.0f})" for run, count in zip(runs, counts) if count != usual]
+    if odd:
+        extra += (f" Most steps give {usual:.0f} whole pulses. Where the rising and the falling edge of rf_en are captured "
+                  f"on different carrier periods the count differs by one: {', '.join(odd)}.")
     return header, rows, misses, extra
 
 
