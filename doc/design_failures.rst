@@ -18,6 +18,12 @@ Carrier rising early at the end of a burst
 Minimum low time
   A timer that arms the gating latch only after the carrier has been low for about 0.3 ns was tried against the early rise. Its RC and the gates after it were too slow at ss_cold, where the latch closed before the armed signal had risen, so every pulse was blocked and the output was lost. At ff_cold it blocked some normal pulses (9.4 dBm). It was taken out. A working version needs the arming path to settle well inside the 0.556 ns low phase at ss_cold with resistors high.
 
+Output node below vss
+  The first benches loaded the die node rf_out with 50 ohm directly, with no pad, protection or bond wire, and rf_out swung from -0.92 V (tt) and -1.02 V (ff_cold) to +1.37 V. A pad diode to vss would have conducted on every negative half-cycle. The pad now carries no diode. A 15 nH inductor from rf_out to vss in slomar_load is the ESD path and costs about 2 % of the output. The shunt capacitors were resized to 3.68 pF for the inductor, the 0.4 pF pad and the 1 nH bond wire, and the tx and stuck testbenches contain the pad, the bond wire and the 50 ohm board load, with the power read after the bond wire. ``signoff sim signoff/slomar.toml tx`` gives 10.45 dBm, 61.8 % and 51.1 % PAE at tt and 9.09 dBm, 58.1 % and 47.4 % at ss_hot (schematic).
+
+Match comments behind the sizes
+  The load's comments gave 35 ohm at the match and Lfeed at 2.5 times the load. With the 1.6 pF shunt capacitor of that time, 50 ohm became 41.5 - j18.8 ohm at rf_out, so Lfeed was 2.1 times the load. Every sizing comment in slomar_load is now worked out from the present sizes at 900 MHz with typical MIM capacitance.
+
 Driver
 ------
 
