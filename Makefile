@@ -4,28 +4,40 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
-.PHONY: all layout tx core test pytest signoff clean
+.PHONY: all layout extract tx core test pytest signoff clean
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice layout
 
 include rtl/seq.mk
 
+# the core as the benches simulate it, extracted from its layout
+# signoff/slomar.toml gives slomar_core a layout, so the save lists take its nets from here and never from the schematic.
+EXTRACTED_CORE := build/extracted/slomar_core.spice
+BLOCKS := $(filter-out circuit/slomar.spice circuit/slomar_core.spice,$(CIRCUITS))
+
+$(EXTRACTED_CORE): build/layout/slomar_core.gds signoff/slomar.toml
+	rm -f $@
+	$(SIGNOFF) extract signoff/slomar.toml slomar_core
+	test -s $@
+
 # every net on a MOS terminal of the macro, for the device voltage figure
-build/bench/tx_save.spice: $(CIRCUITS) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
+build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m measure.savelist circuit/slomar.spice $(filter-out circuit/slomar.spice,$(CIRCUITS)) bench/seq_cosim.spice $(KIT_CELLS) \
+	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(KIT_CELLS) \
 	  --cell slomar --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
 
 # every net on a MOS terminal of the core, for its own bench
-build/bench/core_save.spice: circuit/slomar_core.spice measure/netlist.py measure/savelist.py
+build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m measure.savelist circuit/slomar_core.spice --cell slomar_core --instance xdut --output $@ \
+	$(PYTHON) -m measure.savelist $(EXTRACTED_CORE) --cell slomar_core --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)'
 
 # the drawn core, from its script
 layout: build/layout/slomar_core.gds
+
+extract: $(EXTRACTED_CORE)
 
 build/layout/slomar_core.gds: layout/slomar_core.tcl
 	mkdir -p build

@@ -62,7 +62,7 @@ xdecap_vdig18 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdecap_vdig19 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * estimated wire loads
-cwire_drain drain vss 30f
+* the drain's own wiring is in the extracted core, so it has no estimate here
 cwire_rf_out rf_out vss 20f
 cwire_rf_in rf_in vss 20f
 cwire_vcg vcg vss 10f

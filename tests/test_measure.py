@@ -106,3 +106,24 @@ def test_missing_subcircuit_fails(tmp_path):
     deck.write_text("* broken\nxdut a b c absent_cell\n.end\n")
     with pytest.raises(netlist.NetlistError, match="no subcircuit absent_cell"):
         netlist.devices(str(deck), "xdut")
+
+
+def test_cell_defined_twice_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("* top\n.subckt top a vss\nxcell a vss cell\n.ends top\n")
+    cell = ".subckt cell a vss\nxn a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends cell\n"
+    schematic, extracted = tmp_path / "schematic.sp", tmp_path / "extracted.sp"
+    schematic.write_text("* schematic\n" + cell)
+    extracted.write_text("* extracted\n" + cell)
+    with pytest.raises(netlist.NetlistError, match="cell is defined in both"):
+        netlist.devices(str(top), "xdut", "top", [str(extracted), str(schematic)])
+
+
+def test_save_list_fails_without_the_extracted_core(tmp_path):
+    root = os.path.dirname(os.path.dirname(__file__))
+    done = subprocess.run([sys.executable, "-m", "measure.savelist", os.path.join(root, "circuit", "slomar.spice"),
+                           str(tmp_path / "slomar_core.spice"), "--cell", "slomar", "--output", str(tmp_path / "save.spice")],
+                          capture_output=True, text=True, cwd=root)
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr
+    assert not (tmp_path / "save.spice").exists()
