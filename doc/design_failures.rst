@@ -86,3 +86,9 @@ Bridge unknown band
 
 Time step too small in the tx bench
   With a 10 ps print step the tx run stopped at 51.875 ns with a time step too small at a dac_bridge output of the sequencer, and a small deck with the sequencer and three kit buffers failed in the same way. The cause was not found. With a 50 ps step, which ngspice also takes as the largest step, the run completes and the carrier edges still set the step during transmission.
+
+Core layout
+-----------
+
+Extracted core slows the tx bench
+  Magic extracts one device a finger, so the extracted core holds 303 MOS where the schematic has 22, and the amplifier's tx bench judges 479 MOS instead of 194. ``signoff sim signoff/slomar.toml tx --corner ff_hot --samples 0`` took 194 s of CPU on the extracted core (revision 21c3004) against 79 s on the schematic (revision 399ceec, ``--schematic``), over the plan's 2 minutes a run. A trial netlist with the parallel fingers merged into 25 devices, their junction areas and perimeters summed and every wiring capacitance kept, ran in 75 s and moved output power by 0.02 dB, drain efficiency by 0.22 points and the device voltage by 0.5 mV. It is not in, because the amplifier's configuration would simulate such a netlist without checking it against the schematic. No fix is made yet.

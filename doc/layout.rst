@@ -126,11 +126,11 @@ Pins
 Verification
 ------------
 
-``signoff run signoff/slomar_core.toml`` at revision 672ad4f gave zero DRC
-errors (the kit's KLayout deck and Magic's full rules, antenna rules not run),
-and LVS matched 22 merged devices and 6 ports. The drawn capacitors equal the
-schematic's (four 22.2 x 22.2 um units). The extraction is capacitance only,
-794.5 fF of wiring in all.
+``signoff run -j 3 signoff/slomar_core.toml`` at revision 21c3004 gave zero
+DRC errors (the kit's KLayout deck and Magic's full rules, antenna rules not
+run), and LVS matched 22 merged devices and 6 ports. The drawn capacitors
+equal the schematic's (four 22.2 x 22.2 um units). The extraction is
+capacitance only, 794.5 fF of wiring in all.
 
 .. list-table:: Largest wiring capacitances of the extracted core
    :header-rows: 1
@@ -157,8 +157,8 @@ The 86.8 fF from drain to gate_cg adds about 9 % to Cc.
 The core bench (bench/core.sp) drives the extracted core through the driver
 and the bias and loads it with slomar_load, the 0.4 pF pad, the 1 nH bond wire
 and 50 ohm for one 150 ns burst. The row core_device_voltage takes the highest
-|Vds|, |Vdg| or |Vgs| over every MOS of the core. The figures below are from
-the extracted core, from the same run.
+|Vds|, |Vdg| or |Vgs| over every MOS of the core, one device a finger (303 MOS).
+The figures below are from the extracted core, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -171,40 +171,41 @@ the extracted core, from the same run.
      - Highest on the switch (V)
    * - tt
      - 1.841
-     - 2.731
-     - 1.361
-     - 2.079
+     - 2.775
+     - 1.366
+     - 2.084
      - 1.796
    * - ss_hot
      - 1.768
-     - 2.490
-     - 1.218
-     - 1.971
-     - 1.703
+     - 2.556
+     - 1.229
+     - 1.976
+     - 1.699
    * - ss_cold
      - 1.760
-     - 2.540
-     - 1.188
-     - 1.979
+     - 2.618
+     - 1.198
+     - 1.987
      - 1.726
    * - ff_cold
      - 1.935
-     - 3.061
-     - 1.516
-     - 2.167
+     - 3.271
+     - 1.541
+     - 2.187
      - 1.887
    * - ff_hot
      - 1.931
-     - 2.991
-     - 1.530
-     - 2.151
+     - 3.188
+     - 1.550
+     - 2.172
      - 1.890
 
 The limit is 1.98 V and is met at every corner. At every corner the highest
-figure is the Vgs of the last-stage nfet, set by the overshoot of drive above
-vdig at the start of the burst. On the switch the highest figure is the Vgs
-of the common-source devices (gate_cs). The common-gate devices see at most
-1.60 V (Vds at ff_cold).
+figure is the Vgs of a last-stage nfet finger, set by the overshoot of drive
+above vdig at the start of the burst. On the switch the highest figure is the
+Vgs of the common-source devices (gate_cs). The common-gate devices see at most
+1.74 V (Vds at ff_cold). The drain peaks at the first pulses of the burst, with
+the load's match re-centred for the pad.
 
 Faults
 ------
@@ -212,4 +213,74 @@ Faults
 Two planted faults are run by the same configuration. fault_layout_via
 leaves out the via4 from Cc's top plate to the gate_cg bus and must fail LVS.
 fault_cc_open removes Cc from the schematic and the layout alike, which keeps
-LVS matched, and must fail core_device_voltage.
+LVS matched, and must fail core_device_voltage. Both were caught in the run
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Fault
+     - Caught by
+     - Result
+   * - fault_layout_via
+     - lvs
+     - 8 nets in the layout against 7 in the schematic, with Cc's top plate
+       on a net of its own
+   * - fault_cc_open
+     - core_device_voltage
+     - 2.031 to 2.661 V, over the limit at all five corners (highest at
+       ff_cold)
+
+In the amplifier
+----------------
+
+signoff/slomar.toml gives slomar_core its layout, so tx, stuck, sleep and
+every row of the amplifier simulate the extracted core in place of the
+schematic. ``make`` extracts it with ``signoff extract signoff/slomar.toml
+slomar_core`` into build/extracted/slomar_core.spice, and the save lists of the
+tx, stuck and core benches take the core's nets from that netlist. A missing
+extraction stops the build, and a subcircuit defined in two of the netlists
+that a save list reads is an error, so the schematic core can never stand in.
+The drain's estimated wire load is gone from circuit/slomar.spice, since the
+extracted core holds that wiring. The estimates on rf_out, rf_in, vcg and the
+enables are outside the core and stay.
+
+.. list-table:: tx at ff_hot, ``signoff sim signoff/slomar.toml tx --corner ff_hot --samples 0``
+   :header-rows: 1
+
+   * - Figure
+     - Schematic core
+     - Extracted core
+   * - Output power (dBm)
+     - 10.888
+     - 10.869
+   * - Drain efficiency (%)
+     - 60.79
+     - 62.75
+   * - PAE (%)
+     - 50.14
+     - 50.22
+   * - Supply power (mW)
+     - 24.39
+     - 24.24
+   * - Wake-up (ns)
+     - 97.78
+     - 97.78
+   * - stress_v (V)
+     - 2.011
+     - 2.011
+   * - MOS judged
+     - 194
+     - 479
+   * - CPU time of the run (s)
+     - 79
+     - 194
+
+The schematic column is from revision 399ceec with ``--schematic`` and the
+30 fF drain estimate that the schematic then carried. The extracted column is
+from revision 21c3004. At both, stress_v is the Vds of the driver's carrier
+gate (xdriver.xgate.xne), outside the core. In the extracted core the
+highest figure is 1.940 V, again the Vgs of a last-stage nfet finger. The run
+takes about 2.5 times the CPU time, because Magic extracts one device a
+finger.
