@@ -86,8 +86,8 @@ build/records/slomar_analog.spice: circuit/slomar.spice
 	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -q slomar_seq $@.tmp
 	mv $@.tmp $@
 
-build/records/analog_save.spice: build/records/slomar_analog.spice $(CIRCUITS) measure/netlist.py measure/savelist.py
-	$(PYTHON) -m measure.savelist $< $(filter-out circuit/slomar.spice,$(CIRCUITS)) $(KIT_CELLS) \
+build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) measure/netlist.py measure/savelist.py
+	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(KIT_CELLS) \
 	  --cell slomar_analog --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'

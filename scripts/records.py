@@ -312,7 +312,7 @@ def table(header, rows):
 def page(name, made, header, rows, misses, extra=""):
     title, text = TEXT[name]
     parts = [title, "=" * len(title), "", text, "",
-             f"Made by ``make {name}`` at revision ``{made}``. The figures are from the schematic, with the kit's models "
+             f"Made by ``make {name}`` at revision ``{made}``. The figures are from the extracted core and the other blocks' schematics, with the kit's models "
              f"through ``signoff sim`` and the corners of bench/records/records.toml.", ""]
     if extra:
         parts += [extra, ""]
@@ -364,7 +364,7 @@ def draw_vdig_collapse(label):
         axis.grid(True, alpha=0.3)
     axes[0].legend(loc="upper right", fontsize=7, ncol=4)
     axes[1].set_xlabel("time (ns)")
-    figure.suptitle(f"ff_cold, schematic, {label}", fontsize=8)
+    figure.suptitle(f"ff_cold, extracted core, {label}", fontsize=8)
     figure.tight_layout()
     path = os.path.join(OUTPUT, "run_vdig_collapse.png")
     figure.savefig(path)
