@@ -146,6 +146,7 @@ def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmi
     value, where, quantity, moment = device_voltage(vectors, devices)
     found["stress_v"] = value
     notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
+    notes.append(f"device voltage judged on {len(devices)} MOS under {under}")
     if not transmission:
         return found, notes
     try:
