@@ -284,3 +284,17 @@ gate (xdriver.xgate.xne), outside the core. In the extracted core the
 highest figure is 1.940 V, again the Vgs of a last-stage nfet finger. The run
 takes about 2.5 times the CPU time, because Magic extracts one device a
 finger.
+
+At tt on the extracted core (``signoff sim signoff/slomar.toml tx --corner tt
+--samples 0``, revision 6106945) tx gives 10.37 dBm, 62.8 % drain efficiency,
+50.4 % PAE, 21.5 mW from the supplies and 98.9 ns of wake-up. stress_v is
+1.927 V (Vds of the driver's enable stage xenable_ng), and 1.856 V in the
+core. That run also takes 195 s of CPU.
+
+With the carrier held high twice at ff_cold (``signoff sim
+signoff/slomar.toml stuck --corner ff_cold --samples 0``, revision 21c3004),
+stuck.stress_v is 1.968 V, again at the driver's carrier gate. The core's
+highest figure there is 1.947 V and the drain peaks at 3.39 V. The run takes
+183 s of CPU. The sleep bench at ff_hot (``signoff sim signoff/slomar.toml
+sleep --corner ff_hot --samples 0``, revision 9524823) gives 1.226 uA from
+vdd and vdig together, in 155 s of CPU.
