@@ -33,17 +33,18 @@ clean:
 	rm -rf build
 
 # recorded runs, each writing doc/records/NAME.rst
-# scripts/records.py calls signoff sim once per corner and point, so only one ngspice runs at a time.
+# scripts/records.py calls signoff sim once per corner and point, and runs JOBS of them side by side.
+JOBS ?= 1
 RECORDS := run_rf_en_sweep run_rf_en_phases run_reset_mid_burst run_vdig_collapse run_block_crossings
 RECORD_BUILD := all build/records/slomar_analog.spice build/records/analog_save.spice
 
 .PHONY: records $(RECORDS)
 
 records: $(RECORD_BUILD)
-	$(PYTHON) scripts/records.py $(RECORDS)
+	$(PYTHON) scripts/records.py --jobs $(JOBS) $(RECORDS)
 
 $(RECORDS): $(RECORD_BUILD)
-	$(PYTHON) scripts/records.py $@
+	$(PYTHON) scripts/records.py --jobs $(JOBS) $@
 
 # the macro without its sequencer, for the decks that time rf_en against the carrier themselves
 build/records/slomar_analog.spice: circuit/slomar.spice

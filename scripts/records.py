@@ -1,11 +1,15 @@
-"""Recorded runs outside CI. Each record runs its benches through signoff sim, one at a time, and writes doc/records/NAME.rst."""
+"""Recorded runs outside CI. Each record runs its benches through signoff sim and writes doc/records/NAME.rst."""
 
 import argparse
+import concurrent.futures
+import glob
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "bench/records/records.toml"
@@ -17,8 +21,30 @@ DEVICE_LIMIT = 1.98
 POWER_LIMIT = 7.0
 WHOLE = 0.9
 
-PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf)$")
+# margin over a bench's own time-out before the whole signoff call is stopped
+SPARE_SECONDS = 300
+
+PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 NOTE = re.compile(r"^\s*note:\s*(.*)$")
+
+# figures that every run of a bench must print, so that a missing one is a failure and not a blank cell
+NEEDED = {
+    "rf_en_phases": ("stress_v", "pout_dbm", "drain_first_v", "drain_steady_v", "drain_last_v", "first_to_steady",
+                     "last_to_steady", "first_width_ratio", "last_width_ratio"),
+    "reset_mid_burst": ("stress_v", "drain_steady_v", "drain_last_v", "last_to_steady", "last_width_ratio",
+                        "short_pulses", "partial_pulses"),
+    "rf_en_sweep": ("stress_v", "first_pulse_ns", "pulses", "shortest_pulse_ns", "longest_pulse_ns", "short_pulses",
+                    "partial_pulses"),
+    "vdig_fall": ("stress_v", "pulses", "short_pulses", "partial_pulses"),
+    "vdig_rise": ("stress_v", "pulses", "partial_pulses"),
+    "bias": ("settle_ns",),
+    "driver": (),
+    "sleep": ("idd_ua",),
+    "tx": ("pout_dbm", "drain_eff_pct", "pae_pct", "stress_v", "wake_ns"),
+}
+
+POOL = None
 
 
 class RunError(Exception):
@@ -26,49 +52,98 @@ class RunError(Exception):
 
 
 def revision():
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return described.stdout.strip() or "unknown"
+    """HEAD, marked dirty only for changes outside doc/records, so that one record written by a rerun does not mark the next."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/records"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return (head or "unknown") + ("-dirty" if changed else "")
 
 
-def simulate(bench, corner, at=None):
-    """Figures and notes of one signoff sim call, one corner and one point, so only one ngspice runs."""
-    command = [SIGNOFF, "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
-    if at:
-        command += ["--at", ",".join(f"{name}={value}" for name, value in at.items())]
+def bench_minutes():
+    with open(os.path.join(ROOT, CONFIG), "rb") as stream:
+        return {entry["name"]: entry.get("minutes", 10) for entry in tomllib.load(stream)["bench"]}
+
+
+def folder_of(record_name, bench, corner, at, stage=""):
+    words = [stage, bench, corner] + [f"{name}_{value:g}" for name, value in at.items()]
+    return os.path.join(STORE, record_name, ".".join(word for word in words if word))
+
+
+def call(command, seconds):
+    """signoff sim in its own process group, so that a time-out stops its ngspice too."""
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=seconds)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGTERM)
+        try:
+            output, _ = process.communicate(timeout=30)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            output, _ = process.communicate()
+        raise RunError(f"timed out after {seconds} s") from None
+    return process.returncode, output
+
+
+def simulate(point):
+    """Figures and notes of one signoff sim call at one corner and point, in the point's own run folder."""
+    bench, corner, at, folder = point["bench"], point["corner"], point["at"], point["folder"]
+    command = [SIGNOFF, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", os.path.relpath(folder, ROOT)]
+    for name, number in at.items():
+        command += ["--at", f"{name}={number}"]
     print("+ " + " ".join(command), flush=True)
-    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    output = finished.stdout + finished.stderr
-    figures = {}
+    os.makedirs(os.path.dirname(folder), exist_ok=True)
+    code, output = call(command, 60 * bench_minutes()[bench] + SPARE_SECONDS)
+    figures, blank, reason = {}, [], None
     for line in output.splitlines():
         if not line.startswith(f"{bench} ") or ": " not in line:
             continue
-        pairs = [PAIR.match(item.strip()) for item in line.rsplit(": ", 1)[1].split(",")]
-        if pairs and all(pairs):
-            figures.update((pair.group(1), float(pair.group(2))) for pair in pairs)
+        summary = line.split(": ", 1)[1]
+        pairs = [PAIR.match(item.strip()) for item in summary.split(", ")]
+        if pairs and all(pairs) and all(NUMBER.match(pair.group(2)) or pair.group(2) == "none" for pair in pairs):
+            figures.update((pair.group(1), float(pair.group(2))) for pair in pairs if NUMBER.match(pair.group(2)))
+            blank += [pair.group(1) for pair in pairs if not NUMBER.match(pair.group(2))]
+        else:
+            reason = summary
     notes = []
-    for folder, _, files in os.walk(os.path.join(ROOT, "build", "signoff", f"records.sim.{bench}")):
-        for log_name in ("post.log", "run.log"):
-            if log_name in files:
-                with open(os.path.join(folder, log_name), errors="replace") as log:
-                    notes += [found.group(1).strip() for found in map(NOTE.match, log) if found]
-    if finished.returncode != 0 or not figures:
-        tail = "\n".join(output.splitlines()[-15:])
-        raise RunError(f"signoff sim {bench} at {corner} {at or ''} failed (exit {finished.returncode}):\n{tail}")
-    return {"bench": bench, "corner": corner, "at": at or {}, "figures": figures, "notes": notes}
+    for log_path in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "*.log"))):
+        with open(log_path, errors="replace") as log:
+            notes += [found.group(1).strip() for found in map(NOTE.match, log) if found]
+    missing = blank + [name for name in NEEDED[bench] if name not in figures and name not in blank]
+    if code != 0 or not figures or missing or reason:
+        if reason is None:
+            reason = f"no figure {', '.join(missing)}" if figures else (output.strip().splitlines() or ["no output"])[-1]
+        raise RunError(f"exit {code}, {reason}")
+    return figures, notes
 
 
-def attempt(bench, corner, at=None):
+def attempt(point):
     """A failed run is kept as a row of the record, not dropped."""
+    run = {"bench": point["bench"], "corner": point["corner"], "at": point["at"],
+           "folder": os.path.relpath(point["folder"], ROOT), "figures": {}, "notes": []}
     try:
-        return simulate(bench, corner, at)
-    except RunError as error:
-        print(error, file=sys.stderr, flush=True)
-        return {"bench": bench, "corner": corner, "at": at or {}, "figures": {}, "notes": [], "error": str(error).splitlines()[0]}
+        run["figures"], run["notes"] = simulate(point)
+    except (RunError, OSError) as error:
+        message = f"{point['bench']} at {point['corner']} {point['at'] or ''}: {error}"
+        print("failed: " + message, file=sys.stderr, flush=True)
+        run["error"] = str(error).replace("\n", " ")
+    return run
+
+
+def run_points(record_name, points, stage=""):
+    """Independent runs side by side, each in its own folder, gathered in the order given."""
+    prepared = [{"bench": bench, "corner": corner, "at": at or {},
+                 "folder": folder_of(record_name, bench, corner, at or {}, stage)} for bench, corner, at in points]
+    return list(POOL.map(attempt, prepared))
 
 
 def value(run, name, digits=3):
     found = run["figures"].get(name)
-    return "-" if found is None else f"{found:.{digits}f}"
+    if found is None:
+        return "failed" if "error" in run else "-"
+    return f"{found:.{digits}f}"
 
 
 def stress_miss(run):
@@ -93,7 +168,7 @@ def worst_device(run):
 # records
 
 def run_rf_en_phases():
-    return [attempt("rf_en_phases", "ff_cold", {"phase": phase}) for phase in (0, 0.25, 0.5, 0.75)], {}
+    return run_points("run_rf_en_phases", [("rf_en_phases", "ff_cold", {"phase": phase}) for phase in (0, 0.25, 0.5, 0.75)]), {}
 
 
 def rf_en_phases(runs, info):
@@ -115,7 +190,7 @@ def rf_en_phases(runs, info):
 
 
 def run_reset_mid_burst():
-    return [attempt("reset_mid_burst", "ff_cold", {"phase": phase}) for phase in (0, 0.2, 0.4, 0.6, 0.8)], {}
+    return run_points("run_reset_mid_burst", [("reset_mid_burst", "ff_cold", {"phase": phase}) for phase in (0, 0.2, 0.4, 0.6, 0.8)]), {}
 
 
 def reset_mid_burst(runs, info):
@@ -133,10 +208,10 @@ def reset_mid_burst(runs, info):
     return header, rows, misses, ""
 
 
-def first_pulse(offset, runs):
-    run = attempt("rf_en_sweep", "ff_cold", {"offset": offset})
-    runs.append(run)
-    return run["figures"].get("first_pulse_ns")
+def first_pulses(offsets, runs):
+    found = run_points("run_rf_en_sweep", [("rf_en_sweep", "ff_cold", {"offset": offset}) for offset in offsets], "search")
+    runs += found
+    return [run["figures"].get("first_pulse_ns") for run in found]
 
 
 def run_rf_en_sweep():
@@ -144,13 +219,13 @@ def run_rf_en_sweep():
     period_ps = 1e12 / 900e6
     probes = []
     low, high = 0.0, round(period_ps)
-    first_low, first_high = first_pulse(low, probes), first_pulse(high, probes)
+    first_low, first_high = first_pulses([low, high], probes)
     if first_low is None or first_high is None or abs(first_high - first_low) < 0.5 * period_ps * 1e-3:
         centre = None
     else:
         while high - low > 20:
             middle = round((low + high) / 2)
-            found = first_pulse(middle, probes)
+            found, = first_pulses([middle], probes)
             if found is None:
                 break
             if abs(found - first_low) < 0.5 * period_ps * 1e-3:
@@ -158,11 +233,12 @@ def run_rf_en_sweep():
             else:
                 high = middle
         centre = round((low + high) / 2)
-    if centre is None:
+    found = centre is not None
+    if not found:
         centre = round(period_ps / 2)
     steps = [centre - 50 + 5 * index for index in range(21)]
-    runs = [attempt("rf_en_sweep", "ff_cold", {"offset": offset}) for offset in steps]
-    return runs, {"centre": centre, "probes": probes}
+    runs = run_points("run_rf_en_sweep", [("rf_en_sweep", "ff_cold", {"offset": offset}) for offset in steps], "step")
+    return runs, {"centre": centre, "found": found, "probes": probes}
 
 
 def rf_en_sweep(runs, info):
@@ -177,12 +253,20 @@ def rf_en_sweep(runs, info):
         misses += common_misses(run, f"offset {offset} ps")
         if runt(run):
             misses.append(f"offset {offset} ps: runt pulse (shortest {value(run, 'shortest_pulse_ns')} ns)")
+    for run in info["probes"]:
+        if "error" in run:
+            misses.append(f"search at offset {run['at']['offset']:g} ps: {run['error']}")
     search = ", ".join(f"{run['at']['offset']:g} ps: {value(run, 'first_pulse_ns')} ns" for run in info["probes"])
-    extra = (f"The search put the capturing edge at an offset of {info['centre']} ps. First gate_cs pulse at each "
-             f"offset of the search: {search}.")
-    counts = [run["figures"].get("pulses") for run in runs]
-    usual = max(set(counts), key=counts.count)
-    odd = [f"{run['at']['offset']:g} ps ({count:.0f})" for run, count in zip(runs, counts) if count != usual]
+    if info["found"]:
+        extra = f"The search put the capturing edge at an offset of {info['centre']} ps."
+    else:
+        extra = (f"The search found no offset at which the first pulse moves by a period, so the steps are centred on "
+                 f"{info['centre']} ps, half a period.")
+    extra += f" First gate_cs pulse at each offset of the search: {search}."
+    counts = [run["figures"].get("pulses") for run in runs if "pulses" in run["figures"]]
+    usual = max(set(counts), key=counts.count) if counts else None
+    odd = [f"{run['at']['offset']:g} ps ({run['figures']['pulses']:.0f})" for run in runs
+           if "pulses" in run["figures"] and run["figures"]["pulses"] != usual]
     if odd:
         extra += (f" Most steps give {usual:.0f} whole pulses. Where the rising and the falling edge of rf_en are captured "
                   f"on different carrier periods the count differs by one: {', '.join(odd)}.")
@@ -190,7 +274,7 @@ def rf_en_sweep(runs, info):
 
 
 def run_vdig_collapse():
-    return [attempt("vdig_fall", "ff_cold"), attempt("vdig_rise", "ff_cold")], {}
+    return run_points("run_vdig_collapse", [("vdig_fall", "ff_cold", None), ("vdig_rise", "ff_cold", None)]), {}
 
 
 def vdig_collapse(runs, info):
@@ -218,7 +302,7 @@ CROSSING_ROWS = {
 
 
 def run_block_crossings():
-    return [attempt(bench, corner) for bench in ("bias", "driver", "sleep", "tx") for corner in CROSSINGS], {}
+    return run_points("run_block_crossings", [(bench, corner, None) for bench in ("bias", "driver", "sleep", "tx") for corner in CROSSINGS]), {}
 
 
 def block_crossings(runs, info):
@@ -342,8 +426,12 @@ def record(name):
     return render(name)
 
 
-def draw_vdig_collapse(label):
-    """vdig, drain and gate_cs over both vdig runs, from the waveforms that the last runs left."""
+def failed(kept):
+    return [run for run in kept["runs"] + kept["info"].get("probes", []) if "error" in run]
+
+
+def draw_vdig_collapse(runs, label):
+    """vdig, vcg, drain and gate_cs of both vdig runs, from the waveforms in their run folders; the runs without one are returned."""
     sys.path.insert(0, ROOT)
     from measure import rawfile
     import matplotlib
@@ -351,53 +439,64 @@ def draw_vdig_collapse(label):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), dpi=90, sharey=True)
-    for axis, bench, title in zip(axes, ("vdig_fall", "vdig_rise"), ("vdig falls during a burst", "vdig rises with vdd up")):
-        raw = os.path.join(ROOT, "build", "signoff", f"records.sim.{bench}", "spec", bench, "ff_cold", "tx.raw")
-        if not os.path.exists(raw):
-            return None
-        vectors = rawfile.read(raw)
-        time = vectors["time"] * 1e9
-        for name, shown in (("xdut.drain", "drain"), ("xdut.gate_cs", "gate_cs"), ("vdig", "vdig"), ("xdut.vcg", "vcg")):
-            axis.plot(time, vectors[name], label=shown, linewidth=0.6 if shown in ("drain", "gate_cs") else 1.2)
+    lost = []
+    for axis, run, title in zip(axes, runs, ("vdig falls during a burst", "vdig rises with vdd up")):
         axis.set_title(title, fontsize=9)
         axis.set_ylabel("voltage (V)")
         axis.grid(True, alpha=0.3)
-    axes[0].legend(loc="upper right", fontsize=7, ncol=4)
+        found = sorted(glob.glob(os.path.join(ROOT, run["folder"], "spec", run["bench"], "*", "tx.raw")))
+        if len(found) != 1:
+            lost.append(run)
+            continue
+        vectors = rawfile.read(found[0])
+        time = vectors["time"] * 1e9
+        for name, shown in (("xdut.drain", "drain"), ("xdut.gate_cs", "gate_cs"), ("vdig", "vdig"), ("xdut.vcg", "vcg")):
+            axis.plot(time, vectors[name], label=shown, linewidth=0.6 if shown in ("drain", "gate_cs") else 1.2)
+        axis.legend(loc="upper right", fontsize=7, ncol=4)
     axes[1].set_xlabel("time (ns)")
     figure.suptitle(f"ff_cold, schematic, {label}", fontsize=8)
     figure.tight_layout()
     path = os.path.join(OUTPUT, "run_vdig_collapse.png")
     figure.savefig(path)
-    return os.path.basename(path)
+    return os.path.basename(path), lost
 
 
 def render(name):
+    """Write the page from the stored results. Exit status 1 when a run failed or its waveform is gone, after the page is written."""
     with open(os.path.join(STORE, f"{name}.json")) as stored:
         kept = json.load(stored)
     header, rows, misses, extra = RECORDS[name][1](kept["runs"], kept["info"])
+    broken = failed(kept)
     os.makedirs(OUTPUT, exist_ok=True)
     if name == "run_vdig_collapse":
-        picture = draw_vdig_collapse(f"make {name} at {kept['revision']}")
-        if picture:
-            extra = f".. image:: {picture}\n   :alt: vdig, vcg, drain and gate_cs in both runs"
+        picture, lost = draw_vdig_collapse(kept["runs"], f"make {name} at {kept['revision']}")
+        extra = f".. image:: {picture}\n   :alt: vdig, vcg, drain and gate_cs in both runs"
+        misses += [f"{run['bench']}: no waveform in {run['folder']}" for run in lost if run not in broken]
+        broken += [run for run in lost if run not in broken]
     with open(os.path.join(OUTPUT, f"{name}.rst"), "w") as written:
         written.write(page(name, kept["revision"], header, rows, misses, extra))
     for miss in misses:
         print(f"miss: {name}: {miss}")
+    if broken:
+        print(f"records: {name}: {len(broken)} run(s) failed, see the misses of doc/records/{name}.rst", file=sys.stderr)
+        return 1
     return 0
 
 
 def main(argv=None):
+    global POOL
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("records", nargs="+", choices=sorted(RECORDS))
+    parser.add_argument("--jobs", type=int, default=1, help="runs side by side, each one ngspice (default 1)")
     parser.add_argument("--render", action="store_true", help="write the pages again from the stored results, simulating nothing")
     args = parser.parse_args(argv)
-    for name in args.records:
-        if args.render:
-            render(name)
-        else:
-            record(name)
-    return 0
+    if args.jobs < 1:
+        parser.error("--jobs takes 1 or more")
+    status = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as POOL:
+        for name in args.records:
+            status |= render(name) if args.render else record(name)
+    return status
 
 
 if __name__ == "__main__":
