@@ -8,7 +8,7 @@ Slomar stuck bench: the tx run with the carrier held high for 10 ns mid-burst an
 .include seq_cosim.spice
 .include ../build/bench/tx_save.spice
 
-.param vdd=1.0 vdig=1.8
+.param vdd=1.0 vdig=1.8 pad_cap=0.4p
 .param f0=900e6 tclk=31.25n
 .param twake=40n tcarrier=150n tsleep=380n tstop=580n
 .param thold_mid=300n thold_end=443n
@@ -44,7 +44,7 @@ xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
 
 * output pad, bond wire and the board's 50 ohm
 * the pad's own capacitance is an estimate, 0.4 pF to the substrate
-cpad rf_out 0 0.4p
+cpad rf_out 0 {pad_cap}
 lbond_out rf_out bond_out 1n
 rbond_out bond_out rf_load 0.1
 rload rf_load 0 50
