@@ -26,6 +26,8 @@ SPARE_SECONDS = 300
 
 PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+# a figure printed more than once with different values comes as least..greatest
+SPAN = re.compile(r"^(\S+?)\.\.(\S+)$")
 NOTE = re.compile(r"^\s*note:\s*(.*)$")
 
 # figures that every run of a bench must print, so that a missing one is a failure and not a blank cell
@@ -96,17 +98,27 @@ def simulate(point):
     print("+ " + " ".join(command), flush=True)
     os.makedirs(os.path.dirname(folder), exist_ok=True)
     code, output = call(command, 60 * bench_minutes()[bench] + SPARE_SECONDS)
-    figures, blank, reason = {}, [], None
+    figures, spans, blank, reason = {}, {}, [], None
     for line in output.splitlines():
         if not line.startswith(f"{bench} ") or ": " not in line:
             continue
         summary = line.split(": ", 1)[1]
         pairs = [PAIR.match(item.strip()) for item in summary.split(", ")]
-        if pairs and all(pairs) and all(NUMBER.match(pair.group(2)) or pair.group(2) == "none" for pair in pairs):
-            figures.update((pair.group(1), float(pair.group(2))) for pair in pairs if NUMBER.match(pair.group(2)))
-            blank += [pair.group(1) for pair in pairs if not NUMBER.match(pair.group(2))]
-        else:
+        if not (pairs and all(pairs)):
             reason = summary
+            continue
+        for pair in pairs:
+            name, word = pair.groups()
+            span = SPAN.match(word)
+            if NUMBER.match(word):
+                figures[name] = float(word)
+            elif span and NUMBER.match(span.group(1)) and NUMBER.match(span.group(2)):
+                spans[name] = [float(span.group(1)), float(span.group(2))]
+                figures[name] = spans[name][1]
+            elif word == "none":
+                blank.append(name)
+            else:
+                reason = summary
     notes = []
     for log_path in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "*.log"))):
         with open(log_path, errors="replace") as log:
@@ -116,15 +128,15 @@ def simulate(point):
         if reason is None:
             reason = f"no figure {', '.join(missing)}" if figures else (output.strip().splitlines() or ["no output"])[-1]
         raise RunError(f"exit {code}, {reason}")
-    return figures, notes
+    return figures, spans, notes
 
 
 def attempt(point):
     """A failed run is kept as a row of the record, not dropped."""
     run = {"bench": point["bench"], "corner": point["corner"], "at": point["at"],
-           "folder": os.path.relpath(point["folder"], ROOT), "figures": {}, "notes": []}
+           "folder": os.path.relpath(point["folder"], ROOT), "figures": {}, "spans": {}, "notes": []}
     try:
-        run["figures"], run["notes"] = simulate(point)
+        run["figures"], run["spans"], run["notes"] = simulate(point)
     except (RunError, OSError) as error:
         message = f"{point['bench']} at {point['corner']} {point['at'] or ''}: {error}"
         print("failed: " + message, file=sys.stderr, flush=True)
@@ -143,7 +155,15 @@ def value(run, name, digits=3):
     found = run["figures"].get(name)
     if found is None:
         return "failed" if "error" in run else "-"
+    if name in run.get("spans", {}):
+        least, greatest = run["spans"][name]
+        return f"{least:.{digits}f}..{greatest:.{digits}f}"
     return f"{found:.{digits}f}"
+
+
+def least(run, name):
+    """The lower end of a figure printed more than once, for a bound from below; the greatest is kept in figures."""
+    return run.get("spans", {}).get(name, [run["figures"].get(name)])[0]
 
 
 def stress_miss(run):
@@ -294,7 +314,7 @@ CROSSINGS = ("ss_cold_cross", "ss_hot_cross", "ff_cold_cross", "ff_hot_cross")
 # figure, bound, kind of bound, what it is held to
 CROSSING_ROWS = {
     "bias": [("settle_ns", 200, "max", "bias_startup")],
-    "driver": [],
+    "driver": [("stress_v", DEVICE_LIMIT, "max", "device_voltage")],
     "sleep": [("idd_ua", 5, "max", "sleep_current")],
     "tx": [("pout_dbm", 7, "min", "pout"), ("drain_eff_pct", 35, "min", "drain_efficiency"), ("pae_pct", 25, "min", "pae"),
            ("stress_v", DEVICE_LIMIT, "max", "device_voltage"), ("wake_ns", 200, "max", "wakeup")],
@@ -320,7 +340,7 @@ def block_crossings(runs, info):
                 rows.append([bench, "run"] + ["failed" if other is run else "" for other in mine])
                 misses.append(f"{bench} at {run['corner']}: {run['error']}")
             for figure, bound, kind, row in CROSSING_ROWS[bench]:
-                found = run["figures"].get(figure)
+                found = least(run, figure) if kind == "min" else run["figures"].get(figure)
                 if found is None:
                     continue
                 if (kind == "max" and found > bound) or (kind == "min" and found < bound):
@@ -334,7 +354,7 @@ def common_misses(run, label):
         misses.append(f"{label}: {run['error']}")
     if stress_miss(run):
         misses.append(f"{label}: device voltage {run['figures']['stress_v']:.3f} V ({worst_device(run)})")
-    power = run["figures"].get("pout_dbm")
+    power = least(run, "pout_dbm")
     if power is not None and power < POWER_LIMIT:
         misses.append(f"{label}: output power {power:.2f} dBm")
     return misses
@@ -430,10 +450,51 @@ def failed(kept):
     return [run for run in kept["runs"] + kept["info"].get("probes", []) if "error" in run]
 
 
-def draw_vdig_collapse(runs, label):
-    """vdig, vcg, drain and gate_cs of both vdig runs, from the waveforms in their run folders; the runs without one are returned."""
+def waveform(run):
+    found = sorted(glob.glob(os.path.join(ROOT, run["folder"], "spec", run["bench"], "*", "tx.raw")))
+    if len(found) != 1:
+        return None
     sys.path.insert(0, ROOT)
     from measure import rawfile
+    return rawfile.read(found[0])
+
+
+def supply_edges(runs, swing=1.89):
+    """Where the pulses of each vdig run begin to narrow and where they stop, with vdig and vcg there."""
+    sys.path.insert(0, ROOT)
+    from measure.burst import WHOLE, edges
+    import numpy as np
+
+    header = ["case", "first pulse (ns)", "vdig (V)", "first short pulse (ns)", "vdig (V)", "vcg (V)",
+              "last pulse (ns)", "vdig (V)", "vcg (V)", "drain after it (V)"]
+    rows = []
+    for run, label in zip(runs, ("vdig falls during a burst", "vdig rises with vdd up")):
+        vectors = waveform(run)
+        if vectors is None:
+            rows.append([label] + ["-"] * (len(header) - 1))
+            continue
+        time, vdig, vcg, drain = vectors["time"], vectors["vdig"], vectors["xdut.vcg"], vectors["xdut.drain"]
+        rises, falls = edges(time, vectors["xdut.gate_cs"], 0.5, swing)
+        if not len(rises):
+            rows.append([label, "none"] + ["-"] * (len(header) - 2))
+            continue
+        widths = falls - rises
+        steady = float(np.median(widths))
+        short = np.nonzero(widths < WHOLE * steady)[0]
+
+        def at(moment, values):
+            return f"{float(np.interp(moment, time, values)):.2f}"
+
+        row = [label, f"{rises[0] * 1e9:.1f}", at(rises[0], vdig)]
+        row += [f"{rises[short[0]] * 1e9:.1f}", at(rises[short[0]], vdig), at(rises[short[0]], vcg)] if len(short) else ["none", "-", "-"]
+        after = time >= falls[-1]
+        row += [f"{rises[-1] * 1e9:.1f}", at(rises[-1], vdig), at(rises[-1], vcg), f"{float(drain[after].max()):.3f}"]
+        rows.append(row)
+    return table(header, rows)
+
+
+def draw_vdig_collapse(runs, label):
+    """vdig, vcg, drain and gate_cs of both vdig runs, from the waveforms in their run folders; the runs without one are returned."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -444,11 +505,10 @@ def draw_vdig_collapse(runs, label):
         axis.set_title(title, fontsize=9)
         axis.set_ylabel("voltage (V)")
         axis.grid(True, alpha=0.3)
-        found = sorted(glob.glob(os.path.join(ROOT, run["folder"], "spec", run["bench"], "*", "tx.raw")))
-        if len(found) != 1:
+        vectors = waveform(run)
+        if vectors is None:
             lost.append(run)
             continue
-        vectors = rawfile.read(found[0])
         time = vectors["time"] * 1e9
         for name, shown in (("xdut.drain", "drain"), ("xdut.gate_cs", "gate_cs"), ("vdig", "vdig"), ("xdut.vcg", "vcg")):
             axis.plot(time, vectors[name], label=shown, linewidth=0.6 if shown in ("drain", "gate_cs") else 1.2)
@@ -470,7 +530,10 @@ def render(name):
     os.makedirs(OUTPUT, exist_ok=True)
     if name == "run_vdig_collapse":
         picture, lost = draw_vdig_collapse(kept["runs"], f"make {name} at {kept['revision']}")
-        extra = f".. image:: {picture}\n   :alt: vdig, vcg, drain and gate_cs in both runs"
+        extra = (f".. image:: {picture}\n   :alt: vdig, vcg, drain and gate_cs in both runs\n\n"
+                 f"Pulses are counted at half of vdig's top (1.89 V), and a short pulse is narrower than "
+                 f"{WHOLE} of the median pulse of its run. The drain column is its highest value after the "
+                 f"last pulse.\n\n" + supply_edges(kept["runs"]))
         misses += [f"{run['bench']}: no waveform in {run['folder']}" for run in lost if run not in broken]
         broken += [run for run in lost if run not in broken]
     with open(os.path.join(OUTPUT, f"{name}.rst"), "w") as written:
