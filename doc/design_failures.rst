@@ -86,3 +86,18 @@ Bridge unknown band
 
 Time step too small in the tx bench
   With a 10 ps print step the tx run stopped at 51.875 ns with a time step too small at a dac_bridge output of the sequencer, and a small deck with the sequencer and three kit buffers failed in the same way. The cause was not found. With a 50 ps step, which ngspice also takes as the largest step, the run completes and the carrier edges still set the step during transmission.
+
+Recorded runs
+-------------
+
+Figures printed twice read as a failed run
+  The records script took a figure that a bench prints more than once, which ``signoff sim`` gives as a span (``vcg_v=1.5471..1.5471``), for an unreadable line. Every bias and driver run of the crossings was then kept as failed with its figures lost. A span is now read as its two ends. The greatest is held to upper bounds and the least to lower bounds, and the table shows both.
+
+Synchroniser output kicked below vss
+  In the rf_en sweep at ff_cold every step gives 2.001 to 2.017 V, as Vds of the pfet of the first output inverter of a synchroniser flop (xsync1 or xsync2, xout1.xp). Its output q_b carries only the second inverter's gate, so the fast slave_b edge couples through the inverter's own gate-drain capacitance and kicks q_b 0.12 V below vss and 0.04 V above vdig. The tx testbench at the same corner gives 1.968 V. A load on q_b, as on the flops' storage nodes, would hold the kick down. No fix is made yet.
+
+Device voltage at slow process with vdd 1.1 V and vdig 1.89 V
+  The crossings of slow process with the supplies at their tops and the passives low give 2.003 V (0 C) and 2.033 V (70 C) in the tx testbench, as Vds of the upper nfet of the driver's carrier gate (xgate.xne), and 2.006 V and 2.033 V in the driver's own testbench. The fast crossings (vdd 0.9 V, vdig 1.71 V, passives high) give 1.81 V and 1.80 V. These crossings lie inside the specification's ranges but outside the corners, so no row of the sign-off sees them. No fix is made yet.
+
+Carrier not blocked while vdig collapses
+  With vdig falling from 1.89 V to 0 in 1 us during a burst at ff_cold, gate_cs pulses become narrower than 0.9 of a steady one from 648 ns (vdig 1.23 V, vcg 1.06 V), and the last pulse starts at 782 ns (vdig 0.98 V, vcg 0.88 V). 62 short and 50 partial pulses reach the switch. Bias-good was meant to block the carrier once vcg falls below about 1.2 V, but its load is a long pfet on vdig whose current falls with vdig, so its trip point on vcg falls too. The device voltage stays at 1.968 V, set before the fall, and the drain reaches 2.51 V after the last pulse. No fix is made yet.
