@@ -21,17 +21,18 @@ rst_n   input     vdig              asynchronous reset, active low, released on 
 wake    input     vdig              transmit request, level
 ready   output    vdig              high while the carrier is let through
 rf_in   input     vdig              900 MHz carrier, rail to rail, 50 % duty
-rf_out  output    -1.02 to +1.37 V  pad, bond wire and the 50 ohm antenna line
+rf_out  output    -1.14 to +1.30 V  pad, bond wire and the 50 ohm antenna line
 ======= ========= ================= ===================================================
 
 Output pad
 ----------
 
-rf_out swings about 1 V below vss in every carrier period. The tx testbench
-shows -0.92 V at tt and -1.02 V at ff_cold at the die node, and +1.37 V at
-the top. A pad diode to vss would conduct on each negative half-cycle, clip
-the output and inject substrate current, so the rf_out pad must be an analog
-pad with no diode or clamp to vss or to a supply.
+rf_out swings about 1 V below vss in every carrier period. With the pad, its
+inductor and the bond wire in the tx testbench, the die node reaches -0.99 V
+at tt and -1.14 V at ff_cold, and +1.30 V at the top. A pad diode to vss
+would conduct on each negative half-cycle, clip the output and inject
+substrate current, so the rf_out pad must be an analog pad with no diode or
+clamp to vss or to a supply.
 
 The ESD path is a 15 nH inductor from rf_out to vss, inside slomar_load (lesd,
 with its Q of 30 as 2.83 ohm in series). It holds rf_out at vss for dc and for
@@ -50,7 +51,7 @@ bench/stuck.sp.
 ============================ =====================================
 Element                      Value in the testbenches
 ============================ =====================================
-pad capacitance to substrate 0.4 pF (estimate)
+pad capacitance to substrate 0.4 pF (estimate), 0.3 to 0.5 pF run
 bond wire of rf_out          1 nH with 0.1 ohm
 board                        50 ohm to vss, no dc bias
 ============================ =====================================
@@ -58,6 +59,23 @@ board                        50 ohm to vss, no dc bias
 With these the board's 50 ohm becomes 41.1 - j18.8 ohm at rf_out, and the
 drain sees 44.3 + j30.2 ohm through the series branch (900 MHz, typical MIM).
 Output power is taken at the 50 ohm load, after the bond wire.
+
+The pad's capacitance is an estimate until the pad is chosen, so the tx and
+stuck testbenches take it as the parameter pad_cap and were also run at
+0.3 pF and 0.5 pF. Over that range output power moves by 0.1 dBm and the
+device voltage by less than 1 mV, because at ff_cold its highest value is on
+the driver's carrier gate, not on the switch.
+
+==================== ====== ============ ================ ====== ==============
+Testbench and corner Pad    Output power Drain efficiency PAE    Device voltage
+==================== ====== ============ ================ ====== ==============
+tx, ff_cold          0.3 pF 11.18 dBm    64.6 %           53.7 % 1.968 V
+tx, ff_cold          0.5 pF 11.28 dBm    64.1 %           53.5 % 1.968 V
+tx, ss_hot           0.3 pF 9.06 dBm     58.4 %           47.5 % 1.797 V
+tx, ss_hot           0.5 pF 9.13 dBm     57.8 %           47.3 % 1.797 V
+stuck, ff_cold       0.3 pF                                      1.968 V
+stuck, ff_cold       0.5 pF                                      1.968 V
+==================== ====== ============ ================ ====== ==============
 
 Supplies
 --------
@@ -134,7 +152,12 @@ Figures
 The figures on this page are from the schematic, from
 ``signoff sim signoff/slomar.toml tx --corner tt`` and ``--corner ss_hot``
 at revision 38b67f7 (the recorded-run files were not yet committed), with the
-pad, its inductor and the bond wire in the testbench.
+pad, its inductor and the bond wire in the testbench. The pad range comes
+from ``signoff sim signoff/slomar.toml tx --corner ff_cold --at
+pad_cap=0.3e-12,0.5e-12`` (and the same with ``--corner ss_hot`` and with the
+stuck testbench at ff_cold) at revision d0e076f. The rf_out swing is read
+from the waveforms of ``signoff sim signoff/slomar.toml tx --corner
+tt,ff_cold`` at revision 28249d7.
 
 ========================= ============ =========== ===========
 Figure                    Limit        tt, 1.0 V   ss_hot, 0.9 V
@@ -145,6 +168,3 @@ PAE, driver and bias      at least 25  51.1 %      47.4 %
 Wake-up, bias_en to 1 dB  at most 200  98.9 ns     103.3 ns
 Highest device voltage    below 1.98   1.928 V     1.797 V
 ========================= ============ =========== ===========
-
-The rf_out swing figures come from the tx runs at tt and ff_cold before the
-pad was added to the testbenches.
