@@ -240,8 +240,8 @@ every row of the amplifier simulate the extracted core in place of the
 schematic. ``make`` extracts it with ``signoff extract signoff/slomar.toml
 slomar_core`` into build/extracted/slomar_core.spice, and the save lists of the
 tx, stuck and core benches take the core's nets from that netlist. A missing
-extraction stops the build, and a subcircuit defined in two of the netlists
-that a save list reads is an error, so the schematic core can never stand in.
+extraction stops the build, and the save lists never read the schematic core,
+so it cannot stand in.
 The drain's estimated wire load is gone from circuit/slomar.spice, since the
 extracted core holds that wiring. The estimates on rf_out, rf_in, vcg and the
 enables are outside the core and stay.

@@ -116,13 +116,8 @@ def devices(path, under="", top_cell=None, extra=()):
     its ports on nets of their own names and vss on ground.
     """
     top, definitions = read(path)
-    origin = dict.fromkeys(definitions, path)
     for other in extra:
-        for name, definition in read(other)[1].items():
-            if name in origin:
-                raise NetlistError(f"the subcircuit {name} is defined in both {origin[name]} and {other}")
-            origin[name] = other
-            definitions[name] = definition
+        definitions = read(other)[1] | definitions
     if top_cell:
         if top_cell not in definitions:
             raise NetlistError(f"{path}: there is no subcircuit {top_cell}")

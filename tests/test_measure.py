@@ -108,15 +108,15 @@ def test_missing_subcircuit_fails(tmp_path):
         netlist.devices(str(deck), "xdut")
 
 
-def test_cell_defined_twice_fails(tmp_path):
+def test_first_netlist_that_defines_a_cell_wins(tmp_path):
     top = tmp_path / "top.sp"
     top.write_text("* top\n.subckt top a vss\nxcell a vss cell\n.ends top\n")
-    cell = ".subckt cell a vss\nxn a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends cell\n"
-    schematic, extracted = tmp_path / "schematic.sp", tmp_path / "extracted.sp"
-    schematic.write_text("* schematic\n" + cell)
-    extracted.write_text("* extracted\n" + cell)
-    with pytest.raises(netlist.NetlistError, match="cell is defined in both"):
-        netlist.devices(str(top), "xdut", "top", [str(extracted), str(schematic)])
+    extracted, schematic = tmp_path / "extracted.sp", tmp_path / "schematic.sp"
+    extracted.write_text("* extracted\n.subckt cell a vss\nx0 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                         "x1 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends cell\n")
+    schematic.write_text("* schematic\n.subckt cell a vss\nxn a a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2\n.ends cell\n")
+    found = netlist.devices(str(top), "xdut", "top", [str(extracted), str(schematic)])
+    assert [device.path for device in found] == ["xdut.xcell.x0", "xdut.xcell.x1"]
 
 
 def test_save_list_fails_without_the_extracted_core(tmp_path):
