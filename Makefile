@@ -4,28 +4,61 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
-.PHONY: all tx test pytest signoff readme clean
+.PHONY: all layout extract tx core test pytest signoff readme clean
 
-all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice
+all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice layout
 
 include rtl/seq.mk
 
+# the core as the benches simulate it, extracted from its layout
+# signoff/slomar.toml gives slomar_core a layout, so the save lists take its nets from here and never from the schematic.
+EXTRACTED_CORE := build/extracted/slomar_core.spice
+BLOCKS := $(filter-out circuit/slomar.spice circuit/slomar_core.spice,$(CIRCUITS))
+
+$(EXTRACTED_CORE): build/layout/slomar_core.gds signoff/slomar.toml
+	rm -f $@
+	$(SIGNOFF) extract signoff/slomar.toml slomar_core
+	test -s $@
+
 # every net on a MOS terminal of the macro, for the device voltage figure
-build/bench/tx_save.spice: $(CIRCUITS) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
+build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m measure.savelist circuit/slomar.spice $(filter-out circuit/slomar.spice,$(CIRCUITS)) bench/seq_cosim.spice $(KIT_CELLS) \
+	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(KIT_CELLS) \
 	  --cell slomar --instance xdut --output $@ \
-	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+
+# every net on a MOS terminal of the core, for its own bench
+build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.savelist $(EXTRACTED_CORE) --cell slomar_core --instance xdut --output $@ \
+	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)'
+
+# the drawn core, from its script
+layout: build/layout/slomar_core.gds
+
+extract: $(EXTRACTED_CORE)
+
+build/layout/slomar_core.gds: layout/slomar_core.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s $@
 
 tx: all
 	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt
 
+core: all
+	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 signoff: all
-	$(SIGNOFF) run signoff/slomar.toml
+	status=0; \
+	$(SIGNOFF) run signoff/slomar.toml || status=1; \
+	$(SIGNOFF) run signoff/slomar_core.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
 
@@ -35,3 +68,31 @@ readme:
 
 clean:
 	rm -rf build
+
+# recorded runs, each writing doc/records/NAME.rst
+# scripts/records.py calls signoff sim once per corner and point, and runs JOBS of them side by side.
+JOBS ?= 1
+RECORDS := run_rf_en_sweep run_rf_en_phases run_reset_mid_burst run_vdig_collapse run_block_crossings
+RECORD_BUILD := all build/records/slomar_analog.spice build/records/analog_save.spice
+
+.PHONY: records $(RECORDS)
+
+records: $(RECORD_BUILD)
+	$(PYTHON) scripts/records.py --jobs $(JOBS) $(RECORDS)
+
+$(RECORDS): $(RECORD_BUILD)
+	$(PYTHON) scripts/records.py --jobs $(JOBS) $@
+
+# the macro without its sequencer, for the decks that time rf_en against the carrier themselves
+build/records/slomar_analog.spice: circuit/slomar.spice
+	mkdir -p $(dir $@)
+	sed -e 's/^\.subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out$$/.subckt slomar_analog vdd vdig vss seq_bias_en seq_drv_en seq_rf_en rf_in rf_out/' \
+	  -e '/^xseq /d' -e 's/^\.ends slomar$$/.ends slomar_analog/' $< > $@.tmp
+	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -q slomar_seq $@.tmp
+	mv $@.tmp $@
+
+build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) measure/netlist.py measure/savelist.py
+	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(KIT_CELLS) \
+	  --cell slomar_analog --instance xdut --output $@ \
+	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'

@@ -18,6 +18,12 @@ Carrier rising early at the end of a burst
 Minimum low time
   A timer that arms the gating latch only after the carrier has been low for about 0.3 ns was tried against the early rise. Its RC and the gates after it were too slow at ss_cold, where the latch closed before the armed signal had risen, so every pulse was blocked and the output was lost. At ff_cold it blocked some normal pulses (9.4 dBm). It was taken out. A working version needs the arming path to settle well inside the 0.556 ns low phase at ss_cold with resistors high.
 
+Output node below vss
+  The first benches loaded the die node rf_out with 50 ohm directly, with no pad, protection or bond wire, and rf_out swung from -0.92 V (tt) and -1.02 V (ff_cold) to +1.37 V. A pad diode to vss would have conducted on every negative half-cycle. The pad now carries no diode. A 15 nH inductor from rf_out to vss in slomar_load is the ESD path and costs about 2 % of the output. The shunt capacitors were resized to 3.68 pF for the inductor, the 0.4 pF pad and the 1 nH bond wire, and the tx and stuck testbenches contain the pad, the bond wire and the 50 ohm board load, with the power read after the bond wire. ``signoff sim signoff/slomar.toml tx`` gives 10.45 dBm, 61.8 % and 51.1 % PAE at tt and 9.09 dBm, 58.1 % and 47.4 % at ss_hot (schematic).
+
+Match comments behind the sizes
+  The load's comments gave 35 ohm at the match and Lfeed at 2.5 times the load. With the 1.6 pF shunt capacitor of that time, 50 ohm became 41.5 - j18.8 ohm at rf_out, so Lfeed was 2.1 times the load. Every sizing comment in slomar_load is now worked out from the present sizes at 900 MHz with typical MIM capacitance.
+
 Driver
 ------
 
@@ -80,3 +86,24 @@ Bridge unknown band
 
 Time step too small in the tx bench
   With a 10 ps print step the tx run stopped at 51.875 ns with a time step too small at a dac_bridge output of the sequencer, and a small deck with the sequencer and three kit buffers failed in the same way. The cause was not found. With a 50 ps step, which ngspice also takes as the largest step, the run completes and the carrier edges still set the step during transmission.
+
+Recorded runs
+-------------
+
+Figures printed twice read as a failed run
+  The records script took a figure that a bench prints more than once, which ``signoff sim`` gives as a span (``vcg_v=1.5471..1.5471``), for an unreadable line. Every bias and driver run of the crossings was then kept as failed with its figures lost. A span is now read as its two ends. The greatest is held to upper bounds and the least to lower bounds, and the table shows both.
+
+Synchroniser output kicked below vss
+  In the rf_en sweep at ff_cold every step gives 2.001 to 2.017 V, as Vds of the pfet of the first output inverter of a synchroniser flop (xsync1 or xsync2, xout1.xp). Its output q_b carries only the second inverter's gate, so the fast slave_b edge couples through the inverter's own gate-drain capacitance and kicks q_b 0.12 V below vss and 0.04 V above vdig. The tx testbench at the same corner gives 1.968 V. A load on q_b, as on the flops' storage nodes, would hold the kick down. No fix is made yet.
+
+Device voltage at slow process with vdd 1.1 V and vdig 1.89 V
+  The crossings of slow process with the supplies at their tops and the passives low give 2.003 V (0 C) and 2.033 V (70 C) in the tx testbench, as Vds of the upper nfet of the driver's carrier gate (xgate.xne), and 2.006 V and 2.033 V in the driver's own testbench. The fast crossings (vdd 0.9 V, vdig 1.71 V, passives high) give 1.81 V and 1.80 V. These crossings lie inside the specification's ranges but outside the corners, so no row of the sign-off sees them. No fix is made yet.
+
+Carrier not blocked while vdig collapses
+  With vdig falling from 1.89 V to 0 in 1 us during a burst at ff_cold, gate_cs pulses become narrower than 0.9 of a steady one from 648 ns (vdig 1.23 V, vcg 1.06 V), and the last pulse starts at 782 ns (vdig 0.98 V, vcg 0.88 V). 62 short and 50 partial pulses reach the switch. Bias-good was meant to block the carrier once vcg falls below about 1.2 V, but its load is a long pfet on vdig whose current falls with vdig, so its trip point on vcg falls too. The device voltage stays at 1.968 V, set before the fall, and the drain reaches 2.51 V after the last pulse. No fix is made yet.
+
+Core layout
+-----------
+
+Extracted core slows the tx bench
+  Magic extracts one device a finger, so the extracted core holds 303 MOS where the schematic has 22, and the amplifier's tx bench judges 479 MOS instead of 194. ``signoff sim signoff/slomar.toml tx --corner ff_hot --samples 0`` took 194 s of CPU on the extracted core (revision 21c3004) against 79 s on the schematic (revision 399ceec, ``--schematic``), over the plan's 2 minutes a run. A trial netlist with the parallel fingers merged into 25 devices, their junction areas and perimeters summed and every wiring capacitance kept, ran in 75 s and moved output power by 0.02 dB, drain efficiency by 0.22 points and the device voltage by 0.5 mV. It is not in, because the amplifier's configuration would simulate such a netlist without checking it against the schematic. No fix is made yet.

@@ -11,6 +11,9 @@ from . import netlist, rawfile
 
 PERIODS = 36
 
+# the 50 ohm load, after the pad and its bond wire
+LOAD = "rf_load"
+
 
 class MeasureError(Exception):
     pass
@@ -88,13 +91,13 @@ def transmit_window(vectors, frequency):
 
 
 def output_power(vectors, start, frequency, load):
-    volts = amplitude(vector(vectors, "time"), vector(vectors, "rf_out"), start, PERIODS, frequency)
+    volts = amplitude(vector(vectors, "time"), vector(vectors, LOAD), start, PERIODS, frequency)
     return volts * volts / (2 * load)
 
 
 def wake_time(vectors, start, frequency):
     """bias_en rising to the start of the run of periods that stays within 1 dB of the final envelope."""
-    time, out = vector(vectors, "time"), vector(vectors, "rf_out")
+    time, out = vector(vectors, "time"), vector(vectors, LOAD)
     rises, _ = enable_edges(vectors, "xdut.bias_en")
     if not len(rises):
         raise MeasureError("bias_en never rises")
@@ -135,14 +138,17 @@ def device_voltage(vectors, devices):
     return worst
 
 
-def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0):
-    """Every figure that the run allows, and notes on those it doesn't."""
+def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True):
+    """Every figure that the run allows, and notes on those it doesn't. Without transmission, only the device voltage."""
     vectors = rawfile.read(raw)
     devices = netlist.devices(netlist_path, under)
     found, notes = {}, []
     value, where, quantity, moment = device_voltage(vectors, devices)
     found["stress_v"] = value
     notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
+    notes.append(f"device voltage judged on {len(devices)} MOS under {under}")
+    if not transmission:
+        return found, notes
     try:
         start, stop = transmit_window(vectors, frequency)
     except MeasureError as error:
@@ -173,9 +179,10 @@ def main(argv=None):
     parser.add_argument("--under", default="xdut", help="the top-level instance whose MOS are judged")
     parser.add_argument("--frequency", type=float, default=900e6)
     parser.add_argument("--load", type=float, default=50.0)
+    parser.add_argument("--stress-only", action="store_true", help="only the device voltage, for runs with no steady transmission")
     args = parser.parse_args(argv)
     try:
-        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load)
+        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only)
     except (MeasureError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,18 @@ def test_sine_of_known_amplitude_gives_its_power():
     assert found["rf_drive_mw"] == pytest.approx(0.5, rel=0.001)
 
 
+def test_power_is_read_at_the_load_after_the_bond_wire():
+    found, _ = tx.figures(case("sine.raw"), PAIR)
+    # the die node carries 1.25 V peak, which would read as 15.6 mW
+    assert tx.LOAD == "rf_load"
+    assert 10 ** (found["pout_dbm"] / 10) == pytest.approx(10.0, rel=0.01)
+
+
+def test_waveform_without_the_load_node_fails():
+    with pytest.raises(tx.MeasureError, match="no vector rf_load"):
+        tx.figures(case("die_node_only.raw"), PAIR)
+
+
 def test_binary_and_ascii_files_agree():
     ascii_figures, _ = tx.figures(case("sine.raw"), PAIR)
     binary_figures, _ = tx.figures(case("sine_binary.raw"), PAIR)
@@ -94,3 +106,24 @@ def test_missing_subcircuit_fails(tmp_path):
     deck.write_text("* broken\nxdut a b c absent_cell\n.end\n")
     with pytest.raises(netlist.NetlistError, match="no subcircuit absent_cell"):
         netlist.devices(str(deck), "xdut")
+
+
+def test_first_netlist_that_defines_a_cell_wins(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("* top\n.subckt top a vss\nxcell a vss cell\n.ends top\n")
+    extracted, schematic = tmp_path / "extracted.sp", tmp_path / "schematic.sp"
+    extracted.write_text("* extracted\n.subckt cell a vss\nx0 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                         "x1 a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends cell\n")
+    schematic.write_text("* schematic\n.subckt cell a vss\nxn a a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2\n.ends cell\n")
+    found = netlist.devices(str(top), "xdut", "top", [str(extracted), str(schematic)])
+    assert [device.path for device in found] == ["xdut.xcell.x0", "xdut.xcell.x1"]
+
+
+def test_save_list_fails_without_the_extracted_core(tmp_path):
+    root = os.path.dirname(os.path.dirname(__file__))
+    done = subprocess.run([sys.executable, "-m", "measure.savelist", os.path.join(root, "circuit", "slomar.spice"),
+                           str(tmp_path / "slomar_core.spice"), "--cell", "slomar", "--output", str(tmp_path / "save.spice")],
+                          capture_output=True, text=True, cwd=root)
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr
+    assert not (tmp_path / "save.spice").exists()
