@@ -3,7 +3,7 @@ rf_en at four carrier phases
 
 The tx testbench at ff_cold (bench/records/rf_en_phases.sp) is run four times with the carrier's start delayed by a quarter period each time, so rf_en reaches the driver's synchroniser at four phases of the carrier. The first and the last gate_cs pulse must be whole, and the drain peaks that follow them are compared with the steady peak of the last 36 periods. The width columns give each edge pulse's width as a share of a steady pulse (below 0.9 is a runt). The architecture's budget for the edge peaks is 5 % above the steady peak.
 
-Made by ``make run_rf_en_phases`` at revision ``8d3a514``. The figures are from the schematic, with the kit's models through ``signoff sim`` and the corners of bench/records/records.toml.
+Made by ``make run_rf_en_phases`` at revision ``04de383``. The figures are from the schematic, with the kit's models through ``signoff sim`` and the corners of bench/records/records.toml.
 
 ======================= ============== =============== ============= ============== ============= =========== ========== ========== ==========
 carrier delay (periods) first peak (V) steady peak (V) last peak (V) first / steady last / steady first width last width device (V) pout (dBm)

@@ -3,7 +3,7 @@ rf_en swept across the synchroniser's capturing edge
 
 bench/records/rf_en_sweep.sp drives the macro without its sequencer, so the enables come from sources with the sequencer's spacing and reach the analog blocks through the kit buffers as in the macro. rf_en is asserted for 10 ns (exactly 9 carrier periods), so both of its edges cross the capturing edge together. The offset moves rf_en against a fixed carrier. The capturing edge is found first by bisection on the time of the first gate_cs pulse, which moves by one period across it, and rf_en is then stepped by 5 ps over 100 ps around it at ff_cold.
 
-Made by ``make run_rf_en_sweep`` at revision ``8d3a514``. The figures are from the schematic, with the kit's models through ``signoff sim`` and the corners of bench/records/records.toml.
+Made by ``make run_rf_en_sweep`` at revision ``04de383``. The figures are from the schematic, with the kit's models through ``signoff sim`` and the corners of bench/records/records.toml.
 
 The search put the capturing edge at an offset of 26 ps. First gate_cs pulse at each offset of the search: 0 ps: 98.603 ns, 1111 ps: 99.708 ns, 556 ps: 99.715 ns, 278 ps: 99.715 ns, 139 ps: 99.715 ns, 70 ps: 99.715 ns, 35 ps: 99.715 ns, 18 ps: 98.596 ns. Most steps give 9 whole pulses. Where the rising and the falling edge of rf_en are captured on different carrier periods the count differs by one: 21 ps (10).
 
