@@ -41,7 +41,7 @@ NEEDED = {
     "vdig_fall": ("stress_v", "pulses", "short_pulses", "partial_pulses"),
     "vdig_rise": ("stress_v", "pulses", "partial_pulses"),
     "bias": ("settle_ns",),
-    "driver": (),
+    "driver": ("stress_v",),
     "sleep": ("idd_ua",),
     "tx": ("pout_dbm", "drain_eff_pct", "pae_pct", "stress_v", "wake_ns"),
 }
@@ -151,14 +151,14 @@ def run_points(record_name, points, stage=""):
     return list(POOL.map(attempt, prepared))
 
 
-def value(run, name, digits=3):
+def value(run, name, digits=3, style="f"):
     found = run["figures"].get(name)
     if found is None:
         return "failed" if "error" in run else "-"
     if name in run.get("spans", {}):
         least, greatest = run["spans"][name]
-        return f"{least:.{digits}f}..{greatest:.{digits}f}"
-    return f"{found:.{digits}f}"
+        return f"{least:.{digits}{style}}..{greatest:.{digits}{style}}"
+    return f"{found:.{digits}{style}}"
 
 
 def least(run, name):
@@ -334,7 +334,7 @@ def block_crossings(runs, info):
         for run in mine:
             names += [name for name in run["figures"] if name not in names]
         for name in names:
-            rows.append([bench, name] + [value(run, name) for run in mine])
+            rows.append([bench, name] + [value(run, name, 4, "g") for run in mine])
         for run in mine:
             if "error" in run:
                 rows.append([bench, "run"] + ["failed" if other is run else "" for other in mine])
