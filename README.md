@@ -10,11 +10,11 @@ The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The c
  clk  ---+          |                                              |
  rst_n --+--> slomar_seq --bias_en--> slomar_bias --vcg--Rg--+    Lfeed 15.5 nH
  wake ---+      |   |                               gate_cg   |    |
- ready <--------+   +--drv_en--+                    |--Cc 1p--+----+ drain -- Lser 16.5 nH -- Cser 4 pF --+-- rf_out
-                    +--rf_en---+                    Cg 2p     |    |                                   Cm 1.6 pF
- rf_in --------------------> slomar_driver --gate_cs--> CS/CG cascode   Cshunt 1 pF                       |   (50 ohm)
- (50 ohm source)                                     (8 fingers each)   |                                  vss
-                                                                       vss
+ ready <--------+   +--drv_en--+                    |--Cc 1p--+----+ drain -- Lser 16.5 nH -- Cser 4 pF --+-- rf_out -- pad, bond wire
+                    +--rf_en---+                    Cg 2p     |    |                                   |     (0.4 pF, 1 nH, 50 ohm)
+ rf_in --------------------> slomar_driver --gate_cs--> CS/CG cascode   Cshunt 1 pF        Cm 3.68 pF || Lesd 15 nH
+ (50 ohm source)                                     (8 fingers each)   |                                  |
+                                                                       vss                                vss
 ```
 
 ![Switch waveforms at tt](doc/figures/tx_switch.png)
@@ -23,9 +23,9 @@ The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The c
 
 ## How it works
 
-While the switch conducts, the drain sits near 0.2 V and the feed inductor stores current. When gate_cs falls the drain rises as a damped half-sine set by Cshunt, the switch's own capacitance and the series branch, and returns near zero before the next turn-on. The series branch is tuned a little inductive of 900 MHz (the class-E excess reactance) and the shunt capacitor Cm at rf_out lowers 50 ohm to about 35 ohm at the drain. Lfeed is about 2.5 times that load in reactance, which keeps the drain peak near 3 times vdd rather than the 3.56 times of an ideal class-E stage with a choke, and keeps the first and last pulse of a burst within a few percent of the steady peak.
+While the switch conducts, the drain sits near 0.2 V and the feed inductor stores current. When gate_cs falls the drain rises as a damped half-sine set by Cshunt, the switch's own capacitance and the series branch, and returns near zero before the next turn-on. The series branch is tuned a little inductive of 900 MHz (the class-E excess reactance plus the match's series arm). At rf_out the shunt arm Cm (3.68 pF) in parallel with the 15 nH ESD inductor Lesd acts as 1.6 pF, and with the 0.4 pF pad and the 1 nH bond wire it turns the board's 50 ohm into 41.1 - j18.8 ohm, so the drain sees 44.3 + j30.2 ohm. Lfeed (87.7 ohm) is 2.1 times the real part at rf_out, which keeps the drain peak near 3 times vdd rather than the 3.56 times of an ideal class-E stage with a choke, and keeps the first and last pulse of a burst within a few percent of the steady peak.
 
-The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see doc/design_failures.rst).
+The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see Design failures).
 
 The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter ends every pulse about 0.65 ns after it starts, bias-good blocks the carrier until vcg is above about 1.1 V, and a clamp holds gate_cs low while the driver is off. The header, the clamp and the bias switch off about 10 ns after their enables fall, so a pulse held by the latch finishes first when an asynchronous reset drops every enable at once.
 
@@ -58,47 +58,42 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), from `signoff run signoff/slomar.toml` on this revision with the benches in bench/, at the corners of the specification: tt (1.0 V, 27 C), ss_hot and ss_cold (0.9 V, vdig 1.71 V, 70 C and 0 C, passives high) and ff_cold and ff_hot (1.1 V, vdig 1.89 V, passives low).
+The tables below come from the whole sign-off (`make test`, which runs both configurations) on a clean clone. The amplifier's benches simulate the extracted core (the drawn layout of slomar_core with its wiring capacitance) together with the schematic driver, bias and load, so the Netlist column says "extracted core" for those rows. The corners are those of the specification: tt (1.0 V, 27 C), ss_hot and ss_cold (0.9 V, vdig 1.71 V, 70 C and 0 C, passives high) and ff_cold and ff_hot (1.1 V, vdig 1.89 V, passives low). A row marked pending is on the pending list with its reason and best figure, and rows of parts not built yet show as not run.
 
-| Figure | Specification | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Output power | at least 7 dBm | 10.52 dBm | 9.07 dBm (ss_hot) | met on the schematic |
-| Drain efficiency | at least 35 % | 62.4 % | 59.5 % (ss_hot) | met on the schematic |
-| PAE, driver and bias counted | at least 25 % (stretch 35 % at tt) | 51.7 % | 48.3 % (ss_hot) | met on the schematic |
-| Supply power while transmitting | at most 45 mW at tt | 21.7 mW | | met on the schematic |
-| Wake-up, bias_en to within 1 dB | at most 200 ns | 97.8 ns | 114.4 ns (ss_cold) | met on the schematic |
-| Sleep current, vdd plus vdig | at most 5 uA at ff_hot | | 1.23 uA (ff_hot) | met on the schematic |
-| Bias settling to 1 % | at most 200 ns | 37.6 ns | 70.8 ns (ss_cold) | met on the schematic |
-| Highest device voltage | below 1.98 V | 1.93 V | 2.01 V (ff_hot) | missed at ff_hot, open |
-| Highest device voltage, carrier stuck high | below 1.98 V (own row) | | 1.97 V (ff_cold) | met on the schematic |
-| Same, slow process at 1.1 V | below 1.98 V (own row) | | 2.26 V (ss_cold) | missed, open |
-| Mismatch, 10 samples at tt | as above | 10.36 dBm, 61.2 %, 50.5 % worst | | met on the schematic |
-| Mismatch of device voltage, 10 samples at tt and ff_cold | below 1.98 V | | 1.99 V (ff_cold) | missed in 3 of 20, open |
+<!-- results: generated by scripts/readme_results.py, do not edit by hand -->
+<!-- results end -->
 
-A whole sign-off run took 4.5 minutes on 8 cores; one tx run takes about 75 s on one core.
-
-The schematic core is not the sign-off figure: the specification wants the binding rows on the extracted core, which is not drawn yet. Open items are listed, with their reasons, in signoff/pending.
+The core's layout, its DRC and LVS and the core's own figures are described on the Core layout page, and the recorded runs outside the sign-off (rf_en phases and fine sweep, reset mid-burst, vdig collapse, crossings of the ranges) are in doc/records, each with the command and revision that made it.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make tx` | builds the sequencer and the save list, then runs the tx bench at tt and prints its figures |
-| `make test` | the measurement's tests (pytest), then `signoff run signoff/slomar.toml` |
+| `make tx` | draws and extracts the core, builds the sequencer and the save list, then runs the tx bench at tt and prints its figures |
+| `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
+| `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds |
+| `make core` | the core's own bench at tt on the extracted core |
+| `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 15 minutes at JOBS=2) |
+| `make readme` | writes the results table above from the last sign-off runs' spec/values.csv |
 
-The tools are those of the machine image: ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy and pytest (`pip install -r requirements.txt`), and SKY130A under $PDK_ROOT (default /opt/pdk). `python3 scripts/plot_tx.py RUN --label TEXT` draws the two figures above from a tx run folder and needs matplotlib.
+The tools are those of the machine image: ngspice 45, Magic and Netgen, Icarus Verilog 13, Yosys with read_slang, Python 3 with the packages of requirements.txt (numpy, pytest, matplotlib), and SKY130A under $PDK_ROOT (default /opt/pdk). `python3 scripts/plot_tx.py RUN --label TEXT` draws the two figures above from a tx run folder, and `$PYTHON_EXE scripts/plot_layout.py` draws the layout figure from the GDS.
+
+## Integration
+
+rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no diode or clamp. The ESD path is a 15 nH inductor from rf_out to vss inside slomar_load, which costs about 2 % of the output and means the board must not put a dc bias on rf_out. The tx and stuck testbenches contain the pad (0.4 pF, also run at 0.3 and 0.5 pF), a 1 nH, 0.1 ohm bond wire and the 50 ohm board load, and output power is read at the load after the bond wire. The Integration page gives the pins, the pad, the supplies and their sequencing, and the carrier input.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load, and the top level slomar |
+| layout/ | the Magic script that draws slomar_core |
 | rtl/ | the sequencer slomar_seq and its build rules |
-| bench/ | ngspice benches: tx, sleep, bias, stuck (sign-off), driver (run by hand), and the sequencer's d_cosim wrapper |
-| measure/ | the measurement of the tx and stuck transients (output power, efficiency, PAE, device voltage, wake-up time) |
-| scripts/ | synthesis of the sequencer and its SPICE netlist, figures |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of the measurement, with their inputs in tests/cases |
-| doc/ | design review table, design failures, driver bench record |
+| bench/ | ngspice benches: tx, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, and the recorded runs' decks in bench/records |
+| measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, wake-up time, burst edges) and the save lists |
+| scripts/ | synthesis of the sequencer and its SPICE netlist, the recorded runs, the README's results table, figures |
+| signoff/ | both sign-off configurations, the copies of the locked limits and the pending list |
+| tests/ | tests of the measurement and the scripts (inputs in tests/cases), and the planted faults (tests/faults) |
+| doc/ | design review, design failures, core layout, integration, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
