@@ -4,6 +4,11 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
+# kit cells that signoff simulates from their extracted layout, as listed in signoff/slomar.toml
+# Their inner nets lose the # of the kit's netlist, so the save lists are made from the same extraction.
+EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
+EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
+
 .PHONY: all tx test pytest signoff clean
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice
@@ -11,12 +16,15 @@ all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spi
 include rtl/seq.mk
 
 # every net on a MOS terminal of the macro, for the device voltage figure
-build/bench/tx_save.spice: $(CIRCUITS) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
+build/bench/tx_save.spice: $(CIRCUITS) $(EXTRACTED) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m measure.savelist circuit/slomar.spice $(filter-out circuit/slomar.spice,$(CIRCUITS)) bench/seq_cosim.spice $(KIT_CELLS) \
+	$(PYTHON) -m measure.savelist circuit/slomar.spice $(filter-out circuit/slomar.spice,$(CIRCUITS)) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+
+build/extracted/%.spice: signoff/slomar.toml
+	$(SIGNOFF) extract signoff/slomar.toml $*
 
 tx: all
 	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt
@@ -53,8 +61,8 @@ build/records/slomar_analog.spice: circuit/slomar.spice
 	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -q slomar_seq $@.tmp
 	mv $@.tmp $@
 
-build/records/analog_save.spice: build/records/slomar_analog.spice $(CIRCUITS) measure/netlist.py measure/savelist.py
-	$(PYTHON) -m measure.savelist $< $(filter-out circuit/slomar.spice,$(CIRCUITS)) $(KIT_CELLS) \
+build/records/analog_save.spice: build/records/slomar_analog.spice $(CIRCUITS) $(EXTRACTED) measure/netlist.py measure/savelist.py
+	$(PYTHON) -m measure.savelist $< $(filter-out circuit/slomar.spice,$(CIRCUITS)) $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar_analog --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
