@@ -34,6 +34,15 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
 .ends
 
+* clock input gate, sizes of the small inverter
+.subckt slomar_driver_nand2_small a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable next to the rail
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps carrier kicks off the stack node
+.ends
+
 * passes a to y while on is high
 * Equal halves, so the two clock phases inject nearly equal and opposite charge.
 .subckt slomar_driver_pass a y on on_b vdd vss
@@ -80,7 +89,7 @@ xout2 q_b q vdd vss slomar_driver_inv
 xpass d store clk_b clk vdd vss slomar_driver_pass
 xinv store store_b vdd vss slomar_driver_inv
 xkeep store_b store clk clk_b vdd vss slomar_driver_keeper
-xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps clock feedthrough small
+xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps clock feedthrough under 30 mV
 xout store_b q vdd vss slomar_driver_inv_strong $ holds gate_en against the stack kicks
 .ends
 
@@ -89,21 +98,11 @@ xout store_b q vdd vss slomar_driver_inv_strong $ holds gate_en against the stac
 * device sees more than the supply. The tie holds the stack between bursts.
 .subckt slomar_driver_carrier_gate carrier enable idle y vdd vss
 xpc y carrier vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sets the fall side of the duty
-xpe y enable vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ ends a limited pulse as fast as the carrier
+xpe y enable vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds y against carrier kicks between bursts, half the old width so y kicks enable less
 xne y enable stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two high, drives chain1
 xnc stack carrier vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two high, drives chain1
 xtie stack idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the stack when a stuck pulse ends
-.ends
-
-* limiter gate, same arrangement as the carrier gate
-.subckt slomar_driver_limit_gate carrier enable idle y vdd vss
-xpc y carrier vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset of the limiter
-xpe y enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xne y enable stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc stack carrier vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtie stack idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the stack when the burst ends
 .ends
 
 .subckt slomar_driver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss
@@ -138,41 +137,37 @@ xgood_c request vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs clock feedthrou
 xinput_r rf_in carrier vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm
 
 * synchroniser and gating latch
-* Both clock phases come from small inverters, so their edges match and stay
-* slow.
-xclock1 carrier clock_b vdig vss slomar_driver_inv
+* The first clock gate is held by en_hold, so a carrier that runs while the
+* driver is off clocks nothing. Both clock phases come from small gates, so
+* their edges match and stay slow.
+xclock1 carrier en_hold clock_b vdig vss slomar_driver_nand2_small
 xclock2 clock_b clock vdig vss slomar_driver_inv
 xsync1 clock clock_b request hold_b en_hold sync1 vdig vss slomar_driver_dff
 xsync2 clock clock_b sync1 hold_b en_hold sync2 vdig vss slomar_driver_dff
 xlatch clock clock_b sync2 gate_en vdig vss slomar_driver_latch
-
-* on-time limiter
-* limit_rc charges through the poly resistor while a gated pulse lasts and is
-* reset at once when it ends. The resistor sets the limit, so the slow corner
-* stretches it far less than a gate delay line would. At the fast corners the
-* limit lies within 0.1 ns of a normal pulse, so the limiter also trips just after
-* each pulse has ended, which is harmless.
+xlatch_c gate_en vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the carrier gate's input kicks gate_en through its overlap capacitance
 xlimit_en gate_en gate_en_b vdig vss slomar_driver_inv_wide
 xlimit_ec gate_en_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs edge feedthrough
-xlimit_g carrier gate_en gate_en_b pulse_b vdig vss slomar_driver_limit_gate
-xlimit_p limit_top pulse_b vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor dominates
-xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 0.6 ns limit at ff_cold
-xlimit_n limit_rc pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets before the limit trips
-xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
-xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
-xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_wide
-xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the pull-up kick below vss
 
 * carrier gate
-* enable is gate_en and not limit_trip.
-xenable_pg enable_top gate_en_b vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow input next to the rail
-xenable_pt enable limit_trip enable_top vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xenable_ng enable gate_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenable_c enable vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the carrier gate's input bootstraps enable while its pull-up is half off
-xenable_tc enable_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ same kick on the stack node
-xenable_nt enable limit_trip vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fast cut of a stuck pulse
-xgate carrier enable gate_en_b carrier_b vdig vss slomar_driver_carrier_gate
-xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs carrier feedthrough
+xgate carrier gate_en gate_en_b carrier_b vdig vss slomar_driver_carrier_gate
+xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs carrier feedthrough
+
+* on-time limiter
+* limit_rc charges through the poly resistor from the rise of gate_cs and is
+* cleared only when carrier_b rises, so a pulse that the limiter has ended stays
+* ended while the carrier is held high. The pull-down on chain1 then overrides
+* the chain's first pfet until the carrier falls.
+xlimit_start gate_cs pulse_b vdig vss slomar_driver_inv
+xlimit_sc pulse_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the gate_cs edge
+xlimit_p limit_top pulse_b vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor dominates
+xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ clears a normal pulse by 0.12 ns at ff_cold with resistors low
+xlimit_n limit_rc carrier_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, so the carrier_b edge kicks limit_rc little
+xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
+xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs the pull-up kick below vss
+xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
+xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_wide
+xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ outruns the chain's first pfet
 
 * tapered chain on vdrv
 xchain1_p chain1 carrier_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ taper 2.5 from the gate
@@ -192,5 +187,27 @@ xdecap6 vss vdrv vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6
 * off clamps
 xclamp gate_cs hold_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ holds gate_cs against leakage only
 xdrain vdrv hold_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties vdrv within 40 ns
+
+* estimated wire loads
+cwire_hold_rc hold_rc vss 1f
+cwire_en_hold en_hold vss 4f
+cwire_hold_b hold_b vss 5f
+cwire_good_x good_x vss 1f
+cwire_bias_good bias_good vss 1f
+cwire_request request vss 2f
+cwire_carrier carrier vss 4f
+cwire_clock_b clock_b vss 4f
+cwire_clock clock vss 4f
+cwire_sync1 sync1 vss 2f
+cwire_sync2 sync2 vss 2f
+cwire_gate_en gate_en vss 3f
+cwire_gate_en_b gate_en_b vss 2f
+cwire_carrier_b carrier_b vss 3f
+cwire_pulse_b pulse_b vss 1f
+cwire_limit_rc limit_rc vss 1f
+cwire_limit_x limit_x vss 1f
+cwire_limit_trip limit_trip vss 2f
+cwire_chain1 chain1 vss 3f
+cwire_drive drive vss 5f
 
 .ends
