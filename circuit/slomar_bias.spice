@@ -18,7 +18,8 @@ xrhold hold_top hold vss sky130_fd_pr__res_high_po w=0.35 l=50
 xchold vdig hold vdig vdig sky130_fd_pr__pfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xon_n en_on hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xon_p en_on hold vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff_n en_off en_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* long pull-down, so the header turns on slowly and its gate does not kick top below vss
+xoff_n en_off en_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_p en_off en_on vdig vdig sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * start-up timer
@@ -38,6 +39,7 @@ xlate3_p early timer2 vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 * boost gate
 xnand_na boost_b en_fast nand_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnand_nb nand_mid early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnand_c nand_mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps the en_fast edge from kicking the stack node below vss
 xnand_pa boost_b en_fast vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnand_pb boost_b early vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xboost_n boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -56,8 +58,22 @@ xcell4 boost_b vcg vdig vss slomar_bias_cell
 * power-down clamp, clears vcg and the gate in a few ns
 xclamp vcg en_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* estimated wire loads
+cwire_nb nb vss 2f
+cwire_en_fast en_fast vss 1f
+cwire_hold hold vss 1f
+cwire_en_on en_on vss 1f
+cwire_en_off en_off vss 3f
+cwire_timer timer vss 1f
+cwire_timer1 timer1 vss 1f
+cwire_timer2 timer2 vss 1f
+cwire_early early vss 1f
+cwire_nand_mid nand_mid vss 1f
+cwire_boost_b boost_b vss 5f
+cwire_boost boost vss 1f
+
 * rf decoupling
-* about 3.4 pF, 88 ohm against the 4 kohm gate resistor at 900 MHz, in eight fingers for low channel resistance
+* about 3.4 pF, 52 ohm at 900 MHz against the 2 kohm gate resistor, in eight fingers for low channel resistance
 xdecap vss vcg vss vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=8 ad=11.6 as=11.6 pd=46 ps=46
 
 .ends
@@ -65,6 +81,8 @@ xdecap vss vcg vss vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=8 ad=11.6 as=11.6 pd=
 .subckt slomar_bias_cell on_b vcg vdig vss
 * hvt header for sleep leakage, wide for a small drop
 xheader top on_b vdig vdig sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.3 ps=18.3
+* holds top against the header's gate kick at turn-on
+xtop_c top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * sets about 100 uA at tt
 xfeed top level vss sky130_fd_pr__res_high_po w=0.35 l=2.8
 * minimum device at high current density, where vdig and process drift cancel
