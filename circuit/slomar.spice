@@ -1,10 +1,18 @@
 .subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out
 
 * sequencer and its enable buffers
+* Each enable reaches its buffer through about 20 kohm and a small MIM load. The slower input
+* edge keeps the Miller kick on the buffer's inner node small, and the 31 ns steps need no faster edge.
 xseq clk rst_n wake seq_bias_en seq_drv_en seq_rf_en ready vdig vss slomar_seq
-xbuf_bias seq_bias_en vss vss vdig vdig bias_en sky130_fd_sc_hd__buf_2
-xbuf_drv seq_drv_en vss vss vdig vdig drv_en sky130_fd_sc_hd__buf_2
-xbuf_rf seq_rf_en vss vss vdig vdig rf_en sky130_fd_sc_hd__buf_2
+xbias_en_r seq_bias_en bias_en_slow vss sky130_fd_pr__res_high_po w=0.35 l=20
+xbias_en_c bias_en_slow vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbuf_bias bias_en_slow vss vss vdig vdig bias_en sky130_fd_sc_hd__buf_2
+xdrv_en_r seq_drv_en drv_en_slow vss sky130_fd_pr__res_high_po w=0.35 l=20
+xdrv_en_c drv_en_slow vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbuf_drv drv_en_slow vss vss vdig vdig drv_en sky130_fd_sc_hd__buf_2
+xrf_en_r seq_rf_en rf_en_slow vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf_en_c rf_en_slow vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbuf_rf rf_en_slow vss vss vdig vdig rf_en sky130_fd_sc_hd__buf_2
 
 * bias and gate resistor
 * rg near 2 kohm: 8 ns with the 4 pF on gate_cg, far above the 1.1 ns carrier period
