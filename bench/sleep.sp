@@ -8,7 +8,8 @@ Slomar sleep bench: supply current in sleep with the clock running
 .include ../build/seq/slomar_seq.spice
 
 .param vdd=1.0 vdig=1.8
-.param tclk=31.25n
+.param tclk=31.25n f0=900e6
+.param rf_level=0 rf_swing=0
 
 * supplies through bond wires
 vvdd vdd_supply 0 {vdd}
@@ -18,13 +19,17 @@ vvdig vdig_supply 0 {vdig}
 lvdig vdig_supply vdig_bond 1n
 rvdig vdig_bond vdig 0.1
 
-* clock and reset through 50 ohm, wake and the carrier input held low
+* clock and reset through 50 ohm, wake held low
 vclk clk_source 0 pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 20n 0 20.5n {vdig})
 rrst rst_source rst_n 50
 rwake wake 0 50
-rrf rf_in 0 50
+
+* carrier input through 50 ohm
+* rf_level sets its low level and rf_swing its swing, both as shares of vdig
+vrf rf_source 0 pulse({rf_level*vdig} {(rf_level+rf_swing)*vdig} 5n 100p 100p {0.5/f0-100p} {1/f0})
+rrf rf_source rf_in 50
 
 xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
 rload rf_out 0 50

@@ -74,7 +74,7 @@ xslave_keep slave_b slave clk_b clk vdd vss slomar_driver_keeper
 
 * storage loads
 * The MIM loads keep clock feedthrough on the storage nodes near 30 mV.
-xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smaller than the slave's, so request charges it within the low phase at ss_cold
 xslave_c slave vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xq_c q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
@@ -89,7 +89,7 @@ xout2 q_b q vdd vss slomar_driver_inv
 xpass d store clk_b clk vdd vss slomar_driver_pass
 xinv store store_b vdd vss slomar_driver_inv
 xkeep store_b store clk clk_b vdd vss slomar_driver_keeper
-xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps clock feedthrough under 30 mV
+xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ no larger, or sync2 cannot charge it through the pass gate in the low phase at ss_cold
 xout store_b q vdd vss slomar_driver_inv_strong $ holds gate_en against the stack kicks
 .ends
 
