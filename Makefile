@@ -11,7 +11,7 @@ EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
 .PHONY: all tx test pytest signoff clean
 
-all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice
+all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/driver_save.spice
 
 include rtl/seq.mk
 
@@ -22,6 +22,15 @@ build/bench/tx_save.spice: $(CIRCUITS) $(EXTRACTED) bench/seq_cosim.spice measur
 	  --cell slomar --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+
+# every net on a MOS terminal of the driver, its last inverter and the switch in the driver bench
+# The deck includes the list itself, so an empty one stands in while it is read.
+build/bench/driver_save.spice: bench/driver.sp circuit/slomar_driver.spice $(EXTRACTED) measure/netlist.py measure/savelist.py
+	mkdir -p $(dir $@)
+	test -f $@ || : > $@
+	$(PYTHON) -m measure.savelist bench/driver.sp circuit/slomar_driver.spice $(EXTRACTED) $(KIT_CELLS) \
+	  --cell driver_stage --instance xdut --output $@.tmp || { rm -f $@ $@.tmp; exit 1; }
+	mv $@.tmp $@
 
 build/extracted/%.spice: signoff/slomar.toml
 	$(SIGNOFF) extract signoff/slomar.toml $*
