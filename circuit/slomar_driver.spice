@@ -162,12 +162,11 @@ xlimit_start gate_cs pulse_b vdig vss slomar_driver_inv
 xlimit_sc pulse_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the gate_cs edge
 xlimit_p limit_top pulse_b vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor dominates
 xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ clears a normal pulse by 0.12 ns at ff_cold with resistors low
-xlimit_n limit_rc carrier_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow clear, so a short low phase leaves charge and cuts the next pulse early
+xlimit_n limit_rc carrier_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow clear, so a short low phase leaves charge and cuts the next pulse early
 xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
 xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs the pull-up kick below vss
 xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
 xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_wide
-xlimit_tc limit_trip vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps the chain1 edge from kicking limit_trip below vss
 xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ outruns the chain's first pfet
 
 * tapered chain on vdrv
