@@ -48,6 +48,24 @@ Hold delay too short
 Edges slower than the plan's budget
   gate_cs rises in 126 to 177 ps and falls in 94 to 115 ps, against a budget of 60 ps at ss_cold. The core's last inverter (pfet 60 um, nfet 24 um) is too small for the 400 um switch. The rows for output power and efficiency are met with these edges. The inverter is now pfet 120 um and nfet 35 um, which gives 107 ps rise and 77 ps fall at ss_cold for 3.3 mW from vdig at tt. The driver bench showed that 60 ps needs about 180 um of pfet and more than 3 mW, so the edges stay over the budget.
 
+On-time limit timed from the carrier
+  The limiter was timed from the carrier's rise and ended a pulse through the carrier gate's enable. gate_cs pulses are shorter than carrier pulses at ff (495 ps at ff_cold and 515 ps at ff_hot against 561 ps), so the limit cut every normal pulse there. Turning off both series nfets of the carrier gate at once also kicked its stack node to -0.12 V, and xgate.xne saw 2.011 V at ff_hot. The limit now starts at the rise of gate_cs, ends a long pulse by pulling chain1 low, and holds it low until the carrier falls. Its margin over a normal pulse is the driver bench's limit_margin_ns.
+
+Early pulse ended late
+  With the limit timed from gate_cs and cleared at once when the carrier fell, a carrier that rose 0.2 ns into its low phase closed the switch near the drain peak and held it for 0.55 ns. The stuck testbench then gave 2.198 V (Vds of the common-gate device, 4.11 V on the drain) at ff_cold, against 1.968 V with the carrier-timed limiter on the same load. The clear nfet is now 0.42 um wide, so a short low phase leaves limit_rc partly charged and such a pulse is cut sooner. With revision 9ea2691 the stuck testbench gives 1.958 V at ff_cold (``signoff sim signoff/slomar.toml stuck --corner ff_cold --at vdd=1.1``, schematic).
+
+Storage loads too large at ss_cold
+  With 3 by 3 um MIM loads on the first flip-flop's master and on the latch's storage node, request and sync2 could not charge them through the 0.42 um pass gates within the carrier's low phase at ss_cold. No pulse reached gate_cs and the tx testbench gave no output at ss_cold. Both loads are 2 by 2 um again. The latch's storage node then peaks about 60 mV above vdig at ff, while the two clock phases overlap.
+
+Carrier clocked the driver in sleep
+  After bias_en fell with the carrier still running, vdig drew 23.7 uA at tt and 27.1 uA at ff_hot, because the input inverters clocked the synchroniser and the latch every cycle. The first clock gate is now a NAND held by en_hold. The sleep testbench gives 1.20 uA at ff_hot with rf_in toggling and 1.21 uA with rf_in at vdig/2.
+
+Overshoot on vdig nodes
+  At ff the carrier gate's input kicked gate_en 65 mV above vdig, the carrier kicked carrier_b 75 mV above vdig once that gate's pull-up was made smaller, and fast enable edges kicked the inner node of the kit enable buffers to 1.952 V (extracted cell, ff_cold). The pull-up is 4 um, gate_en carries 4 by 4 um of MIM and carrier_b 3 by 3 um, and each enable reaches its buffer through 20 kohm and a 2 by 2 um MIM load.
+
+Duty above 52 %
+  The duty at gate_cs was 52.4 % at ff_cold and 55.1 % at ss_cold. With the match re-centred for the pad, the first whole pulses of a burst (0.59 ns at ff_cold) took the drain to 3.67 V and the common-gate device to 1.987 V. The first pfet of the chain is now 9 um instead of 12 um, which gives 50.0 % at ff_cold and 52.6 % at ss_cold and brings that device below the driver's own nodes.
+
 Bias
 ----
 
@@ -65,6 +83,9 @@ Bias sleep current
 
 Enable kick above vdig
   The fast bias_en edge kicked the first inverter's output to 1.95 V at ff_cold. A small nfet capacitor on that node brings it to 1.92 V. An earlier figure of 2.08 V came from trapezoidal ringing with a 0.2 ns step and went away with gear.
+
+Boost stack node kicked below vss
+  When bias_en fell at ff_cold, the en_fast edge kicked the boost NAND's stack node to -0.059 V and xnand_na saw 1.956 V. A 2 by 2 um MIM load on that node keeps it near vss.
 
 Sequencer and benches
 ---------------------
@@ -86,3 +107,6 @@ Bridge unknown band
 
 Time step too small in the tx bench
   With a 10 ps print step the tx run stopped at 51.875 ns with a time step too small at a dac_bridge output of the sequencer, and a small deck with the sequencer and three kit buffers failed in the same way. The cause was not found. With a 50 ps step, which ngspice also takes as the largest step, the run completes and the carrier edges still set the step during transmission.
+
+Save list of the extracted kit cells
+  Once the kit buffers and inverters were simulated from their extracted layout, their inner nets lost the # of the kit's netlist (a_27_47 for a_27_47#), and measure.tx stopped on a vector that the save list named otherwise. The save lists are now made from the same extraction (``signoff extract``).
