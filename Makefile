@@ -4,9 +4,14 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
+# kit cells that signoff simulates from their extracted layout, as listed in signoff/slomar.toml
+# Their inner nets lose the # of the kit's netlist, so the save lists are made from the same extraction.
+EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
+EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
+
 .PHONY: all layout extract tx core test pytest signoff readme clean
 
-all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice layout
+all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice layout
 
 include rtl/seq.mk
 
@@ -21,9 +26,9 @@ $(EXTRACTED_CORE): build/layout/slomar_core.gds signoff/slomar.toml
 	test -s $@
 
 # every net on a MOS terminal of the macro, for the device voltage figure
-build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
+build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(KIT_CELLS) \
+	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
@@ -42,6 +47,20 @@ extract: $(EXTRACTED_CORE)
 build/layout/slomar_core.gds: layout/slomar_core.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s $@
+
+# every net on a MOS terminal of the driver, its last inverter and the switch in the driver bench
+# The deck includes the list itself, so an empty one stands in while it is read.
+build/bench/driver_save.spice: bench/driver.sp circuit/slomar_driver.spice $(EXTRACTED) measure/netlist.py measure/savelist.py
+	mkdir -p $(dir $@)
+	test -f $@ || : > $@
+	$(PYTHON) -m measure.savelist bench/driver.sp circuit/slomar_driver.spice $(EXTRACTED) $(KIT_CELLS) \
+	  --cell driver_stage --instance xdut --output $@.tmp || { rm -f $@ $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+build/extracted/%.spice: signoff/slomar.toml
+	rm -f $@
+	$(SIGNOFF) extract signoff/slomar.toml $*
 	test -s $@
 
 tx: all
@@ -91,8 +110,8 @@ build/records/slomar_analog.spice: circuit/slomar.spice
 	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -q slomar_seq $@.tmp
 	mv $@.tmp $@
 
-build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) measure/netlist.py measure/savelist.py
-	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(KIT_CELLS) \
+build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py
+	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar_analog --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
