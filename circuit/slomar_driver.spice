@@ -77,6 +77,7 @@ xslave_keep slave_b slave clk_b clk vdd vss slomar_driver_keeper
 xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smaller than the slave's, so request charges it within the low phase at ss_cold
 xslave_c slave vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xq_c q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xq_b_c q_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the slave_b kick through xout1 off q_b
 
 * output buffer
 * Two inverters delay q so that the next stage has closed before q moves.
