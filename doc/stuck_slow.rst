@@ -60,3 +60,27 @@ after the early pulse at ss_cold), and 1.958 V at ff_cold for the
 row stuck_device_voltage. The switch still closes near the drain peak in
 this case. Holding a turn-on while the drain or the mid node is high would
 remove that, but the mid node has no port on the drawn core.
+
+Later rises in the low phase
+----------------------------
+
+The slow clear cuts an early pulse by the charge that the short low phase
+leaves on limit_rc, so a carrier that rises later in the low phase is cut
+later. The second hold of the stuck testbench was therefore moved from 0.22 ns
+into the low phase to 0.3, 0.4 and 0.5 ns (the parameter thold_end) at
+ss_cold with vdd at 1.1 V, by
+``signoff sim signoff/slomar.toml stuck --corner ss_cold --samples 0 --at vdd=1.1 --at thold_end=T``
+at revision 92e0f03, with the
+extracted core.
+
+================================= ==============
+Rise into the low phase            Device voltage
+================================= ==============
+0.3 ns (thold_end 443.0778 ns)     1.789 V
+0.4 ns (thold_end 443.1778 ns)     1.789 V
+0.5 ns (thold_end 443.2778 ns)     1.789 V
+================================= ==============
+
+At these offsets the drain has fallen further before the switch closes, and
+the highest figure of the run is no longer set by the second hold. The 0.2 ns
+case of the row stays the worst.
