@@ -167,7 +167,7 @@ xlimit_n limit_rc carrier_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1
 xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
 xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs the pull-up kick below vss
 xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
-xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_wide
+xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_strong $ holds limit_trip at vss when xlimit_cut's overlap kicks it as chain1 falls
 xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ outruns the chain's first pfet
 
 * tapered chain on vdrv
