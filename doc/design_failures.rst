@@ -115,10 +115,10 @@ Figures printed twice read as a failed run
   The records script took a figure that a bench prints more than once, which ``signoff sim`` gives as a span (``vcg_v=1.5471..1.5471``), for an unreadable line. Every bias and driver run of the crossings was then kept as failed with its figures lost. A span is now read as its two ends. The greatest is held to upper bounds and the least to lower bounds, and the table shows both.
 
 Synchroniser output kicked below vss
-  In the rf_en sweep at ff_cold every step gives 2.001 to 2.017 V, as Vds of the pfet of the first output inverter of a synchroniser flop (xsync1 or xsync2, xout1.xp). Its output q_b carries only the second inverter's gate, so the fast slave_b edge couples through the inverter's own gate-drain capacitance and kicks q_b 0.12 V below vss and 0.04 V above vdig. The tx testbench at the same corner gives 1.968 V. A load on q_b, as on the flops' storage nodes, would hold the kick down. No fix is made yet.
+  In the rf_en sweep at ff_cold every step gives 2.001 to 2.017 V, as Vds of the pfet of the first output inverter of a synchroniser flop (xsync1 or xsync2, xout1.xp). Its output q_b carries only the second inverter's gate, so the fast slave_b edge couples through the inverter's own gate-drain capacitance and kicks q_b 0.12 V below vss and 0.04 V above vdig. The tx testbench at the same corner gives 1.968 V. These figures are from revision 04de383, before the driver's mends. A 2 x 2 um MIM on q_b now holds the kick down, and the same sweep steps at offsets 1011 ps and 1046 ps gave 1.955 V (``signoff sim bench/records/records.toml rf_en_sweep --corner ff_cold --at offset=T``, on the change committed as 92e0f03, extracted core).
 
 Device voltage at slow process with vdd 1.1 V and vdig 1.89 V
-  The crossings of slow process with the supplies at their tops and the passives low give 2.003 V (0 C) and 2.033 V (70 C) in the tx testbench, as Vds of the upper nfet of the driver's carrier gate (xgate.xne), and 2.006 V and 2.033 V in the driver's own testbench. The fast crossings (vdd 0.9 V, vdig 1.71 V, passives high) give 1.81 V and 1.80 V. These crossings lie inside the specification's ranges but outside the corners, so no row of the sign-off sees them. No fix is made yet.
+  The crossings of slow process with the supplies at their tops and the passives low give 2.003 V (0 C) and 2.033 V (70 C) in the tx testbench, as Vds of the upper nfet of the driver's carrier gate (xgate.xne), and 2.006 V and 2.033 V in the driver's own testbench. The fast crossings (vdd 0.9 V, vdig 1.71 V, passives high) give 1.81 V and 1.80 V. These crossings lie inside the specification's ranges but outside the corners, so no row of the sign-off sees them. With the mended limiter the figure moved to 2.007 V at ss_cold_cross, as Vds of the limiter's output pfet (xlimit_i2.xp): limit_trip was kicked below vss through the overlap of the cut device when chain1 fell (revision 92e0f03). A strong inverter now drives limit_trip, and the same run gave 1.959 V (``signoff sim bench/records/records.toml tx --corner ss_cold_cross``, on the change committed as be3c431, extracted core).
 
 Carrier not blocked while vdig collapses
   With vdig falling from 1.89 V to 0 in 1 us during a burst at ff_cold, gate_cs pulses become narrower than 0.9 of a steady one from 648 ns (vdig 1.23 V, vcg 1.06 V), and the last pulse starts at 782 ns (vdig 0.98 V, vcg 0.88 V). 62 short and 50 partial pulses reach the switch. Bias-good was meant to block the carrier once vcg falls below about 1.2 V, but its load is a long pfet on vdig whose current falls with vdig, so its trip point on vcg falls too. The device voltage stays at 1.968 V, set before the fall, and the drain reaches 2.51 V after the last pulse. No fix is made yet.
