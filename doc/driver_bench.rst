@@ -81,19 +81,19 @@ stress_v        largest abs(Vds), abs(Vgs) or abs(Vdg) over the whole run of
 Results
 -------
 
-The figures below are from the schematic, from
-``signoff sim signoff/slomar.toml driver --corner C --samples 0`` at revision
-9ea2691, with each corner's supplies, temperature and resistor and capacitor
-parameters (high at ss, low at ff).
+The figures below are from the schematic, from the driver bench of the whole
+sign-off run (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean
+clone) at revision be3c431, with each corner's supplies, temperature and
+resistor and capacitor parameters (high at ss, low at ff).
 
 ======= ======== ========= ========= ========== ========== ========== =========== ============ ==========
 Corner  Duty (%) Rise (ps) Fall (ps) Power (mW) Pulse (ns) Stuck (ns) Margin (ns) Leakage (uA) Stress (V)
 ======= ======== ========= ========= ========== ========== ========== =========== ============ ==========
-tt      51.0     92        71        3.32       0.568      0.766      0.198       0.005        1.878
-ss_hot  51.3     109       86        2.94       0.570      0.820      0.250       0.008        1.803
-ss_cold 52.6     109       78        2.88       0.582      0.879      0.297       0.002        1.810
-ff_cold 50.1     79        57        3.81       0.558      0.634      0.076       0.034        1.957
-ff_hot  49.9     84        73        3.89       0.555      0.651      0.096       0.412        1.957
+tt      51.0     92        71        3.32       0.568      0.793      0.225       0.005        1.867
+ss_hot  51.3     109       86        2.94       0.570      0.861      0.291       0.008        1.779
+ss_cold 52.6     109       78        2.88       0.582      0.922      0.340       0.002        1.810
+ff_cold 50.0     79        57        3.83       0.558      0.649      0.091       0.037        1.956
+ff_hot  49.9     84        73        3.91       0.555      0.665      0.111       0.493        1.957
 ======= ======== ========= ========= ========== ========== ========== =========== ============ ==========
 
 Margin is the limiter's margin over a normal pulse: the pulse that the limiter
@@ -102,11 +102,15 @@ where the resistors are low and the chain is fastest. At ff_cold the limiter
 reaches its threshold just as a normal pulse ends, while the carrier has
 already fallen and chain1 is already falling, so the pull-down on chain1
 moves no edge. limit_rc keeps about 0.15 V from one pulse to the next there,
-and the margin figure includes it.
+and the margin figure includes it. The independent review found that a
+carrier duty of 53 % brings the cut of every normal pulse back at ff_cold
+(in its own deck), so the margin is on the pending list against the 0.15 ns
+that the review asks for.
 
 Duty, the stuck pulse and the sleep leakage meet their budgets. The rise at
 ss_cold (109 ps) is over the 60 ps budget, and the power at tt (3.32 mW) is
 over the 3 mW budget, as before. The device voltage in the driver is highest
-at ff, on the limiter's output inverter (limit_trip is kicked below vss by
-the chain1 edge) and on the latch's storage node, which the clock phases
-kick about 60 mV above vdig. It stays below 1.96 V at every corner.
+at ff, on the latch, whose storage node the clock phases kick about 60 mV
+above vdig. It stays below 1.96 V at every corner. limit_trip is driven by a
+strong inverter, so the overlap of the cut device no longer kicks it below
+vss when chain1 falls.

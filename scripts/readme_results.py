@@ -78,6 +78,11 @@ def netlist_word(entries):
     return "extracted core"
 
 
+def cell(text):
+    """A table cell: pipes in a row's text would split it."""
+    return text.replace("|", "\\|")
+
+
 def table_lines(name, configuration, run, pending):
     rows, values = rows_of(configuration), values_of(run)
     lines = ["| Row | Specification | tt | Worst (where) | Netlist | Status |", "|---|---|---|---|---|---|"]
@@ -85,7 +90,7 @@ def table_lines(name, configuration, run, pending):
         entries = values.get(row_name)
         if not entries:
             key = f"{name}:spec:{row_name}"
-            lines.append(f"| {row.get('about', row_name)} | {limit_text(row)} | | | | not run" + (", pending" if key in pending else "") + " |")
+            lines.append(f"| {cell(row.get('about', row_name))} | {limit_text(row)} | | | | not run" + (", pending" if key in pending else "") + " |")
             continue
         typical = [entry for entry in entries if entry["where"] == "tt"]
         worst = worst_of(row, entries)
@@ -98,7 +103,7 @@ def table_lines(name, configuration, run, pending):
             status += " (stretch, gates nothing)"
         tt_text = f"{float(typical[0]['value']):.4g}{unit}" if len(typical) == 1 else ""
         lines.append(
-            f"| {row.get('about', row_name)} | {limit_text(row)} | {tt_text} | {float(worst['value']):.4g}{unit} ({worst['where']}) "
+            f"| {cell(row.get('about', row_name))} | {limit_text(row)} | {tt_text} | {float(worst['value']):.4g}{unit} ({worst['where']}) "
             f"| {netlist_word(entries)} | {status} |"
         )
     return lines

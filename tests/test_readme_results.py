@@ -31,7 +31,7 @@ def test_rows_follow_the_include_and_the_worst_corner(tmp_path):
     assert "revision abc1234" in text
     assert table_row(text, "open-loop gain") == "| open-loop gain | at least 50 dB | 61.5 dB | 52.25 dB (ss_hot) | extracted core | met |"
     assert table_row(text, "leakage").endswith("| 6.2 uA (ff_hot) | extracted core | missed, pending |")
-    assert table_row(text, "highest swing").endswith("| 1.9 V (ff_cold) | mixed | met |")
+    assert table_row(text, "highest \\|Vout\\| swing").endswith("| 1.9 V (ff_cold) | mixed | met |")
     assert table_row(text, "spare row").endswith("| not run, pending |")
     assert text.rstrip().endswith("## Use")
 

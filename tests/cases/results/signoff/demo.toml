@@ -5,7 +5,7 @@ name = "swing"
 figure = "tran.swing_v"
 max = 1.98
 unit = "V"
-about = "highest swing"
+about = "highest |Vout| swing"
 
 [[spec]]
 name = "spare"

@@ -1,6 +1,6 @@
 # Slomar: 900 MHz class-E transmit power amplifier for SKY130
 
-Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.5 dBm into 50 ohm from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in under 100 ns and draws about 1.2 uA in sleep.
+Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.3 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.3 uA in sleep.
 
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a one-capacitor match to 50 ohm sits outside the core. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
@@ -17,9 +17,9 @@ The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The c
                                                                        vss                                vss
 ```
 
-![Switch waveforms at tt](doc/figures/tx_switch.png)
+![Switch waveforms at tt, from the sign-off tx run at revision be3c431 with the extracted core](doc/figures/tx_switch.png)
 
-![Wake-up and burst envelope at tt](doc/figures/tx_envelope.png)
+![Wake-up and burst envelope at tt, from the same run](doc/figures/tx_envelope.png)
 
 ## How it works
 
@@ -27,7 +27,7 @@ While the switch conducts, the drain sits near 0.2 V and the feed inductor store
 
 The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see Design failures).
 
-The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter ends every pulse about 0.65 ns after it starts, bias-good blocks the carrier until vcg is above about 1.1 V, and a clamp holds gate_cs low while the driver is off. The header, the clamp and the bias switch off about 10 ns after their enables fall, so a pulse held by the latch finishes first when an asynchronous reset drops every enable at once.
+The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter starts with each rise of gate_cs and, if the carrier stays high, ends the pulse after 0.65 ns (ff_cold) to 0.92 ns (ss_cold) by pulling the chain's first node low until the carrier falls. It clears slowly, so a carrier that rises again early in its low phase is cut sooner. The first clock gate is held by the driver's enable, so a carrier that runs while the driver is off clocks nothing. Bias-good blocks the carrier until vcg is above about 1.1 V, and a clamp holds gate_cs low while the driver is off. The header, the clamp and the bias switch off about 10 ns after their enables fall, so a pulse held by the latch finishes first when an asynchronous reset drops every enable at once.
 
 The bias is a res_high_po-fed diode reference on vdig with a pfet pass device onto vcg, four switched copies that boost its current for about 45 ns after bias_en, 3.4 pF of decoupling and a clamp that pulls vcg to vss while it is off. The sequencer gates its own clock, so in sleep only its first synchroniser flop and the kit clock gate see clk.
 
@@ -58,9 +58,49 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 
 ## Results
 
-The tables below come from the whole sign-off (`make test`, which runs both configurations) on a clean clone. The amplifier's benches simulate the extracted core (the drawn layout of slomar_core with its wiring capacitance) together with the schematic driver, bias and load, so the Netlist column says "extracted core" for those rows. The corners are those of the specification: tt (1.0 V, 27 C), ss_hot and ss_cold (0.9 V, vdig 1.71 V, 70 C and 0 C, passives high) and ff_cold and ff_hot (1.1 V, vdig 1.89 V, passives low). A row marked pending is on the pending list with its reason and best figure, and rows of parts not built yet show as not run.
+The tables below come from the whole sign-off (`make test`, which runs both configurations) on a clean clone. The amplifier's benches simulate the extracted core (the drawn layout of slomar_core, 303 MOS with its wiring capacitance) together with the schematic driver, bias and load, and the kit's enable buffers from their extracted layout. signoff labels such a mixed run "schematic" in its values, so the Netlist column of the first table says schematic although the core in it is extracted. The second table is the core alone, from its layout. The corners are those of the specification: tt (1.0 V, 27 C), ss_hot and ss_cold (0.9 V, vdig 1.71 V, 70 C and 0 C, passives high) and ff_cold and ff_hot (1.1 V, vdig 1.89 V, passives low). A row marked pending is on the pending list with its reason and best figure, and rows of parts not built yet show as not run.
 
 <!-- results: generated by scripts/readme_results.py, do not edit by hand -->
+
+Generated from spec/values.csv of `signoff run` on revision be3c431, one table a configuration.
+
+**slomar** (`signoff run signoff/slomar.toml`)
+
+| Row | Specification | tt | Worst (where) | Netlist | Status |
+|---|---|---|---|---|---|
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS with the carrier held high for 10 ns twice | at most 1.98 V |  | 1.956 V (ff_cold) | schematic | met |
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS with the carrier held high twice, slow process at 1.1 V | at most 1.98 V |  | 1.886 V (ss_cold vdd=1.1) | schematic | met |
+| power-down supply current, vdd plus vdig, with rf_in toggling at 900 MHz through 50 ohm with 100 ps edges | at most 5 uA |  | 1.28 uA (ff_hot rf_swing=1) | schematic | met |
+| power-down supply current, vdd plus vdig, with rf_in held at vdig/2 through 50 ohm | at most 5 uA |  | 1.287 uA (ff_hot rf_level=0.5) | schematic | met |
+| gate_cs pulse with the carrier held high less a normal gate_cs pulse, driver bench | at least 0.05 ns | 0.2249 ns | 0.09128 ns (ff_cold) | schematic | met |
+| output power into 50 ohm, whole amplifier, typical corner | at least 7 dBm | 10.29 dBm | 10.29 dBm (tt) | schematic | met |
+| output power into 50 ohm over 0.9 to 1.1 V and 0 to 70 C | at least 7 dBm | 10.29 dBm | 8.876 dBm (ss_hot) | schematic | met |
+| output power at 0.9 V, slow corner, 70 C | at least 7 dBm |  | 8.876 dBm (ss_hot) | schematic | met |
+| drain efficiency | at least 35 % | 63.35 % | 59.72 % (ss_hot) | schematic | met |
+| power-added efficiency, counting driver and bias | at least 25 % | 51.01 % | 46.66 % (ss_hot) | schematic | met |
+| power-added efficiency at the typical corner (stretch) | at least 35 % (stretch) | 51.01 % | 51.01 % (tt) | schematic | met (stretch, gates nothing) |
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS, wake-up and transmission included | at most 1.98 V | 1.867 V | 1.957 V (ff_hot) | schematic | met |
+| bias enable to output staying within 1 dB of its final envelope, under the sequencer | at most 200 ns | 98.89 ns | 102.2 ns (ss_hot) | schematic | met |
+| power-down supply current at 1.1 V, fast corner, 70 C | at most 5 uA |  | 1.287 uA (ff_hot) | schematic | met |
+| supply power while transmitting at 1.0 V, typical, 27 C | at most 45 mW | 20.9 mW | 20.9 mW (tt) | schematic | met |
+| bias enable to the common-gate bias within 1% of its final level, from a cleared state | at most 200 ns | 47.67 ns | 70.63 ns (ss_cold) | schematic | met |
+| device_voltage_mismatch | at most 1.98 V |  | 1.959 V (ff_cold sample 2) | schematic | met |
+| pout_mismatch | at least 7 dBm |  | 10.08 dBm (tt sample 10) | schematic | met |
+| drain_efficiency_mismatch | at least 35 % |  | 61.63 % (tt sample 10) | schematic | met |
+| pae_mismatch | at least 25 % |  | 49.38 % (tt sample 10) | schematic | met |
+| \|model - transistors\| output power, model parameters from block simulations at the same corner | at most 0.5 dB | | | | not run, pending |
+| self-checking cocotb bench around the model: failed checks | at most 0 | | | | not run, pending |
+| outputs still unknown after reset in Icarus | at most 0 | | | | not run, pending |
+| worst setup slack, slow and fast library corners, 5% derate | at least 0 ns | | | | not run, pending |
+| worst hold slack, slow and fast library corners, 5% derate | at least 0 ns | | | | not run, pending |
+| routing DRC violations after detailed routing | at most 0 | | | | not run, pending |
+
+**slomar_core** (`signoff run signoff/slomar_core.toml`)
+
+| Row | Specification | tt | Worst (where) | Netlist | Status |
+|---|---|---|---|---|---|
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS of the extracted core, loaded by the class-E network and driven through its last stage | at most 1.98 V | 1.848 V | 1.93 V (ff_hot) | extracted core | met |
+
 <!-- results end -->
 
 The core's layout, its DRC and LVS and the core's own figures are described on the Core layout page, and the recorded runs outside the sign-off (rf_en phases and fine sweep, reset mid-burst, vdig collapse, crossings of the ranges) are in doc/records, each with the command and revision that made it.
