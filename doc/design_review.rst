@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. A run marked "not run" has not been done, and its case is on the pending list.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
 
 .. list-table::
    :header-rows: 1
@@ -16,82 +16,82 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A power-down clamp on gate_cg sees more than 1.98 V, because gate_cg must reach 2.3 to 2.6 V to split the drain swing at ff_cold.
      - high
      - The clamp acts on vcg, on the bias side of Rg. Only Rg, Cc, Cg and the common-gate gate touch gate_cg. vcg has 3.4 pF of decoupling.
-     - tx.stress_v over every MOS, clamp included, at every corner (row device_voltage). The bias devices peak at 1.95 V at ff_cold, where vdig itself peaks at 1.90 V.
+     - tx.stress_v over every MOS, clamp included, at every corner (row device_voltage): 1.957 V at worst (ff_hot), on the driver's latch.
    * - DR2
      - An asynchronous rf_en cuts the first or last pulse, and the runt raises the drain 10 to 37 % above its steady peak. The tx bench stopped before the sleep sequence.
      - high
      - Two flip-flops clocked by rf_in and a latch transparent while rf_in is low gate the carrier. Lfeed is 2.5 times the load in reactance. tx runs through the sleep sequence.
-     - tx.stress_v over the whole run. At ff_cold the first pulse peaks at 3.26 V against 3.22 V steady. The run with rf_en at four carrier phases is not run.
+     - tx.stress_v over the whole run. The recorded run with rf_en at four carrier phases at ff_cold gives its first and last peaks against the steady peak (Recorded runs, rf_en at four carrier phases).
    * - DR3
      - A carrier that stops high keeps the switch closed, and the drain reaches 4 to 17 V when it opens.
      - high
      - An RC on-time limiter ends every pulse 0.58 ns after it starts at ff_cold (0.74 ns at ss_cold, 0.87 ns with resistors high).
-     - Bench stuck, row stuck_device_voltage at ff_cold: 1.97 V. The carrier is held high once from a rising edge and once from 0.2 ns into its low phase, and the early rise is the worse case (3.64 V on the drain at ff_cold).
+     - Bench stuck, row stuck_device_voltage at ff_cold: 1.956 V. The carrier is held high once from a rising edge and once from 0.2 ns into its low phase.
    * - DR4
      - The sleep bench ran the sequencer through d_cosim, which draws no current, while its flops clock at 32 MHz.
      - high
      - The sequencer gates its own clock. The sleep bench runs the synthesised sky130_fd_sc_hd netlist at transistor level with clk running, and idd_ua is vdd plus vdig.
-     - sleep.idd_ua at ff_hot: 0.83 uA (0.004 uA of it from vdd).
+     - sleep.idd_ua at ff_hot: 1.287 uA (row sleep_current).
    * - DR5
      - vdig falling before vdd during a burst drops vcg while rf_en still reads high, and the common-gate device sees about 2.1 V.
      - medium
      - Bias-good blocks the carrier until vcg is above about 1.1 V.
-     - The run with vdig ramped from 1.89 V to 0 in 1 us mid-burst at ff_cold is not run.
+     - The recorded run with vdig ramped from 1.89 V to 0 in 1 us mid-burst at ff_cold (Recorded runs, vdig collapse). Bias-good's trip falls with vdig, so short pulses pass down to vdig near 1 V; the device voltage stays within its limit. On the pending list.
    * - DR6
      - At 50 uA the bias cannot settle gate_cg to 1 % in the 90 ns before rf_en at ss_cold.
      - medium
      - A boost of five times the reference current for 45 ns after bias_en. The carrier waits for bias-good.
-     - bias.settle_ns at every corner: 37.6 ns (tt) to 70.8 ns (ss_cold), against 200 ns. tx.wake_ns is 97.8 ns at every corner.
+     - bias.settle_ns at every corner: 37.7 ns (ff_cold) to 70.6 ns (ss_cold), against 200 ns. tx.wake_ns is 97.8 to 102.2 ns.
    * - DR7
      - Ron was budgeted at ss_cold only, while the lvt device's mobility halves from 0 to 70 C, so output power at ss_hot falls to about 7.5 dBm.
      - medium
      - Both switch devices are sized for ss_hot (common-source 400 um, common-gate 960 um).
-     - tx.pout_dbm: 8.84 dBm at ss_hot and 9.14 dBm at ss_cold.
+     - tx.pout_dbm: 8.88 dBm at ss_hot and 9.17 dBm at ss_cold.
    * - DR8
      - A tx run with 250 to 400 BSIM4 instances over 370 ns could take over 3 CPU minutes.
      - medium
      - Eight fingers a device, the carrier started 70 ns before rf_en, a 50 ps largest step, and shared mismatch samples.
-     - One tx run at tt takes 74 s on one core. A whole sign-off run took 379 s on 5 cores.
+     - With the extracted core (303 MOS against 22 in the schematic) one tx run took 163 s of wall time on one core in the sign-off run (ff_hot), and the whole of CI took 14.5 minutes on 8 cores. Over the plan's 2 minutes a run, so it is on the pending list.
    * - DR9
      - With Q = 30 inductors the inductor loss is 17 to 24 % of the dc power, over a 15 % budget.
      - medium
      - Budget of 22 %. One series inductor carries both the class-E reactance and the match's series arm.
-     - tx.drain_eff_pct at every corner: 60.4 to 64.3 %.
+     - tx.drain_eff_pct at every corner: 59.7 to 66.6 %.
    * - DR10
      - An asynchronous rst_n during a burst drops every enable at once and cuts the last pulse.
      - medium
      - The latch ends the burst on a whole pulse. The header, the gate_cs clamp and the bias turn off about 10 ns after their enables fall.
-     - The run at ff_cold with rst_n asserted mid-burst is not run. The reset case of the sequencer bench is not built.
+     - The recorded run at ff_cold with rst_n asserted mid-burst at five carrier phases (Recorded runs, reset mid-burst). The reset case of the sequencer bench is not built.
    * - DR11
      - A driver on vdd cannot pass the carrier at ss_cold, since pfet_01v8's threshold is near 0.9 V at 0 C.
      - high
      - The driver, its header and its latch run from vdig, and gate_cs swings to vdig.
-     - tx at ss_cold (row pout). bench/driver.sp at ss_cold: duty 52.3 %, edges 107 ps rise and 77 ps fall against a 60 ps budget, 2.8 mW (recorded in the driver bench record).
+     - tx at ss_cold (row pout, 9.17 dBm). Driver bench at ss_cold: duty 52.6 %, edges 109 ps rise and 78 ps fall against a 60 ps budget, 2.88 mW (Driver testbench, Results).
    * - R1
      - A reset during a burst removes the driver header, the gate_cs clamp and the bias at once, so the latched last pulse is cut.
      - high
      - The header, the clamp and the bias switch off about 10 ns after their enables fall.
-     - The reset run at several carrier phases is not run.
+     - The recorded run with rst_n asserted mid-burst at five carrier phases at ff_cold (Recorded runs, reset mid-burst).
    * - R2
      - A single latch can go metastable when rf_en falls as rf_in rises, and cut the last pulse.
      - high
      - rf_en passes two flip-flops clocked by rf_in, cleared by the delayed enable, ahead of the latch.
-     - A fine sweep of rf_en across the capturing edge is not run.
+     - The recorded fine sweep of rf_en in 5 ps steps over 100 ps across the capturing edge at ff_cold (Recorded runs, rf_en sweep).
    * - R3
      - A delay-line limiter lasts 1.1 to 1.3 ns at slow process, so a stuck carrier gives twice the normal feed current.
      - high
      - The limit is set by a res_high_po and a MIM capacitor, so it grows to 0.86 ns at ss_cold rather than with gate delay.
-     - Row stuck_device_voltage_slow, bench stuck at ss_cold and ss_hot with vdd at 1.1 V: 2.26 V and 2.14 V, so the case holds and the row is open. The long pulse alone gives 1.83 V; the early rise of the carrier gives the rest. A minimum low time ahead of each pulse was tried and taken out (see the design failures).
+     - Row stuck_device_voltage_slow, bench stuck at ss_cold and ss_hot with vdd at 1.1 V: 1.886 V and 1.767 V, met after three recorded attempts (Stuck carrier at slow process). The limiter's slow clear cuts the early-rising pulse short.
    * - R4
      - The binding rows can pass on the schematic core, while layout capacitance moves the device voltage.
      - high
-     - The core is to be drawn, extracted and simulated in a configuration of kind analog, and tx is to use the extracted core.
-     - Not built: every figure so far is from the schematic.
+     - The core is drawn by a Magic script, clean in DRC and matched in LVS, and has its own configuration of kind analog. tx, stuck and sleep simulate the extracted core.
+     - Row core_device_voltage on the extracted core: 1.848 V tt to 1.930 V ff_hot (``signoff run signoff/slomar_core.toml`` at be3c431), and every row of the amplifier with the extracted core in place. Planted faults fault_layout_via (fails LVS) and fault_cc_open (fails core_device_voltage).
    * - D1
      - With only Rg, Cc and the common-gate gate on gate_cg, the gate follows 85 % of the drain swing and the mid node reaches 2.4 V at tt.
      - high
      - A 2 pF MIM capacitor (Cg) from gate_cg to vss in the core, beside Cc. The top plates of Cc and Cg are on gate_cg.
-     - tx.stress_v: the mid node peaks at 1.38 V at tt and 1.57 V at ff_cold.
+     - tx.stress_v. On the extracted core the mid node peaks at 1.37 V at tt and 1.55 V at ff_hot (Core layout, revision 21c3004).
    * - D1a
      - The Cc and Cg branch loads the drain with about 0.62 pF, 28 % of the drain node's capacitance. A model or load bench that takes the switch capacitance without the gate network is off by about 0.6 dB in output power, over the 0.5 dB agreement row.
      - medium
@@ -101,9 +101,64 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The bias must now charge about 10.5 pC onto vcg and gate_cg at ss_cold with MIM high, which takes about 75 ns, over the plan's 60 ns budget.
      - low
      - None yet. The specification's 200 ns row and the wake-up row are met.
-     - bias.settle_ns: 70.8 ns at ss_cold. tx.wake_ns: 97.8 ns.
+     - bias.settle_ns: 70.6 ns at ss_cold. tx.wake_ns: 102.2 ns at worst.
    * - D1c
      - The plan still describes gate_cg as loaded by Rg, Cc and the common-gate gate only, so a bias bench written to it leaves out 2 pF and reports settling about a quarter short, and a flipped Cg in the layout would add bottom-plate capacitance to gate_cg.
      - low
      - Cg is in slomar_core with Cc, the bias bench loads vcg with Cg, and the netlists put the top plates on gate_cg so that LVS catches a flip.
      - bench/bias.sp, and LVS of the core when it is drawn.
+   * - R5
+     - The on-time limiter cut every normal pulse at the fast corners (gate_cs high 495 ps at ff_cold and 515 ps at ff_hot against the carrier's 561 ps). It ended the pulse through the carrier gate's enable, so both series nfets turned off together, the stack node was kicked to -0.12 V and xgate.xne saw 2.011 V at ff_hot.
+     - high
+     - The limit is timed from the rise of gate_cs, and a long pulse is ended by an 8 um nfet that pulls chain1 low and holds it until the carrier falls. The carrier gate is enabled by the latch output alone, so its series devices never turn off together. A strong inverter drives limit_trip, so the cut device's overlap does not kick it below vss.
+     - Row driver_limit_margin (driver bench, at least 0.05 ns) at every corner: 0.225 ns tt, 0.291 ns ss_hot, 0.340 ns ss_cold, 0.091 ns ff_cold, 0.111 ns ff_hot (schematic driver). Row device_voltage: 1.957 V at ff_hot, now on the latch (xlatch.xinv.xp), no longer on the carrier gate (sign-off run at be3c431, extracted core).
+   * - R6
+     - Nearly every MOS on vdig peaked at 1.94 V at ff and the bias header at 1.975 V, from Miller overshoot during fast edges, leaving 40 mV to mismatch (1.989 V). The driver's and bias's inner nets had no wire load, and the kit enable buffers were simulated without junctions.
+     - high
+     - Estimated wire loads on the driver's and bias's inner nets. The kit buffers and inverters are simulated from the kit's extracted layout. Each enable reaches its kit buffer through about 20 kohm and a small MIM, the bias header turns on slowly with a MIM on its top node, MIM loads hold the stack, storage and q_b nodes of the driver's gates.
+     - Row device_voltage: 1.867 V tt, 1.766 V ss_hot, 1.773 V ss_cold, 1.956 V ff_cold, 1.957 V ff_hot. Row device_voltage_mismatch, 10 samples at tt and at ff_cold: 1.959 V worst (ff_cold sample 2) (sign-off run at be3c431, extracted core). The 1.95 V aim is missed by 7 to 9 mV and is on the pending list.
+   * - R7
+     - rf_out swung to -0.92 V (tt) and -1.02 V (ff_cold) with 50 ohm on the die node and no pad, ESD device or bond wire, so a pad diode to vss would conduct every cycle.
+     - medium
+     - The rf_out pad carries no diode. A 15 nH inductor from rf_out to vss in slomar_load is the ESD path, and the match's shunt arm was resized to 3.68 pF for it. The tx and stuck testbenches contain a 0.4 pF pad (parameter pad_cap), a 1 nH bond wire and the 50 ohm load, and power is read at the load.
+     - Benches tx and stuck with the pad in place: row pout 10.29 dBm tt and 8.88 dBm ss_hot (sign-off run at be3c431, extracted core). tx and stuck at ff_cold and ss_hot with pad_cap 0.3 and 0.5 pF (Integration, Output pad).
+   * - R8
+     - The carrier input was not gated, so with the carrier running after bias_en fell vdig drew 23.7 uA at tt and 27.1 uA at ff_hot as the input inverters clocked the synchroniser and latch.
+     - medium
+     - The first clock gate is a NAND of the carrier and en_hold, so a carrier that runs while the driver is off clocks nothing.
+     - Own rows sleep_current_carrier (rf_in toggling at 900 MHz) 1.280 uA and sleep_current_carrier_mid (rf_in at vdig/2) 1.287 uA at ff_hot (sign-off run at be3c431, extracted core).
+   * - R9
+     - Sizing comments disagreed with the sizes: 1.6 pF at rf_out gives 41.5 - j18.8 ohm, not 35 ohm, so Lfeed is 2.1 times the load, not 2.5. vcg's 3.4 pF is 52 ohm at 900 MHz, not 88, and Rg is about 2 kohm, not 4.
+     - low
+     - The comments of slomar_load and slomar_bias and the README are worked out again from the present sizes, with the pad in place (41.1 - j18.8 ohm at rf_out, Lfeed 2.1 times its real part).
+     - Read against the netlists. No simulation covers a comment.
+   * - R10
+     - Figures in the documents came from different runs and some were stale (sleep 0.83 uA and ss_hot 8.84 dBm here against 1.23 uA and 9.07 dBm in the README).
+     - medium
+     - Every figure names the run that made it and whether it comes from the schematic or the extracted core. The README's results table is written by scripts/readme_results.py from the sign-off runs' spec/values.csv, between markers, and says so.
+     - tests/test_readme_results.py (a missing or empty values file fails, a pending row is marked). The README's results table is generated from the sign-off run at be3c431.
+   * - V1
+     - Independent review of R5 to R8: limit_rc is not emptied in a normal low phase (about 0.2 V remains), so at ff_cold with resistors low the limiter trips 48 ps after a normal pulse ends in the review's deck. With a 53 % carrier duty every normal pulse is cut again.
+     - high
+     - Not mended. A full clear with a longer limit gave 2.02 to 2.08 V in the stuck testbench at ff_cold, because the slow clear is what cuts an early-rising stuck pulse short. A minimum-low-time detector is the way out. On the pending list with its figure.
+     - Row driver_limit_margin: 0.091 ns at ff_cold (sign-off run at be3c431, extracted core, schematic driver). A carrier duty other than 50 % is not run in the sign-off.
+   * - V2
+     - Independent review: at ff_cold with vdig at 1.89 V, several driver devices see 1.95 to 1.96 V (xlimit_i2 pfet 1.964 V with limit_trip kicked to -0.074 V, the latch's output and storage nodes 1.950 to 1.953 V) and the bias's xhold_p 1.958 V when bias_en falls, over the 1.95 V aim and below the 1.98 V limit.
+     - medium
+     - limit_trip is driven by a strong inverter, which holds it at vss. The latch's storage node is still kicked about 60 mV above vdig by the unbalanced clock phases; the 1.95 V aim is on the pending list with its figure.
+     - Row device_voltage: 1.956 V ff_cold and 1.957 V ff_hot on xlatch.xinv.xp; the rf_en sweep and the crossings give their figures in the recorded runs.
+   * - V3
+     - Independent review: the slow clear cuts an early stuck pulse by the charge that the short low phase leaves, so a carrier that rises later in the low phase runs longer (0.59 ns at 0.3 ns into the low phase at ss_cold).
+     - medium
+     - None needed on the figures: the stuck testbench was run with the second hold 0.3, 0.4 and 0.5 ns into the low phase.
+     - Bench stuck at ss_cold with vdd 1.1 V and the second hold 0.3, 0.4 and 0.5 ns into the low phase: 1.789 V each (revision 92e0f03, extracted core; Stuck carrier at slow process). Row stuck_device_voltage_slow at the 0.2 ns case: 1.886 V ss_cold, 1.767 V ss_hot (sign-off run at be3c431, extracted core).
+   * - V4
+     - Independent review: the clock gate follows drv_en and not bias_en, so if bias_en fell while drv_en stayed high the carrier would clock the driver again.
+     - low
+     - None. The sequencer always lowers drv_en one cycle before bias_en, and a reset lowers both at once.
+     - The sleep rows with the carrier running run the sequencer through its sleep order. The sequencer bench that would hold the order is not built yet.
+   * - V5
+     - Independent review: while the carrier is stuck high after a cut, xlimit_cut fights the chain's first pfet and vdig draws 1.2 to 1.9 mA until the carrier falls.
+     - low
+     - None. It lasts only while the carrier input is faulty, and 10 ns after drv_en falls the header removes it.
+     - Not run as its own case. The stuck testbench holds the carrier high for 10 ns twice and its device voltage row is met.

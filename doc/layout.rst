@@ -207,6 +207,12 @@ Vgs of the common-source devices (gate_cs). The common-gate devices see at most
 1.74 V (Vds at ff_cold). The drain peaks at the first pulses of the burst, with
 the load's match re-centred for the pad.
 
+With the driver's later mends, the sign-off run at revision be3c431
+(``signoff run signoff/slomar_core.toml`` in ``.ci/run`` on a clean clone)
+gave core.stress_v of 1.848 V (tt), 1.758 V (ss_hot), 1.763 V (ss_cold),
+1.927 V (ff_cold) and 1.930 V (ff_hot) on the extracted core, with DRC clean,
+LVS matched and both faults caught.
+
 Faults
 ------
 
