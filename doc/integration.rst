@@ -158,6 +158,8 @@ pad_cap=0.3e-12,0.5e-12`` (and the same with ``--corner ss_hot`` and with the
 stuck testbench at ff_cold) at revision d0e076f. The rf_out swing is read
 from the waveforms of ``signoff sim signoff/slomar.toml tx --corner
 tt,ff_cold`` at revision 28249d7.
+These figures predate the driver's later mends and the extracted core; the
+sign-off figures of both are in the README's results.
 
 ========================= ============ =========== ===========
 Figure                    Limit        tt, 1.0 V   ss_hot, 0.9 V

@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
 | `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds |
 | `make core` | the core's own bench at tt on the extracted core |
-| `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 15 minutes at JOBS=2) |
+| `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6) |
 | `make readme` | writes the results table above from the last sign-off runs' spec/values.csv |
 
 The tools are those of the machine image: ngspice 45, Magic and Netgen, Icarus Verilog 13, Yosys with read_slang, Python 3 with the packages of requirements.txt (numpy, pytest, matplotlib), and SKY130A under $PDK_ROOT (default /opt/pdk). `python3 scripts/plot_tx.py RUN --label TEXT` draws the two figures above from a tx run folder, and `$PYTHON_EXE scripts/plot_layout.py` draws the layout figure from the GDS.
