@@ -120,6 +120,9 @@ Synchroniser output kicked below vss
 Device voltage at slow process with vdd 1.1 V and vdig 1.89 V
   The crossings of slow process with the supplies at their tops and the passives low give 2.003 V (0 C) and 2.033 V (70 C) in the tx testbench, as Vds of the upper nfet of the driver's carrier gate (xgate.xne), and 2.006 V and 2.033 V in the driver's own testbench. The fast crossings (vdd 0.9 V, vdig 1.71 V, passives high) give 1.81 V and 1.80 V. These crossings lie inside the specification's ranges but outside the corners, so no row of the sign-off sees them. With the mended limiter the figure moved to 2.007 V at ss_cold_cross, as Vds of the limiter's output pfet (xlimit_i2.xp): limit_trip was kicked below vss through the overlap of the cut device when chain1 fell (revision 92e0f03). A strong inverter now drives limit_trip, and the same run gave 1.959 V (``signoff sim bench/records/records.toml tx --corner ss_cold_cross``, on the change committed as be3c431, extracted core).
 
+Records' configuration behind the sign-off's
+  The first rerun of the records on the mended driver failed every point: the records' configuration still simulated the kit buffers and inverters from their schematic netlist while the save list named the nets of their extracted layout, so measure.tx found no vector xdut.xbuf_bias.a_27_47#, and its driver bench had no post step, so it printed no device voltage. bench/records/records.toml now lists the same kit cells with parasitics = "c" and the same post step as signoff/slomar.toml.
+
 Carrier not blocked while vdig collapses
   With vdig falling from 1.89 V to 0 in 1 us during a burst at ff_cold, gate_cs pulses become narrower than 0.9 of a steady one from 565 ns (vdig 1.39 V, vcg 1.15 V), and the last pulse starts at 769 ns (vdig 1.00 V, vcg 0.90 V). 111 short and 46 partial pulses reach the switch (``make run_vdig_collapse`` at revision a0762ce, extracted core). Bias-good was meant to block the carrier once vcg falls below about 1.1 V, but its load is a long pfet on vdig whose current falls with vdig, so its trip point on vcg falls too. The device voltage stays at 1.956 V, set before the fall, and the drain reaches 2.54 V after the last pulse. No fix is made yet; a trip that follows vcg and not vdig needs a reference that holds as vdig falls.
 

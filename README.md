@@ -1,6 +1,6 @@
 # Slomar: 900 MHz class-E transmit power amplifier for SKY130
 
-Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.3 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.3 uA in sleep.
+Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.3 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.3 uA in sleep (figures from the sign-off run at revision be3c431 in Results, with the extracted core).
 
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a one-capacitor match to 50 ohm sits outside the core. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
