@@ -55,7 +55,12 @@ module slomar_seq (
     else
       {bias_en, bias_settled, drv_en, rf_en} <= {drv_en, drv_en, rf_en, 1'b0};
 
-  assign ready = rf_en;
+  // ready
+  // The load rings up within about 15 ns of rf_en, so ready follows one cycle
+  // later and falls together with rf_en.
+  always_ff @(posedge gated_clk or negedge reset_sync_n)
+    if (!reset_sync_n) ready <= 1'b0;
+    else               ready <= wake_sync & rf_en;
 
 endmodule
 

@@ -41,7 +41,7 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 | clk | input | vdig | 32 MHz clock |
 | rst_n | input | vdig | asynchronous reset, active low, released synchronously |
 | wake | input | vdig | transmit request, level |
-| ready | output | vdig | high while rf_en is asserted |
+| ready | output | vdig | high from one cycle after rf_en rises until rf_en falls |
 | rf_in | input | vdig | 900 MHz carrier, rail to rail |
 | rf_out | output | | 50 ohm antenna port |
 
@@ -51,8 +51,9 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 |---|---|
 | wake rises | bias_en rises 2 to 3 clock edges later (synchroniser and reset release) |
 | bias_en + 2 cycles (62.5 ns) | drv_en rises |
-| drv_en + 1 cycle (31.25 ns) | rf_en rises, ready rises |
-| wake falls | rf_en, drv_en and bias_en fall in that order, one cycle apart |
+| drv_en + 1 cycle (31.25 ns) | rf_en rises |
+| rf_en + 1 cycle (31.25 ns) | ready rises, once the load has rung up |
+| wake falls | rf_en and ready fall, then drv_en and bias_en, one cycle apart |
 | wake falls mid-sequence | the sleep order starts from the step reached |
 | rst_n falls | every enable falls at once; the driver and the bias hold on for about 10 ns |
 
