@@ -9,7 +9,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout extract tx core test pytest signoff readme clean
+.PHONY: all layout extract tx core test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice layout
 
@@ -71,6 +71,15 @@ core: all
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer in Icarus: the cocotb bench around the model, then the reset test on the RTL and on its netlist
+sequencer: sequencer-bench sequencer-reset
+
+sequencer-bench:
+	$(PYTHON) tests/cocotb/run_bench.py --out build/sequencer/cocotb
+
+sequencer-reset: build/seq/slomar_seq.json
+	$(PYTHON) tests/reset/run_reset.py --out build/sequencer/reset --netlist build/seq/slomar_seq_netlist.v
 
 # both configurations run even when the first fails
 signoff: all

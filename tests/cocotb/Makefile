@@ -1,0 +1,13 @@
+ROOT := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+
+SIM ?= icarus
+TOPLEVEL_LANG ?= verilog
+MODEL ?= $(ROOT)/model/slomar.sv
+VERILOG_SOURCES = $(ROOT)/rtl/slomar_seq.sv $(MODEL)
+COCOTB_TOPLEVEL = slomar
+COCOTB_TEST_MODULES = sequencer_cases
+SIM_BUILD ?= $(ROOT)/build/sequencer/sim_build
+COCOTB_RESULTS_FILE ?= $(ROOT)/build/sequencer/results.xml
+export PYTHONPATH := $(ROOT)/tests/cocotb$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+include $(shell cocotb-config --makefiles)/Makefile.sim

@@ -1,0 +1,508 @@
+import json
+import logging
+import math
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+PERIOD = 31.25
+TOLERANCE = 0.5
+RESET_TOLERANCE = 0.1
+SAMPLE = 0.5
+OFFSET = 5.0
+SETTLED = 0.01
+ENVELOPE_DB = 1.0
+ABSENT = 0.01
+WAKE_LIMIT = 200.0
+STEADY = 300.0
+AWAKE = 600.0
+ASLEEP = 400.0
+
+STEPS = ("bias_en", "drv_en", "rf_en")
+OUTPUTS = STEPS + ("ready",)
+CHAIN = OUTPUTS
+
+# synchroniser latency, from wake or from the release of rst_n to the first step
+WAKE_LATENCY = (2 * PERIOD, 3 * PERIOD)
+RELEASE_LATENCY = (3 * PERIOD, 4 * PERIOD)
+
+log = logging.getLogger("sequencer")
+
+
+def now():
+    return get_sim_time(unit="ns")
+
+
+def decibels(value, reference):
+    if value <= 0 or reference <= 0:
+        return -math.inf
+    return 20 * math.log10(value / reference)
+
+
+class Run:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.signals = {
+            "bias_en": dut.sequencer.bias_en,
+            "drv_en": dut.sequencer.drv_en,
+            "rf_en": dut.sequencer.rf_en,
+            "ready": dut.ready,
+        }
+        self.changes = {name: [] for name in OUTPUTS}
+        self.samples = []
+        self.wake = []
+        self.resets = []
+        self.checks = 0
+        self.failures = []
+
+    # stimulus
+
+    async def start(self):
+        dut = self.dut
+        dut.vdd.value = 1.0
+        dut.vdig.value = 1.8
+        dut.vss.value = 0.0
+        dut.wake.value = 0
+        dut.rst_n.value = 0
+        self.wake.append((now(), 0))
+        self.resets.append([now(), None])
+        Clock(dut.clk, PERIOD, unit="ns").start()
+        # 900 MHz is 1111 ps, split 556 high and 555 low on the 1 ps grid
+        Clock(dut.rf_in, 1111, unit="ps", period_high=556).start()
+        for name in OUTPUTS:
+            cocotb.start_soon(self.watch(name))
+        cocotb.start_soon(self.sample())
+        await self.after_edges(3)
+        self.release()
+        await self.after_edges(4)
+
+    async def watch(self, name):
+        signal = self.signals[name]
+        self.changes[name].append((now(), str(signal.value).upper()))
+        while True:
+            await signal.value_change
+            self.changes[name].append((now(), str(signal.value).upper()))
+
+    async def sample(self):
+        while True:
+            self.samples.append((now(), float(self.dut.vcg.value), float(self.dut.rf_out.value)))
+            await Timer(SAMPLE, unit="ns")
+
+    async def after_edges(self, count=1):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk)
+        await Timer(OFFSET, unit="ns")
+
+    def set_wake(self, level):
+        self.dut.wake.value = level
+        self.wake.append((now(), level))
+
+    def assert_reset(self):
+        self.dut.rst_n.value = 0
+        self.resets.append([now(), None])
+
+    def release(self):
+        self.dut.rst_n.value = 1
+        self.resets[-1][1] = now()
+
+    async def wake_up(self, hold=AWAKE):
+        await self.after_edges()
+        self.set_wake(1)
+        if hold:
+            await Timer(hold, unit="ns")
+
+    async def sleep(self, hold=ASLEEP):
+        await self.after_edges()
+        self.set_wake(0)
+        if hold:
+            await Timer(hold, unit="ns")
+
+    # waveform look-ups
+
+    def level(self, name, time):
+        value = "X"
+        for at, new in self.changes[name]:
+            if at > time:
+                break
+            value = new
+        return value
+
+    def edges(self, name, value, start, end):
+        found = []
+        previous = None
+        for at, new in self.changes[name]:
+            if start <= at < end and new == value and previous not in (None, value):
+                found.append(at)
+            previous = new
+        return found
+
+    def all_edges(self, value, start, end, names=OUTPUTS):
+        return sorted((at, name) for name in names for at in self.edges(name, value, start, end))
+
+    def window(self, start, end):
+        return [sample for sample in self.samples if start <= sample[0] < end]
+
+    def last_sample(self, before):
+        earlier = [sample for sample in self.samples if sample[0] < before]
+        return earlier[-1] if earlier else None
+
+    # checks
+
+    def check(self, condition, text):
+        self.checks += 1
+        if not condition:
+            self.failures.append(text)
+            log.error("%s: %s", self.case, text)
+        return condition
+
+    def check_edge(self, name, value, expected, start, end, tolerance, what):
+        found = self.edges(name, value, start, end)
+        kind = "rise" if value == "1" else "fall"
+        if expected is None:
+            return self.check(not found, f"{what}: {name} should not {kind}, but does at {found[0]:.2f} ns" if found else "")
+        hits = [at for at in found if abs(at - expected) <= tolerance]
+        return self.check(
+            len(hits) == 1 and len(found) == 1,
+            f"{what}: {name} should {kind} once at {expected:.2f} ns, "
+            + (f"does at {', '.join(f'{at:.2f}' for at in found)} ns" if found else "does not"),
+        )
+
+    # analysis
+
+    def segments(self, end_of_run):
+        """Wake-ups and sleeps, each from the input change that starts it to the first output change of the next."""
+        events = sorted(
+            [(at, "wake" if level else "sleep") for at, level in self.wake[1:]]
+            + [(start, "reset") for start, _ in self.resets]
+            + [(release, "release") for _, release in self.resets if release is not None]
+        )
+        climbs = []
+        descents = []
+        for index, (at, kind) in enumerate(events):
+            later = events[index + 1 :]
+            next_reset = min([time for time, what in later if what == "reset"], default=end_of_run)
+            if kind in ("wake", "release"):
+                if kind == "release" and self.level_of_wake(at) != 1:
+                    continue
+                if kind == "wake" and self.in_reset(at):
+                    continue
+                turn = min([time for time, what in later if what == "sleep"], default=None)
+                end = next_reset
+                steady_end = next_reset
+                if turn is not None and turn < next_reset:
+                    steady_end = turn
+                    falls = self.all_edges("0", turn, next_reset)
+                    end = falls[0][0] if falls else next_reset
+                latency = WAKE_LATENCY if kind == "wake" else RELEASE_LATENCY
+                climbs.append({"start": at, "end": end, "steady_end": steady_end, "latency": latency})
+            elif kind == "sleep":
+                if self.in_reset(at):
+                    continue
+                turn = min([time for time, what in later if what == "wake"], default=None)
+                end = next_reset
+                if turn is not None and turn < next_reset:
+                    rises = self.all_edges("1", turn, next_reset)
+                    end = rises[0][0] if rises else next_reset
+                descents.append({"start": at, "end": end})
+        return climbs, descents
+
+    def level_of_wake(self, time):
+        level = None
+        for at, value in self.wake:
+            if at <= time:
+                level = value
+        return level
+
+    def in_reset(self, time):
+        return any(start <= time and (release is None or time < release) for start, release in self.resets)
+
+    def finals(self, climb):
+        """Bias level and envelope at the end of a completed wake-up, or None."""
+        ready = self.edges("ready", "1", climb["start"], climb["end"])
+        if not ready or climb["steady_end"] - ready[0] < STEADY:
+            return None
+        sample = self.last_sample(climb["steady_end"])
+        return sample[1], sample[2]
+
+    def check_climb(self, climb, reference, first_step):
+        start, end = climb["start"], climb["end"]
+        what = f"wake-up at {start:.2f} ns"
+        rises = self.all_edges("1", start, end)
+        low, high = climb["latency"]
+        if not rises:
+            self.check(end - start <= high + TOLERANCE, f"{what}: no step rises")
+            return
+        first = rises[0][0]
+        self.check(
+            low < first - start <= high + TOLERANCE,
+            f"{what}: first step rises {first - start:.2f} ns after it, outside {low:.2f} to {high:.2f} ns",
+        )
+
+        # order and spacing
+        levels = {name: self.level(name, first - 1e-3) for name in OUTPUTS}
+        missing = [name for name in CHAIN if levels[name] != "1"]
+        if first_step is not None:
+            self.check(
+                missing and missing[0] == first_step,
+                f"{what}: resumes at {missing[0] if missing else 'nothing'}, not at {first_step}",
+            )
+        expected = {}
+        time = first
+        for index, name in enumerate(missing):
+            if index > 0:
+                time += 2 * PERIOD if missing[index - 1] == "bias_en" else PERIOD
+            expected[name] = time
+        for name in CHAIN:
+            if name in expected and expected[name] < end - TOLERANCE:
+                self.check_edge(name, "1", expected[name], start, end, TOLERANCE, what)
+            else:
+                self.check_edge(name, "1", None, start, end, TOLERANCE, what)
+        falls = self.all_edges("0", first, climb["steady_end"])
+        self.check(not falls, f"{what}: {falls[0][1]} falls at {falls[0][0]:.2f} ns while awake" if falls else "")
+
+        # envelope
+        if reference is None:
+            return
+        vcg_final, rf_final = reference
+        own = self.finals(climb)
+        if own is not None:
+            vcg_final, rf_final = own
+        unsettled = [
+            sample for sample in self.window(start, end) if abs(sample[1] - vcg_final) > SETTLED * vcg_final
+        ]
+        early = [sample for sample in unsettled if sample[2] > ABSENT * rf_final]
+        self.check(
+            not early,
+            f"{what}: output {early[0][2]:.4f} V at {early[0][0]:.2f} ns with vcg {early[0][1]:.4f} V "
+            f"not yet within 1 % of {vcg_final:.4f} V"
+            if early
+            else "",
+        )
+        rf_rises = self.edges("rf_en", "1", start, end)
+        if rf_rises:
+            rf_falls = self.edges("rf_en", "0", rf_rises[0], end)
+            rf_high = self.window(rf_rises[0], rf_falls[0] if rf_falls else end)
+            unsettled = [sample for sample in rf_high if abs(sample[1] - vcg_final) > SETTLED * vcg_final]
+            self.check(
+                not unsettled,
+                f"{what}: rf_en high at {unsettled[0][0]:.2f} ns with vcg {unsettled[0][1]:.4f} V "
+                f"not within 1 % of {vcg_final:.4f} V"
+                if unsettled
+                else "",
+            )
+        ready_rises = self.edges("ready", "1", start, end)
+        if ready_rises:
+            ready_falls = self.edges("ready", "0", ready_rises[0], end)
+            ready_high = self.window(ready_rises[0], ready_falls[0] if ready_falls else end)
+            outside = [sample for sample in ready_high if abs(decibels(sample[2], rf_final)) > ENVELOPE_DB]
+            self.check(
+                not outside,
+                f"{what}: ready high at {outside[0][0]:.2f} ns with the output "
+                f"{decibels(outside[0][2], rf_final):.2f} dB from its final envelope"
+                if outside
+                else "",
+            )
+        bias_rises = self.edges("bias_en", "1", start, end)
+        if own is not None and bias_rises:
+            steady = self.window(start, climb["steady_end"])
+            settle = None
+            for sample in reversed(steady):
+                if abs(decibels(sample[2], rf_final)) > ENVELOPE_DB:
+                    break
+                settle = sample[0]
+            self.check(
+                settle is not None and settle - bias_rises[0] <= WAKE_LIMIT,
+                f"{what}: output within 1 dB of its final envelope "
+                + (f"{settle - bias_rises[0]:.2f} ns after bias_en" if settle is not None else "never")
+                + f", limit {WAKE_LIMIT:.0f} ns",
+            )
+
+    def check_descent(self, descent, reference, reached_step):
+        start, end = descent["start"], descent["end"]
+        what = f"sleep at {start:.2f} ns"
+        falls = self.all_edges("0", start, end)
+        awake = [name for name in OUTPUTS if self.level(name, start) == "1"]
+        if not falls:
+            self.check(not awake or end - start <= 3 * PERIOD + TOLERANCE, f"{what}: no step falls")
+            return
+        first = falls[0][0]
+        self.check(
+            2 * PERIOD < first - start <= 3 * PERIOD + TOLERANCE,
+            f"{what}: first step falls {first - start:.2f} ns after it, outside {2 * PERIOD:.2f} to {3 * PERIOD:.2f} ns",
+        )
+        late = [(at, name) for at, name in self.all_edges("1", start, end) if at > start + 2 * PERIOD + TOLERANCE]
+        self.check(not late, f"{what}: {late[0][1]} rises at {late[0][0]:.2f} ns" if late else "")
+
+        # order and spacing from the step reached
+        levels = {name: self.level(name, first - 1e-3) for name in OUTPUTS}
+        high = [name for name in STEPS if levels[name] == "1"]
+        reached = high[-1] if high else None
+        if reached_step is not None:
+            self.check(reached == reached_step, f"{what}: turns at {reached}, not at {reached_step}")
+        expected = {}
+        if reached is not None:
+            for count, name in enumerate(reversed(STEPS[: STEPS.index(reached) + 1])):
+                expected[name] = first + count * PERIOD
+        if levels["ready"] == "1":
+            expected["ready"] = first
+            self.check("rf_en" in expected and expected["rf_en"] == first, f"{what}: ready high without rf_en")
+        for name in OUTPUTS:
+            if name in expected and expected[name] < end - TOLERANCE:
+                self.check_edge(name, "0", expected[name], start, end, TOLERANCE, what)
+            else:
+                self.check_edge(name, "0", None, start, end, TOLERANCE, what)
+
+        # output gone before the driver is switched off
+        driver_off = self.edges("drv_en", "0", start, end)
+        if driver_off and reference is not None:
+            sample = self.last_sample(driver_off[0])
+            self.check(
+                sample[2] <= ABSENT * reference[1],
+                f"{what}: output {sample[2]:.4f} V at {sample[0]:.2f} ns, as drv_en falls",
+            )
+
+    def check_reset(self, start, release, end):
+        what = f"reset at {start:.2f} ns"
+        held_end = release if release is not None else end
+        for name in OUTPUTS:
+            if self.level(name, start - 1e-3) == "1":
+                self.check_edge(name, "0", start, start, held_end, RESET_TOLERANCE, what)
+            level = self.level(name, start + RESET_TOLERANCE)
+            self.check(level == "0", f"{what}: {name} is {level} while rst_n is low")
+            rises = self.edges(name, "1", start, held_end)
+            self.check(not rises, f"{what}: {name} rises at {rises[0]:.2f} ns while rst_n is low" if rises else "")
+
+    def finish(self, reached=(), resumed=()):
+        """Checks every wake-up, sleep and reset of the run; reached and resumed give the expected turning steps."""
+        end_of_run = now()
+        climbs, descents = self.segments(end_of_run)
+        completed = [values for values in map(self.finals, climbs) if values is not None]
+        reference = completed[-1] if completed else None
+        self.check(reference is not None, "no wake-up reaches a steady output")
+
+        resumed = list(resumed) + [None] * (len(climbs) - len(resumed))
+        for climb, first_step in zip(climbs, resumed):
+            self.check_climb(climb, reference, first_step)
+        reached = list(reached) + [None] * (len(descents) - len(reached))
+        for descent, reached_step in zip(descents, reached):
+            self.check_descent(descent, reference, reached_step)
+        for start, release in self.resets:
+            self.check_reset(start, release, end_of_run)
+
+        path = os.environ.get("SEQUENCER_CHECKS")
+        if path:
+            with open(path, "a") as stream:
+                stream.write(
+                    json.dumps({"case": self.case, "checks": self.checks, "failures": self.failures}) + "\n"
+                )
+        assert not self.failures, f"{len(self.failures)} of {self.checks} checks failed"
+
+
+async def turn_case(dut, case, cycles, step):
+    run = Run(dut, case)
+    await run.start()
+    await run.wake_up(hold=0)
+    await run.after_edges(cycles)
+    run.set_wake(0)
+    await Timer(ASLEEP, unit="ns")
+    await run.wake_up()
+    await run.sleep()
+    run.finish(reached=[step, "rf_en"], resumed=["bias_en", "bias_en"])
+
+
+async def resume_case(dut, case, cycles, step):
+    run = Run(dut, case)
+    await run.start()
+    await run.wake_up()
+    await run.sleep(hold=0)
+    await run.after_edges(cycles)
+    run.set_wake(1)
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", step])
+
+
+async def reset_case(dut, case, cycles):
+    run = Run(dut, case)
+    await run.start()
+    await run.wake_up(hold=0)
+    await run.after_edges(cycles)
+    run.assert_reset()
+    await run.after_edges(3)
+    run.release()
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en"], resumed=["bias_en", "bias_en"])
+
+
+@cocotb.test()
+async def wake_up_order(dut):
+    run = Run(dut, "wake_up_order")
+    await run.start()
+    await run.wake_up()
+    run.finish(resumed=["bias_en"])
+
+
+@cocotb.test()
+async def sleep_order(dut):
+    run = Run(dut, "sleep_order")
+    await run.start()
+    await run.wake_up()
+    await run.sleep()
+    run.finish(reached=["rf_en"], resumed=["bias_en"])
+
+
+# wake held for just long enough that the sequence turns once the step is reached
+@cocotb.test()
+async def turn_after_bias(dut):
+    await turn_case(dut, "turn_after_bias", 1, "bias_en")
+
+
+@cocotb.test()
+async def turn_after_driver(dut):
+    await turn_case(dut, "turn_after_driver", 3, "drv_en")
+
+
+@cocotb.test()
+async def turn_after_rf(dut):
+    await turn_case(dut, "turn_after_rf", 4, "rf_en")
+
+
+# wake back while the sleep sequence runs, so the wake-up resumes from the step still on
+@cocotb.test()
+async def resume_at_rf(dut):
+    await resume_case(dut, "resume_at_rf", 1, "rf_en")
+
+
+@cocotb.test()
+async def resume_at_driver(dut):
+    await resume_case(dut, "resume_at_driver", 2, "drv_en")
+
+
+@cocotb.test()
+async def resume_at_bias(dut):
+    await resume_case(dut, "resume_at_bias", 3, "bias_en")
+
+
+@cocotb.test()
+async def reset_after_bias(dut):
+    await reset_case(dut, "reset_after_bias", 3)
+
+
+@cocotb.test()
+async def reset_after_driver(dut):
+    await reset_case(dut, "reset_after_driver", 5)
+
+
+@cocotb.test()
+async def reset_after_rf(dut):
+    await reset_case(dut, "reset_after_rf", 6)
+
+
+@cocotb.test()
+async def reset_after_ready(dut):
+    await reset_case(dut, "reset_after_ready", 7)
