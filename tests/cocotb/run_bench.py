@@ -112,6 +112,8 @@ def main():
     for case in expected:
         record = records[case]
         print(f"sequencer case {case}: {len(record['failures'])} of {record['checks']} checks failed")
+        for text in record.get("measured", []):
+            print(f"sequencer case {case}, {text}")
     for case, text in failures:
         print(f"sequencer failed check, {case}: {text}")
     print(f"sequencer.failures = {len(failures)}")

@@ -58,6 +58,7 @@ class Run:
         self.resets = []
         self.checks = 0
         self.failures = []
+        self.measured = []
 
     # stimulus
 
@@ -284,6 +285,10 @@ class Run:
         )
         rf_rises = self.edges("rf_en", "1", start, end)
         if rf_rises:
+            sample = self.last_sample(rf_rises[0] + 1e-3)
+            self.measured.append(
+                f"{what}: vcg {100 * (sample[1] / vcg_final - 1):+.3f} % from its final {vcg_final:.4f} V as rf_en rises"
+            )
             rf_falls = self.edges("rf_en", "0", rf_rises[0], end)
             rf_high = self.window(rf_rises[0], rf_falls[0] if rf_falls else end)
             unsettled = [sample for sample in rf_high if abs(sample[1] - vcg_final) > SETTLED * vcg_final]
@@ -296,6 +301,10 @@ class Run:
             )
         ready_rises = self.edges("ready", "1", start, end)
         if ready_rises:
+            sample = self.last_sample(ready_rises[0] + 1e-3)
+            self.measured.append(
+                f"{what}: output {decibels(sample[2], rf_final):+.3f} dB from its final {rf_final:.4f} V as ready rises"
+            )
             ready_falls = self.edges("ready", "0", ready_rises[0], end)
             ready_high = self.window(ready_rises[0], ready_falls[0] if ready_falls else end)
             outside = [sample for sample in ready_high if abs(decibels(sample[2], rf_final)) > ENVELOPE_DB]
@@ -314,6 +323,8 @@ class Run:
                 if abs(decibels(sample[2], rf_final)) > ENVELOPE_DB:
                     break
                 settle = sample[0]
+            if settle is not None:
+                self.measured.append(f"{what}: output within 1 dB {settle - bias_rises[0]:.2f} ns after bias_en")
             self.check(
                 settle is not None and settle - bias_rises[0] <= WAKE_LIMIT,
                 f"{what}: output within 1 dB of its final envelope "
@@ -360,6 +371,7 @@ class Run:
         driver_off = self.edges("drv_en", "0", start, end)
         if driver_off and reference is not None:
             sample = self.last_sample(driver_off[0])
+            self.measured.append(f"{what}: output {100 * sample[2] / reference[1]:.3f} % of its final as drv_en falls")
             self.check(
                 sample[2] <= ABSENT * reference[1],
                 f"{what}: output {sample[2]:.4f} V at {sample[0]:.2f} ns, as drv_en falls",
@@ -385,19 +397,22 @@ class Run:
         self.check(reference is not None, "no wake-up reaches a steady output")
 
         resumed = list(resumed) + [None] * (len(climbs) - len(resumed))
-        for climb, first_step in zip(climbs, resumed):
-            self.check_climb(climb, reference, first_step)
         reached = list(reached) + [None] * (len(descents) - len(reached))
-        for descent, reached_step in zip(descents, reached):
-            self.check_descent(descent, reference, reached_step)
-        for start, release in self.resets:
-            self.check_reset(start, release, end_of_run)
+        steps = (
+            [(climb["start"], self.check_climb, (climb, reference, first)) for climb, first in zip(climbs, resumed)]
+            + [(descent["start"], self.check_descent, (descent, reference, step)) for descent, step in zip(descents, reached)]
+            + [(start, self.check_reset, (start, release, end_of_run)) for start, release in self.resets]
+        )
+        for _, method, arguments in sorted(steps, key=lambda step: step[0]):
+            method(*arguments)
 
         path = os.environ.get("SEQUENCER_CHECKS")
         if path:
             with open(path, "a") as stream:
                 stream.write(
-                    json.dumps({"case": self.case, "checks": self.checks, "failures": self.failures}) + "\n"
+                    json.dumps(
+                        {"case": self.case, "checks": self.checks, "failures": self.failures, "measured": self.measured}
+                    ) + "\n"
                 )
         assert not self.failures, f"{len(self.failures)} of {self.checks} checks failed"
 
