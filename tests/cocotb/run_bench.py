@@ -116,7 +116,7 @@ def main():
             print(f"sequencer case {case}, {text}")
     for case, text in failures:
         print(f"sequencer failed check, {case}: {text}")
-    print(f"sequencer.failures = {len(failures)}")
+    print(f"failures = {len(failures)}")
     return 0
 
 

@@ -70,7 +70,7 @@ def main():
     except ResetError as error:
         print(f"sequencer reset test did not run: {error}", file=sys.stderr)
         return 1
-    print(f"sequencer.unknown_outputs = {total}")
+    print(f"unknown_outputs = {total}")
     return 0
 
 
