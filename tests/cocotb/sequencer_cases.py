@@ -51,8 +51,9 @@ class Run:
             "drv_en": dut.sequencer.drv_en,
             "rf_en": dut.sequencer.rf_en,
             "ready": dut.ready,
+            "gated_clk": dut.sequencer.gated_clk,
         }
-        self.changes = {name: [] for name in OUTPUTS}
+        self.changes = {name: [] for name in self.signals}
         self.samples = []
         self.wake = []
         self.resets = []
@@ -74,7 +75,7 @@ class Run:
         Clock(dut.clk, PERIOD, unit="ns").start()
         # 900 MHz is 1111 ps, split 556 high and 555 low on the 1 ps grid
         Clock(dut.rf_in, 1111, unit="ps", period_high=556).start()
-        for name in OUTPUTS:
+        for name in self.signals:
             cocotb.start_soon(self.watch(name))
         cocotb.start_soon(self.sample())
         await self.after_edges(3)
@@ -205,10 +206,12 @@ class Run:
                     continue
                 turn = min([time for time, what in later if what == "wake"], default=None)
                 end = next_reset
+                asleep_end = next_reset
                 if turn is not None and turn < next_reset:
                     rises = self.all_edges("1", turn, next_reset)
                     end = rises[0][0] if rises else next_reset
-                descents.append({"start": at, "end": end})
+                    asleep_end = turn + PERIOD
+                descents.append({"start": at, "end": end, "asleep_end": asleep_end})
         return climbs, descents
 
     def level_of_wake(self, time):
@@ -366,6 +369,19 @@ class Run:
                 self.check_edge(name, "0", expected[name], start, end, TOLERANCE, what)
             else:
                 self.check_edge(name, "0", None, start, end, TOLERANCE, what)
+
+        # clock gated once bias_en is off, until wake is back through the first flop
+        bias_off = self.edges("bias_en", "0", start, end)
+        if bias_off:
+            quiet_start = bias_off[0] + PERIOD / 2
+            pulses = self.edges("gated_clk", "1", quiet_start, descent["asleep_end"])
+            self.check(
+                not pulses,
+                f"{what}: {len(pulses)} gated clock edges from {quiet_start:.2f} to {descent['asleep_end']:.2f} ns, "
+                f"the first at {pulses[0]:.2f} ns"
+                if pulses
+                else "",
+            )
 
         # output gone before the driver is switched off
         driver_off = self.edges("drv_en", "0", start, end)
