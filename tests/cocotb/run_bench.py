@@ -2,6 +2,7 @@
 import argparse
 import ast
 import json
+import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -70,7 +71,7 @@ def run(out, model, make):
     if model is not None:
         command.append(f"MODEL={Path(model).resolve()}")
     # the simulation must be rebuilt from the sources as they are now
-    subprocess.run(["rm", "-rf", str(out / "sim_build")], check=True)
+    shutil.rmtree(out / "sim_build", ignore_errors=True)
     with open(log, "w") as stream:
         try:
             status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode

@@ -8,6 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+# times in ns
 PERIOD = 31.25
 TOLERANCE = 0.5
 RESET_TOLERANCE = 0.1
@@ -23,7 +24,6 @@ ASLEEP = 400.0
 
 STEPS = ("bias_en", "drv_en", "rf_en")
 OUTPUTS = STEPS + ("ready",)
-CHAIN = OUTPUTS
 
 # synchroniser latency, from wake or from the release of rst_n to the first step
 WAKE_LATENCY = (2 * PERIOD, 3 * PERIOD)
@@ -248,7 +248,7 @@ class Run:
 
         # order and spacing
         levels = {name: self.level(name, first - 1e-3) for name in OUTPUTS}
-        missing = [name for name in CHAIN if levels[name] != "1"]
+        missing = [name for name in OUTPUTS if levels[name] != "1"]
         if first_step is not None:
             self.check(
                 missing and missing[0] == first_step,
@@ -260,7 +260,7 @@ class Run:
             if index > 0:
                 time += 2 * PERIOD if missing[index - 1] == "bias_en" else PERIOD
             expected[name] = time
-        for name in CHAIN:
+        for name in OUTPUTS:
             if name in expected and expected[name] < end - TOLERANCE:
                 self.check_edge(name, "1", expected[name], start, end, TOLERANCE, what)
             else:
