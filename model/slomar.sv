@@ -70,9 +70,10 @@ module slomar (
   always @(negedge drv_en) if (drive_rise > drive_fall) drive_fall = $realtime;
 
   // bias
-  // The boost stacks drive vcg with tau_boost until the start-up timer ends,
-  // then the reference stack alone settles it with tau_settle. After bias_en
-  // falls the stack holds for the turn-off delay and the clamp then clears vcg.
+  // vcg rises to half its level with the start-up time constant and settles
+  // from there with the slower one. The boost stacks draw their extra current
+  // until the start-up timer ends. After bias_en falls the stack holds for the
+  // turn-off delay and the clamp then clears vcg.
   logic boosting;
   logic bias_on;
 
@@ -122,102 +123,156 @@ module slomar (
   logic switching;
 
   // switch network over one period
-  // States are the feed current, the drain voltage, the series current, the
-  // series capacitor voltage and a constant one that carries vdd:
+  // States are the feed current, the drain voltage, the series current and the
+  // series capacitor voltage:
   //   lfeed   d(i_feed)/dt   = vdd - rfeed i_feed - v_drain
-  //   cdrain  d(v_drain)/dt  = i_feed - i_series - g(t) v_drain
+  //   cdrain  d(v_drain)/dt  = i_feed - i_series - i_switch
   //   lseries d(i_series)/dt = v_drain - rseries i_series - v_series
   //   cseries d(v_series)/dt = i_series
-  // The switch conductance g(t) follows the gate_cs trapezoid above the
-  // switch's threshold, g = (v_gate - vt) / ((vdig - vt) ron). Each step of
-  // T/points is exact for its own g (matrix exponential), so the period map
-  // is a product of step maps and its fixed point is the steady state.
-  localparam integer size = 5;
+  // The series branch stands for the load as the drain sees it at the carrier
+  // frequency and its second harmonic. Each step of T/points is exact for the
+  // linear network with the switch current held (matrix exponential), and the
+  // switch current is taken as the mean of its values before and after the step.
+  localparam integer size = 6;
 
-  real step_map[0:points-1][0:size*size-1];
-  real period_map[0:size*size-1];
-  real scratch[0:size*size-1];
-  real product[0:size*size-1];
+  real exponential[0:size*size-1];
   real term[0:size*size-1];
-  real next_term[0:size*size-1];
-  real matrix[0:3][0:4];
-  real state[0:size-1];
-  real next_state[0:size-1];
-  real wave_series[0:points-1];
+  real power[0:size*size-1];
+  real next_power[0:size*size-1];
+  real state[0:3];
+  real start_state[0:3];
+  real end_state[0:3];
+  real predicted[0:3];
+  real jacobian[0:3][0:4];
+  real gate_level[0:points];
   real wave_feed[0:points-1];
   real wave_drain[0:points-1];
+  real series_amplitude;
+  real drain_top;
+  real feed_mean;
 
-  function automatic real gate_share(input real time_s);
-    real period, rise, fall, fall_start, level, threshold;
+  // conductance share of the switch at a gate_cs level, from the common-gate
+  // resistance in series with a common-source device of conductance gain (v - vt)
+  function automatic real gate_share(input real level);
+    real full;
+    full = switch_rcg_ohm + 1.0 / (switch_gain_s_per_v * (gate_high_v - switch_vt_v));
+    if (level <= switch_vt_v + 1e-3) gate_share = 0.0;
+    else gate_share = full / (switch_rcg_ohm + 1.0 / (switch_gain_s_per_v * (level - switch_vt_v)));
+  endfunction
+
+  // gate_cs over one period, a trapezoid that crosses the half-conductance level
+  // at the start of the period and again after the measured duty
+  function automatic real gate_at(input real time_s);
+    real period, rise, fall, rise_start, fall_start, level;
     period = 1.0 / carrier_hz;
     rise = gate_rise_s / 0.8;
     fall = gate_fall_s / 0.8;
-    fall_start = 0.5 * rise + duty * period - 0.5 * fall;
-    if (time_s < rise) level = time_s / rise;
+    rise_start = -gate_half_v / gate_high_v * rise;
+    fall_start = duty * period - (1.0 - gate_half_v / gate_high_v) * fall;
+    if (time_s < rise_start + rise) level = (time_s - rise_start) / rise;
     else if (time_s < fall_start) level = 1.0;
     else if (time_s < fall_start + fall) level = 1.0 - (time_s - fall_start) / fall;
+    else if (time_s > period + rise_start) level = (time_s - period - rise_start) / rise;
     else level = 0.0;
-    threshold = switch_vt_v / vdig_corner_v;
-    gate_share = level > threshold ? (level - threshold) / (1.0 - threshold) : 0.0;
+    gate_at = gate_high_v * (level < 0.0 ? 0.0 : level);
   endfunction
 
-  // scratch = exp(A h) for the augmented system with conductance g
-  task automatic step_exponential(input real g, input real supply);
-    real h;
+  // switch current at full drive, from the drain voltages measured at 10 to 80 mA
+  function automatic real full_current(input real volts);
+    real magnitude, lower, upper, current;
+    integer index;
+    magnitude = volts < 0.0 ? -volts : volts;
+    current = -1.0;
+    lower = 0.0;
+    for (index = 1; index <= 8 && current < 0.0; index = index + 1) begin
+      case (index)
+        1: upper = switch_10ma_v;
+        2: upper = switch_20ma_v;
+        3: upper = switch_30ma_v;
+        4: upper = switch_40ma_v;
+        5: upper = switch_50ma_v;
+        6: upper = switch_60ma_v;
+        7: upper = switch_70ma_v;
+        default: upper = switch_80ma_v;
+      endcase
+      if (magnitude <= upper || index == 8)
+        current = 0.01 * (index - 1) + 0.01 * (magnitude - lower) / (upper - lower);
+      lower = upper;
+    end
+    full_current = volts < 0.0 ? -current : current;
+  endfunction
+
+  function automatic real switch_current(input real volts, input real level);
+    switch_current = gate_share(level) * full_current(volts);
+  endfunction
+
+  // exponential = exp(A h) for the states, vdd and the held switch current
+  task automatic step_exponential(input real supply);
+    real h, sum;
     integer i, j, k, n;
-    real sum;
     h = 1.0 / (carrier_hz * points);
     for (i = 0; i < size * size; i = i + 1) term[i] = 0.0;
     term[0*size+0] = -rfeed_ohm / lfeed_h * h;
     term[0*size+1] = -1.0 / lfeed_h * h;
     term[0*size+4] = supply / lfeed_h * h;
     term[1*size+0] = 1.0 / cdrain_f * h;
-    term[1*size+1] = -g / cdrain_f * h;
     term[1*size+2] = -1.0 / cdrain_f * h;
+    term[1*size+5] = -1.0 / cdrain_f * h;
     term[2*size+1] = 1.0 / lseries_h * h;
     term[2*size+2] = -rseries_ohm / lseries_h * h;
     term[2*size+3] = -1.0 / lseries_h * h;
     term[3*size+2] = 1.0 / cseries_f * h;
     for (i = 0; i < size * size; i = i + 1) begin
-      product[i] = term[i];
-      scratch[i] = term[i] + ((i % (size + 1)) == 0 ? 1.0 : 0.0);
+      power[i] = term[i];
+      exponential[i] = term[i] + ((i % (size + 1)) == 0 ? 1.0 : 0.0);
     end
-    // Taylor series of exp(A h); A h stays under one for these steps
-    for (n = 2; n <= 14; n = n + 1) begin
+    // Taylor series; A h stays well under one at these steps
+    for (n = 2; n <= 12; n = n + 1) begin
       for (i = 0; i < size; i = i + 1)
         for (j = 0; j < size; j = j + 1) begin
           sum = 0.0;
-          for (k = 0; k < size; k = k + 1) sum = sum + product[i*size+k] * term[k*size+j];
-          next_term[i*size+j] = sum / n;
+          for (k = 0; k < size; k = k + 1) sum = sum + power[i*size+k] * term[k*size+j];
+          next_power[i*size+j] = sum / n;
         end
       for (i = 0; i < size * size; i = i + 1) begin
-        product[i] = next_term[i];
-        scratch[i] = scratch[i] + product[i];
+        power[i] = next_power[i];
+        exponential[i] = exponential[i] + power[i];
       end
     end
   endtask
 
-  task automatic apply_step(input integer index);
-    integer i, k;
-    real sum;
-    for (i = 0; i < size; i = i + 1) begin
-      sum = 0.0;
-      for (k = 0; k < size; k = k + 1) sum = sum + step_map[index][i*size+k] * state[k];
-      next_state[i] = sum;
-    end
-    for (i = 0; i < size; i = i + 1) state[i] = next_state[i];
+  // one step of the linear network with the switch current held
+  task automatic advance(input real current, inout real a0, inout real a1, inout real a2, inout real a3);
+    real b0, b1, b2, b3;
+    b0 = exponential[0] * a0 + exponential[1] * a1 + exponential[2] * a2 + exponential[3] * a3
+         + exponential[4] + exponential[5] * current;
+    b1 = exponential[6] * a0 + exponential[7] * a1 + exponential[8] * a2 + exponential[9] * a3
+         + exponential[10] + exponential[11] * current;
+    b2 = exponential[12] * a0 + exponential[13] * a1 + exponential[14] * a2 + exponential[15] * a3
+         + exponential[16] + exponential[17] * current;
+    b3 = exponential[18] * a0 + exponential[19] * a1 + exponential[20] * a2 + exponential[21] * a3
+         + exponential[22] + exponential[23] * current;
+    a0 = b0;
+    a1 = b1;
+    a2 = b2;
+    a3 = b3;
   endtask
 
-  // one period from state, keeping the waveforms and the fundamental of the series current
+  // one period from state, switching or open, with the fundamental of the series current
   task automatic run_period(input logic closing, output real amplitude);
     integer index;
-    real angle, in_phase, quadrature;
+    real angle, in_phase, quadrature, now, later;
     in_phase = 0.0;
     quadrature = 0.0;
     for (index = 0; index < points; index = index + 1) begin
-      if (closing) apply_step(index);
-      else apply_step(points - 1);
-      wave_series[index] = state[2];
+      now = closing ? switch_current(state[1], gate_level[index]) : 0.0;
+      predicted[0] = state[0];
+      predicted[1] = state[1];
+      predicted[2] = state[2];
+      predicted[3] = state[3];
+      advance(now, predicted[0], predicted[1], predicted[2], predicted[3]);
+      later = closing ? switch_current(predicted[1], gate_level[index+1]) : 0.0;
+      advance(0.5 * (now + later), state[0], state[1], state[2], state[3]);
       wave_feed[index] = state[0];
       wave_drain[index] = state[1];
       angle = 2.0 * pi * (index + 1) / points;
@@ -227,110 +282,97 @@ module slomar (
     amplitude = 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / points;
   endtask
 
-  task automatic solve_steady(input real supply);
-    integer index, i, j, k, pivot, row;
-    real g, previous, sum, factor, largest, amplitude, series_amplitude, feed_mean, peak;
-    real share, level;
-
-    // step maps, the last one with the switch open
-    previous = -1.0;
-    for (index = 0; index < points; index = index + 1) begin
-      g = gate_share((index + 0.5) / (carrier_hz * points)) / ron_ohm;
-      if (index == 0 || g != previous) step_exponential(g, supply);
-      for (i = 0; i < size * size; i = i + 1) step_map[index][i] = scratch[i];
-      previous = g;
+  // Newton's method on the period map, with its Jacobian from four perturbed periods
+  task automatic shoot(output real residual);
+    integer i, j, k, row, pivot;
+    real amplitude, perturbation, factor, largest;
+    real correction[0:3];
+    for (i = 0; i < 4; i = i + 1) start_state[i] = state[i];
+    run_period(1'b1, amplitude);
+    for (i = 0; i < 4; i = i + 1) end_state[i] = state[i];
+    for (j = 0; j < 4; j = j + 1) begin
+      perturbation = j == 0 || j == 2 ? 1e-5 : 1e-3;
+      for (i = 0; i < 4; i = i + 1) state[i] = start_state[i] + (i == j ? perturbation : 0.0);
+      run_period(1'b1, amplitude);
+      for (i = 0; i < 4; i = i + 1)
+        jacobian[i][j] = (state[i] - end_state[i]) / perturbation - (i == j ? 1.0 : 0.0);
     end
-    if (gate_share((points - 0.5) / (carrier_hz * points)) != 0.0)
-      $fatal(1, "slomar: the gate must be low at the end of the period");
-
-    // period map
-    for (i = 0; i < size * size; i = i + 1) period_map[i] = (i % (size + 1)) == 0 ? 1.0 : 0.0;
-    for (index = 0; index < points; index = index + 1) begin
-      for (i = 0; i < size; i = i + 1)
-        for (j = 0; j < size; j = j + 1) begin
-          sum = 0.0;
-          for (k = 0; k < size; k = k + 1) sum = sum + step_map[index][i*size+k] * period_map[k*size+j];
-          product[i*size+j] = sum;
-        end
-      for (i = 0; i < size * size; i = i + 1) period_map[i] = product[i];
-    end
-
-    // fixed point, (I - M) x = m, by elimination with partial pivoting
-    for (i = 0; i < 4; i = i + 1) begin
-      for (j = 0; j < 4; j = j + 1) matrix[i][j] = (i == j ? 1.0 : 0.0) - period_map[i*size+j];
-      matrix[i][4] = period_map[i*size+4];
-    end
+    for (i = 0; i < 4; i = i + 1) jacobian[i][4] = start_state[i] - end_state[i];
     for (k = 0; k < 4; k = k + 1) begin
       pivot = k;
-      largest = matrix[k][k] < 0 ? -matrix[k][k] : matrix[k][k];
+      largest = jacobian[k][k] < 0 ? -jacobian[k][k] : jacobian[k][k];
       for (row = k + 1; row < 4; row = row + 1)
-        if ((matrix[row][k] < 0 ? -matrix[row][k] : matrix[row][k]) > largest) begin
+        if ((jacobian[row][k] < 0 ? -jacobian[row][k] : jacobian[row][k]) > largest) begin
           pivot = row;
-          largest = matrix[row][k] < 0 ? -matrix[row][k] : matrix[row][k];
+          largest = jacobian[row][k] < 0 ? -jacobian[row][k] : jacobian[row][k];
         end
       for (j = 0; j < 5; j = j + 1) begin
-        factor = matrix[k][j];
-        matrix[k][j] = matrix[pivot][j];
-        matrix[pivot][j] = factor;
+        factor = jacobian[k][j];
+        jacobian[k][j] = jacobian[pivot][j];
+        jacobian[pivot][j] = factor;
       end
       for (row = k + 1; row < 4; row = row + 1) begin
-        factor = matrix[row][k] / matrix[k][k];
-        for (j = k; j < 5; j = j + 1) matrix[row][j] = matrix[row][j] - factor * matrix[k][j];
+        factor = jacobian[row][k] / jacobian[k][k];
+        for (j = k; j < 5; j = j + 1) jacobian[row][j] = jacobian[row][j] - factor * jacobian[k][j];
       end
     end
     for (k = 3; k >= 0; k = k - 1) begin
-      sum = matrix[k][4];
-      for (j = k + 1; j < 4; j = j + 1) sum = sum - matrix[k][j] * state[j];
-      state[k] = sum / matrix[k][k];
+      factor = jacobian[k][4];
+      for (j = k + 1; j < 4; j = j + 1) factor = factor - jacobian[k][j] * correction[j];
+      correction[k] = factor / jacobian[k][k];
     end
-    state[4] = 1.0;
-
-    // steady period: output from the series current, supply from the feed current
-    run_period(1'b1, series_amplitude);
-    feed_mean = 0.0;
-    peak = 0.0;
-    for (index = 0; index < points; index = index + 1) begin
-      feed_mean = feed_mean + wave_feed[index] / points;
-      if (wave_drain[index] > peak) peak = wave_drain[index];
+    residual = 0.0;
+    for (i = 0; i < 4; i = i + 1) begin
+      state[i] = start_state[i] + correction[i];
+      residual = residual + (end_state[i] - start_state[i]) ** 2;
     end
-    rf_out_steady_v = series_amplitude * rf_out_per_ampere;
-    pout_steady_w = 0.5 * (series_amplitude * load_per_ampere) ** 2 / load_ohm;
-    idd_steady_a = feed_mean;
-    drain_peak_v = peak;
-    drain_efficiency = pout_steady_w / (supply * feed_mean);
-    pae = (pout_steady_w - rf_drive_w) /
-          (supply * feed_mean + vdig_corner_v * (driver_current_a + bias_current_a));
+    residual = $sqrt(residual);
+  endtask
 
-    // ring-up from rest: periods until the fundamental passes 1 - 1/e of its steady value
+  task automatic solve_steady(input real supply);
+    integer index, iteration;
+    real amplitude, previous, level, share, residual;
+    real ring[0:80];
+
+    step_exponential(supply);
+    for (index = 0; index <= points; index = index + 1)
+      gate_level[index] = gate_at(1.0 * index / (carrier_hz * points));
+
+    // ring-up from rest, switch open and the series capacitor at vdd
     state[0] = 0.0;
     state[1] = supply;
     state[2] = 0.0;
     state[3] = supply;
-    state[4] = 1.0;
-    ring_up_ns = 0.0;
-    level = 0.0;
-    for (index = 1; index <= 400 && ring_up_ns == 0.0; index = index + 1) begin
-      previous = level;
+    for (index = 1; index <= 80; index = index + 1) begin
       run_period(1'b1, amplitude);
-      level = amplitude / series_amplitude;
-      if (level >= 1.0 - $exp(-1.0)) begin
-        share = (1.0 - $exp(-1.0) - previous) / (level - previous);
+      ring[index] = amplitude;
+    end
+    ring[0] = 0.0;
+
+    // steady state
+    residual = 1.0;
+    for (iteration = 0; iteration < 12 && residual > 1e-7; iteration = iteration + 1) shoot(residual);
+    if (residual > 1e-5) $fatal(1, "slomar: the switch network found no steady state (residual %g)", residual);
+    run_period(1'b1, series_amplitude);
+    feed_mean = 0.0;
+    drain_top = 0.0;
+    for (index = 0; index < points; index = index + 1) begin
+      feed_mean = feed_mean + wave_feed[index] / points;
+      if (wave_drain[index] > drain_top) drain_top = wave_drain[index];
+    end
+
+    ring_up_ns = 0.0;
+    for (index = 1; index <= 80 && ring_up_ns == 0.0; index = index + 1)
+      if (ring[index] >= (1.0 - $exp(-1.0)) * series_amplitude) begin
+        share = ((1.0 - $exp(-1.0)) * series_amplitude - ring[index-1]) / (ring[index] - ring[index-1]);
         ring_up_ns = (index - 1 + share) * 1e9 / carrier_hz;
       end
-    end
-    if (ring_up_ns == 0.0) $fatal(1, "slomar: the switch network does not ring up in 400 periods");
+    if (ring_up_ns == 0.0) $fatal(1, "slomar: the switch network does not ring up in 80 periods");
 
     // ring-down from the steady state with the switch open
-    for (i = 0; i < 4; i = i + 1) state[i] = 0.0;
-    for (k = 3; k >= 0; k = k - 1) begin
-      sum = matrix[k][4];
-      for (j = k + 1; j < 4; j = j + 1) sum = sum - matrix[k][j] * state[j];
-      state[k] = sum / matrix[k][k];
-    end
-    state[4] = 1.0;
     ring_down_ns = 0.0;
     level = 1.0;
-    for (index = 1; index <= 400 && ring_down_ns == 0.0; index = index + 1) begin
+    for (index = 1; index <= 80 && ring_down_ns == 0.0; index = index + 1) begin
       previous = level;
       run_period(1'b0, amplitude);
       level = amplitude / series_amplitude;
@@ -339,8 +381,15 @@ module slomar (
         ring_down_ns = (index - 1 + share) * 1e9 / carrier_hz;
       end
     end
-    if (ring_down_ns == 0.0) $fatal(1, "slomar: the load does not ring down in 400 periods");
+    if (ring_down_ns == 0.0) $fatal(1, "slomar: the load does not ring down in 80 periods");
 
+    rf_out_steady_v = series_amplitude * rf_out_per_ampere;
+    pout_steady_w = 0.5 * (series_amplitude * load_per_ampere) ** 2 / load_ohm;
+    idd_steady_a = feed_mean;
+    drain_peak_v = drain_top;
+    drain_efficiency = pout_steady_w / (supply * feed_mean);
+    pae = (pout_steady_w - rf_drive_w) /
+          (supply * feed_mean + vdig_corner_v * (driver_current_a + bias_current_a));
     solved_vdd = supply;
   endtask
 
@@ -376,7 +425,7 @@ module slomar (
     carrier_present = $realtime - carrier_rise < 2 * carrier_period;
     switching = gate_en && driver_on && carrier_present;
 
-    if (bias_on) settle(vcg, vcg_bias_v, boosting ? bias_tau_boost_ns : bias_tau_ns);
+    if (bias_on) settle(vcg, vcg_bias_v, vcg < 0.5 * vcg_bias_v ? bias_tau_rise_ns : bias_tau_ns);
     else settle(vcg, 0.0, bias_tau_clear_ns);
 
     if (solved_vdd > 0) begin
