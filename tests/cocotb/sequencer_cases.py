@@ -404,6 +404,24 @@ class Run:
             rises = self.edges(name, "1", start, held_end)
             self.check(not rises, f"{what}: {name} rises at {rises[0]:.2f} ns while rst_n is low" if rises else "")
 
+        # clock gated once the reset synchroniser is through, if wake is low
+        if release is None or self.level_of_wake(release) != 0:
+            return
+        quiet_start = release + 2.5 * PERIOD
+        quiet_end = min(
+            [at + PERIOD for at, level in self.wake if level == 1 and at > release]
+            + [at for at, _ in self.resets if at > release]
+            + [end]
+        )
+        pulses = self.edges("gated_clk", "1", quiet_start, quiet_end)
+        self.check(
+            not pulses,
+            f"{what}: {len(pulses)} gated clock edges from {quiet_start:.2f} to {quiet_end:.2f} ns after release, "
+            f"the first at {pulses[0]:.2f} ns"
+            if pulses
+            else "",
+        )
+
     def finish(self, reached=(), resumed=()):
         """Checks every wake-up, sleep and reset of the run; reached and resumed give the expected turning steps."""
         end_of_run = now()
