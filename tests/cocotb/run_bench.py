@@ -10,6 +10,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "sequencer_cases.py"
+TIMEOUT = 600
 
 
 class BenchError(Exception):
@@ -74,9 +75,11 @@ def run(out, model, make):
     shutil.rmtree(out / "sim_build", ignore_errors=True)
     with open(log, "w") as stream:
         try:
-            status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
+            status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT).returncode
         except FileNotFoundError as error:
             raise BenchError(f"cannot start {make}: {error}")
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"no result within {TIMEOUT} s (see {log})")
 
     expected = declared_cases()
     outcome = reported_cases(results)
