@@ -141,6 +141,7 @@ module slomar (
   real next_power[0:size*size-1];
   real state[0:3];
   real start_state[0:3];
+  real steady_state[0:3];
   real end_state[0:3];
   real predicted[0:3];
   real jacobian[0:3][0:4];
@@ -353,6 +354,7 @@ module slomar (
     residual = 1.0;
     for (iteration = 0; iteration < 12 && residual > 1e-7; iteration = iteration + 1) shoot(residual);
     if (residual > 1e-5) $fatal(1, "slomar: the switch network found no steady state (residual %g)", residual);
+    for (index = 0; index < 4; index = index + 1) steady_state[index] = state[index];
     run_period(1'b1, series_amplitude);
     feed_mean = 0.0;
     drain_top = 0.0;
@@ -382,6 +384,10 @@ module slomar (
       end
     end
     if (ring_down_ns == 0.0) $fatal(1, "slomar: the load does not ring down in 80 periods");
+
+    // leave the steady period's waveforms in place
+    for (index = 0; index < 4; index = index + 1) state[index] = steady_state[index];
+    run_period(1'b1, amplitude);
 
     rf_out_steady_v = series_amplitude * rf_out_per_ampere;
     pout_steady_w = 0.5 * (series_amplitude * load_per_ampere) ** 2 / load_ohm;

@@ -208,7 +208,7 @@ def main(argv=None):
                                              "settle_ns", "clear_half_ns", "clear_tenth_ns"])
         drain = ngspice(folder, "core_drain", {"vcg_level": bias["vcg_v"]}, ["cdrain_pf", "gate_share"])
         level = bias["vcg_v"] - drain["gate_share"] * vdd
-        switch = ngspice(folder, "core_switch", {"gate_level": level},
+        switch = ngspice(folder, "core_switch", {"gate_level": level, "gate_share": drain["gate_share"]},
                          [f"share{index}" for index in range(21)] + [f"ron{index}" for index in range(1, 11)])
         fit = series_fit(switch, vdig)
         driver = ngspice(folder, "driver", {"vcg_level": bias["vcg_v"], "gate_half": fit[3],

@@ -7,8 +7,8 @@ vdrv vdrv 0 {vdig}
 vdrive drive 0 0
 xcore drain gate_cg gate_cs drive vdrv 0 slomar_core
 
-* gate_cg held where it sits while the switch conducts
-vgate gate_cg 0 {gate_level}
+* gate_cg where it sits while the switch conducts, following the drain through the coupling share
+bgate gate_cg 0 v = {gate_level}+{gate_share}*v(drain)
 
 idrain 0 drain 10m
 

@@ -46,6 +46,7 @@ bduty duty_flag 0 v = 0.5*(1+tanh(40*(v(gate_cs)-{gate_half})/{vdig}))
 
 .control
 run
+write driver.raw
 let rail = v(vdig)[0]
 let half = rail/2
 let low_level = 0.1*rail
