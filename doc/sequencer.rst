@@ -95,7 +95,9 @@ sleep         The first step falls 2 to 3 cycles after wake falls, and no step
               its final value when drv_en falls. The gated clock has no edge
               from half a cycle after bias_en falls until wake rises again.
 reset         Every output that is high falls within 0.1 ns of rst_n falling.
-              Every output is low while rst_n is low, and none rises.
+              Every output is low while rst_n is low, and none rises. If wake
+              is low at the release, the gated clock has no edge from 2.5
+              cycles after the release until wake rises again.
 ============  ==============================================================
 
 The cases cover the normal order, a wake that falls at each step of the
@@ -149,14 +151,14 @@ prints the sum of both as ``unknown_outputs`` (row sequencer_reset).
 Results
 -------
 
-At revision f512d26, ``signoff sim signoff/slomar.toml sequencer --corner tt
+At revision 92c2f9d, ``signoff sim signoff/slomar.toml sequencer --corner tt
 --samples 0 --out build/seq_bench`` gives the figures below. The sequencer is
 the RTL and the envelope comes from the model with its parameters at tt.
 
 =================================  =========================================
 Figure                             Value
 =================================  =========================================
-failures                           0 of 536 checks
+failures                           0 of 548 checks
 unknown_outputs                    0 of 164 checks on the RTL, 0 of 164 on
                                    the netlist
 vcg at the rise of rf_en           0.001 % below its final 1.398 V
@@ -168,4 +170,7 @@ output when drv_en falls           below 0.001 % of its final value
 The fault fault_sequencer_swap (tests/faults/fault_sequencer_swap.patch)
 swaps the driver and RF steps, so rf_en rises before drv_en and falls after
 it. ``signoff run signoff/slomar.toml --only faults`` at revision f512d26
-reports it caught by the row sequencer_bench, with 123 failed checks.
+reports it caught by the row sequencer_bench, with 123 failed checks. At
+revision 92c2f9d the same patch applied to a copy of the project gives 123
+failed checks in the same ``signoff sim`` command, and the reset test stays at
+0.
