@@ -5,11 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
 
 def project_copy(tmp_path):
@@ -40,7 +36,6 @@ def break_file(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-@needs_icarus
 def test_cocotb_bench_fails_when_the_rtl_does_not_compile(tmp_path):
     copy = project_copy(tmp_path)
     break_file(copy / "rtl/slomar_seq.sv", "endmodule", "endmodul")
@@ -50,7 +45,6 @@ def test_cocotb_bench_fails_when_the_rtl_does_not_compile(tmp_path):
     assert "did not run" in result.stderr
 
 
-@needs_icarus
 def test_cocotb_bench_fails_when_the_model_lacks_the_bias_level(tmp_path):
     copy = project_copy(tmp_path)
     model = copy / "model/slomar.sv"
@@ -81,7 +75,6 @@ def test_cocotb_bench_fails_without_cocotb(tmp_path):
     assert printed_figures(result) == []
 
 
-@needs_icarus
 def test_reset_test_fails_when_the_rtl_does_not_compile(tmp_path):
     copy = project_copy(tmp_path)
     netlist = tmp_path / "netlist.v"
@@ -92,7 +85,6 @@ def test_reset_test_fails_when_the_rtl_does_not_compile(tmp_path):
     assert printed_figures(result) == []
 
 
-@needs_icarus
 def test_reset_test_fails_without_the_netlist(tmp_path):
     copy = project_copy(tmp_path)
     result = run(
@@ -110,7 +102,6 @@ def test_reset_test_fails_without_icarus(tmp_path):
     assert printed_figures(result) == []
 
 
-@needs_icarus
 def test_reset_test_counts_an_output_left_unreset(tmp_path):
     copy = project_copy(tmp_path)
     break_file(
@@ -118,9 +109,8 @@ def test_reset_test_counts_an_output_left_unreset(tmp_path):
         "  always_ff @(posedge gated_clk or negedge reset_sync_n)\n    if (!reset_sync_n) ready <= 1'b0;\n    else ",
         "  always_ff @(posedge gated_clk)\n    ",
     )
+    subprocess.run(["make", "-s", "build/seq/slomar_seq.json"], cwd=ROOT, check=True, timeout=300)
     netlist = ROOT / "build/seq/slomar_seq_netlist.v"
-    if not netlist.is_file():
-        pytest.skip("the synthesised netlist is not built")
     result = run(copy / "tests/reset/run_reset.py", "--out", "build/reset", "--netlist", str(netlist), cwd=copy)
     assert result.returncode == 0
     unknown = [line for line in result.stdout.splitlines() if line.startswith("unknown_outputs = ")]
