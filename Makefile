@@ -72,7 +72,7 @@ core: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the sequencer in Icarus: the cocotb bench around the model, then the reset test on the RTL and on its netlist
+# sequencer benches in Icarus
 sequencer: sequencer-bench sequencer-reset
 
 sequencer-bench:

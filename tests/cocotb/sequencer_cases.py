@@ -423,7 +423,7 @@ class Run:
         )
 
     def finish(self, reached=(), resumed=()):
-        """Checks every wake-up, sleep and reset of the run; reached and resumed give the expected turning steps."""
+        """Checks every wake-up, sleep and reset of the run. reached and resumed name the expected turning steps."""
         end_of_run = now()
         climbs, descents = self.segments(end_of_run)
         completed = [values for values in map(self.finals, climbs) if values is not None]
