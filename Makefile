@@ -81,9 +81,11 @@ signoff: all
 
 test: pytest signoff
 
-# the README's results table, from the last sign-off runs' spec/values.csv
+# the README's results table and the datasheet's characteristics, from the same sign-off runs
+RUNS ?= build/signoff/slomar build/signoff/slomar_core
 readme:
-	$(PYTHON) scripts/readme_results.py
+	$(PYTHON) scripts/readme_results.py $(RUNS:%=--run %) $(if $(REVISION),--revision $(REVISION))
+	$(PYTHON) scripts/datasheet_tables.py $(RUNS:%=--run %) $(if $(REVISION),--revision $(REVISION))
 
 clean:
 	rm -rf build
