@@ -1,0 +1,25 @@
+export DESIGN_NAME = slomar_seq
+export PLATFORM = sky130hd
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/slomar_seq.sv
+export VERILOG_DEFINES = -D SYNTHESIS
+export SDC_FILE = $(FLOW_DIR)/slomar_seq.sdc
+
+# floorplan
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 10 10 50 50
+
+# timing corners
+# The kit has no Liberty inside vdig's 1.71 to 1.89 V and 0 to 70 C, so the
+# nearest corners outside that range are timed instead.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# repair margins
+# Without a hold margin the routed hold slack came out at only 0.06 ns.
+export HOLD_SLACK_MARGIN = 0.15
+export SETUP_SLACK_MARGIN = 0.2
+
+export OR_SEED = 1

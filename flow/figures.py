@@ -1,0 +1,52 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+RUN = Path("sky130hd/slomar_seq/base")
+
+
+def metric(path, key):
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    try:
+        metrics = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} cannot be read: {error}") from None
+    if key not in metrics:
+        raise ValueError(f"{path} has no {key}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{path} gives {key} as {value!r}")
+    return value
+
+
+def figures(work):
+    logs = Path(work) / "logs" / RUN
+    violations = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
+    if violations != int(violations) or violations < 0:
+        raise ValueError(f"violation count {violations!r} is not a count")
+    return {
+        "flow.setup_slack_ns": metric(logs / "6_report.json", "finish__timing__setup__ws"),
+        "flow.hold_slack_ns": metric(logs / "6_report.json", "finish__timing__hold__ws"),
+        "flow.violations": int(violations),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("work", help="WORK_HOME of the flow run")
+    args = parser.parse_args()
+    try:
+        values = figures(args.work)
+    except ValueError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
