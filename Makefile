@@ -9,7 +9,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout extract tx core test pytest signoff readme clean
+.PHONY: all layout extract tx core flow flow-figure test pytest signoff readme clean
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice layout
 
@@ -68,6 +68,18 @@ tx: all
 
 core: all
 	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
+
+# the routed sequencer, from the last flow run
+PYTHON_EXE ?= python3
+SEQ_GDS := build/flow/results/sky130hd/slomar_seq/base/6_final.gds
+
+flow-figure:
+	test -s $(SEQ_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py --gds $(SEQ_GDS) --output doc/figures/slomar_seq_layout.png --width 600
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -6,6 +6,9 @@ from pathlib import Path
 
 RUN = Path("sky130hd/slomar_seq/base")
 
+# OpenSTA reports a slack of 1e30 when no path was timed
+UNTIMED = 1e29
+
 
 def metric(path, key):
     if not path.is_file():
@@ -27,11 +30,15 @@ def figures(work):
     violations = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
     if violations != int(violations) or violations < 0:
         raise ValueError(f"violation count {violations!r} is not a count")
-    return {
-        "flow.setup_slack_ns": metric(logs / "6_report.json", "finish__timing__setup__ws"),
-        "flow.hold_slack_ns": metric(logs / "6_report.json", "finish__timing__hold__ws"),
-        "flow.violations": int(violations),
+    values = {
+        "setup_slack_ns": metric(logs / "6_report.json", "finish__timing__setup__ws"),
+        "hold_slack_ns": metric(logs / "6_report.json", "finish__timing__hold__ws"),
+        "violations": int(violations),
     }
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        if abs(values[name]) >= UNTIMED:
+            raise ValueError(f"{name} is {values[name]:g}, so no path was timed")
+    return values
 
 
 def main():

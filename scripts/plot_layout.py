@@ -1,6 +1,6 @@
-"""Draws doc/figures/slomar_core_layout.png from the core's GDS.
+"""Draws a layout figure from a GDS, by default doc/figures/slomar_core_layout.png from the core's.
 
-Run with the klayout module's Python: $PYTHON_EXE scripts/plot_layout.py after make layout.
+Run with the klayout module's Python: $PYTHON_EXE scripts/plot_layout.py after make layout or make flow.
 """
 
 import argparse
