@@ -134,3 +134,9 @@ Extracted core slows the tx bench
 
 Save list of the extracted kit cells
   Once the kit buffers and inverters were simulated from their extracted layout, their inner nets lost the # of the kit's netlist (a_27_47 for a_27_47#), and measure.tx stopped on a vector that the save list named otherwise. The save lists are now made from the same extraction (``signoff extract``).
+
+Sequencer flow
+--------------
+
+Hold slack of the routed sequencer
+  With no hold margin, the stock flow repaired hold only to zero, and the routed block had 0.03 ns of hold slack at the fast corner with the 5 % derate (``make -C $FLOW_HOME`` with flow/config.mk and ``HOLD_SLACK_MARGIN=0``, revision 552a7a1). A first try with a 0.3 ns margin and the 0.25 ns clock uncertainty applied to hold as well inserted 23 repair buffers into a block of 17 cells. The hold uncertainty is now 0.1 ns, since jitter does not act on a hold check, and HOLD_SLACK_MARGIN is 0.15 ns. The flow then inserts 13 buffers and ends with 0.188 ns of hold slack.

@@ -116,6 +116,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
 | `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds |
 | `make core` | the core's own bench at tt on the extracted core |
+| `make flow` | the sequencer through the stock OpenROAD flow in build/flow, printing its slacks and routing violations (about a minute) |
+| `make flow-figure` | draws doc/figures/slomar_seq_layout.png from the last flow run's GDS |
 | `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6) |
 | `make readme` | writes the results table above from the last sign-off runs' spec/values.csv |
 
@@ -132,9 +134,10 @@ rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no di
 | circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load, and the top level slomar |
 | layout/ | the Magic script that draws slomar_core |
 | rtl/ | the sequencer slomar_seq and its build rules |
+| flow/ | the sequencer's OpenROAD flow: its script, config.mk, constraints and the reader of its figures |
 | bench/ | ngspice benches: tx, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, and the recorded runs' decks in bench/records |
 | measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, wake-up time, burst edges) and the save lists |
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the recorded runs, the README's results table, figures |
 | signoff/ | both sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement and the scripts (inputs in tests/cases), and the planted faults (tests/faults) |
-| doc/ | design review, design failures, core layout, integration, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
+| doc/ | design review, design failures, core layout, sequencer flow, integration, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
