@@ -9,7 +9,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout extract tx core flow flow-figure test pytest signoff readme clean
+.PHONY: all layout extract tx core flow flow-figure flow-corners test pytest signoff readme clean
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice layout
 
@@ -80,6 +80,11 @@ SEQ_GDS := build/flow/results/sky130hd/slomar_seq/base/6_final.gds
 flow-figure:
 	test -s $(SEQ_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py --gds $(SEQ_GDS) --output doc/figures/slomar_seq_layout.png --width 600
+
+# worst slacks of the last flow run, one corner at a time
+flow-corners:
+	test -s $(SEQ_GDS)
+	PDK_ROOT=$(PDK_ROOT) openroad -exit -no_init flow/corners.tcl
 
 pytest:
 	$(PYTHON) -m pytest -q tests

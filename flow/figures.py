@@ -27,6 +27,13 @@ def metric(path, key):
 
 def figures(work):
     logs = Path(work) / "logs" / RUN
+
+    # The final report times estimated wiring when extraction does not run, so
+    # the slacks are taken only when the extracted SPEF is there.
+    spef = Path(work) / "results" / RUN / "6_final.spef"
+    if not spef.is_file() or spef.stat().st_size == 0:
+        raise ValueError(f"{spef} is missing or empty, so the slacks are not from the extracted block")
+
     violations = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
     if violations != int(violations) or violations < 0:
         raise ValueError(f"violation count {violations!r} is not a count")

@@ -10,9 +10,13 @@ ROUTE = {"detailedroute__route__drc_errors": 0}
 REPORT = {"finish__timing__setup__ws": 22.3187, "finish__timing__hold__ws": 0.188454}
 
 
-def flow_run(tmp_path, route=ROUTE, report=REPORT):
+def flow_run(tmp_path, route=ROUTE, report=REPORT, spef="*SPEF \"ieee 1481-1999\"\n"):
     logs = tmp_path / "logs" / "sky130hd" / "slomar_seq" / "base"
     logs.mkdir(parents=True)
+    results = tmp_path / "results" / "sky130hd" / "slomar_seq" / "base"
+    results.mkdir(parents=True)
+    if spef is not None:
+        (results / "6_final.spef").write_text(spef)
     for name, content in (("5_2_route.json", route), ("6_report.json", report)):
         if content is None:
             continue
@@ -67,3 +71,11 @@ def test_untimed_design_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no path was timed" in result.stderr
+
+
+@pytest.mark.parametrize("spef", [None, ""])
+def test_slacks_without_extraction_fail(tmp_path, spef):
+    result = flow_run(tmp_path, spef=spef)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not from the extracted block" in result.stderr
