@@ -14,7 +14,7 @@ build/flow and are not kept in the repository. ``make flow`` runs the script.
    The routed sequencer from build/flow/results/sky130hd/slomar_seq/base/6_final.gds:
    diffusion, poly, local interconnect and metal1 to metal5, with the power
    stripes across the core and the pins on the left and right edges. Drawn by
-   ``make flow-figure`` (scripts/plot_layout.py) at revision da2e985.
+   ``make flow-figure`` (scripts/plot_layout.py) at revision 1b6ec5a.
 
 Settings
 --------
@@ -114,9 +114,10 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/slomar.toml flow --corner tt
---samples 0 --out build/flow_bench`` at revision da2e985, read from the routed
-block. The bench takes about a minute on 4 cores (61 s of wall time in this
-run), nearly all of it in the flow.
+--samples 0 --out build/flow_bench`` at revision 1b6ec5a. They are timed on the
+routed block with the wiring that OpenRCX extracted from it (6_final.spef).
+The bench takes about a minute on 4 cores (59 s of wall time in this run),
+nearly all of it in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +145,37 @@ and finish__timing__hold__ws), and the violation count from the detailed
 router's metrics (5_2_route.json, detailedroute__route__drc_errors). The
 bench fails and prints no figure when the flow fails, when either file is
 missing or unreadable, when a value is missing or not a number, or when a
-slack of 1e30 shows that no path was timed. The flow's final report gives a
-shortest clock period of 8.93 ns, and the antenna check after routing finds no
-violation.
+slack of 1e30 shows that no path was timed. It also fails when 6_final.spef is
+missing, because the final report then times estimated wiring. The flow's
+final report gives a shortest clock period of 8.93 ns, and the antenna check
+after routing finds no violation.
+
+``make flow-corners`` (flow/corners.tcl) reads the same routed block and its
+SPEF in OpenROAD and gives the worst endpoint of each corner. The table is from
+that command after the run above.
+
+.. list-table:: Worst slack of each corner (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Setup, clk
+     - Recovery, rst_n
+     - Hold, clk
+     - Removal
+   * - slow
+     - 22.34
+     - 22.32
+     - 0.85
+     - 0.99
+   * - fast
+     - 23.94
+     - 23.86
+     - 0.19
+     - 0.31
+
+The setup figures of the clk group end at the drv_en output, and the hold
+figures at drv_en's register. The recovery figure is the check of rst_n at
+reset_sync_n, and the removal figure that of reset_sync_n at ready.
 
 .. list-table:: Cells
    :header-rows: 1
