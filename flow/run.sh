@@ -7,7 +7,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 work=$root/build/flow
 cores=$(nproc)
-(( cores > 4 )) && cores=4
+cores=$(( cores < 4 ? cores : 4 ))
 
 # fresh run
 # Stale results would be taken as up to date by the flow's make, so the run
