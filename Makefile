@@ -9,7 +9,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout extract tx core test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
+.PHONY: all layout extract tx core flow flow-figure flow-corners test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice layout
 
@@ -69,6 +69,23 @@ tx: all
 core: all
 	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
 
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
+
+# the routed sequencer, from the last flow run
+PYTHON_EXE ?= python3
+SEQ_GDS := build/flow/results/sky130hd/slomar_seq/base/6_final.gds
+
+flow-figure:
+	test -s $(SEQ_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py --gds $(SEQ_GDS) --output doc/figures/slomar_seq_layout.png --width 600
+
+# worst slacks of the last flow run, one corner at a time
+flow-corners:
+	test -s $(SEQ_GDS)
+	PDK_ROOT=$(PDK_ROOT) openroad -exit -no_init flow/corners.tcl
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -90,9 +107,11 @@ signoff: all
 
 test: pytest signoff
 
-# the README's results table, from the last sign-off runs' spec/values.csv
+# the README's results table and the datasheet's characteristics, from the same sign-off runs
+RUNS ?= build/signoff/slomar build/signoff/slomar_core
 readme:
-	$(PYTHON) scripts/readme_results.py
+	$(PYTHON) scripts/readme_results.py $(RUNS:%=--run %) $(if $(REVISION),--revision $(REVISION))
+	$(PYTHON) scripts/datasheet_tables.py $(RUNS:%=--run %) $(if $(REVISION),--revision $(REVISION))
 
 clean:
 	rm -rf build
