@@ -118,11 +118,12 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make core` | the core's own bench at tt on the extracted core |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, printing its slacks and routing violations (about a minute) |
 | `make flow-figure` | draws doc/figures/slomar_seq_layout.png from the last flow run's GDS |
+| `make sequencer` | the sequencer's cocotb bench around the real-number model and its reset test in Icarus on the RTL and the synthesised netlist, printing failures and unknown_outputs (a few seconds) |
 | `make flow-corners` | the worst slack of each corner of the last flow run, from its routed block and extracted wiring |
 | `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6) |
 | `make readme` | writes the results table above from the last sign-off runs' spec/values.csv |
 
-The tools are those of the machine image: ngspice 45, Magic and Netgen, Icarus Verilog 13, Yosys with read_slang, Python 3 with the packages of requirements.txt (numpy, pytest, matplotlib), and SKY130A under $PDK_ROOT (default /opt/pdk). `python3 scripts/plot_tx.py RUN --label TEXT` draws the two figures above from a tx run folder, and `$PYTHON_EXE scripts/plot_layout.py` draws the layout figure from the GDS.
+The tools are those of the machine image: ngspice 45, Magic and Netgen, Icarus Verilog 13, Yosys with read_slang, Python 3 with the packages of requirements.txt (numpy, pytest, matplotlib, cocotb), and SKY130A under $PDK_ROOT (default /opt/pdk). `python3 scripts/plot_tx.py RUN --label TEXT` draws the two figures above from a tx run folder, and `$PYTHON_EXE scripts/plot_layout.py` draws the layout figure from the GDS.
 
 ## Integration
 
@@ -140,5 +141,5 @@ rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no di
 | measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, wake-up time, burst edges) and the save lists |
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the recorded runs, the README's results table, figures |
 | signoff/ | both sign-off configurations, the copies of the locked limits and the pending list |
-| tests/ | tests of the measurement and the scripts (inputs in tests/cases), and the planted faults (tests/faults) |
-| doc/ | design review, design failures, core layout, sequencer flow, integration, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
+| tests/ | tests of the measurement and the scripts (inputs in tests/cases), the sequencer's cocotb bench (tests/cocotb) and reset test (tests/reset), and the planted faults (tests/faults) |
+| doc/ | design review, design failures, core layout, wake-up sequencer, sequencer flow, integration, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
