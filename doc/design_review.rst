@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - An asynchronous rst_n during a burst drops every enable at once and cuts the last pulse.
      - medium
      - The latch ends the burst on a whole pulse. The header, the gate_cs clamp and the bias turn off about 10 ns after their enables fall.
-     - The recorded run at ff_cold with rst_n asserted mid-burst at five carrier phases (Recorded runs, reset mid-burst). The reset case of the sequencer bench is not built.
+     - The recorded run at ff_cold with rst_n asserted mid-burst at five carrier phases (Recorded runs, reset mid-burst). The sequencer bench asserts rst_n after each step and checks that every enable falls at once (Wake-up sequencer, Testbench).
    * - DR11
      - A driver on vdd cannot pass the carrier at ss_cold, since pfet_01v8's threshold is near 0.9 V at 0 C.
      - high
@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Independent review: the clock gate follows drv_en and not bias_en, so if bias_en fell while drv_en stayed high the carrier would clock the driver again.
      - low
      - None. The sequencer always lowers drv_en one cycle before bias_en, and a reset lowers both at once.
-     - The sleep rows with the carrier running run the sequencer through its sleep order. The sequencer bench that would hold the order is not built yet.
+     - The sleep rows with the carrier running run the sequencer through its sleep order. The sequencer bench checks that drv_en falls one cycle before bias_en in every sleep, from whichever step was reached (Wake-up sequencer, Testbench).
    * - V5
      - Independent review: while the carrier is stuck high after a cut, xlimit_cut fights the chain's first pfet and vdig draws 1.2 to 1.9 mA until the carrier falls.
      - low

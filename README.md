@@ -118,8 +118,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make core` | the core's own bench at tt on the extracted core |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, printing its slacks and routing violations (about a minute) |
 | `make flow-figure` | draws doc/figures/slomar_seq_layout.png from the last flow run's GDS |
-| `make sequencer` | the sequencer's cocotb bench around the real-number model and its reset test in Icarus on the RTL and the synthesised netlist, printing failures and unknown_outputs (a few seconds) |
 | `make flow-corners` | the worst slack of each corner of the last flow run, from its routed block and extracted wiring |
+| `make sequencer` | the sequencer's cocotb bench around the real-number model and its reset test in Icarus on the RTL and the synthesised netlist, printing failures and unknown_outputs (a few seconds) |
 | `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6) |
 | `make readme` | writes the results table above from the last sign-off runs' spec/values.csv |
 
