@@ -9,7 +9,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout extract tx core test pytest signoff readme clean
+.PHONY: all layout extract tx core model model-parameters test pytest signoff readme clean
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice layout
 
@@ -68,6 +68,20 @@ tx: all
 
 core: all
 	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
+
+# the real-number model's bench, one corner (MODEL_CORNER, tt by default)
+MODEL_CORNER ?= tt
+MODEL_RUN := build/model_$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)
+
+model: all build/records/slomar_analog.spice
+	rm -f $(MODEL_RUN)/slomar_parameters.svh
+	$(SIGNOFF) sim signoff/slomar.toml model --corner $(MODEL_CORNER) --samples 0 --out build/model_$(MODEL_CORNER)
+	test -s $(MODEL_RUN)/slomar_parameters.svh
+
+# the model's default parameters, written by its bench at tt
+model-parameters:
+	$(MAKE) model MODEL_CORNER=tt
+	cp build/model_tt/spec/model/tt/slomar_parameters.svh model/slomar_parameters.svh
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -221,7 +221,10 @@ def main(argv=None):
 
         # the model with them
         values = parameters(bias, drain, switch, driver, load, fit, series, vdig)
-        command = f"signoff sim signoff/slomar.toml model --corner {environment('SIGNOFF_CORNER')} (scripts/model_bench.py)"
+        corner = environment("SIGNOFF_CORNER")
+        command = f"the model bench, signoff sim signoff/slomar.toml model --corner {corner}"
+        if corner == "tt":
+            command += " (make model-parameters)"
         write_parameters(os.path.join(folder, "slomar_parameters.svh"), values, command)
         found = model(folder, vdd, vdig)
 
