@@ -151,7 +151,7 @@ prints the sum of both as ``unknown_outputs`` (row sequencer_reset).
 Results
 -------
 
-At revision 92c2f9d, ``signoff sim signoff/slomar.toml sequencer --corner tt
+At revision 3f01f52, ``signoff sim signoff/slomar.toml sequencer --corner tt
 --samples 0 --out build/seq_bench`` gives the figures below. The sequencer is
 the RTL and the envelope comes from the model with its parameters at tt.
 
@@ -162,8 +162,8 @@ failures                           0 of 548 checks
 unknown_outputs                    0 of 164 checks on the RTL, 0 of 164 on
                                    the netlist
 vcg at the rise of rf_en           0.001 % below its final 1.398 V
-output when ready rises            within 0.001 dB of its final 0.935 V
-output within 1 dB after bias_en   98.00 to 98.75 ns
+output when ready rises            within 0.001 dB of its final 1.034 V
+output within 1 dB after bias_en   98.00 to 99.25 ns
 output when drv_en falls           below 0.001 % of its final value
 =================================  =========================================
 
@@ -171,6 +171,6 @@ The fault fault_sequencer_swap (tests/faults/fault_sequencer_swap.patch)
 swaps the driver and RF steps, so rf_en rises before drv_en and falls after
 it. ``signoff run signoff/slomar.toml --only faults`` at revision f512d26
 reports it caught by the row sequencer_bench, with 123 failed checks. At
-revision 92c2f9d the same patch applied to a copy of the project gives 123
+revision 3f01f52 the same patch applied to a copy of the project gives 123
 failed checks in the same ``signoff sim`` command, and the reset test stays at
 0.
