@@ -24,9 +24,10 @@ module slomar_seq (
     else        wake_meta <= wake;
 
   // clock gate
-  // The gate stays open while the reset synchroniser is clear, so reset is
-  // released by the gated clock and nothing but wake_meta is clocked in sleep.
-  assign clock_enable = wake_meta | wake_sync | bias_en | !reset_sync_n;
+  // The gate opens for the reset synchroniser only once rst_n is released, so
+  // nothing but wake_meta is clocked in sleep or while rst_n is held low. A cut
+  // pulse as rst_n changes reaches only flops held in reset or holding their value.
+  assign clock_enable = wake_meta | wake_sync | bias_en | (rst_n & !reset_sync_n);
 
   slomar_seq_clock_gate clock_gate (
       .clk      (clk),
