@@ -31,7 +31,7 @@ build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EX
 	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(ready)'
 
 # every net on a MOS terminal of the core, for its own bench
 build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py

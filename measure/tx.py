@@ -119,6 +119,18 @@ def wake_time(vectors, start, frequency):
     return settled - enable
 
 
+def ready_time(vectors):
+    """bias_en rising to ready rising."""
+    if "ready" not in vectors:
+        raise MeasureError("ready is not saved")
+    bias, _ = enable_edges(vectors, "xdut.bias_en")
+    ready, _ = enable_edges(vectors, "ready")
+    ready = ready[ready > bias[0]] if len(bias) else ready
+    if not len(bias) or not len(ready):
+        raise MeasureError("ready never rises after bias_en")
+    return ready[0] - bias[0]
+
+
 def device_voltage(vectors, devices):
     """(volts, device, quantity, time) of the largest |Vds|, |Vdg| or |Vgs| of any MOS over the whole run."""
     time = vector(vectors, "time")
@@ -168,6 +180,11 @@ def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmi
         found["wake_ns"] = 1e9 * wake_time(vectors, start, frequency)
     except MeasureError as error:
         notes.append(f"no wake_ns: {error}")
+    try:
+        if "wake_ns" in found:
+            found["ready_margin_ns"] = 1e9 * ready_time(vectors) - found["wake_ns"]
+    except MeasureError as error:
+        notes.append(f"no ready_margin_ns: {error}")
     return found, notes
 
 

@@ -127,3 +127,24 @@ def test_save_list_fails_without_the_extracted_core(tmp_path):
     assert done.returncode != 0
     assert "cannot read" in done.stderr
     assert not (tmp_path / "save.spice").exists()
+
+
+def test_ready_time_counts_from_bias_enable():
+    import numpy as np
+
+    time = np.linspace(0, 300e-9, 3001)
+    vectors = {
+        "time": time,
+        "xdut.bias_en": np.where(time > 40e-9, 1.8, 0.0),
+        "ready": np.where(time > 165e-9, 1.8, 0.0),
+    }
+    assert tx.ready_time(vectors) == pytest.approx(125e-9, abs=0.2e-9)
+
+
+def test_ready_time_without_ready_fails():
+    import numpy as np
+
+    time = np.linspace(0, 300e-9, 3001)
+    vectors = {"time": time, "xdut.bias_en": np.where(time > 40e-9, 1.8, 0.0)}
+    with pytest.raises(tx.MeasureError, match="ready is not saved"):
+        tx.ready_time(vectors)
