@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -8,6 +9,8 @@ RUN = Path("sky130hd/slomar_seq/base")
 
 # OpenSTA reports a slack of 1e30 when no path was timed
 UNTIMED = 1e29
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def metric(path, key):
@@ -25,7 +28,40 @@ def metric(path, key):
     return value
 
 
-def figures(work):
+def supply_voltage(liberty):
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise ValueError(f"{liberty} is missing")
+    with liberty.open() as text:
+        for line in text:
+            found = re.match(rf"\s*nom_voltage\s*:\s*({NUMBER})\s*;", line)
+            if found:
+                volts = float(found.group(1))
+                if not volts > 0:
+                    raise ValueError(f"{liberty} gives nom_voltage as {volts:g}")
+                return volts
+    raise ValueError(f"{liberty} has no nom_voltage")
+
+
+def sleep_power(report):
+    if not report.is_file():
+        raise ValueError(f"{report} is missing")
+    text = report.read_text()
+    if "(Watts)" not in text:
+        raise ValueError(f"{report} is not a power report in watts")
+
+    # The group table ends in one Total row of internal, switching, leakage and
+    # total power, and the per-instance table that follows has no such row.
+    totals = re.findall(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s", text, re.MULTILINE)
+    if len(totals) != 1:
+        raise ValueError(f"{report} has {len(totals)} total rows, not one")
+    watts = float(totals[0][3])
+    if not math.isfinite(watts) or watts <= 0:
+        raise ValueError(f"{report} gives a total power of {watts:g} W")
+    return watts
+
+
+def figures(work, liberty):
     logs = Path(work) / "logs" / RUN
 
     # The final report times estimated wiring when extraction does not run, so
@@ -45,15 +81,19 @@ def figures(work):
     for name in ("setup_slack_ns", "hold_slack_ns"):
         if abs(values[name]) >= UNTIMED:
             raise ValueError(f"{name} is {values[name]:g}, so no path was timed")
+
+    watts = sleep_power(Path(work) / "reports" / RUN / "sleep_power.rpt")
+    values["sleep_current_ua"] = round(watts / supply_voltage(liberty) * 1e6, 4)
     return values
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("work", help="WORK_HOME of the flow run")
+    parser.add_argument("--sleep-liberty", required=True, help="Liberty of the sleep power report")
     args = parser.parse_args()
     try:
-        values = figures(args.work)
+        values = figures(args.work, args.sleep_liberty)
     except ValueError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

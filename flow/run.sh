@@ -22,4 +22,15 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
   exit 1
 fi
 
-python3 flow/figures.py "$work"
+# sleep power
+# ff_100C_1v95 is the kit corner nearest above the sleep row's fast, 70 C, 1.89 V.
+sleep_liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+sleep_report=$work/reports/sky130hd/slomar_seq/base/sleep_power.rpt
+if ! FLOW_WORK="$work" SLEEP_LIBERTY="$sleep_liberty" SLEEP_REPORT="$sleep_report" \
+     openroad -exit -no_init -no_splash flow/sleep_power.tcl > "$work/sleep_power.log" 2>&1; then
+  tail -30 "$work/sleep_power.log" >&2
+  echo "flow: the sleep power report failed, see $work/sleep_power.log" >&2
+  exit 1
+fi
+
+python3 flow/figures.py "$work" --sleep-liberty "$sleep_liberty"
