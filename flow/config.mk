@@ -22,4 +22,11 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.2
 
+# clock tree
+# Only the gated clock gets a tree, with no insertion delay to balance against
+# it. A tree on clk to balance wake_meta and the clock gate against the gated
+# flops would switch at 32 MHz in sleep and draw several times the sleep
+# current. The hold repair pays for the skew instead.
+export CTS_ARGS = -no_insertion_delay -clk_nets clock_gate.gated_clk -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1
+
 export OR_SEED = 1
