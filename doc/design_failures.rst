@@ -140,3 +140,6 @@ Sequencer flow
 
 Hold slack of the routed sequencer
   With no hold margin, the stock flow repaired hold only to zero, and the routed block had 0.03 ns of hold slack at the fast corner with the 5 % derate (``make -C $FLOW_HOME`` with flow/config.mk and ``HOLD_SLACK_MARGIN=0``, revision 552a7a1). A first try with a 0.3 ns margin and the 0.25 ns clock uncertainty applied to hold as well inserted 23 repair buffers into a block of 17 cells. The hold uncertainty is now 0.1 ns, since jitter does not act on a hold check, and HOLD_SLACK_MARGIN is 0.15 ns. The flow then inserts 13 buffers and ends with 0.188 ns of hold slack.
+
+Clock tree on the free-running clock
+  The flow's default clock-tree synthesis buffered clk as well as the gated clock, and balanced wake_meta and the clock gate against the gated flops with delay buffers. Seven sky130_fd_sc_hd__clkbuf_8 on clk then switched at 32 MHz in sleep, and OpenSTA gave 32.28 uW for the routed block at ff_100C_1v95 with the clock gate's output quiet, 16.55 uA against 5 uA for the whole macro (``signoff sim signoff/slomar.toml flow --corner tt --samples 0``, revision 22e3eb0). The slacks and the routing gave no sign of it. CTS_ARGS now builds a tree of sky130_fd_sc_hd__clkbuf_1 on ``clock_gate.gated_clk`` alone with no insertion delay, so clk drives wake_meta and the clock gate directly. The same bench gives 1.633 uA, with 0.180 ns of hold slack and no routing violation (revision 521307c), and flow_sleep_current holds the figure to 5 uA.

@@ -5,8 +5,9 @@ The wake-up sequencer (``slomar_seq``, rtl/slomar_seq.sv) is taken from RTL
 to a routed block by the stock OpenROAD-flow-scripts flow on the sky130hd
 platform. flow/run.sh empties build/flow, runs the flow's own Makefile there
 with flow/config.mk and the constraints in flow/slomar_seq.sdc, and prints the
-figures that the sign-off reads. Objects, logs, reports and results stay in
-build/flow and are not kept in the repository. ``make flow`` runs the script.
+figures that the sign-off reads, among them the block's supply current in
+sleep from OpenSTA. Objects, logs, reports and results stay in build/flow and
+are not kept in the repository. ``make flow`` runs the script.
 
 .. figure:: figures/slomar_seq_layout.png
    :width: 60%
@@ -14,7 +15,7 @@ build/flow and are not kept in the repository. ``make flow`` runs the script.
    The routed sequencer from build/flow/results/sky130hd/slomar_seq/base/6_final.gds:
    diffusion, poly, local interconnect and metal1 to metal5, with the power
    stripes across the core and the pins on the left and right edges. Drawn by
-   ``make flow-figure`` (scripts/plot_layout.py) at revision 1b6ec5a.
+   ``make flow-figure`` (scripts/plot_layout.py) at revision 521307c.
 
 Settings
 --------
@@ -44,6 +45,9 @@ Settings
    * - ``SETUP_SLACK_MARGIN``
      - 0.2 ns
      - setup repair aims above zero
+   * - ``CTS_ARGS``
+     - ``-no_insertion_delay -clk_nets clock_gate.gated_clk -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1``
+     - a clock tree on the gated clock alone
    * - ``OR_SEED``
      - 1
      - repeatable detailed routing
@@ -54,6 +58,24 @@ Settings
 Without a hold margin the routed hold slack is only 0.03 ns, so the margin is
 kept. Synthesis maps to the typical library (tt, 25 C, 1.80 V), which is the
 platform's default.
+
+Clock tree
+----------
+
+Only wake_meta and the clock pin of the clock gate (``clock_gate.latch_gate``,
+sky130_fd_sc_hd__dlclkp_1) are on clk, and they are wired to the clk pin
+directly with no buffer. The other eight flops are on the clock gate's output,
+the net ``clock_gate.gated_clk`` after synthesis flattens the design, and
+clock-tree synthesis builds a tree on that net alone: one root
+sky130_fd_sc_hd__clkbuf_1 and two leaf buffers of the same cell.
+
+The flow's default tree must not be used. It buffers clk too and delays it
+with extra buffers to balance wake_meta and the clock gate against the gated
+flops, so seven sky130_fd_sc_hd__clkbuf_8 switch at 32 MHz in sleep and the
+block draws more than three times the macro's sleep limit (see Sleep current).
+With ``-no_insertion_delay`` the gated flops are clocked up to about 1 ns
+after wake_meta (0.90 ns of hold skew in the final report), and the hold
+repair covers that skew with delay cells (see Cells).
 
 Corners and derate
 ------------------
@@ -110,13 +132,35 @@ beyond it.
 Because rst_n is timed against clk, its recovery and removal checks on the
 synchroniser flops are timed too.
 
+Sleep current
+-------------
+
+After the flow, flow/sleep_power.tcl loads the routed block with its
+extracted wiring (6_final.odb, 6_final.sdc and 6_final.spef) in OpenROAD with
+the kit's sky130_fd_sc_hd__ff_100C_1v95.lib, the nearest kit corner above the
+sleep row's fast process, 70 C and 1.89 V. clk runs at the constraint's
+31.25 ns, wake is held low and rst_n high with no activity, and the clock
+gate's output (``clock_gate.latch_gate/GCLK``) is set to zero activity. The
+output is set explicitly because the activity that OpenSTA propagates through
+the enable depends on guessed flop states. ``report_power`` writes
+reports/sky130hd/slomar_seq/base/sleep_power.rpt, and flow/figures.py divides
+its total by the Liberty's nom_voltage (1.95 V) to give
+flow.sleep_current_ua.
+
+The figure covers the sequencer alone and is held to the specification's sleep
+limit of 5 uA for the whole macro. Liberty power does not include the charge
+of the clk wire itself, which the chip's clock driver supplies. The bench fails
+and prints no figure when the report or the Liberty is missing, when the
+report has no single Total row in watts, or when the total is not a positive
+number.
+
 Results
 -------
 
 The figures below are from ``signoff sim signoff/slomar.toml flow --corner tt
---samples 0 --out build/flow_bench`` at revision 1b6ec5a. They are timed on the
+--samples 0 --out build/flow_bench`` at revision 521307c. They are timed on the
 routed block with the wiring that OpenRCX extracted from it (6_final.spef).
-The bench takes about a minute on 4 cores (59 s of wall time in this run),
+The bench takes about a minute on 4 cores (56 s of wall time in this run),
 nearly all of it in the flow.
 
 .. list-table::
@@ -127,17 +171,21 @@ nearly all of it in the flow.
      - Limit
      - Worst path
    * - flow.setup_slack_ns
-     - 22.32 ns
+     - 22.43 ns
      - at least 0
-     - rst_n to the recovery check of reset_sync_n, slow corner
+     - clock gating check at the clock gate's GATE pin, slow corner
    * - flow.hold_slack_ns
-     - 0.188 ns
+     - 0.180 ns
      - at least 0
-     - bias_settled to drv_en, fast corner
+     - wake_meta to wake_sync, fast corner
    * - flow.violations
      - 0
      - at most 0
      - routing DRC after detailed routing
+   * - flow.sleep_current_ua
+     - 1.633 uA
+     - at most 5
+     - 3.19 uW at ff_100C_1v95
 
 The slacks are the worst over both corners, taken from the flow's final
 metrics (logs/sky130hd/slomar_seq/base/6_report.json, finish__timing__setup__ws
@@ -147,8 +195,43 @@ bench fails and prints no figure when the flow fails, when either file is
 missing or unreadable, when a value is missing or not a number, or when a
 slack of 1e30 shows that no path was timed. It also fails when 6_final.spef is
 missing, because the final report then times estimated wiring. The flow's
-final report gives a shortest clock period of 8.93 ns, and the antenna check
+final report gives a shortest clock period of 8.82 ns, and the antenna check
 after routing finds no violation.
+
+Of the 3.19 uW in sleep, wake_meta takes 1.60 uW and the clock gate 1.03 uW,
+nearly all of it internal power of their clock pins, and the leakage of the
+block is 0.58 uW. The same bench run on the flow's default tree (revision
+22e3eb0, the clock tree settings above left out, ``--out
+build/flow_bench_stock``) gives the figures below, and the row
+flow_sleep_current fails.
+
+.. list-table:: Default tree against the tree on the gated clock alone
+   :header-rows: 1
+
+   * - Figure
+     - Default tree (22e3eb0)
+     - Gated clock alone (521307c)
+   * - Clock buffers on clk
+     - 7 clkbuf_8
+     - none
+   * - Clock buffers on the gated clock
+     - 3 clkbuf_8
+     - 3 clkbuf_1
+   * - Sleep power at ff_100C_1v95
+     - 32.28 uW
+     - 3.19 uW
+   * - flow.sleep_current_ua
+     - 16.55 uA
+     - 1.633 uA
+   * - flow.setup_slack_ns
+     - 22.33 ns
+     - 22.43 ns
+   * - flow.hold_slack_ns
+     - 0.191 ns
+     - 0.180 ns
+   * - flow.violations
+     - 0
+     - 0
 
 ``make flow-corners`` (flow/corners.tcl) reads the same routed block and its
 SPEF in OpenROAD and gives the worst endpoint of each corner. The table is from
@@ -163,19 +246,21 @@ that command after the run above.
      - Hold, clk
      - Removal
    * - slow
-     - 22.34
-     - 22.32
-     - 0.85
-     - 0.99
+     - 22.43
+     - 23.50
+     - 0.76
+     - 0.32
    * - fast
-     - 23.94
-     - 23.86
-     - 0.19
-     - 0.31
+     - 23.97
+     - 24.28
+     - 0.18
+     - 0.33
 
-The setup figures of the clk group end at the drv_en output, and the hold
-figures at drv_en's register. The recovery figure is the check of rst_n at
-reset_sync_n, and the removal figure that of reset_sync_n at ready.
+The setup figures of the clk group end at the clock gating check of the
+clock gate's GATE pin, and the hold figures at wake_sync. The recovery figure
+is the check of rst_n at wake_meta. The removal figure is that of rst_n at
+reset_meta at the slow corner and that of reset_sync_n at rf_en at the fast
+corner.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -184,17 +269,15 @@ reset_sync_n, and the removal figure that of reset_sync_n at ready.
      - Cells
      - Area (um2)
    * - After synthesis
-     - 17 (9 dfrtp_1, 1 dlclkp_1, 2 and2_2, 2 mux2_2, 1 or2_1, 1 or4b_1, 1 conb_1)
-     - 300.3
+     - 19 (9 dfrtp_1, 1 dlclkp_1, 2 and2_2, 2 mux2_2, 1 inv_1, 1 nor3_1, 1 o21ai_0, 1 or2_2, 1 conb_1)
+     - 304.0
    * - Routed, without fill
-     - 56 (the 17 above, 16 taps, 10 clock buffers, 6 port buffers, 7 hold delay cells)
-     - 588.1
+     - 48 (the 19 above, 16 taps, 3 clock buffers, 6 port buffers, 4 hold delay cells)
+     - 435.4
 
-The routed cells fill 39 % of the 1506 um2 core. The port buffers were
+The routed cells fill 29 % of the 1506 um2 core. The port buffers were
 resized to clkdlybuf4s15_1 for hold, and the hold delay cells are
-dlygate4sd3_1. Three are on rst_n and one on reset_sync_n, for the removal
-checks at the fast corner, and the others follow wake, wake_meta and
-reset_meta.
+dlygate4sd3_1. They follow rst_n, wake_meta, reset_meta and reset_sync_n.
 
 Known limits
 ------------

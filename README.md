@@ -116,7 +116,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
 | `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds |
 | `make core` | the core's own bench at tt on the extracted core |
-| `make flow` | the sequencer through the stock OpenROAD flow in build/flow, printing its slacks and routing violations (about a minute) |
+| `make flow` | the sequencer through the stock OpenROAD flow in build/flow, printing its slacks, routing violations and sleep current (about a minute) |
 | `make flow-figure` | draws doc/figures/slomar_seq_layout.png from the last flow run's GDS |
 | `make flow-corners` | the worst slack of each corner of the last flow run, from its routed block and extracted wiring |
 | `make sequencer` | the sequencer's cocotb bench around the real-number model and its reset test in Icarus on the RTL and the synthesised netlist, printing failures and unknown_outputs (a few seconds) |
@@ -136,7 +136,7 @@ rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no di
 | circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load, and the top level slomar |
 | layout/ | the Magic script that draws slomar_core |
 | rtl/ | the sequencer slomar_seq and its build rules |
-| flow/ | the sequencer's OpenROAD flow: its script, config.mk, constraints and the reader of its figures |
+| flow/ | the sequencer's OpenROAD flow: its script, config.mk, constraints, the sleep power script and the reader of its figures |
 | bench/ | ngspice benches: tx, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, and the recorded runs' decks in bench/records |
 | measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, wake-up time, burst edges) and the save lists |
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the recorded runs, the README's results table, figures |
