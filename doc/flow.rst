@@ -67,7 +67,9 @@ sky130_fd_sc_hd__dlclkp_1) are on clk, and they are wired to the clk pin
 directly with no buffer. The other eight flops are on the clock gate's output,
 the net ``clock_gate.gated_clk`` after synthesis flattens the design, and
 clock-tree synthesis builds a tree on that net alone: one root
-sky130_fd_sc_hd__clkbuf_1 and two leaf buffers of the same cell.
+sky130_fd_sc_hd__clkbuf_1 and two leaf buffers of the same cell. If
+synthesis stops producing that net name, clock-tree synthesis stops with
+CTS-0056 and the flow fails, so it never falls back to the default tree.
 
 The flow's default tree must not be used. It buffers clk too and delays it
 with extra buffers to balance wake_meta and the clock gate against the gated
