@@ -53,7 +53,9 @@ high bias_en rises 3 to 4 cycles after rst_n is released.
 
 In sleep the clock is gated, so only the first synchroniser flop and the
 clock gate see clk. The gate is kept open while wake is high in either flop,
-while bias_en is high and while the reset synchroniser is clear. Synthesis
+while bias_en is high, and while the reset synchroniser is clear once rst_n
+has been released. While rst_n is held low the gate is shut, so a chip that
+keeps the amplifier in reset draws no more than in sleep. Synthesis
 keeps the kit's sky130_fd_sc_hd__dlclkp_1 (under ``SYNTHESIS``). Simulation
 uses a behavioural latch and AND gate.
 
@@ -95,7 +97,9 @@ sleep         The first step falls 2 to 3 cycles after wake falls, and no step
               its final value when drv_en falls. The gated clock has no edge
               from half a cycle after bias_en falls until wake rises again.
 reset         Every output that is high falls within 0.1 ns of rst_n falling.
-              Every output is low while rst_n is low, and none rises. If wake
+              Every output is low while rst_n is low, and none rises. The
+              gated clock has no edge from one cycle after rst_n falls until
+              its release. If wake
               is low at the release, the gated clock has no edge from 2.5
               cycles after the release until wake rises again.
 ============  ==============================================================

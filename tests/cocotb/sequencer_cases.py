@@ -404,6 +404,16 @@ class Run:
             rises = self.edges(name, "1", start, held_end)
             self.check(not rises, f"{what}: {name} rises at {rises[0]:.2f} ns while rst_n is low" if rises else "")
 
+        # clock gated while rst_n is held, after the pulse in progress
+        if release is not None:
+            pulses = self.edges("gated_clk", "1", start + PERIOD, release)
+            self.check(
+                not pulses,
+                f"{what}: {len(pulses)} gated clock edges while rst_n is low, the first at {pulses[0]:.2f} ns"
+                if pulses
+                else "",
+            )
+
         # clock gated once the reset synchroniser is through, if wake is low
         if release is None or self.level_of_wake(release) != 0:
             return
