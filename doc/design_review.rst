@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. S1 to S4 come from an independent review of the sequencer after ready was given its own register. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power; it did not read the project's flow, benches or model, nor simulate transistors. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,23 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - low
      - None. It lasts only while the carrier input is faulty, and 10 ns after drv_en falls the header removes it.
      - Not run as its own case. The stuck testbench holds the carrier high for 10 ns twice and its device voltage row is met.
+   * - S1
+     - Independent review of the sequencer: in the routed block, clock-tree synthesis put seven sky130_fd_sc_hd__clkbuf_8 on the free-running clk to balance wake_meta and the clock gate against the gated tree. They switch at 32 MHz in sleep, 16.6 uA at the kit's ff_100C_1v95 Liberty against the 5 uA sleep row of the whole macro. The transistor-level sleep testbench simulates the synthesised netlist, which has no clock tree, so it could not see them.
+     - high
+     - The flow builds its tree on the gated clock net alone, with clkbuf_1 and no insertion-delay balancing (CTS_ARGS in flow/config.mk), so clk runs from its pin straight to wake_meta and the clock gate.
+     - Own row flow_sleep_current (the flow bench's Liberty power of the routed block in sleep, at most 5 uA): 16.55 uA with the stock tree, 1.633 uA mended (Sequencer flow, revision 521307c). Planted fault fault_flow_clock_tree takes the tree settings out and must fail that row.
+   * - S2
+     - Independent review: ready rises 125 ns after bias_en, but only the 200 ns point of the envelope was checked, so nothing showed the output within 1 dB when ready rises, at any corner.
+     - medium
+     - The tx testbench saves ready and prints the time from ready's rise back to the start of the settled envelope. The clock is 32 MHz, as the specification gives it; a faster clock shortens the margin by the same steps.
+     - Own row ready_after_envelope (tx.ready_margin_ns, at least 0) at every corner: 25.7 ns at tt (``signoff sim signoff/slomar.toml tx --corner tt`` at revision 595cfab, extracted core); the sequencer bench checks the model's output at ready's rise in every wake-up.
+   * - S3
+     - Independent review: the clock gate was held open for the whole reset, so while rst_n was held low every flop and the gated tree were clocked (27 uA at tt with the stock tree), and a chip that keeps the amplifier in reset while it sleeps would miss the sleep row.
+     - medium
+     - The gate opens for the reset synchroniser only once rst_n has been released (rst_n & !reset_sync_n in the enable). A pulse cut as rst_n changes reaches only flops held in reset or holding their value.
+     - Sequencer bench: no gated clock edge from one cycle after rst_n falls until its release, in every reset of every case. On a copy with the old enable the check fails in every case.
+   * - S4
+     - Independent review: with wake unknown when rst_n is released, the RTL takes the sleep branch and keeps every output low, while the netlist goes unknown and stays so until the next reset.
+     - low
+     - None in the logic. wake must be driven to a known level before rst_n is released (Datasheet, Integration).
+     - The reset test runs on the RTL and on the synthesised netlist with the kit's cell models, with wake low at the release.
