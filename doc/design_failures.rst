@@ -134,3 +134,9 @@ Extracted core slows the tx bench
 
 Save list of the extracted kit cells
   Once the kit buffers and inverters were simulated from their extracted layout, their inner nets lost the # of the kit's netlist (a_27_47 for a_27_47#), and measure.tx stopped on a vector that the save list named otherwise. The save lists are now made from the same extraction (``signoff extract``).
+
+Real-number model
+-----------------
+
+Switch taken with gate_cg held still
+  The model bench first measured the switch's voltage against its current with gate_cg held at vcg less the coupled share of vdd, its level at the start of conduction. The common-gate device then saturated near 40 mA, the model's drain rose to 0.38 V by the end of conduction against 0.21 V in the whole amplifier, and the model gave 9.34 dBm against 10.25 dBm at tt, 0.90 dB apart (``signoff sim signoff/slomar.toml model --corner tt`` at revision 1cbd27c, extracted core). While the switch conducts, gate_cg still follows the drain through Cc, so it stands about 0.1 V higher at the end of conduction than at its start. The switch run now drives gate_cg from a source that follows the drain by the coupling share measured in the drain capacitance run, and the same bench gives 10.22 dBm against 10.25 dBm (revision 0c6c638).
