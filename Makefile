@@ -83,6 +83,13 @@ model-parameters:
 	$(MAKE) model MODEL_CORNER=tt
 	cp build/model_tt/spec/model/tt/slomar_parameters.svh model/slomar_parameters.svh
 
+# the model's records, each writing doc/records/NAME.rst
+MODEL_RECORDS := run_model_sweep run_model_burst
+.PHONY: $(MODEL_RECORDS)
+
+$(MODEL_RECORDS): all
+	$(PYTHON) scripts/model_records.py --jobs $(JOBS) $@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

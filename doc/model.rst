@@ -143,7 +143,8 @@ current and the drain's peak:
 
 H_load and H_out are the amplitudes at the 50 ohm load and at rf_out per
 ampere of series current at the carrier frequency, from the load run. The
-model solves again whenever vdd moves by more than 1 mV.
+model solves again whenever vdd moves by more than 1 mV, and gives no output
+while vdd is below 0.1 V.
 
 Parameters
 ----------
@@ -254,6 +255,16 @@ The model holds when the load is wrong too. With the series inductor's loss
 resistor entered as 311 ohm (the planted fault fault_circuit_model), the
 model gives -5.25 dBm against -5.19 dBm at tt (the same command with the
 fault's patch applied, revision c64ace5).
+
+Records
+-------
+
+``make run_model_sweep`` makes the model bench's block runs and the model at
+vdd 0.9 to 1.1 V and 0, 27 and 70 C at typical process
+(``bench/records/model.toml``) and writes the record of output power, drain
+efficiency and PAE. ``make run_model_burst`` runs the model with its
+committed tt parameters through one burst under the sequencer and writes the
+record of its envelope from wake to sleep.
 
 Limits
 ------

@@ -174,7 +174,7 @@ def model(folder, vdd, vdig):
     run(build, folder, "iverilog.log", "iverilog")
     stdout, _ = run(["vvp", "-n", "model.vvp", f"+vdd={vdd}", f"+vdig={vdig}"], folder, "model.log", "the model")
     found = figures(stdout)
-    for key in ("pout_dbm", "supply_mw", "wake_ns"):
+    for key in ("pout_dbm", "supply_mw", "wake_ns", "drain_eff_pct", "pae_pct"):
         if key not in found or not math.isfinite(found[key]):
             raise BenchError(f"the model printed no {key} (see {os.path.join(folder, 'model.log')})")
     return found
@@ -195,6 +195,7 @@ def transistors(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/model_bench.py", description=__doc__)
     parser.add_argument("--stop", type=float, default=216e-9, help="end of the whole amplifier's run, s")
+    parser.add_argument("--blocks-only", action="store_true", help="the block runs and the model, not the whole amplifier")
     args = parser.parse_args(argv)
     try:
         folder = environment("SIGNOFF_DIR")
@@ -227,6 +228,10 @@ def main(argv=None):
             command += " (make model-parameters)"
         write_parameters(os.path.join(folder, "slomar_parameters.svh"), values, command)
         found = model(folder, vdd, vdig)
+        if args.blocks_only:
+            for key, value in found.items():
+                print(f"{key} = {value:.6g}")
+            return 0
 
         # the whole amplifier
         ngspice(folder, "amplifier", {"tstop": args.stop}, [])
