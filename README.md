@@ -118,6 +118,9 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make core` | the core's own bench at tt on the extracted core |
 | `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6) |
 | `make readme` | writes the results table above from the last sign-off runs' spec/values.csv |
+| `make model` | the real-number model's bench at tt (`MODEL_CORNER=ss_cold` for another corner): block runs, the model and the whole amplifier |
+| `make model-parameters` | the same at tt, then copies the parameters it wrote to model/slomar_parameters.svh |
+| `make run_model_sweep JOBS=2` and `make run_model_burst` | the model's records in doc/records, over vdd and temperature and through one burst |
 
 The tools are those of the machine image: ngspice 45, Magic and Netgen, Icarus Verilog 13, Yosys with read_slang, Python 3 with the packages of requirements.txt (numpy, pytest, matplotlib), and SKY130A under $PDK_ROOT (default /opt/pdk). `python3 scripts/plot_tx.py RUN --label TEXT` draws the two figures above from a tx run folder, and `$PYTHON_EXE scripts/plot_layout.py` draws the layout figure from the GDS.
 
@@ -132,9 +135,10 @@ rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no di
 | circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load, and the top level slomar |
 | layout/ | the Magic script that draws slomar_core |
 | rtl/ | the sequencer slomar_seq and its build rules |
-| bench/ | ngspice benches: tx, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, and the recorded runs' decks in bench/records |
+| model/ | the real-number SystemVerilog model of the macro and its tt parameters (Real-number model page) |
+| bench/ | ngspice benches: tx, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
 | measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, wake-up time, burst edges) and the save lists |
-| scripts/ | synthesis of the sequencer and its SPICE netlist, the recorded runs, the README's results table, figures |
+| scripts/ | synthesis of the sequencer and its SPICE netlist, the model bench and its records, the recorded runs, the README's results table, figures |
 | signoff/ | both sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement and the scripts (inputs in tests/cases), and the planted faults (tests/faults) |
 | doc/ | design review, design failures, core layout, integration, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
