@@ -31,7 +31,7 @@ vss       input     real  ground, V
 clk       input     logic 32 MHz clock
 rst_n     input     logic asynchronous reset, active low
 wake      input     logic transmit request
-ready     output    logic from the sequencer, high while rf_en is asserted
+ready     output    logic from the sequencer, one cycle after rf_en until it falls
 rf_in     input     logic 900 MHz carrier
 rf_out    output    real  peak amplitude of the 900 MHz fundamental at rf_out, V
 ========= ========= ===== ========================================================
@@ -41,9 +41,9 @@ Signals inside the model that a testbench can read:
 ======================= ===== ================================================
 Signal                  Unit  Meaning
 ======================= ===== ================================================
-sequencer.bias_en       logic bias enable from the RTL
-sequencer.drv_en        logic driver enable from the RTL
-sequencer.rf_en         logic carrier enable from the RTL
+sequencer.bias_en             bias enable from the RTL
+sequencer.drv_en              driver enable from the RTL
+sequencer.rf_en               carrier enable from the RTL
 vcg                     V     bias level
 idd                     A     current from vdd
 idig                    A     current from vdig
