@@ -214,8 +214,10 @@ def main(argv=None):
         fit = series_fit(switch, vdig)
         driver = ngspice(folder, "driver", {"vcg_level": bias["vcg_v"], "gate_half": fit[3],
                                             "tau_rise": bias["half_ns"] * 1e-9 / math.log(2)},
-                         ["good_trip_v", "driver_start_ns", "driver_hold_ns", "duty", "rise_ps", "fall_ps",
+                         ["good_ns", "good_trip_v", "driver_start_ns", "driver_hold_ns", "duty", "rise_ps", "fall_ps",
                           "driver_current_a", "rf_drive_w", "gate_high_v"])
+        if driver["good_ns"] > 50:
+            raise BenchError(f"bias-good rose at {driver['good_ns']:.1f} ns in the driver run, after its steady window starts")
         load = ngspice(folder, "load", {}, ["feed_r1", "feed_x1", "series_r1", "series_x1", "series_x2",
                                              "out_per_ampere", "load_per_ampere"])
         series = load_fit(load)

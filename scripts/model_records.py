@@ -37,29 +37,34 @@ def table(header, rows):
     return lines + [rule]
 
 
-def sweep_point(vdd, temperature):
-    """The model bench's block runs and the model at one point, typical process and passives."""
-    out = os.path.join(STORE, "model_sweep", f"vdd_{vdd:g}.temp_{temperature:g}")
+def sweep_temperature(temperature):
+    """The model bench's block runs and the model at every vdd of one temperature, typical process and passives."""
+    out = os.path.join(STORE, "model_sweep", f"temp_{temperature:g}")
+    supplies = ",".join(f"{vdd:g}" for vdd in SUPPLIES)
     command = [SIGNOFF, "sim", "bench/records/model.toml", "model", "--corner", "tt", "--samples", "0",
-               "--at", f"vdd={vdd},temp={temperature}", "--out", out]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1200)
+               "--at", f"vdd={supplies}", "--at", f"temp={temperature}", "--out", out]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     found = {}
     for line in result.stdout.splitlines():
-        if line.startswith("model tt"):
-            found.update((name, float(value)) for name, value in PAIR.findall(line.split(":", 1)[1]))
-    missing = [name for name in FIGURES if name not in found]
-    if result.returncode != 0 or missing:
-        raise RecordError(f"vdd {vdd} V, {temperature} C: no {', '.join(missing) or 'run'} (see {out})")
+        match = re.match(r"^model tt .*vdd=([0-9.]+):(.*)$", line)
+        if match:
+            found[float(match.group(1))] = dict((name, float(value)) for name, value in PAIR.findall(match.group(2)))
+    for vdd in SUPPLIES:
+        missing = [name for name in FIGURES if name not in found.get(vdd, {})]
+        if result.returncode != 0 or missing:
+            raise RecordError(f"vdd {vdd} V, {temperature} C: no {', '.join(missing) or 'run'} (see {out})")
     return found
 
 
 def sweep(jobs):
-    points = [(vdd, temperature) for temperature in TEMPERATURES for vdd in SUPPLIES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda point: sweep_point(*point), points))
-    rows = [[f"{temperature:g}", f"{vdd:.2f}", f"{found['pout_dbm']:.2f}", f"{found['drain_eff_pct']:.1f}",
-             f"{found['pae_pct']:.1f}", f"{found['supply_mw']:.1f}"]
-            for (vdd, temperature), found in zip(points, results)]
+        results = dict(zip(TEMPERATURES, pool.map(sweep_temperature, TEMPERATURES)))
+    rows = []
+    for temperature in TEMPERATURES:
+        for vdd in SUPPLIES:
+            found = results[temperature][vdd]
+            rows.append([f"{temperature:g}", f"{vdd:.2f}", f"{found['pout_dbm']:.2f}", f"{found['drain_eff_pct']:.1f}",
+                         f"{found['pae_pct']:.1f}", f"{found['supply_mw']:.1f}"])
     lines = [
         "Record: the model over supply and temperature",
         "=============================================",
@@ -70,7 +75,7 @@ def sweep(jobs):
         "its parameters. The whole amplifier is not simulated here, so these figures are the model's.",
         "",
         f"Made by ``make run_model_sweep`` (``signoff sim bench/records/model.toml model --corner tt --at",
-        f"vdd=V,temp=T``) at revision {revision()}.",
+        f"vdd=0.9,0.95,1,1.05,1.1 --at temp=T``) at revision {revision()}.",
         "",
     ]
     lines += table(["Temperature (C)", "vdd (V)", "Output power (dBm)", "Drain efficiency (%)", "PAE (%)",

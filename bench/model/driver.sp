@@ -19,9 +19,9 @@ vsupply_seq vseq 0 {vdig}
 vcarrier rf_source 0 pulse(0 {vdig} 0 100p 100p {period/2-100p} {period})
 rrf rf_source rf_in 50
 
-* enables through kit buffers, both on early and off together at 60 ns
-venable_drv drv_seq 0 pwl(0 0 2n 0 2.5n {vdig} 60n {vdig} 60.5n 0)
-venable_rf rf_seq 0 pwl(0 0 5n 0 5.5n {vdig} 60n {vdig} 60.5n 0)
+* enables through kit buffers, both on early and off together at 80 ns
+venable_drv drv_seq 0 pwl(0 0 2n 0 2.5n {vdig} 80n {vdig} 80.5n 0)
+venable_rf rf_seq 0 pwl(0 0 5n 0 5.5n {vdig} 80n {vdig} 80.5n 0)
 xbuf_drv drv_seq 0 0 vseq vseq drv_en sky130_fd_sc_hd__buf_2
 xbuf_rf rf_seq 0 0 vseq vseq rf_en sky130_fd_sc_hd__buf_2
 
@@ -42,7 +42,7 @@ bduty duty_flag 0 v = 0.5*(1+tanh(40*(v(gate_cs)-{gate_half})/{vdig}))
 
 .save v(rf_in) v(rf_source) i(vcarrier) v(vdig) v(gate_cs) v(vcg) v(drv_en) v(vdrv) v(duty_flag) i(vsupply_dig)
 .save v(xdriver.bias_good) v(xdriver.hold_b)
-.tran 2p 75n 0 10p
+.tran 2p 95n 0 10p
 
 .control
 run
@@ -61,21 +61,23 @@ meas tran good_trip_v find v(vcg) at=$&good_s
 meas tran drv_on_s when v(drv_en)=$&half rise=1
 meas tran vdrv_s when v(vdrv)=$&vdrv_level rise=1
 meas tran drv_off_s when v(drv_en)=$&half fall=1
-meas tran hold_s when v(xdriver.hold_b)=$&half rise=1 td=55n
+meas tran hold_s when v(xdriver.hold_b)=$&half rise=1 td=75n
 let driver_start_ns = 1e9*(vdrv_s-drv_on_s)
 let driver_hold_ns = 1e9*(hold_s-drv_off_s)
 
-* steady carrier, 20 whole periods
-meas tran duty avg v(duty_flag) from=36.6667n to=58.8889n
-meas tran rise_s trig v(gate_cs) val=$&low_level rise=1 td=40n targ v(gate_cs) val=$&high_level rise=1 td=40n
-meas tran fall_s trig v(gate_cs) val=$&high_level fall=1 td=40n targ v(gate_cs) val=$&low_level fall=1 td=40n
-meas tran supply_a avg i(vsupply_dig) from=36.6667n to=58.8889n
+* steady carrier, the last 20 whole periods before the enables fall
+meas tran duty avg v(duty_flag) from=55.5556n to=77.7778n
+meas tran rise_s trig v(gate_cs) val=$&low_level rise=1 td=60n targ v(gate_cs) val=$&high_level rise=1 td=60n
+meas tran fall_s trig v(gate_cs) val=$&high_level fall=1 td=60n targ v(gate_cs) val=$&low_level fall=1 td=60n
+meas tran supply_a avg i(vsupply_dig) from=55.5556n to=77.7778n
 let drive_power = -v(rf_in)*i(vcarrier)
-meas tran rf_drive_w avg drive_power from=36.6667n to=58.8889n
-meas tran gate_high_v max v(gate_cs) from=36.6667n to=58.8889n
+meas tran rf_drive_w avg drive_power from=55.5556n to=77.7778n
+meas tran gate_high_v max v(gate_cs) from=55.5556n to=77.7778n
 let driver_current_a = -supply_a
 let rise_ps = 1e12*rise_s
 let fall_ps = 1e12*fall_s
+let good_ns = 1e9*good_s
+echo "good_ns = $&good_ns"
 echo "good_trip_v = $&good_trip_v"
 echo "driver_start_ns = $&driver_start_ns"
 echo "driver_hold_ns = $&driver_hold_ns"
