@@ -140,3 +140,6 @@ Real-number model
 
 Switch taken with gate_cg held still
   The model bench first measured the switch's voltage against its current with gate_cg held at vcg less the coupled share of vdd, its level at the start of conduction. The common-gate device then saturated near 40 mA, the model's drain rose to 0.38 V by the end of conduction against 0.21 V in the whole amplifier, and the model gave 9.34 dBm against 10.25 dBm at tt, 0.90 dB apart (``signoff sim signoff/slomar.toml model --corner tt`` at revision 1cbd27c, extracted core). While the switch conducts, gate_cg still follows the drain through Cc, so it stands about 0.1 V higher at the end of conduction than at its start. The switch run now drives gate_cg from a source that follows the drain by the coupling share measured in the drain capacitance run, and the same bench gives 10.22 dBm against 10.25 dBm (revision 0c6c638).
+
+Driver run measured before bias-good at slow process
+  The model bench's driver run first took duty, edges and power over 36.7 to 58.9 ns. At ss_cold vcg rises more slowly, bias-good let the first pulse through only at about 38 ns, and the window held two periods with no pulse. The run gave a duty of 45.5 % against 50.8 % once the carrier was steady, and 1.70 mA from vdig against 1.95 mA, and the model stood 0.23 dB from the transistors at ss_cold against at most 0.12 dB elsewhere (``signoff sim signoff/slomar.toml model --corner ss_cold`` at revision 7d2a34a, extracted core). The window now ends 20 periods before the enables fall at 80 ns, and the bench stops when bias-good rises after 50 ns. The same run gives 0.04 dB at ss_cold (revision aa80afd).

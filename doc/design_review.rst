@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The Cc and Cg branch loads the drain with about 0.62 pF, 28 % of the drain node's capacitance. A model or load bench that takes the switch capacitance without the gate network is off by about 0.6 dB in output power, over the 0.5 dB agreement row.
      - medium
      - The model's block runs measure the drain capacitance with Cc, Cg, Rg and the common-gate gate in place and vcg at its bias (2.57 pF at tt).
-     - model.pout_error_db, 0.03 dB at tt and 0.23 dB at worst (ss_cold), from ``signoff sim signoff/slomar.toml model`` at each corner at revision 7d2a34a, the model against the extracted core with schematic blocks.
+     - model.pout_error_db, 0.03 dB at tt and 0.12 dB at worst (ff_cold), from ``signoff sim signoff/slomar.toml model`` at each corner at revision aa80afd, the model against the extracted core with schematic blocks.
    * - D1b
      - The bias must now charge about 10.5 pC onto vcg and gate_cg at ss_cold with MIM high, which takes about 75 ns, over the plan's 60 ns budget.
      - low

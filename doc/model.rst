@@ -200,7 +200,9 @@ The runs are the following.
   drain voltage, swept in gate_cs at 10 mA and in current at full drive.
 * driver: slomar_driver with the extracted core as its load, the drain fed
   from vdd through 25 ohm, vcg rising with the bias's time constant, carrier
-  through 50 ohm.
+  through 50 ohm. Duty, edges and power are taken over the last 20 periods
+  before the enables fall at 80 ns, and the run fails if bias-good rises after
+  50 ns.
 * load: slomar_load with the top level's vdd decoupling and bond wire, the
   wire load, pad, bond wire and 50 ohm of the tx testbench, driven by 1 A of
   ac current into the drain at 900, 1800 and 2700 MHz.
@@ -231,7 +233,7 @@ Agreement
 
 The model against the whole amplifier with the extracted core and the
 schematic driver, bias and load, from ``signoff sim signoff/slomar.toml
-model --corner C --samples 0`` at revision 7d2a34a.
+model --corner C --samples 0`` at revision aa80afd.
 
 ========= ============ ============ ========== ============ ============ =======
 Corner    Transistors  Model        Difference Transistors  Model        Model
@@ -239,7 +241,7 @@ Corner    Transistors  Model        Difference Transistors  Model        Model
 ========= ============ ============ ========== ============ ============ =======
 tt        10.25        10.22        0.03       20.9         20.1         98.6
 ss_hot    8.81         8.88         0.06       16.5         16.0         98.6
-ss_cold   9.11         8.88         0.23       16.8         14.7         98.6
+ss_cold   9.11         9.15         0.04       16.8         16.4         98.6
 ff_cold   11.50        11.38        0.12       25.9         24.7         98.5
 ff_hot    11.04        10.95        0.09       25.2         24.0         98.5
 ========= ============ ============ ========== ============ ============ =======
@@ -247,14 +249,17 @@ ff_hot    11.04        10.95        0.09       25.2         24.0         98.5
 The transistors' output power here is read 120 ns after rf_en, and is 0.01
 to 0.07 dB below that of the tx testbench in the sign-off run at revision
 be3c431, which reads it about 250 ns after rf_en. The
-model's supply power is 0.5 to 2.2 mW below the transistors', and its
-drain efficiency 2 to 5 points above them (65.2 % against 62.9 % at tt).
+model's supply power is 0.4 to 1.3 mW below the transistors', and its
+drain efficiency 2 to 3 points above them.
 Only output power is held to the transistors.
 
 The model holds when the load is wrong too. With the series inductor's loss
 resistor entered as 311 ohm (the planted fault fault_circuit_model), the
 model gives -5.25 dBm against -5.19 dBm at tt (the same command with the
-fault's patch applied, revision c64ace5).
+fault's patch applied, revision c64ace5). ``signoff run signoff/slomar.toml
+--only faults`` at revision 26f328a found the model's output power between
+-7.07 and -3.96 dBm over the five corners, so the row model_pout fails as it
+must.
 
 Records
 -------
