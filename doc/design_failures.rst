@@ -143,3 +143,12 @@ Hold slack of the routed sequencer
 
 Clock tree on the free-running clock
   The flow's default clock-tree synthesis buffered clk as well as the gated clock, and balanced wake_meta and the clock gate against the gated flops with delay buffers. Seven sky130_fd_sc_hd__clkbuf_8 on clk then switched at 32 MHz in sleep, and OpenSTA gave 32.28 uW for the routed block at ff_100C_1v95 with the clock gate's output quiet, 16.55 uA against 5 uA for the whole macro (``signoff sim signoff/slomar.toml flow --corner tt --samples 0``, revision 22e3eb0). The slacks and the routing gave no sign of it. CTS_ARGS now builds a tree of sky130_fd_sc_hd__clkbuf_1 on ``clock_gate.gated_clk`` alone with no insertion delay, so clk drives wake_meta and the clock gate directly. The same bench gives 1.633 uA, with 0.180 ns of hold slack and no routing violation (revision 521307c), and flow_sleep_current holds the figure to 5 uA.
+
+Real-number model
+-----------------
+
+Switch taken with gate_cg held still
+  The model bench first measured the switch's voltage against its current with gate_cg held at vcg less the coupled share of vdd, its level at the start of conduction. The common-gate device then saturated near 40 mA, the model's drain rose to 0.38 V by the end of conduction against 0.21 V in the whole amplifier, and the model gave 9.34 dBm against 10.25 dBm at tt, 0.90 dB apart (``signoff sim signoff/slomar.toml model --corner tt`` at revision 1cbd27c, extracted core). While the switch conducts, gate_cg still follows the drain through Cc, so it stands about 0.1 V higher at the end of conduction than at its start. The switch run now drives gate_cg from a source that follows the drain by the coupling share measured in the drain capacitance run, and the same bench gives 10.22 dBm against 10.25 dBm (revision 0c6c638).
+
+Driver run measured before bias-good at slow process
+  The model bench's driver run first took duty, edges and power over 36.7 to 58.9 ns. At ss_cold vcg rises more slowly, bias-good let the first pulse through only at about 38 ns, and the window held two periods with no pulse. The run gave a duty of 45.5 % against 50.8 % once the carrier was steady, and 1.70 mA from vdig against 1.95 mA, and the model stood 0.23 dB from the transistors at ss_cold against at most 0.12 dB elsewhere (``signoff sim signoff/slomar.toml model --corner ss_cold`` at revision 7d2a34a, extracted core). The window now ends 20 periods before the enables fall at 80 ns, and the bench stops when bias-good rises after 50 ns. The same run gives 0.04 dB at ss_cold (revision aa80afd).
