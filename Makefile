@@ -164,3 +164,9 @@ build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_C
 	  --cell slomar_analog --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+
+# the datasheet's curves from recorded runs: the model's sweep record and a tx run folder (TX_RUN, with LABEL)
+.PHONY: datasheet-figures
+datasheet-figures:
+	$(PYTHON) scripts/plot_model_sweep.py
+	$(if $(TX_RUN),$(PYTHON) scripts/plot_tx.py $(TX_RUN) --label "$(LABEL)")

@@ -121,7 +121,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - rf_out swung to -0.92 V (tt) and -1.02 V (ff_cold) with 50 ohm on the die node and no pad, ESD device or bond wire, so a pad diode to vss would conduct every cycle.
      - medium
      - The rf_out pad carries no diode. A 15 nH inductor from rf_out to vss in slomar_load is the ESD path, and the match's shunt arm was resized to 3.68 pF for it. The tx and stuck testbenches contain a 0.4 pF pad (parameter pad_cap), a 1 nH bond wire and the 50 ohm load, and power is read at the load.
-     - Benches tx and stuck with the pad in place: row pout 10.29 dBm tt and 8.88 dBm ss_hot (sign-off run at be3c431, extracted core). tx and stuck at ff_cold and ss_hot with pad_cap 0.3 and 0.5 pF (Integration, Output pad).
+     - Benches tx and stuck with the pad in place: row pout 10.29 dBm tt and 8.88 dBm ss_hot (sign-off run at be3c431, extracted core). tx and stuck at ff_cold and ss_hot with pad_cap 0.3 and 0.5 pF (Datasheet, Integration).
    * - R8
      - The carrier input was not gated, so with the carrier running after bias_en fell vdig drew 23.7 uA at tt and 27.1 uA at ff_hot as the input inverters clocked the synchroniser and latch.
      - medium

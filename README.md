@@ -130,7 +130,7 @@ The tools are those of the machine image: ngspice 45, Magic and Netgen, Icarus V
 
 ## Integration
 
-rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no diode or clamp. The ESD path is a 15 nH inductor from rf_out to vss inside slomar_load, which costs about 2 % of the output and means the board must not put a dc bias on rf_out. The tx and stuck testbenches contain the pad (0.4 pF, also run at 0.3 and 0.5 pF), a 1 nH, 0.1 ohm bond wire and the 50 ohm board load, and output power is read at the load after the bond wire. The Integration page gives the pins, the pad, the supplies and their sequencing, and the carrier input.
+rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no diode or clamp. The ESD path is a 15 nH inductor from rf_out to vss inside slomar_load, which costs about 2 % of the output and means the board must not put a dc bias on rf_out. The tx and stuck testbenches contain the pad (0.4 pF, also run at 0.3 and 0.5 pF), a 1 nH, 0.1 ohm bond wire and the 50 ohm board load, and output power is read at the load after the bond wire. The Datasheet gives the pins, operating conditions, characteristics over the five corners, the curves and the integration notes: the pad, the bond wires and decoupling, the supply order, the carrier input, and the inductors and match off the core.
 
 ## Files
 
@@ -146,4 +146,4 @@ rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no di
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the model bench and its records, the recorded runs, the README's results table, figures |
 | signoff/ | both sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement and the scripts (inputs in tests/cases), the sequencer's cocotb bench (tests/cocotb) and reset test (tests/reset), and the planted faults (tests/faults) |
-| doc/ | design review, design failures, core layout, wake-up sequencer, sequencer flow, integration, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
+| doc/ | datasheet, design review, design failures, core layout, real-number model, wake-up sequencer, sequencer flow, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
