@@ -104,7 +104,7 @@ Generated from spec/values.csv of `signoff run` on revision be3c431, one table a
 
 <!-- results end -->
 
-The core's layout, its DRC and LVS and the core's own figures are described on the Core layout page, and the recorded runs outside the sign-off (rf_en phases and fine sweep, reset mid-burst, vdig collapse, crossings of the ranges) are in doc/records, each with the command and revision that made it.
+The real-number model (Real-number model page) is held to the transistors by the row model_agreement, the sequencer's cocotb bench and reset test (Wake-up sequencer page) by sequencer_bench and sequencer_reset, and the sequencer's routed block (Sequencer flow page) by the flow rows and its own sleep-current row. The core's layout, its DRC and LVS and the core's own figures are described on the Core layout page, and the recorded runs outside the sign-off (rf_en phases and fine sweep, reset mid-burst, vdig collapse, crossings of the ranges) are in doc/records, each with the command and revision that made it.
 
 ## Use
 
@@ -121,7 +121,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make flow-corners` | the worst slack of each corner of the last flow run, from its routed block and extracted wiring |
 | `make sequencer` | the sequencer's cocotb bench around the real-number model and its reset test in Icarus on the RTL and the synthesised netlist, printing failures and unknown_outputs (a few seconds) |
 | `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6) |
-| `make readme` | writes the results table above from the last sign-off runs' spec/values.csv |
+| `make readme` | writes the results table above and the Datasheet's characteristics from the same sign-off runs (RUNS, REVISION) |
+| `make datasheet-figures` | draws the Datasheet's model sweep curve from its record, and the tx figures from TX_RUN with LABEL |
 | `make model` | the real-number model's bench at tt (`MODEL_CORNER=ss_cold` for another corner): block runs, the model and the whole amplifier |
 | `make model-parameters` | the same at tt, then copies the parameters it wrote to model/slomar_parameters.svh |
 | `make run_model_sweep JOBS=2` and `make run_model_burst` | the model's records in doc/records, over vdd and temperature and through one burst |
