@@ -231,6 +231,11 @@ sequencer with wake rising 40 ns after reset.
 Agreement
 ---------
 
+The whole sign-off run at revision 4129eab gives the same pout_error_db at
+every corner as the runs below (0.031 dB at tt to 0.125 dB at ff_cold), and
+catches fault_circuit_model at every corner (the model's output power falls to
+-6.82 to -3.96 dBm against the row model_pout's 7 dBm).
+
 The model against the whole amplifier with the extracted core and the
 schematic driver, bias and load, from ``signoff sim signoff/slomar.toml
 model --corner C --samples 0`` at revision aa80afd.

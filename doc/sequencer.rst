@@ -155,14 +155,14 @@ prints the sum of both as ``unknown_outputs`` (row sequencer_reset).
 Results
 -------
 
-At revision 3f01f52, ``signoff sim signoff/slomar.toml sequencer --corner tt
---samples 0 --out build/seq_bench`` gives the figures below. The sequencer is
+The whole sign-off run at revision 4129eab (``signoff run
+signoff/slomar.toml`` in CI on a clean clone) gives the figures below. The sequencer is
 the RTL and the envelope comes from the model with its parameters at tt.
 
 =================================  =========================================
 Figure                             Value
 =================================  =========================================
-failures                           0 of 548 checks
+failures                           0 of 564 checks
 unknown_outputs                    0 of 164 checks on the RTL, 0 of 164 on
                                    the netlist
 vcg at the rise of rf_en           0.001 % below its final 1.398 V
@@ -173,8 +173,5 @@ output when drv_en falls           below 0.001 % of its final value
 
 The fault fault_sequencer_swap (tests/faults/fault_sequencer_swap.patch)
 swaps the driver and RF steps, so rf_en rises before drv_en and falls after
-it. ``signoff run signoff/slomar.toml --only faults`` at revision f512d26
-reports it caught by the row sequencer_bench, with 123 failed checks. At
-revision 3f01f52 the same patch applied to a copy of the project gives 123
-failed checks in the same ``signoff sim`` command, and the reset test stays at
-0.
+it. The same sign-off run reports it caught by the row sequencer_bench, with
+123 failed checks.

@@ -3,7 +3,7 @@
 python3 scripts/datasheet_tables.py [--datasheet doc/datasheet.rst] [--run build/signoff/slomar] [--run build/signoff/slomar_core] [--revision HASH]
 
 Each figure is read from the "name = number" lines that its bench printed at each corner
-(spec/BENCH/CORNER/post.log and run.log). A figure missing at a listed corner stops the script.
+(spec/BENCH/CORNER/run.log, post.log or command.log). A figure missing at a listed corner stops the script.
 """
 
 import argparse
@@ -27,6 +27,7 @@ ANALOG = [
     ("slomar", "tx", "supply_mw", "Supply power while transmitting, vdd and vdig", "mW", "at most 45 at tt", CORNERS, MIXED),
     ("slomar", "tx", "rf_drive_mw", "Power taken from the carrier source", "mW", "", CORNERS, MIXED),
     ("slomar", "tx", "wake_ns", "Wake-up, bias_en to output within 1 dB", "ns", "at most 200", CORNERS, MIXED),
+    ("slomar", "tx", "ready_margin_ns", "ready rising after the output has settled within 1 dB", "ns", "at least 0", CORNERS, MIXED),
     ("slomar", "bias", "settle_ns", "Bias settling, bias_en to vcg within 1 %", "ns", "at most 200", CORNERS, "schematic bias"),
     ("slomar", "bias", "vcg_v", "Common-gate bias level vcg", "V", "", CORNERS, "schematic bias"),
     ("slomar", "tx", "stress_v", "Highest device voltage, whole macro", "V", "at most 1.98", CORNERS, MIXED),
@@ -34,7 +35,7 @@ ANALOG = [
     ("slomar", "stuck", "stress_v", "Highest device voltage, carrier stuck high", "V", "at most 1.98", ["ff_cold"], MIXED),
     ("slomar", "driver", "limit_margin_ns", "On-time limit less a normal gate_cs pulse", "ns", "at least 0.05", CORNERS, "schematic driver"),
     ("slomar", "sleep", "idd_ua", "Sleep current, vdd and vdig, clk running", "uA", "at most 5 at ff_hot", ["ff_hot"], MIXED),
-    ("slomar", "model", "pout_dbm", "Output power, real-number model", "dBm", "", CORNERS, "model"),
+    ("slomar", "model", "pout_dbm", "Output power, real-number model", "dBm", "at least 7", CORNERS, "model"),
     ("slomar", "model", "pout_error_db", "Model against transistors, output power", "dB", "at most 0.5", CORNERS, "model and " + MIXED),
 ]
 
@@ -45,6 +46,7 @@ LOGIC = [
     ("slomar", "flow", "setup_slack_ns", "Worst setup slack, slow and fast corners, 5 % derate (ns)", "at least 0", "routed block, OpenROAD"),
     ("slomar", "flow", "hold_slack_ns", "Worst hold slack, slow and fast corners, 5 % derate (ns)", "at least 0", "routed block, OpenROAD"),
     ("slomar", "flow", "violations", "Routing violations after detailed routing", "at most 0", "routed block, OpenROAD"),
+    ("slomar", "flow", "sleep_current_ua", "Sequencer's sleep current, Liberty power at ff_100C_1v95 (uA)", "at most 5", "routed block, OpenSTA"),
 ]
 
 
@@ -55,7 +57,7 @@ class Missing(Exception):
 def printed(folder):
     """{name: value} of every "name = number" line that a run printed."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():

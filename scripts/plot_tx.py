@@ -44,7 +44,9 @@ def main():
     power = [10 * math.log10(max(volts, 1e-6) ** 2 / 100 / 1e-3) for volts in envelope]
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
     axis.plot(begins * 1e9, power, label="output power, each carrier period")
-    for name, label in (("xdut.bias_en", "bias_en"), ("xdut.drv_en", "drv_en"), ("xdut.rf_en", "rf_en")):
+    for name, label in (("xdut.bias_en", "bias_en"), ("xdut.drv_en", "drv_en"), ("xdut.rf_en", "rf_en"), ("ready", "ready")):
+        if name not in vectors:
+            continue
         rises = tx.crossings(time, vectors[name], 0.5 * vectors[name].max(), True)
         if len(rises):
             axis.axvline(rises[0] * 1e9, linestyle="--", linewidth=0.8, color="gray")
