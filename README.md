@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make tx` | draws and extracts the core, builds the sequencer and the save list, then runs the tx bench at tt and prints its figures |
+| `make tx` | draws and extracts the core, builds the sequencer and the save list, then runs the tx bench at tt and its 10 mismatch samples and prints their figures (about 10 minutes) |
 | `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
 | `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds |
 | `make core` | the core's own bench at tt on the extracted core |
