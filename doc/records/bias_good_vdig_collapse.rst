@@ -80,3 +80,27 @@ A shorter load raises the trip, so that the block acts at a higher vdig, where t
 Made at revision ebec6dd by ``signoff sim bench/records/records.toml vdig_fall --corner ff_cold --samples 0 -j 1 --out build/att2/vdig_fall`` and ``signoff sim signoff/slomar.toml tx --corner ss_cold --samples 0``.
 
 The fall gives 209 pulses, the last at 464.8 ns (vdig 1.58 V, vcg 1.26 V), no partial pulse, the device voltage at 1.956 V, and one short pulse of 0.476 ns (0.86 of the median 0.552 ns) at 459.3 ns, while bias_good moves slowly through mid-rail. The tx bench at ss_cold meets pout (9.17 dBm), drain efficiency (61.8 %), PAE (48.8 %), the device voltage (1.776 V) and the wake-up row (140 ns against at most 200 ns), but misses ready_after_envelope at -15.6 ns against at least 0 ns (22.2 ns at worst in the product). Missed: the record's short-pulse count and ready_after_envelope at ss_cold. Cause: the stage's DC trip at ss, 0 C is 1.37 V, 20 mV under the settled vcg, so the first pulse waits for the slow tail of vcg's settling. The wake-up takes about 40 ns more than in the product (about 100 ns), and the output settles after ready.
+
+Attempt 3, poly load with a switched copy of the vcg device
+-----------------------------------------------------------
+
+The load of attempt 1 is kept, and a half-width copy of xgood_n1 is switched in by bias_good, so the pull-down is stronger while bias_good is high. This positive feedback is meant to make bias_good snap low once vcg falls through the trip, so that request falls in one clean edge, while the trip with vcg rising stays that of attempt 1.
+
+::
+
+   xgood_r vdig good_x vss sky130_fd_pr__res_high_po w=0.35 l=600
+   xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+   xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+   xgood_n3 good_x vcg good_h vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+   xgood_hs good_h bias_good good_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+Made by ``make run_vdig_collapse JOBS=2`` at revision a937328.
+
+============================= ========= ========== ======== ========= ====== ============= ===== ======= ==========
+case                          last (ns) vdig (V)   vcg (V)  device (V) pulses shortest (ns) short partial drain (V)
+============================= ========= ========== ======== ========= ====== ============= ===== ======= ==========
+vdig falls during a burst     522.6     1.47       1.20     1.956     266    0.155         1     0       2.650
+vdig rises with vdd up        1099.2    1.89       1.41     1.954     208    0.489         --    0       3.160
+============================= ========= ========== ======== ========= ====== ============= ===== ======= ==========
+
+In the rise the first pulse comes at 869.3 ns (vdig 1.60 V, vcg 1.22 V) and is whole. Missed: the record's runt count, with the last pulse of the fall cut to 0.155 ns. Cause: the copy shares the lvt diode xgood_n2 with xgood_n1, and the diode sets most of the stage's current, so switching in the copy changes the pull-down current little and gives no snap. bias_good still drifts from 0.67 to 0.35 V over 8 ns, request falls over about 1 ns from 518.3 ns, and the first flip-flop resolves late. The second one's master falls at 521.1 ns, just ahead of the carrier edge, its slave then rises over about 1 ns, and gate_en falls at 522.6 ns inside the last pulse.
