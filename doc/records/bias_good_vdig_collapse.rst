@@ -103,4 +103,35 @@ vdig falls during a burst     522.6     1.47       1.20     1.956     266    0.1
 vdig rises with vdd up        1099.2    1.89       1.41     1.954     208    0.489         --    0       3.160
 ============================= ========= ========== ======== ========= ====== ============= ===== ======= ==========
 
-In the rise the first pulse comes at 869.3 ns (vdig 1.60 V, vcg 1.22 V) and is whole. Missed: the record's runt count, with the last pulse of the fall cut to 0.155 ns. Cause: the copy shares the lvt diode xgood_n2 with xgood_n1, and the diode sets most of the stage's current, so switching in the copy changes the pull-down current little and gives no snap. bias_good still drifts from 0.67 to 0.35 V over 8 ns, request falls over about 1 ns from 518.3 ns, and the first flip-flop resolves late. The second one's master falls at 521.1 ns, just ahead of the carrier edge, its slave then rises over about 1 ns, and gate_en falls at 522.6 ns inside the last pulse.
+In the rise the first pulse comes at 869.3 ns (vdig 1.60 V, vcg 1.22 V) and is whole. ``signoff sim signoff/slomar.toml tx --corner ss_cold --samples 0`` and the same at ss_hot, at the same revision, meet every row: the wake-up is 102.2 ns at both and ready_after_envelope 22.2 ns, as in the product, so the trip of this load with vcg rising costs nothing at the slow corners. Missed: the record's runt count, with the last pulse of the fall cut to 0.155 ns. Cause: the copy shares the lvt diode xgood_n2 with xgood_n1, and the diode sets most of the stage's current, so switching in the copy changes the pull-down current little and gives no snap. bias_good still drifts from 0.67 to 0.35 V over 8 ns, request falls over about 1 ns from 518.3 ns, and the first flip-flop resolves late. The second one's master falls at 521.1 ns, just ahead of the carrier edge, its slave then rises over about 1 ns, and gate_en falls at 522.6 ns inside the last pulse.
+
+Attempt 4, poly load and a Schmitt trigger
+------------------------------------------
+
+The load of attempt 1 is kept, the switched copy of attempt 3 is removed, and the kit inverter after good_x (xgood_i) is replaced by a six-device Schmitt trigger on vdig, whose own feedback makes bias_good switch in one edge at any rate of vcg.
+
+::
+
+   xgood_r vdig good_x vss sky130_fd_pr__res_high_po w=0.35 l=600
+   xgood_p1 good_up good_x vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+   xgood_p2 bias_good good_x good_up vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+   xgood_pf good_up bias_good vss vdig sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+   xgood_n4 good_dn good_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+   xgood_n5 bias_good good_x good_dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+   xgood_nf good_dn bias_good vdig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+Made by ``make run_vdig_collapse JOBS=2`` at revision dae0103.
+
+============================= ========= ========== ======== ========= ====== ============= ===== ======= ==========
+case                          last (ns) vdig (V)   vcg (V)  device (V) pulses shortest (ns) short partial drain (V)
+============================= ========= ========== ======== ========= ====== ============= ===== ======= ==========
+vdig falls during a burst     688.8     1.15       1.01     1.956     415    0.001         112   37      1.824
+vdig rises with vdd up        1099.2    1.89       1.41     1.954     167    0.542         --    0       3.161
+============================= ========= ========== ======== ========= ====== ============= ===== ======= ==========
+
+The first short pulse of the fall comes at 566.0 ns (vdig 1.39 V, vcg 1.15 V), against 564.9 ns in the product, and the first pulse of the rise moves to 914.8 ns (vdig 1.69 V). Missed: the record's runt and partial counts, no better than the product's. Cause: with bias_good high, xgood_nf holds good_dn toward vdig, so good_x must rise well above half of vdig before bias_good falls. The poly load raises good_x only slowly once vcg nears the trip, so the trip with vcg falling drops to about 1.0 V, and the carrier runs on into the vdig range where the pulses shrink.
+
+Outcome
+-------
+
+No variant meets the record. The poly load of attempt 1 holds the trip as vdig falls and costs nothing at the slow corners (attempt 3), so the reference is no longer the limit. The block then acts near vdig 1.48 V at ff_cold, where a slow bias_good edge and the synchroniser's late resolution cut the last pulse. A higher trip moves the block to vdig 1.58 V but costs ready_after_envelope at ss_cold, and the feedback tried in attempts 3 and 4 gives either no snap or far too much hysteresis. The product keeps the long pfet load.
