@@ -122,22 +122,11 @@ xhold_up hold_b en_hold vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xhold_down hold_b en_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ soft start, vdrv charges over a few ns
 
 * bias good
-* A poly load instead of a pfet, so the load current falls only in proportion
-* to vdig and the trip on vcg holds as vdig collapses.
-xgood_r vdig good_x vss sky130_fd_pr__res_high_po w=0.35 l=600
+xgood_p good_x vss vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA load
 xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near 1.05 to 1.2 V
 xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode sets the trip
 xgood_sc good_s vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps the vcg edge from pulling the diode node below vss
-
-* schmitt trigger on good_x
-* vcg falls slowly as vdig collapses, and a plain inverter would leave bias_good
-* near mid-rail, so request falls slowly and the synchroniser resolves late.
-xgood_p1 good_up good_x vdig vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xgood_p2 bias_good good_x good_up vdig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xgood_pf good_up bias_good vss vdig sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgood_n4 good_dn good_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgood_n5 bias_good good_x good_dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgood_nf good_dn bias_good vdig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgood_i good_x vss vss vdig vdig bias_good sky130_fd_sc_hd__inv_1
 xgood_nand rf_en bias_good request_b vdig vss slomar_driver_nand2
 xgood_nc request_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the rf_en edge
 xgood_inv request_b request vdig vss slomar_driver_inv

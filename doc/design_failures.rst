@@ -127,7 +127,7 @@ Carrier not blocked while vdig collapses
   With vdig falling from 1.89 V to 0 in 1 us during a burst at ff_cold, gate_cs pulses become narrower than 0.9 of a steady one from 565 ns (vdig 1.39 V, vcg 1.15 V), and the last pulse starts at 769 ns (vdig 1.00 V, vcg 0.90 V). 111 short and 46 partial pulses reach the switch (``make run_vdig_collapse`` at revision a0762ce, extracted core). Bias-good was meant to block the carrier once vcg falls below about 1.1 V, but its load is a long pfet on vdig whose current falls with vdig, so its trip point on vcg falls too. The device voltage stays at 1.956 V, set before the fall, and the drain reaches 2.54 V after the last pulse. No fix is made yet; a trip that follows vcg and not vdig needs a reference that holds as vdig falls.
 
 Bias-good variants against the vdig collapse
-  Three variants of bias-good were run through the vdig collapse record at ff_cold (record Bias-good's trip as vdig collapses). A poly load in place of the long pfet holds the trip on vcg within 35 mV from vdig 1.89 V down to 1.30 V, and the carrier is then blocked at vcg 1.20 V and vdig 1.48 V, but the last pulse is cut to 0.091 ns (``make run_vdig_collapse JOBS=2``, netlist of revision d3600aa). bias_good crosses mid-rail slowly as vcg falls, the synchroniser samples a slow request, and at that vdig its flip-flops resolve so late that gate_en falls inside a pulse. A shorter load blocks at vdig 1.58 V but still leaves one pulse of 0.86 of the median, and raises the trip at ss_cold so that ready_after_envelope falls to -15.6 ns (revision ebec6dd). A switched copy of the vcg device for hysteresis shares the trip diode and gives no snap, and the last pulse is cut to 0.155 ns (revision a937328). The product keeps the long pfet. A fix needs a bias-good edge that is sharp at any rate of vcg, or a block that acts before vdig reaches about 1.6 V with a trip that does not spread with process.
+  Four variants of bias-good were run through the vdig collapse record at ff_cold (record Bias-good's trip as vdig collapses). A poly load in place of the long pfet holds the trip on vcg within 35 mV from vdig 1.89 V down to 1.30 V, and the carrier is then blocked at vcg 1.20 V and vdig 1.48 V, but the last pulse is cut to 0.091 ns (``make run_vdig_collapse JOBS=2``, netlist of revision d3600aa). The output of bias-good crosses mid-rail slowly as vcg falls, the synchroniser samples a slow request, and at that vdig its flip-flops resolve so late that gate_en falls inside a pulse. A shorter load blocks at vdig 1.58 V but still leaves one pulse of 0.86 of the median, and raises the trip at ss_cold so that ready_after_envelope falls to -15.6 ns (revision ebec6dd). A switched copy of the vcg device for hysteresis shares the trip diode and gives no snap, and the last pulse is cut to 0.155 ns (revision a937328). A Schmitt trigger after good_x gives far too much hysteresis with the weak poly load, and the carrier runs on to vcg 1.01 V with 112 short and 37 partial pulses (revision dae0103). The product keeps the long pfet. A fix needs a bias-good edge that is sharp at any rate of vcg, or a block that acts before vdig reaches about 1.6 V with a trip that does not spread with process.
 
 Core layout
 -----------
