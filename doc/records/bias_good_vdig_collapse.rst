@@ -1,7 +1,7 @@
 Bias-good's trip as vdig collapses
 ==================================
 
-Bias-good blocks the carrier through rf_en's gate (xgood_nand), so a block passes the two synchroniser flip-flops and the gating latch and ends on a whole pulse when request moves cleanly. In the product its load is a long pfet on vdig (xgood_p, w=0.42 l=16), whose current falls with vdig, and its trip on vcg falls with it. With vdig falling from 1.89 V to 0 in 1 us during a burst at ff_cold, 111 short and 46 partial pulses reach the switch from vdig 1.39 V down to 1.00 V (the record vdig collapse and late vdig, ``make run_vdig_collapse`` at revision a0762ce). The four variants below change the bias-good section of the driver alone. Each one was run through the vdig collapse record at ff_cold and, where the record improved, through the tx bench at the slow corners, where the trip with vcg rising sets the wake-up.
+Bias-good blocks the carrier through rf_en's gate (xgood_nand), so a block passes the two synchroniser flip-flops and the gating latch and ends on a whole pulse when request moves cleanly. In the product its load is a long pfet on vdig (xgood_p, w=0.42 l=16), whose current falls with vdig, and its trip on vcg falls with it. With vdig falling from 1.89 V to 0 in 1 us during a burst at ff_cold, 111 short and 46 partial pulses reach the switch from vdig 1.39 V down to 1.00 V (the record vdig collapse and late vdig, ``make run_vdig_collapse`` at revision a0762ce). The four variants below change the bias-good section of the driver alone. Each one was run through the vdig collapse record at ff_cold. Attempts 2 and 3 were also run through the tx bench at the slow corners, where the trip with vcg rising sets the wake-up.
 
 The pulses are counted as in the record, at half of vdig's top (0.945 V), and a short pulse is narrower than 0.9 of the median pulse of its run. Every figure is from the extracted core and the other blocks' schematics, with the kit's models through ``signoff sim``. Every variant is committed on its own, so each revision below holds exactly the netlist that was run.
 
