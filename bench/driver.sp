@@ -4,7 +4,7 @@ slomar driver bench
 .include ../circuit/slomar_driver.spice
 
 .param vdd=1.0 vdig=1.8
-.param period=1.111111n
+.param period=1.111111n duty=0.5
 .options num_threads=1
 
 * supplies through bond wires, 100 pF of MIM on each as at the top level
@@ -28,7 +28,7 @@ vsupply_seq vseq 0 {vdig}
 vlevel rail_level 0 {vdig}
 
 * carrier, its run window and the stuck-high windows
-vcarrier carrier 0 pulse(0 {vdig} 0 100p 100p {period/2-100p} {period})
+vcarrier carrier 0 pulse(0 {vdig} 0 100p 100p {duty*period-100p} {period})
 vrun run 0 pwl(0 0 30n 0 30.1n 1 250.8n 1 250.9n 0)
 vstuck stuck 0 pwl(0 0 150.2n 0 150.3n {vdig} 160.2n {vdig} 160.3n 0 400n 0 400.1n {vdig})
 brf rf_source 0 v = max(v(carrier)*v(run), v(stuck))
