@@ -172,13 +172,14 @@ xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
 * early, with the drain still high, is cut soon.
 xlow_i carrier_b carrier_d vdig vss slomar_driver_inv
 xlow_p low_top carrier_d vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resistor dominates
-xlow_r low_top low_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xlow_r low_top low_rc vss sky130_fd_pr__res_high_po w=0.35 l=8
 xlow_n low_rc carrier_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset as the carrier rises
 xlow_c low_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xlow_ct low_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the pull-up kick below vss
 xlow_i1 low_rc low_x vdig vss slomar_driver_inv
 xlow_i2 low_x clear vdig vss slomar_driver_inv
 xlimit_clear limit_rc clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimit_clear_top limit_top clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limit_top's charge would refill limit_rc
 xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs the pull-up kick below vss
 xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
 xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_strong $ holds limit_trip at vss when xlimit_cut's overlap kicks it as chain1 falls
