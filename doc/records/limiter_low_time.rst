@@ -1,0 +1,94 @@
+On-time limiter with a minimum low time
+=======================================
+
+The on-time limiter times a gate_cs pulse on limit_rc and ends it through
+xlimit_cut when limit_rc trips xlimit_i1. Its only clear was the small nfet
+xlimit_n, slow on purpose, so that a carrier that rises again early in its low
+phase finds limit_rc partly charged and is cut soon. The same slow clear leaves
+about 0.2 V on limit_rc after a normal low phase, which shortens the limit of
+every normal pulse. At ff_cold the limit cleared a normal pulse by 0.091 ns,
+and with a 53 % carrier duty by 0.047 ns.
+
+The variants below keep the slow clear and add a second, strong clear that
+acts only once the carrier has been low for a set time. A timer on carrier_b
+(the inverse of the carrier at the carrier gate) charges low_rc through a poly
+resistor while the carrier is low and resets it as soon as the carrier rises.
+When low_rc trips two inverters, the signal clear empties limit_rc. A low phase
+shorter than the timer leaves limit_rc to the slow clear alone, as before.
+
+Every run was made with ``signoff sim signoff/slomar.toml BENCH --corner C
+--samples 0`` (with ``--at duty=D`` where a duty is given), on the schematic
+driver, bias and load and the extracted core. The driver bench's carrier duty
+is its parameter duty (0.5 unless given). The targets were a limit margin
+(row driver_limit_margin) of at least 0.15 ns at ff_cold and ff_hot, no normal
+pulse cut with a 53 % and a 55 % carrier duty at ff_cold, and every row of the
+driver, stuck and tx benches met.
+
+Reference
+---------
+
+Revision ``d5d1423``, the limiter with the slow clear alone.
+
+======================= ============ ============== ========== ========
+Run                     duty at gate pulse_ns       stuck (ns) margin
+======================= ============ ============== ========== ========
+driver, ff_cold, 53 %   53.0 %       0.588          0.634      0.047
+======================= ============ ============== ========== ========
+
+The margin misses the row's own 0.05 ns with a 53 % carrier duty.
+
+Variant 1
+---------
+
+Revision ``25e4d12``.
+
+::
+
+    xlow_i carrier_b carrier_d vdig vss slomar_driver_inv
+    xlow_p low_top carrier_d vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ...
+    xlow_r low_top low_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+    xlow_n low_rc carrier_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ...
+    xlow_c low_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+    xlow_ct low_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+    xlow_i1 low_rc low_x vdig vss slomar_driver_inv
+    xlow_i2 low_x clear vdig vss slomar_driver_inv
+    xlimit_clear limit_rc clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ...
+
+The timer copies limit_rc's resistor and capacitor, so that it tracks the
+limit over process, and was meant to fire about 0.3 ns into the low phase.
+
+======================= ============ ============== ========== ======== ==========
+Run                     duty at gate pulse_ns       stuck (ns) margin   stress (V)
+======================= ============ ============== ========== ======== ==========
+driver, ff_cold         50.2 %       0.558          0.699      0.141    1.956
+driver, ff_cold, 55 %   54.1 %       0.598          0.629      0.031    1.956
+stuck, ff_cold                                                          1.959
+======================= ============ ============== ========== ======== ==========
+
+Missed. The margin is 0.141 ns at ff_cold against 0.15 ns, and with a 55 %
+carrier duty every normal pulse is cut (0.598 ns, 54.1 % at gate_cs) and the
+margin misses 0.05 ns. The timer was too slow: in the 0.5 ns low phase of a
+55 % carrier, low_rc reached only 0.97 V before the carrier rose, so clear rose
+to 0.05 V and limit_rc kept 0.21 V. limit_rc also rose by about 0.1 V before
+gate_cs did, from the charge left on limit_top and its MIM, which flowed back
+through the resistor once the clear stopped.
+
+Variant 2
+---------
+
+Revision ``8e9a0ae``, variant 1 with a shorter timer resistor and a second
+clear device on limit_top.
+
+::
+
+    xlow_r low_top low_rc vss sky130_fd_pr__res_high_po w=0.35 l=8
+    xlimit_clear_top limit_top clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ...
+
+======================= ============ ============== ========== ======== ==========
+Run                     duty at gate pulse_ns       stuck (ns) margin   stress (V)
+======================= ============ ============== ========== ======== ==========
+driver, ff_cold         50.2 %       0.558          0.745      0.187    1.956
+driver, ff_cold, 55 %   55.2 %       0.614          0.744      0.130    1.956
+driver, ff_hot                                                 0.237    1.957
+stuck, ff_cold                                                          1.957
+======================= ============ ============== ========== ======== ==========
