@@ -88,7 +88,23 @@ clear device on limit_top.
 Run                     duty at gate pulse_ns       stuck (ns) margin   stress (V)
 ======================= ============ ============== ========== ======== ==========
 driver, ff_cold         50.2 %       0.558          0.745      0.187    1.956
+driver, ff_cold, 53 %   53.2 %       0.592          0.745      0.154    1.956
 driver, ff_cold, 55 %   55.2 %       0.614          0.744      0.130    1.956
-driver, ff_hot                                                 0.237    1.957
+driver, ff_hot          50.0 %       0.555          0.792      0.237    1.957
+driver, ss_cold         52.5 %       0.583          0.916      0.333    1.810
+driver, ss_hot          51.1 %       0.570          0.853      0.282    1.779
+driver, tt              51.0 %       0.568          0.793      0.224    1.867
 stuck, ff_cold                                                          1.957
+stuck, ss_cold, 1.1 V                                                   1.868
+stuck, ss_hot, 1.1 V                                                    1.767
 ======================= ============ ============== ========== ======== ==========
+
+The stuck runs were made with ``--at vdd=1.1`` at ss_cold and ss_hot. With a
+full clear the normal pulse at ff_cold now starts with limit_rc at vss, and
+the limit is 0.745 ns against 0.649 ns before. The early-rising carrier of the
+stuck testbench still finds limit_rc partly charged, because a 0.2 ns low
+phase ends before the timer fires, and the stuck device voltage stays at
+1.957 V (1.959 V before, on the same device). At the slow corners the timer
+fires late in the low phase and the margins are within 10 ps of the slow clear
+alone. The timer and the extra clear raise the driver's vdig power at tt from
+3.32 mW to 3.42 mW.
