@@ -104,7 +104,9 @@ full clear the normal pulse at ff_cold now starts with limit_rc at vss, and
 the limit is 0.745 ns against 0.649 ns before. The early-rising carrier of the
 stuck testbench still finds limit_rc partly charged, because a 0.2 ns low
 phase ends before the timer fires, and the stuck device voltage stays at
-1.957 V (1.959 V before, on the same device). At the slow corners the timer
+1.957 V at ff_cold. At ss_cold with vdd 1.1 V the highest device voltage is
+Vds of the core's device x4 during the hold at the end of the burst, 1.868 V
+against 1.886 V in the sign-off run at be3c431 (extracted core). At the slow corners the timer
 fires late in the low phase and the margins are within 10 ps of the slow clear
 alone. The timer and the extra clear raise the driver's vdig power at tt from
 3.32 mW to 3.42 mW.
