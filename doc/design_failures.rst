@@ -66,6 +66,9 @@ Overshoot on vdig nodes
 Duty above 52 %
   The duty at gate_cs was 52.4 % at ff_cold and 55.1 % at ss_cold. With the match re-centred for the pad, the first whole pulses of a burst (0.59 ns at ff_cold) took the drain to 3.67 V and the common-gate device to 1.987 V. The first pfet of the chain is now 9 um instead of 12 um, which gives 50.0 % at ff_cold and 52.6 % at ss_cold and brings that device below the driver's own nodes.
 
+Low-time timer too slow
+  The limiter was given a second clear that empties limit_rc once the carrier has been low for a set time, so that normal pulses start from vss and a carrier that rises early still finds limit_rc charged. The first timer copied limit_rc's resistor and capacitor and fired about 0.36 ns after carrier_b rose at ff_cold. In the 0.5 ns low phase of a 55 % carrier it barely fired, limit_rc kept 0.21 V and every normal pulse was cut (0.598 ns at 54.1 %, margin 0.031 ns, revision 25e4d12). The charge left on limit_top also flowed back into limit_rc through the resistor once the clear stopped. The timer resistor is now 8 um long instead of 12.5 um and a second clear device empties limit_top, which gives 0.187 ns at ff_cold and 0.130 ns with a 55 % carrier (``signoff sim signoff/slomar.toml driver --corner ff_cold --samples 0`` at revision 8e9a0ae, schematic). Both runs are in the record On-time limiter with a minimum low time.
+
 Bias
 ----
 
