@@ -179,6 +179,7 @@ xlow_c low_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xlow_ct low_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the pull-up kick below vss
 xlow_i1 low_rc low_x vdig vss slomar_driver_inv
 xlow_i2 low_x clear vdig vss slomar_driver_inv
+xlow_clear_c clear vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the low_x edge and slows the fall of clear
 xlimit_clear limit_rc clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so the fall of clear kicks limit_rc little below vss
 xlimit_clear_top limit_top clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ limit_top's charge would refill limit_rc
 xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs the pull-up kick below vss
