@@ -110,3 +110,58 @@ against 1.886 V in the sign-off run at be3c431 (extracted core). At the slow cor
 fires late in the low phase and the margins are within 10 ps of the slow clear
 alone. The timer and the extra clear raise the driver's vdig power at tt from
 3.32 mW to 3.42 mW.
+
+The stuck testbench was also run at ff_cold with the hold at the end of the
+burst 0.1, 0.2 and 0.3 ns later (``--at thold_end=443.1n,443.2n,443.3n``),
+that is 0.3 to 0.5 ns into the low phase, where the timer may fire in part
+before the carrier rises. The device voltage was 1.957, 1.957 and 1.958 V. The
+same runs at vdd 1.1 V were stopped unfinished.
+
+Met, with every row of the driver, stuck and tx testbenches, but the tx
+testbench at ff_hot gave 1.966 V (Vdg of xlimit_p at 229.17 ns) against
+1.957 V in the sign-off run at be3c431, which moves the device voltage away
+from its 1.95 V aim. When the carrier rises, clear falls within about 50 ps
+and the overlap of the two clear devices kicks limit_top to -0.048 V while
+pulse_b, kicked by the gate_cs edge, is 40 mV above vdig.
+
+========= ======== ====== ====== ========== ======== =========== ========== ========
+tx run    pout     drain  PAE    device (V) wake-up  ready       power (mW) revision
+          (dBm)    eff.   (%)                (ns)     margin (ns)
+========= ======== ====== ====== ========== ======== =========== ========== ========
+ff_cold   11.52    66.6 % 54.5   1.957      97.8     26.9        26.0       8e9a0ae
+ff_hot    11.05    62.4 % 50.4   1.966      97.8     26.9        25.2       8e9a0ae
+ss_hot    8.88     59.7 % 46.4   1.766      102.2    22.2        16.6       8e9a0ae
+========= ======== ====== ====== ========== ======== =========== ========== ========
+
+Variant 3
+---------
+
+Revision ``54ce1c7``, variant 2 with both clear devices at the kit's smallest
+width, to cut the kick.
+
+::
+
+    xlimit_clear limit_rc clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ...
+    xlimit_clear_top limit_top clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ...
+
+======================= ============ ============== ========== ======== ==========
+Run                     duty at gate pulse_ns       stuck (ns) margin   stress (V)
+======================= ============ ============== ========== ======== ==========
+driver, ff_cold         50.2 %       0.558          0.733      0.175    1.959
+driver, ff_hot          50.0 %       0.555          0.775      0.220    1.957
+======================= ============ ============== ========== ======== ==========
+
+Missed on the device voltage aim. With its load cut, clear rose faster and
+overshot vdig, and the highest device voltage in the driver testbench at
+ff_cold moved from the latch (1.956 V) to Vds of xlow_i2.xn, 1.959 V at
+86.9 ns. No further run was made.
+
+Variant 4
+---------
+
+Revision ``fe2f2c5``, variant 3 with a MIM load on clear.
+
+::
+
+    xlow_clear_c clear vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
