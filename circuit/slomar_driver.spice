@@ -162,13 +162,14 @@ xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs carrier feedt
 xlimit_start gate_cs pulse_b vdig vss slomar_driver_inv
 xlimit_sc pulse_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the gate_cs edge
 xlimit_p limit_top pulse_b vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor dominates
-xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ clears a normal pulse by about 0.19 ns at ff_cold with resistors low
+xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ clears a normal pulse by about 0.17 ns at ff_cold with resistors low
 xlimit_n limit_rc carrier_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow clear, so a short low phase leaves charge and cuts the next pulse early
 xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
 
 * minimum low time
-* limit_rc and limit_top are emptied only once the carrier has been low for
-* about 0.25 ns at ff. A shorter low phase leaves them to the slow clear, so a
+* limit_rc and limit_top are emptied only after the carrier has been low for
+* about 0.3 ns at ff. The clear pulse comes as the carrier rises and ends just
+* after gate_cs rises. A shorter low phase leaves them to the slow clear, so a
 * carrier that rises again early, with the drain still high, is cut soon. At
 * tt and ss a normal low phase ends before the timer fires.
 xlow_i carrier_b carrier_d vdig vss slomar_driver_inv

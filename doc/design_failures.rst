@@ -69,6 +69,9 @@ Duty above 52 %
 Low-time timer too slow
   The limiter was given a second clear that empties limit_rc once the carrier has been low for a set time, so that normal pulses start from vss and a carrier that rises early still finds limit_rc charged. The first timer copied limit_rc's resistor and capacitor and fired about 0.36 ns after carrier_b rose at ff_cold. In the 0.5 ns low phase of a 55 % carrier it barely fired, limit_rc kept 0.21 V and every normal pulse was cut (0.598 ns at 54.1 %, margin 0.031 ns, revision 25e4d12). The charge left on limit_top also flowed back into limit_rc through the resistor once the clear stopped. The timer resistor is now 8 um long instead of 12.5 um and a second clear device empties limit_top, which gives 0.187 ns at ff_cold and 0.130 ns with a 55 % carrier (``signoff sim signoff/slomar.toml driver --corner ff_cold --samples 0`` at revision 8e9a0ae, schematic). Both runs are in the record On-time limiter with a minimum low time.
 
+Limiter clear kicked limit_top below vss
+  With 1 um clear devices on limit_rc and limit_top, the fall of clear as the carrier rose kicked limit_top to -0.048 V while pulse_b was kicked 40 mV above vdig, and the tx testbench at ff_hot gave 1.966 V as Vdg of xlimit_p (revision 8e9a0ae, extracted core). Clear devices of 0.42 um alone let clear overshoot vdig, and xlow_i2.xn saw 1.959 V in the driver testbench at ff_cold (revision 54ce1c7). The clear devices are 0.42 um and clear carries a 2 by 2 um MIM, and the highest device voltage is on the latch again (revision fe2f2c5). The margin with a 55 % carrier at ff_cold fell from 0.130 ns to 0.059 ns, because the smaller devices leave limit_rc partly charged in the shorter low phase.
+
 Bias
 ----
 
