@@ -140,8 +140,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - V1
      - Independent review of R5 to R8: limit_rc is not emptied in a normal low phase (about 0.2 V remains), so at ff_cold with resistors low the limiter trips 48 ps after a normal pulse ends in the review's deck. With a 53 % carrier duty every normal pulse is cut again.
      - high
-     - Not mended. A full clear with a longer limit gave 2.02 to 2.08 V in the stuck testbench at ff_cold, because the slow clear is what cuts an early-rising stuck pulse short. A minimum-low-time detector is the way out. On the pending list with its figure.
-     - Row driver_limit_margin: 0.091 ns at ff_cold (sign-off run at be3c431, extracted core, schematic driver). A carrier duty other than 50 % is not run in the sign-off.
+     - A full clear with a longer limit gave 2.02 to 2.08 V in the stuck testbench at ff_cold, because the slow clear is what cuts an early-rising stuck pulse short. A timer on carrier_b now adds a second clear of limit_rc and limit_top after a low phase of about 0.3 ns at ff, and a shorter low phase is left to the slow clear.
+     - Row driver_limit_margin: 0.169 ns at ff_cold and 0.212 ns at ff_hot, and 0.119 ns and 0.059 ns at ff_cold with the driver bench's carrier duty at 0.53 and 0.55, with no normal pulse cut (``signoff sim signoff/slomar.toml driver --corner C --samples 0`` at revision fe2f2c5, schematic driver). Row stuck_device_voltage 1.956 V at ff_cold (same revision, extracted core). The runs are recorded in On-time limiter with a minimum low time.
    * - V2
      - Independent review: at ff_cold with vdig at 1.89 V, several driver devices see 1.95 to 1.96 V (xlimit_i2 pfet 1.964 V with limit_trip kicked to -0.074 V, the latch's output and storage nodes 1.950 to 1.953 V) and the bias's xhold_p 1.958 V when bias_en falls, over the 1.95 V aim and below the 1.98 V limit.
      - medium

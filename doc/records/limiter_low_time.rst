@@ -165,3 +165,37 @@ Revision ``fe2f2c5``, variant 3 with a MIM load on clear.
 
     xlow_clear_c clear vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+======================= ============ ============== ========== ======== ==========
+Run                     duty at gate pulse_ns       stuck (ns) margin   stress (V)
+======================= ============ ============== ========== ======== ==========
+driver, ff_cold         50.2 %       0.558          0.727      0.169    1.956
+driver, ff_cold, 53 %   53.2 %       0.592          0.710      0.119    1.956
+driver, ff_cold, 55 %   55.2 %       0.614          0.672      0.059    1.956
+driver, ff_hot          50.0 %       0.555          0.767      0.212    1.957
+driver, ss_cold         52.5 %       0.583          0.917      0.334    1.810
+driver, ss_hot          51.1 %       0.570          0.855      0.284    1.779
+driver, tt              51.0 %       0.568          0.792      0.224    1.867
+stuck, ff_cold                                                          1.956
+STUCK_SS
+======================= ============ ============== ========== ======== ==========
+
+========= ======== ====== ====== ========== ======== =========== ==========
+tx run    pout     drain  PAE    device (V) wake-up  ready       power (mW)
+          (dBm)    eff.   (%)                (ns)     margin (ns)
+========= ======== ====== ====== ========== ======== =========== ==========
+ff_cold   11.52    66.6 % 54.4   1.956      97.8     26.9        26.0
+ff_hot    11.05    62.4 % 50.4   1.957      97.8     26.9        25.2
+ss_hot    8.88     59.7 % 46.4   1.767      102.2    22.2        16.6
+========= ======== ====== ====== ========== ======== =========== ==========
+
+Met. The highest device voltage is on the latch again (Vdg of xlatch.xinv.xp)
+in the tx testbench at ff_cold and ff_hot. At ff_cold low_rc crosses its
+threshold about 0.3 ns into the low phase, and clear rises as the carrier
+rises and falls just after gate_cs rises, so the next pulse starts with
+limit_rc at 0.04 V. The smaller clear devices leave more charge in the shorter
+low phase of a 53 % or 55 % carrier than those of variant 2, so the margin
+there is 0.119 and 0.059 ns, against 0.154 and 0.130 ns. The normal pulse is
+still whole (0.592 and 0.614 ns, as with variant 2). The later holds of the
+stuck testbench were run on variant 2 only. The timer and the clear raise the
+driver's vdig power at tt from 3.32 mW to 3.42 mW. This variant is the one
+kept in the circuit.
