@@ -176,7 +176,8 @@ driver, ss_cold         52.5 %       0.583          0.917      0.334    1.810
 driver, ss_hot          51.1 %       0.570          0.855      0.284    1.779
 driver, tt              51.0 %       0.568          0.792      0.224    1.867
 stuck, ff_cold                                                          1.956
-STUCK_SS
+stuck, ss_cold, 1.1 V                                                   1.873
+stuck, ss_hot, 1.1 V                                                    1.768
 ======================= ============ ============== ========== ======== ==========
 
 ========= ======== ====== ====== ========== ======== =========== ==========
