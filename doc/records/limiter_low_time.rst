@@ -124,14 +124,13 @@ from its 1.95 V aim. When the carrier rises, clear falls within about 50 ps
 and the overlap of the two clear devices kicks limit_top to -0.048 V while
 pulse_b, kicked by the gate_cs edge, is 40 mV above vdig.
 
-========= ======== ====== ====== ========== ======== =========== ========== ========
-tx run    pout     drain  PAE    device (V) wake-up  ready       power (mW) revision
-          (dBm)    eff.   (%)                (ns)     margin (ns)
-========= ======== ====== ====== ========== ======== =========== ========== ========
-ff_cold   11.52    66.6 % 54.5   1.957      97.8     26.9        26.0       8e9a0ae
-ff_hot    11.05    62.4 % 50.4   1.966      97.8     26.9        25.2       8e9a0ae
-ss_hot    8.88     59.7 % 46.4   1.766      102.2    22.2        16.6       8e9a0ae
-========= ======== ====== ====== ========== ======== =========== ========== ========
+======= ========== ============== ======= ========== ============ ================= ========== ========
+tx run  pout (dBm) drain eff. (%) PAE (%) device (V) wake-up (ns) ready margin (ns) power (mW) revision
+======= ========== ============== ======= ========== ============ ================= ========== ========
+ff_cold 11.52      66.6           54.5    1.957      97.8         26.9              26.0       8e9a0ae
+ff_hot  11.05      62.4           50.4    1.966      97.8         26.9              25.2       8e9a0ae
+ss_hot  8.88       59.7           46.4    1.766      102.2        22.2              16.6       8e9a0ae
+======= ========== ============== ======= ========== ============ ================= ========== ========
 
 Variant 3
 ---------
@@ -180,14 +179,13 @@ stuck, ss_cold, 1.1 V                                                   1.873
 stuck, ss_hot, 1.1 V                                                    1.768
 ======================= ============ ============== ========== ======== ==========
 
-========= ======== ====== ====== ========== ======== =========== ==========
-tx run    pout     drain  PAE    device (V) wake-up  ready       power (mW)
-          (dBm)    eff.   (%)                (ns)     margin (ns)
-========= ======== ====== ====== ========== ======== =========== ==========
-ff_cold   11.52    66.6 % 54.4   1.956      97.8     26.9        26.0
-ff_hot    11.05    62.4 % 50.4   1.957      97.8     26.9        25.2
-ss_hot    8.88     59.7 % 46.4   1.767      102.2    22.2        16.6
-========= ======== ====== ====== ========== ======== =========== ==========
+======= ========== ============== ======= ========== ============ ================= ==========
+tx run  pout (dBm) drain eff. (%) PAE (%) device (V) wake-up (ns) ready margin (ns) power (mW)
+======= ========== ============== ======= ========== ============ ================= ==========
+ff_cold 11.52      66.6           54.4    1.956      97.8         26.9              26.0
+ff_hot  11.05      62.4           50.4    1.957      97.8         26.9              25.2
+ss_hot  8.88       59.7           46.4    1.767      102.2        22.2              16.6
+======= ========== ============== ======= ========== ============ ================= ==========
 
 Met. The highest device voltage is on the latch again (Vdg of xlatch.xinv.xp)
 in the tx testbench at ff_cold and ff_hot. At ff_cold low_rc crosses its
