@@ -9,8 +9,8 @@ about 0.2 V on limit_rc after a normal low phase, which shortens the limit of
 every normal pulse. At ff_cold the limit cleared a normal pulse by 0.091 ns,
 and with a 53 % carrier duty by 0.047 ns.
 
-The variants below keep the slow clear and add a second, strong clear that
-acts only once the carrier has been low for a set time. A timer on carrier_b
+The variants below keep the slow clear and add a second clear that acts
+only once the carrier has been low for a set time. A timer on carrier_b
 (the inverse of the carrier at the carrier gate) charges low_rc through a poly
 resistor while the carrier is low and resets it as soon as the carrier rises.
 When low_rc trips two inverters, the signal clear empties limit_rc. A low phase
@@ -27,7 +27,8 @@ driver, stuck and tx benches met.
 Reference
 ---------
 
-Revision ``d5d1423``, the limiter with the slow clear alone.
+The circuit of revision ``d5d1423``, the limiter with the slow clear alone,
+with the driver bench of revision ``25e4d12``, which adds the duty parameter.
 
 ======================= ============ ============== ========== ========
 Run                     duty at gate pulse_ns       stuck (ns) margin
