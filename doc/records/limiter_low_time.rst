@@ -199,3 +199,8 @@ still whole (0.592 and 0.614 ns, as with variant 2). The later holds of the
 stuck testbench were run on variant 2 only. The timer and the clear raise the
 driver's vdig power at tt from 3.32 mW to 3.42 mW. This variant is the one
 kept in the circuit.
+
+The driver testbench was run once with mismatch at ff_cold (``signoff sim
+signoff/slomar.toml driver --corner ff_cold --samples 5 -j 2``, fixed seeds,
+revision fe2f2c5). Over the four mismatch samples the margin was 0.154 to
+0.176 ns and the stuck pulse 0.712 to 0.733 ns.
