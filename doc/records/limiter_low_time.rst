@@ -203,4 +203,5 @@ kept in the circuit.
 The driver testbench was run once with mismatch at ff_cold (``signoff sim
 signoff/slomar.toml driver --corner ff_cold --samples 5 -j 2``, fixed seeds,
 revision fe2f2c5). Over the four mismatch samples the margin was 0.154 to
-0.176 ns and the stuck pulse 0.712 to 0.733 ns.
+0.176 ns, the stuck pulse 0.712 to 0.733 ns and the device voltage 1.955
+to 1.958 V.
