@@ -162,27 +162,9 @@ xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs carrier feedt
 xlimit_start gate_cs pulse_b vdig vss slomar_driver_inv
 xlimit_sc pulse_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the gate_cs edge
 xlimit_p limit_top pulse_b vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor dominates
-xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ clears a normal pulse by about 0.17 ns at ff_cold with resistors low
+xlimit_r limit_top limit_rc vss sky130_fd_pr__res_high_po w=0.35 l=12.5 $ clears a normal pulse by 0.12 ns at ff_cold with resistors low
 xlimit_n limit_rc carrier_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow clear, so a short low phase leaves charge and cuts the next pulse early
 xlimit_c limit_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF
-
-* minimum low time
-* limit_rc and limit_top are emptied only after the carrier has been low for
-* about 0.3 ns at ff. The clear pulse comes as the carrier rises and ends just
-* after gate_cs rises. A shorter low phase leaves them to the slow clear, so a
-* carrier that rises again early, with the drain still high, is cut soon. At
-* tt and ss a normal low phase ends before the timer fires.
-xlow_i carrier_b carrier_d vdig vss slomar_driver_inv
-xlow_p low_top carrier_d vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resistor dominates
-xlow_r low_top low_rc vss sky130_fd_pr__res_high_po w=0.35 l=8
-xlow_n low_rc carrier_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset as the carrier rises
-xlow_c low_rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xlow_ct low_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the pull-up kick below vss
-xlow_i1 low_rc low_x vdig vss slomar_driver_inv
-xlow_i2 low_x clear vdig vss slomar_driver_inv
-xlow_clear_c clear vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the low_x edge and slows the fall of clear
-xlimit_clear limit_rc clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so the fall of clear kicks limit_rc little below vss
-xlimit_clear_top limit_top clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ limit_top's charge would refill limit_rc
 xlimit_ct limit_top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs the pull-up kick below vss
 xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
 xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_strong $ holds limit_trip at vss when xlimit_cut's overlap kicks it as chain1 falls
@@ -224,10 +206,6 @@ cwire_gate_en_b gate_en_b vss 2f
 cwire_carrier_b carrier_b vss 3f
 cwire_pulse_b pulse_b vss 1f
 cwire_limit_rc limit_rc vss 1f
-cwire_carrier_d carrier_d vss 1f
-cwire_low_rc low_rc vss 1f
-cwire_low_x low_x vss 1f
-cwire_clear clear vss 1f
 cwire_limit_x limit_x vss 1f
 cwire_limit_trip limit_trip vss 2f
 cwire_chain1 chain1 vss 3f

@@ -67,10 +67,10 @@ Duty above 52 %
   The duty at gate_cs was 52.4 % at ff_cold and 55.1 % at ss_cold. With the match re-centred for the pad, the first whole pulses of a burst (0.59 ns at ff_cold) took the drain to 3.67 V and the common-gate device to 1.987 V. The first pfet of the chain is now 9 um instead of 12 um, which gives 50.0 % at ff_cold and 52.6 % at ss_cold and brings that device below the driver's own nodes.
 
 Low-time timer too slow
-  The limiter was given a second clear that empties limit_rc once the carrier has been low for a set time, so that normal pulses start from vss and a carrier that rises early still finds limit_rc charged. The first timer copied limit_rc's resistor and capacitor and fired about 0.36 ns after carrier_b rose at ff_cold. In the 0.5 ns low phase of a 55 % carrier it barely fired, limit_rc kept 0.21 V and every normal pulse was cut (0.598 ns at 54.1 %, margin 0.031 ns, revision 25e4d12). The charge left on limit_top also flowed back into limit_rc through the resistor once the clear stopped. The timer resistor is now 8 um long instead of 12.5 um and a second clear device empties limit_top, which gives 0.187 ns at ff_cold and 0.130 ns with a 55 % carrier (``signoff sim signoff/slomar.toml driver --corner ff_cold --samples 0`` at revision 8e9a0ae, schematic). Both runs are in the record On-time limiter with a minimum low time.
+  The limiter was given a second clear that empties limit_rc once the carrier has been low for a set time, so that normal pulses start from vss and a carrier that rises early still finds limit_rc charged. The first timer copied limit_rc's resistor and capacitor and fired about 0.36 ns after carrier_b rose at ff_cold. In the 0.5 ns low phase of a 55 % carrier it barely fired, limit_rc kept 0.21 V and every normal pulse was cut (0.598 ns at 54.1 %, margin 0.031 ns, revision 25e4d12). The charge left on limit_top also flowed back into limit_rc through the resistor once the clear stopped. The timer resistor is now 8 um long instead of 12.5 um and a second clear device empties limit_top, which gives 0.187 ns at ff_cold and 0.130 ns with a 55 % carrier (``signoff sim signoff/slomar.toml driver --corner ff_cold --samples 0`` at revision 8e9a0ae, schematic). Both runs are in the record On-time limiter with a minimum low time. None of the timer variants is in the product (On-time limiter with a minimum low time, Outcome).
 
 Limiter clear kicked limit_top below vss
-  With 1 um clear devices on limit_rc and limit_top, the fall of clear as the carrier rose kicked limit_top to -0.048 V while pulse_b was kicked 40 mV above vdig, and the tx testbench at ff_hot gave 1.966 V as Vdg of xlimit_p (revision 8e9a0ae, extracted core). Clear devices of 0.42 um alone let clear overshoot vdig, and xlow_i2.xn saw 1.959 V in the driver testbench at ff_cold (revision 54ce1c7). The clear devices are 0.42 um and clear carries a 2 by 2 um MIM, and the highest device voltage is on the latch again (revision fe2f2c5). The margin with a 55 % carrier at ff_cold fell from 0.130 ns to 0.059 ns, because the smaller devices leave limit_rc partly charged in the shorter low phase.
+  With 1 um clear devices on limit_rc and limit_top, the fall of clear as the carrier rose kicked limit_top to -0.048 V while pulse_b was kicked 40 mV above vdig, and the tx testbench at ff_hot gave 1.966 V as Vdg of xlimit_p (revision 8e9a0ae, extracted core). Clear devices of 0.42 um alone let clear overshoot vdig, and xlow_i2.xn saw 1.959 V in the driver testbench at ff_cold (revision 54ce1c7). The clear devices are 0.42 um and clear carries a 2 by 2 um MIM, and the highest device voltage is on the latch again (revision fe2f2c5). The margin with a 55 % carrier at ff_cold fell from 0.130 ns to 0.059 ns, because the smaller devices leave limit_rc partly charged in the shorter low phase. None of the timer variants is in the product (On-time limiter with a minimum low time, Outcome).
 
 Bias
 ----
@@ -161,3 +161,6 @@ Switch taken with gate_cg held still
 
 Driver run measured before bias-good at slow process
   The model bench's driver run first took duty, edges and power over 36.7 to 58.9 ns. At ss_cold vcg rises more slowly, bias-good let the first pulse through only at about 38 ns, and the window held two periods with no pulse. The run gave a duty of 45.5 % against 50.8 % once the carrier was steady, and 1.70 mA from vdig against 1.95 mA, and the model stood 0.23 dB from the transistors at ss_cold against at most 0.12 dB elsewhere (``signoff sim signoff/slomar.toml model --corner ss_cold`` at revision 7d2a34a, extracted core). The window now ends 20 periods before the enables fall at 80 ns, and the bench stops when bias-good rises after 50 ns. The same run gives 0.04 dB at ss_cold (revision aa80afd).
+
+Model bench's runs raced on a built file
+  The model bench first made the macro without its sequencer (build/records/slomar_analog.spice) itself, with make, at the start of each corner's run. signoff runs the five corners side by side, so two runs wrote the same temporary file at once and the run at tt stopped with no figure, which failed model_agreement, model_pout and the fault on model_pout in a CI run (the sign-off run at revision 5cf3553). ``make all`` now builds that file before the sign-off, and the bench only reads it.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. S1 to S4 come from an independent review of the sequencer after ready was given its own register. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. W1 to W4 come from an independent review of a limiter variant that was then not taken in, which ran driver-only decks of its own with a stand-in for the core's last stage. S1 to S4 come from an independent review of the sequencer after ready was given its own register. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - V1
      - Independent review of R5 to R8: limit_rc is not emptied in a normal low phase (about 0.2 V remains), so at ff_cold with resistors low the limiter trips 48 ps after a normal pulse ends in the review's deck. With a 53 % carrier duty every normal pulse is cut again.
      - high
-     - A full clear with a longer limit gave 2.02 to 2.08 V in the stuck testbench at ff_cold, because the slow clear is what cuts an early-rising stuck pulse short. A timer on carrier_b now adds a second clear of limit_rc and limit_top after a low phase of about 0.3 ns at ff, and a shorter low phase is left to the slow clear.
-     - Row driver_limit_margin: 0.169 ns at ff_cold and 0.212 ns at ff_hot, and 0.119 ns and 0.059 ns at ff_cold with the driver bench's carrier duty at 0.53 and 0.55, with no normal pulse cut (``signoff sim signoff/slomar.toml driver --corner C --samples 0`` at revision fe2f2c5, schematic driver). Row stuck_device_voltage 1.956 V at ff_cold (same revision, extracted core). The runs are recorded in On-time limiter with a minimum low time.
+     - Not mended. A full clear with a longer limit gave 2.02 to 2.08 V in the stuck testbench at ff_cold, because the slow clear is what cuts an early-rising stuck pulse short. A minimum-low-time detector is the way out. On the pending list with its figure.
+     - Row driver_limit_margin: 0.091 ns at ff_cold (sign-off run at be3c431, extracted core, schematic driver). A carrier duty other than 50 % is not run in the sign-off. Four variants with a minimum-low-time timer are recorded in On-time limiter with a minimum low time; none was taken in (W1, W2).
    * - V2
      - Independent review: at ff_cold with vdig at 1.89 V, several driver devices see 1.95 to 1.96 V (xlimit_i2 pfet 1.964 V with limit_trip kicked to -0.074 V, the latch's output and storage nodes 1.950 to 1.953 V) and the bias's xhold_p 1.958 V when bias_en falls, over the 1.95 V aim and below the 1.98 V limit.
      - medium
@@ -192,3 +192,24 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - The flow runs with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95, the nearest kit corners outside 1.71 to 1.89 V and 0 to 70 C), a 5 % derate on cells and nets, and a hold margin of 0.15 ns.
      - Rows flow_setup_slack, flow_hold_slack and flow_violations: 22.43 ns, 0.180 ns and 0 (sign-off run at revision 4129eab); ``make flow-corners`` gives each corner's worst slack (Sequencer flow).
+   * - W1
+     - Independent review of the limiter's minimum-low-time timer (a variant not taken into the product): at ff_cold with resistors and MIM low the timer fires only after about 0.48 ns of low phase, so with a 55 % carrier limit_rc still holds 0.21 V and every normal pulse is cut by about 15 ps; with MIM nominal it does not fire.
+     - high
+     - None. The variant was not taken in; V1 stays open.
+     - The reviewer's own driver-only decks; the variant's records in On-time limiter with a minimum low time.
+   * - W2
+     - Independent review of the same variant: every normal low phase ends with a full clear, so a carrier that rises again 0.15 to 0.5 ns into a low phase closes the switch longer than before at ff (0.258 ns against none at ff_cold for a 0.2 ns low phase).
+     - high
+     - None. The variant was not taken in. A stuck case swept over the low time at ff_cold and ff_hot is asked for before any such change.
+     - Not run on the macro.
+   * - W3
+     - Independent review of the same variant: between 0.45 and 0.50 ns of low phase the timer's output only reaches 0.19 to 1.14 V, so the clear depends steeply on mismatch, and it overlaps the start of gate_cs.
+     - medium
+     - None. The variant was not taken in.
+     - Not run.
+   * - W4
+     - Independent review of the same variant: the driver's sleep current rises from 297 nA to 350 nA at ff, 70 C.
+     - low
+     - None. The variant was not taken in.
+     - The reviewer's own transient deck.
+

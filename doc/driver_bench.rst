@@ -32,15 +32,6 @@ sequencer's enable buffers, are simulated from the kit's extracted layout.
   carrier gate never sees its enable and its carrier fall together. The clear
   is slow on purpose. A carrier that rises again early in its low phase finds
   limit_rc still partly charged, and that pulse is cut early.
-* A timer on carrier_b (low_rc) adds a second clear of limit_rc and
-  limit_top after a long low phase. low_rc charges while the carrier is low
-  and is reset when it rises. At ff_cold it crosses its threshold about
-  0.3 ns into the low phase, and the clear pulse that follows comes as the
-  carrier rises and ends just after gate_cs rises, so the next pulse starts
-  with limit_rc near vss. A low phase of 0.2 ns leaves low_rc below its
-  threshold, so the slow clear alone acts, as above. At tt and the slow
-  corners the timer does not fire in a normal low phase and the slow clear
-  sets the margin, which is larger there.
 * Bias-good is an lvt stack sensing vcg by its gate only.
 * The chain is the carrier gate (8 um devices), 19 um, 60 um, then the
   155 um last inverter of the core (pfet_01v8 w=120 nf=24, nfet_01v8 w=35
@@ -111,16 +102,10 @@ where the resistors are low and the chain is fastest. At ff_cold the limiter
 reaches its threshold just as a normal pulse ends, while the carrier has
 already fallen and chain1 is already falling, so the pull-down on chain1
 moves no edge. limit_rc keeps about 0.15 V from one pulse to the next there,
-and the margin figure includes it.
-
-The low-time timer was added after this run. With it the margin is 0.169 ns at
-ff_cold and 0.212 ns at ff_hot, and with the bench's carrier duty (parameter
-duty) at 0.53 and 0.55 at ff_cold the normal pulse is 0.592 ns and 0.614 ns
-and the margin 0.119 ns and 0.059 ns, so no normal pulse is cut. At tt, ss_cold
-and ss_hot the margin is 0.224, 0.334 and 0.284 ns (``signoff sim
-signoff/slomar.toml driver --corner C --samples 0``, with ``--at duty=D``,
-revision fe2f2c5, schematic). The runs are recorded in On-time limiter with a
-minimum low time.
+and the margin figure includes it. The independent review found that a
+carrier duty of 53 % brings the cut of every normal pulse back at ff_cold
+(in its own deck), so the margin is on the pending list against the 0.15 ns
+that the review asks for.
 
 Duty, the stuck pulse and the sleep leakage meet their budgets. The rise at
 ss_cold (109 ps) is over the 60 ps budget, and the power at tt (3.32 mW) is

@@ -205,3 +205,22 @@ signoff/slomar.toml driver --corner ff_cold --samples 5 -j 2``, fixed seeds,
 revision fe2f2c5). Over the four mismatch samples the margin was 0.154 to
 0.176 ns, the stuck pulse 0.712 to 0.733 ns and the device voltage 1.955
 to 1.958 V.
+
+Outcome
+-------
+
+The fourth variant (revision fe2f2c5) met the 50 % target and kept every row
+of the driver, stuck and tx testbenches that were run, but not the 0.15 ns
+asked for with a 53 % and a 55 % carrier (0.119 and 0.059 ns). An independent
+review of it, with driver-only decks of its own and a stand-in for the core's
+last stage, found that at ff_cold with resistors and MIM low the timer fires
+only after about 0.48 ns of low phase, so a 55 % carrier still has every
+normal pulse cut by about 15 ps, and that with MIM nominal the timer does not
+fire at all (finding W1). It also found that every normal low phase now ends
+with a full clear, so a carrier that rises again 0.15 to 0.5 ns into a low
+phase closes the switch for longer than before at ff (0.258 ns against none at
+ff_cold, 0.308 ns against 0.178 ns at ff_hot, for a 0.2 ns low phase), which
+the stuck testbench, run only at one low time, does not show (finding W2).
+The variants were therefore not taken into the product, whose limiter is the
+one of the reference above. The item stays open on the pending list.
+
