@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The Cc and Cg branch loads the drain with about 0.62 pF, 28 % of the drain node's capacitance. A model or load bench that takes the switch capacitance without the gate network is off by about 0.6 dB in output power, over the 0.5 dB agreement row.
      - medium
      - The model's block runs measure the drain capacitance with Cc, Cg, Rg and the common-gate gate in place and vcg at its bias (2.57 pF at tt).
-     - model.pout_error_db, 0.03 dB at tt and 0.12 dB at worst (ff_cold), from ``signoff sim signoff/slomar.toml model`` at each corner at revision aa80afd, the model against the extracted core with schematic blocks; the sign-off run at 4129eab gives the same five figures (0.031 dB tt to 0.125 dB ff_cold).
+     - model.pout_error_db, 0.03 dB at tt and 0.12 dB at worst (ff_cold), from ``signoff sim signoff/slomar.toml model`` at each corner at revision aa80afd, the model against the extracted core with schematic blocks; the sign-off run at a35ef0b gives the same five figures (0.031 dB tt to 0.125 dB ff_cold).
    * - D1b
      - The bias must now charge about 10.5 pC onto vcg and gate_cg at ss_cold with MIM high, which takes about 75 ns, over the plan's 60 ns budget.
      - low
@@ -166,12 +166,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Independent review of the sequencer: in the routed block, clock-tree synthesis put seven sky130_fd_sc_hd__clkbuf_8 on the free-running clk to balance wake_meta and the clock gate against the gated tree. They switch at 32 MHz in sleep, 16.6 uA at the kit's ff_100C_1v95 Liberty against the 5 uA sleep row of the whole macro. The transistor-level sleep testbench simulates the synthesised netlist, which has no clock tree, so it could not see them.
      - high
      - The flow builds its tree on the gated clock net alone, with clkbuf_1 and no insertion-delay balancing (CTS_ARGS in flow/config.mk), so clk runs from its pin straight to wake_meta and the clock gate.
-     - Own row flow_sleep_current (the flow bench's Liberty power of the routed block in sleep, at most 5 uA): 16.55 uA with the stock tree, 1.633 uA mended (Sequencer flow, revision 521307c, and the same in the sign-off run at 4129eab, where fault_flow_clock_tree was caught at 16.55 uA). Planted fault fault_flow_clock_tree takes the tree settings out and must fail that row.
+     - Own row flow_sleep_current (the flow bench's Liberty power of the routed block in sleep, at most 5 uA): 16.55 uA with the stock tree, 1.633 uA mended (Sequencer flow, revision 521307c, and the same in the sign-off run at a35ef0b, where fault_flow_clock_tree was caught at 16.55 uA). Planted fault fault_flow_clock_tree takes the tree settings out and must fail that row.
    * - S2
      - Independent review: ready rises 125 ns after bias_en, but only the 200 ns point of the envelope was checked, so nothing showed the output within 1 dB when ready rises, at any corner.
      - medium
      - The tx testbench saves ready and prints the time from ready's rise back to the start of the settled envelope. The clock is 32 MHz, as the specification gives it; a faster clock shortens the margin by the same steps.
-     - Own row ready_after_envelope (tx.ready_margin_ns, at least 0) at every corner: 25.7 ns at tt and 22.2 ns at worst (ss_hot and ss_cold), from the sign-off run at revision 4129eab, extracted core; the sequencer bench checks the model's output at ready's rise in every wake-up.
+     - Own row ready_after_envelope (tx.ready_margin_ns, at least 0) at every corner: 25.7 ns at tt and 22.2 ns at worst (ss_hot and ss_cold), from the sign-off run at revision a35ef0b, extracted core; the sequencer bench checks the model's output at ready's rise in every wake-up.
    * - S3
      - Independent review: the clock gate was held open for the whole reset, so while rst_n was held low every flop and the gated tree were clocked (27 uA at tt with the stock tree), and a chip that keeps the amplifier in reset while it sleeps would miss the sleep row.
      - medium
@@ -186,12 +186,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The plan's review found the sleep rule sound for a wake that falls during the wake-up, but no bench ran it, nor a wake that rises again during the sleep, nor rst_n at each step.
      - medium
      - None needed. The step register shifts up while wake is high and down while it is low, so the sequence turns at the step reached.
-     - Sequencer bench (Wake-up sequencer): wake falling after bias_en, after drv_en and after rf_en, wake rising again at each step of the sleep, and rst_n after each of the four steps, 12 cases and 564 checks, 0 failed (sign-off run at revision 4129eab). Planted fault fault_sequencer_swap gives 123 failed checks.
+     - Sequencer bench (Wake-up sequencer): wake falling after bias_en, after drv_en and after rf_en, wake rising again at each step of the sleep, and rst_n after each of the four steps, 12 cases and 564 checks, 0 failed (sign-off run at revision a35ef0b). Planted fault fault_sequencer_swap gives 123 failed checks.
    * - P2
      - The stock flow times and repairs one corner, and the kit has no Liberty inside vdig's range, so a block clean at the typical corner could miss hold at the fast corner or setup at the slow one.
      - medium
      - The flow runs with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95, the nearest kit corners outside 1.71 to 1.89 V and 0 to 70 C), a 5 % derate on cells and nets, and a hold margin of 0.15 ns.
-     - Rows flow_setup_slack, flow_hold_slack and flow_violations: 22.43 ns, 0.180 ns and 0 (sign-off run at revision 4129eab); ``make flow-corners`` gives each corner's worst slack (Sequencer flow).
+     - Rows flow_setup_slack, flow_hold_slack and flow_violations: 22.43 ns, 0.180 ns and 0 (sign-off run at revision a35ef0b); ``make flow-corners`` gives each corner's worst slack (Sequencer flow).
    * - W1
      - Independent review of the limiter's minimum-low-time timer (a variant not taken into the product): at ff_cold with resistors and MIM low the timer fires only after about 0.48 ns of low phase, so with a 55 % carrier limit_rc still holds 0.21 V and every normal pulse is cut by about 15 ps; with MIM nominal it does not fire.
      - high

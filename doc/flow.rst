@@ -159,7 +159,7 @@ number.
 Results
 -------
 
-The whole sign-off run at revision 4129eab gave the same four figures. The figures below are from ``signoff sim signoff/slomar.toml flow --corner tt
+The whole sign-off run at revision a35ef0b gave the same four figures. The figures below are from ``signoff sim signoff/slomar.toml flow --corner tt
 --samples 0 --out build/flow_bench`` at revision 521307c. They are timed on the
 routed block with the wiring that OpenRCX extracted from it (6_final.spef).
 The bench takes about a minute on 4 cores (56 s of wall time in this run),

@@ -231,7 +231,7 @@ sequencer with wake rising 40 ns after reset.
 Agreement
 ---------
 
-The whole sign-off run at revision 4129eab gives the same pout_error_db at
+The whole sign-off run at revision a35ef0b gives the same pout_error_db at
 every corner as the runs below (0.031 dB at tt to 0.125 dB at ff_cold), and
 catches fault_circuit_model at every corner (the model's output power falls to
 -6.82 to -3.96 dBm against the row model_pout's 7 dBm).

@@ -155,7 +155,7 @@ prints the sum of both as ``unknown_outputs`` (row sequencer_reset).
 Results
 -------
 
-The whole sign-off run at revision 4129eab (``signoff run
+The whole sign-off run at revision a35ef0b (``signoff run
 signoff/slomar.toml`` in CI on a clean clone) gives the figures below. The sequencer is
 the RTL and the envelope comes from the model with its parameters at tt.
 
