@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+from records import revision, table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 STORE = os.path.join(ROOT, "build", "records")
@@ -22,19 +24,8 @@ class RecordError(Exception):
     pass
 
 
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/records"],
-                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return (head or "unknown") + ("-dirty" if changed else "")
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
+def record_table(header, rows):
+    return table(header, rows).splitlines()
 
 
 def sweep_temperature(temperature):
@@ -78,7 +69,7 @@ def sweep(jobs):
         f"vdd=0.9,0.95,1,1.05,1.1 --at temp=T``) at revision {revision()}.",
         "",
     ]
-    lines += table(["Temperature (C)", "vdd (V)", "Output power (dBm)", "Drain efficiency (%)", "PAE (%)",
+    lines += record_table(["Temperature (C)", "vdd (V)", "Output power (dBm)", "Drain efficiency (%)", "PAE (%)",
                     "Supply power (mW)"], rows)
     return "run_model_sweep", lines
 
@@ -122,9 +113,9 @@ def burst():
         "------",
         "",
     ]
-    lines += table(["Time (ns)", "Signal", "Edge"], events)
+    lines += record_table(["Time (ns)", "Signal", "Edge"], events)
     lines += ["", "Envelope", "--------", ""]
-    lines += table(["Time (ns)", "Enables", "vcg (V)", "Envelope", "Output (mW)", "idd (mA)", "idig (mA)"], rows)
+    lines += record_table(["Time (ns)", "Enables", "vcg (V)", "Envelope", "Output (mW)", "idd (mA)", "idig (mA)"], rows)
     return "run_model_burst", lines
 
 

@@ -117,6 +117,16 @@ def revision(given=None):
     return head + " with uncommitted changes" * bool(dirty.strip())
 
 
+def write_between(path, begin, end, block):
+    """Puts block (its lines, markers included) in place of the text between the markers; False if they are missing."""
+    text = path.read_text()
+    if begin not in text or end not in text:
+        return False
+    head, rest = text.split(begin, 1)
+    path.write_text(head + "\n".join(block) + rest.split(end, 1)[1])
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--readme", default="README.md")
@@ -135,14 +145,9 @@ def main(argv=None):
         block += table_lines(name, f"signoff/{name}.toml", run, pending)
     block += ["", END]
 
-    readme = pathlib.Path(args.readme)
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"readme_results: {readme} has no results markers", file=sys.stderr)
+    if not write_between(pathlib.Path(args.readme), BEGIN, END, block):
+        print(f"readme_results: {args.readme} has no results markers", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    readme.write_text(head + "\n".join(block) + tail)
     return 0
 
 
