@@ -11,7 +11,7 @@ EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
 .PHONY: all layout extract tx core flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
 
-all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice layout build/records/slomar_analog.spice
+all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice build/bench/burst_save.spice layout build/records/slomar_analog.spice
 
 include rtl/seq.mk
 
@@ -30,14 +30,22 @@ build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EX
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar --instance xdut --output $@ \
-	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(ready)'
+	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)' 'v(ready)'
 
 # every net on a MOS terminal of the core, for its own bench
 build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.savelist $(EXTRACTED_CORE) --cell slomar_core --instance xdut --output $@ \
-	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)'
+	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)' 'v(xload.series)' 'v(xload.out)'
+
+# every net on a MOS terminal of the macro without its sequencer, for the burst bench
+build/bench/burst_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
+	  --cell slomar_analog --instance xdut --output $@ \
+	  --also 'v(rf_load)' 'i(vantenna)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)'
 
 # the drawn core, from its script
 layout: build/layout/slomar_core.gds
@@ -162,8 +170,8 @@ build/records/slomar_analog.spice: circuit/slomar.spice
 build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py
 	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar_analog --instance xdut --output $@ \
-	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)'
+	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)'
 
 # the datasheet's curves from recorded runs: the model's sweep record and a tx run folder (TX_RUN, with LABEL)
 .PHONY: datasheet-figures

@@ -7,10 +7,15 @@ Slomar core bench: the core driven through slomar_driver and loaded by slomar_lo
 .include ../build/bench/core_save.spice
 
 .param vdd=1.0 vdig=1.8
+
+* capacitance of each rf pad, sky130_ef_io__analog_noesd_pad in the pad ring, extracted
+.param pad_cap=0.52p
 .param f0=900e6
 .param tstart=30n tstop_burst=180n tstop=210n
 
-* supplies through bond wires
+* supplies
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
+* reaches the die through its bond wire.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
@@ -18,12 +23,7 @@ vvdig vdig_supply 0 {vdig}
 lvdig vdig_supply vdig_bond 1n
 rvdig vdig_bond vdig 0.1
 
-* on-chip decoupling, 100 pF each as at the top level
-xdecap_vdd0 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap_vdd1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap_vdd2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap_vdd3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap_vdd4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* vdig decoupling, 100 pF as at the top level
 xdecap_vdig0 vdig 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xdecap_vdig1 vdig 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xdecap_vdig2 vdig 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -47,16 +47,12 @@ xbias bias_en vcg vdig 0 slomar_bias
 xrg vcg gate_cg 0 sky130_fd_pr__res_high_po w=1 l=5
 xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig 0 slomar_driver
 xdut drain gate_cg gate_cs drive vdrv 0 slomar_core
-xload vdd drain rf_out 0 slomar_load
+xload vdd drain rf_load 0 slomar_load
 
-* pad and bond wire at the output
-cpad rf_out 0 0.4p
-lbond_out rf_out bond_out 1n
-rbond_out bond_out rf_load 0.1
+* antenna, the board's 50 ohm
 rload rf_load 0 50
 
-* estimated wire loads outside the core
-cwire_rf_out rf_out 0 20f
+* estimated wire load outside the core
 cwire_vcg vcg 0 10f
 
 .tran 50p {tstop}

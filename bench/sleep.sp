@@ -8,10 +8,15 @@ Slomar sleep bench: supply current in sleep with the clock running
 .include ../build/seq/slomar_seq.spice
 
 .param vdd=1.0 vdig=1.8
+
+* capacitance of each rf pad, sky130_ef_io__analog_noesd_pad in the pad ring, extracted
+.param pad_cap=0.52p
 .param tclk=31.25n f0=900e6
 .param rf_level=0 rf_swing=0
 
-* supplies through bond wires
+* supplies
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
+* reaches the die through its bond wire.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
@@ -31,8 +36,8 @@ rwake wake 0 50
 vrf rf_source 0 pulse({rf_level*vdig} {(rf_level+rf_swing)*vdig} 5n 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
-rload rf_out 0 50
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar
+rload rf_load 0 50
 rready ready 0 1meg
 
 * sixteen clock periods after reset, once the decoupling has settled

@@ -23,29 +23,6 @@ xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss slomar_driver
 xcore drain gate_cg gate_cs drive vdrv vss slomar_core
 xload vdd drain rf_out vss slomar_load
 
-* vdd decoupling, 100 pF
-* puts the bond wire resonance near 500 MHz, well below the carrier
-xdecap_vdd0 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd11 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd12 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd13 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd14 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd15 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd16 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd17 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd18 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdd19 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
 * vdig decoupling, 100 pF
 * keeps the driver's carrier current from ringing the bond wire above 1.89 V
 xdecap_vdig0 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -70,8 +47,7 @@ xdecap_vdig18 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdecap_vdig19 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * estimated wire loads
-* the drain's own wiring is in the extracted core, so it has no estimate here
-cwire_rf_out rf_out vss 20f
+* the drain's own wiring is in the extracted core, and the load carries its pads' wiring
 cwire_rf_in rf_in vss 20f
 cwire_vcg vcg vss 10f
 cwire_bias_en bias_en vss 10f

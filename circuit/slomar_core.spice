@@ -36,7 +36,7 @@ xcc gate_cg drain sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcgnd0 gate_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcgnd1 gate_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* class-e shunt, 1 pF on top of the switch's own drain capacitance
-xcshunt drain vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* class-e shunt, 0.5 pF on top of the switch's own drain capacitance and the drain pad
+xcshunt drain vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 
 .ends slomar_core

@@ -137,9 +137,10 @@ rect metal5 -3.2 12.7 76.0 14.7
 
 # capacitors, bottom plates placed from x = 26 j
 set y_plate 14.0
-proc capacitor {name j} {
-    box values [expr {26.0 * $j}]um ${::y_plate}um [expr {26.0 * $j}]um ${::y_plate}um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22.2 l 22.2
+proc capacitor {name j {side 22.2} {y 0}} {
+    if {$y == 0} {set y $::y_plate}
+    box values [expr {26.0 * $j}]um ${y}um [expr {26.0 * $j}]um ${y}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
 }
 
 # top plate up to the gate_cg bus
@@ -179,10 +180,12 @@ plate_via 2
 rect metal3 52.0 12.5 76.06 14.5
 
 # cshunt, top plate down to the drain strap
-capacitor xcshunt 3
+# smaller than the others, placed so that its bottom plate still reaches the substrate ring
+set cshunt_side 15.4
+capacitor xcshunt 3 $cshunt_side [expr {$y_plate + 22.2 - $cshunt_side}]
 plate_ground 3
-rect metal4 80.0 11.6 98.0 15.0
-rect via3 80.3 11.9 97.7 12.5
+rect metal4 80.0 11.6 93.0 [expr {$y_plate + 22.2 - $cshunt_side + 2.0}]
+rect via3 80.3 11.9 92.7 12.5
 
 # substrate ring, and the source strap onto it
 set ring_left -19.5

@@ -43,11 +43,15 @@ def uniform(time, values, start, stop, count):
     return grid, np.interp(grid, time, values)
 
 
+def phasor(time, values, start, periods, frequency, per_period=64):
+    """Complex amplitude of the component at frequency over a whole number of its periods."""
+    grid, samples = uniform(time, values, start, start + periods / frequency, periods * per_period)
+    return 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+
+
 def amplitude(time, values, start, periods, frequency, per_period=64):
     """Amplitude of the component at frequency over a whole number of its periods."""
-    grid, samples = uniform(time, values, start, start + periods / frequency, periods * per_period)
-    phasor = np.exp(-2j * math.pi * frequency * grid)
-    return 2 * abs(np.mean(samples * phasor))
+    return abs(phasor(time, values, start, periods, frequency, per_period))
 
 
 def mean_power(time, volts, amperes, start, stop):
@@ -90,9 +94,18 @@ def transmit_window(vectors, frequency):
     return start, stop
 
 
-def output_power(vectors, start, frequency, load):
-    volts = amplitude(vector(vectors, "time"), vector(vectors, LOAD), start, PERIODS, frequency)
-    return volts * volts / (2 * load)
+def output_power(vectors, start, frequency, load, current=None):
+    """Power of the component at frequency into the load: from its resistance, or from the current into it."""
+    time = vector(vectors, "time")
+    if current is None:
+        volts = amplitude(time, vector(vectors, LOAD), start, PERIODS, frequency)
+        return volts * volts / (2 * load)
+    volts = phasor(time, vector(vectors, LOAD), start, PERIODS, frequency)
+    amperes = phasor(time, vector(vectors, current), start, PERIODS, frequency)
+    power = 0.5 * (volts * amperes.conjugate()).real
+    if not power > 0:
+        raise MeasureError(f"the load takes {power * 1e3:.4g} mW through {current}; its current has the wrong sign")
+    return power
 
 
 def wake_time(vectors, start, frequency):
@@ -150,7 +163,7 @@ def device_voltage(vectors, devices):
     return worst
 
 
-def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True):
+def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True, current=None):
     """Every figure that the run allows, and notes on those it doesn't. Without transmission, only the device voltage."""
     vectors = rawfile.read(raw)
     devices = netlist.devices(netlist_path, under)
@@ -159,6 +172,9 @@ def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmi
     found["stress_v"] = value
     notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
     notes.append(f"device voltage judged on {len(devices)} MOS under {under}")
+    drain = f"{under}.drain"
+    if drain.lower() in vectors:
+        found["drain_min_v"] = float(np.min(vectors[drain.lower()]))
     if not transmission:
         return found, notes
     try:
@@ -166,7 +182,7 @@ def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmi
     except MeasureError as error:
         notes.append(f"no transmission figures: {error}")
         return found, notes
-    pout = output_power(vectors, start, frequency, load)
+    pout = output_power(vectors, start, frequency, load, current)
     drain = supply_power(vectors, "vdd_supply", "vvdd", start, stop)
     logic = supply_power(vectors, "vdig_supply", "vvdig", start, stop)
     drive = mean_power(vector(vectors, "time"), vector(vectors, "rf_in"), -vector(vectors, "vrf#branch"), start, stop)
@@ -194,12 +210,14 @@ def main(argv=None):
     parser.add_argument("--raw", default=os.path.join(folder, "tx.raw"))
     parser.add_argument("--netlist", default=os.path.join(folder, "run.sp"))
     parser.add_argument("--under", default="xdut", help="the top-level instance whose MOS are judged")
-    parser.add_argument("--frequency", type=float, default=900e6)
+    parser.add_argument("--frequency", type=float, default=float(os.environ.get("SIGNOFF_F0", 900e6)),
+                        help="the carrier frequency; signoff's f0 where a row sets it, else 900 MHz")
     parser.add_argument("--load", type=float, default=50.0)
+    parser.add_argument("--current", help="the current into the load, for a load that is no plain resistor (vantenna#branch)")
     parser.add_argument("--stress-only", action="store_true", help="only the device voltage, for runs with no steady transmission")
     args = parser.parse_args(argv)
     try:
-        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only)
+        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only, args.current)
     except (MeasureError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

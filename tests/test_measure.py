@@ -148,3 +148,33 @@ def test_ready_time_without_ready_fails():
     vectors = {"time": time, "xdut.bias_en": np.where(time > 40e-9, 1.8, 0.0)}
     with pytest.raises(tx.MeasureError, match="ready is not saved"):
         tx.ready_time(vectors)
+
+
+def test_power_from_the_load_current_counts_only_its_in_phase_part():
+    import numpy as np
+
+    vectors = dict(rawfile.read(case("sine.raw")))
+    time = vectors["time"]
+    start, _ = tx.transmit_window(vectors, 900e6)
+    # 1 V peak with 40 mA peak 60 degrees behind it delivers 0.5 * 1 * 0.04 * cos(60) = 10 mW
+    vectors["vantenna#branch"] = 0.04 * np.sin(2 * math.pi * 900e6 * (time - 2e-9 - 7 / 900e6) - math.pi / 3)
+    power = tx.output_power(vectors, start, 900e6, 50.0, "vantenna#branch")
+    assert power == pytest.approx(10e-3, rel=0.01)
+    plain = tx.output_power(vectors, start, 900e6, 50.0)
+    assert plain == pytest.approx(10e-3, rel=0.01)
+
+
+def test_load_current_of_the_wrong_sign_is_refused():
+    import numpy as np
+
+    vectors = dict(rawfile.read(case("sine.raw")))
+    time = vectors["time"]
+    vectors["vantenna#branch"] = -0.02 * np.sin(2 * math.pi * 900e6 * (time - 2e-9 - 7 / 900e6))
+    with pytest.raises(tx.MeasureError, match="wrong sign"):
+        tx.output_power(vectors, tx.transmit_window(vectors, 900e6)[0], 900e6, 50.0, "vantenna#branch")
+
+
+def test_drain_minimum_is_read_over_the_whole_run():
+    found, _ = tx.figures(case("sine.raw"), PAIR)
+    # drain 1.0 + 0.7 sin
+    assert found["drain_min_v"] == pytest.approx(0.3, abs=0.005)
