@@ -28,7 +28,7 @@ def main():
     shown = (time > stop - 3 / 900e6) & (time < stop)
     figure, axis = plt.subplots(figsize=(7, 3.6), dpi=100)
     for name, label in (("xdut.drain", "drain"), ("xdut.gate_cg", "gate_cg"), ("xdut.xcore.mid", "mid"),
-                        ("xdut.gate_cs", "gate_cs"), ("rf_out", "rf_out")):
+                        ("xdut.gate_cs", "gate_cs"), ("rf_load", "antenna")):
         axis.plot((time[shown] - time[shown][0]) * 1e9, vectors[name][shown], label=label)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
@@ -40,7 +40,7 @@ def main():
 
     period = 1 / 900e6
     begins = np.arange(time[0], stop - period, period)
-    envelope = [tx.amplitude(time, vectors["rf_out"], begin, 1, 900e6) for begin in begins]
+    envelope = [tx.amplitude(time, vectors[tx.LOAD], begin, 1, 900e6) for begin in begins]
     power = [10 * math.log10(max(volts, 1e-6) ** 2 / 100 / 1e-3) for volts in envelope]
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
     axis.plot(begins * 1e9, power, label="output power, each carrier period")

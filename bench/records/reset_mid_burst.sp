@@ -9,10 +9,13 @@ Slomar record: the tx run with rst_n asserted mid-burst at a share of the carrie
 .include ../../build/bench/tx_save.spice
 
 .param vdd=1.0 vdig=1.8 phase=0
+.param pad_cap=0.52p
 .param f0=900e6 tclk=31.25n
 .param twake=40n tcarrier=150n treset={320n+phase/f0} tstop=370n
 
-* supplies through bond wires
+* supplies
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
+* reaches the die through its bond wire.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
@@ -32,12 +35,9 @@ rwake wake_source wake 50
 vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar
 
-* output pad, bond wire and the board's 50 ohm
-cpad rf_out 0 0.4p
-lbond_out rf_out bond_out 1n
-rbond_out bond_out rf_load 0.1
+* antenna, the board's 50 ohm
 rload rf_load 0 50
 
 rready ready 0 1meg

@@ -8,11 +8,14 @@ Slomar record: rf_en stepped across the synchroniser's capturing edge, short bur
 .include ../../build/records/analog_save.spice
 
 .param vdd=1.0 vdig=1.8 offset=0
+.param pad_cap=0.52p
 .param f0=900e6 tclk=31.25n
 .param tbias=2n tcarrier=85n tburst=10n
 .param trf={tbias+3*tclk+offset*1e-12} tstop={tbias+3*tclk+tburst+8n}
 
-* supplies through bond wires
+* supplies
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
+* reaches the die through its bond wire.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
@@ -30,12 +33,9 @@ vrf_en seq_rf_en 0 pwl(0 0 {trf} 0 {trf+100p} {vdig} {trf+tburst} {vdig} {trf+tb
 vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_out slomar_analog
+xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_load slomar_analog
 
-* output pad, bond wire and the board's 50 ohm
-cpad rf_out 0 0.4p
-lbond_out rf_out bond_out 1n
-rbond_out bond_out rf_load 0.1
+* antenna, the board's 50 ohm
 rload rf_load 0 50
 
 .tran 50p {tstop}

@@ -9,6 +9,7 @@ Slomar record: vdig rising from 0 V to its top in 1 us with vdd already up
 .include ../../build/bench/tx_save.spice
 
 .param vdd=1.0 vdig=1.8
+.param pad_cap=0.52p
 .param f0=900e6 tclk=31.25n
 .param twake=40n tcarrier=500n trise=20n tramp=1u tstop=1100n
 
@@ -35,12 +36,9 @@ rwake wake_source wake 50
 vrf rf_drive rf_source 0
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar
 
-* output pad, bond wire and the board's 50 ohm
-cpad rf_out 0 0.4p
-lbond_out rf_out bond_out 1n
-rbond_out bond_out rf_load 0.1
+* antenna, the board's 50 ohm
 rload rf_load 0 50
 
 rready ready 0 1meg
