@@ -15,7 +15,7 @@ xcseries2 series drain sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcseries3 series drain sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * shunt arm of the match on the die, 3.68 pF in four units
-* reached through the output pad's bond wire, so it acts as about 4.2 pF
+* With the output pad it is 4.2 pF, and through the pad's bond wire it acts as 4.9 pF.
 xcmatch0 out vss sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
 xcmatch1 out vss sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
 xcmatch2 out vss sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
@@ -41,13 +41,14 @@ rbond_out bond_out rf_out 0.1
 * board inductors, q = 30 at 900 MHz (series r = 2 pi 900 MHz l / 30)
 
 * dc feed, 15 nH, 84.8 ohm
-* With its bond wire about twice the 44 ohm real part at the drain, which keeps the
-* first pulses of a burst near the steady peak.
+* With its bond wire 90.5 ohm, 1.75 times the real part of the series branch, which keeps
+* the first pulses of a burst near the steady peak.
 lfeed vdd feed_loss 15n
 rfeed feed_loss feed 2.83
 
 * series arm, 13 nH, 73.5 ohm
-* With both bond wires and the 4 pF it leaves the drain 44 + j24 ohm into 50 ohm.
+* With both bond wires, the 4 pF and the match, the series branch is 51.6 + j9.5 ohm from
+* the drain into 50 ohm, and 33.3 + j25.2 ohm with the feed beside it.
 lseries series_board series_loss 13n
 rseries series_loss rf_out 2.45
 
