@@ -9,7 +9,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout extract tx core flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
+.PHONY: all layout extract tx core pad-cap flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
 
 all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice build/bench/burst_save.spice layout build/records/slomar_analog.spice
 
@@ -76,6 +76,10 @@ tx: all
 
 core: all
 	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
+
+# capacitance of the rf pad from its extracted layout, the source of the benches' pad_cap
+pad-cap:
+	$(PYTHON) scripts/pad_capacitance.py --out build/pad
 
 # the sequencer through the stock OpenROAD flow, in build/flow
 flow:
