@@ -12,30 +12,33 @@ common-gate gate takes its dc level from the bias through a 2 kohm resistor
 (Rg) and is coupled to the drain by a 1 pF MIM capacitor (Cc), with 2 pF (Cg)
 to vss, so it follows about a third of the drain swing and the two devices
 share a drain peak of about three times the supply. A class-E load with a
-finite dc-feed inductance and a one-capacitor match turns the 50 ohm antenna
-line into the drain's load. A SystemVerilog sequencer brings up the bias, the
-driver and the carrier in turn and takes them down in reverse order.
+finite dc-feed inductance and a match to 50 ohm turns the antenna into the
+drain's load. Its capacitors are MIM on the die and its three inductors are
+board parts, reached through three rf pads and their bond wires. A
+SystemVerilog sequencer brings up the bias, the driver and the carrier in turn
+and takes them down in reverse order.
 
 Block diagram
 -------------
 
 ::
 
-                   vdig (1.8 V)                                   vdd (0.9 to 1.1 V)
-                      |                                               |  100 pF
-   clk  ---+          |                                               |
-   rst_n --+--> slomar_seq --bias_en--> slomar_bias --vcg--Rg--+     Lfeed 15.5 nH
-   wake ---+      |   |                                gate_cg  |     |
-   ready <--------+   +--drv_en--+                     |--Cc 1p-+-----+ drain -- Lser 16.5 nH -- Cser 4 pF --+-- rf_out
-                      +--rf_en---+                     Cg 2p    |     |                                   |
-   rf_in ---------------------> slomar_driver --gate_cs--> CS/CG cascode  Cshunt 1 pF      Cm 3.68 pF || Lesd 15 nH
-                                                        (8 fingers each)   |                                |
-                                                                          vss                              vss
+                   vdig (1.8 V)                                        vdd (0.9 to 1.1 V, board)
+                      |                                                  |   1 nF
+   clk  ---+          |                                                Lfeed 15 nH
+   rst_n --+--> slomar_seq --bias_en--> slomar_bias --vcg--Rg--+          |
+   wake ---+      |   |                                gate_cg  |     bond wire
+   ready <--------+   +--drv_en--+                     |--Cc 1p-+------[drain pad]--Cser 4 pF--[series pad]--bond wire--Lser 13 nH--+-- rf_out
+                      +--rf_en---+                     Cg 2p    |                                                                |   (antenna)
+   rf_in ---------------------> slomar_driver --gate_cs--> CS/CG cascode  Cshunt 0.5 pF                   Cm 3.68 pF--[out pad]--bond wire--+
+                                                        (8 fingers each)   |                                  |                             |
+                                                                          vss                                vss                       Lesd 15 nH -- vss
 
 The drawn core (slomar_core) holds the switch, the driver's last inverter, Cc,
-Cg and Cshunt. The inductors and the match capacitors are in slomar_load,
-which is simulated with lumped inductors of Q 30 at 900 MHz and is not drawn
-(see Integration).
+Cg and Cshunt. slomar_load holds the rest of the load: Cser and Cm (MIM on the
+die), the three rf pads (sky130_ef_io__analog_noesd_pad), their bond wires and
+the board's inductors, simulated as lumped inductors of Q 30 at 900 MHz. The
+pads, Cser, Cm and the top-level wiring are not drawn yet (see Integration).
 
 Pins
 ----
@@ -51,7 +54,7 @@ Pins
    * - vdd
      - supply
      - 0.9 to 1.1 V
-     - drain feed through Lfeed
+     - the board's drain supply, which reaches the drain pad through Lfeed; no pin on the die
    * - vdig
      - supply
      - 1.71 to 1.89 V
@@ -82,8 +85,20 @@ Pins
      - 900 MHz carrier, rail to rail, 50 % duty
    * - rf_out
      - output
-     - about -1.1 to +1.3 V
-     - 50 ohm antenna port, through an analog pad
+     - about -1.1 to +1.1 V
+     - 50 ohm antenna port on the board, where Lser, Lesd and the output pad's bond wire meet
+   * - drain pad
+     - rf
+     - about 0 to 3.3 V
+     - switch drain to Lfeed, through its bond wire
+   * - series pad
+     - rf
+     - about -2 to +2 V
+     - Cser to Lser, through its bond wire
+   * - out pad
+     - rf
+     - about -1.1 to +1.1 V
+     - Cm to rf_out, through its bond wire
 
 Operating conditions
 --------------------
@@ -97,7 +112,7 @@ Operating conditions
      - In the testbenches
    * - vdd
      - 0.9 to 1.1 V
-     - 1 nH, 0.1 ohm bond wire
+     - 1 nH, 0.1 ohm supply lead to the board's 1 nF
    * - vdig
      - 1.71 to 1.89 V
      - 1 nH, 0.1 ohm bond wire
@@ -105,14 +120,20 @@ Operating conditions
      - 0 to 70 C
      - 0, 27 and 70 C
    * - Carrier on rf_in
-     - 900 MHz, 50 % duty, vdig level
+     - vdig level
      - 50 ohm source, 100 ps edges
    * - clk
      - 32 MHz
      - 50 ohm source, 500 ps edges
-   * - Load on rf_out
+   * - Antenna on rf_out
      - 50 ohm, no dc bias
-     - 0.4 pF pad, 1 nH bond wire, 50 ohm
+     - 50 ohm; the burst testbench also at vswr 2:1 at eight phases
+   * - rf pads
+     - 0.52 pF each (0.42 to 0.62 pF)
+     - 1 nH, 0.1 ohm bond wire each
+   * - Carrier frequency and duty
+     - 863 to 928 MHz, 45 to 55 %
+     - 900 MHz and 50 %; the burst testbench also at 863 and 928 MHz and 45 and 55 %
 
 The corners of the characterisation are tt (1.0 V, vdig 1.8 V, 27 C),
 ss_hot and ss_cold (0.9 V, vdig 1.71 V, 70 C and 0 C, resistors and MIM
@@ -293,6 +314,32 @@ Generated from the figures that ``signoff run`` printed on revision a35ef0b.
 
 .. characteristics end
 
+Antenna, bands and carrier duty
+-------------------------------
+
+An antenna is never exactly 50 ohm, and the sub-GHz bands on either side of
+900 MHz and a carrier whose duty is not exactly 50 % move the drain's load and
+pulse. The burst testbench runs one burst of the macro without its sequencer,
+with the bias settled from the start, so it holds the first pulses after
+rf_en, the steady burst and the ring-down after it in about 20 s of CPU. The
+antenna is a resistor with a series inductor or capacitor that gives the
+impedance at 900 MHz, at vswr 2:1 (a reflection of 1/3) at eight phases. The
+device voltage is held at ff_cold, where the drain peaks highest, and the
+output power at ss_hot, where it is lowest, each at both ends of the rf pads'
+capacitance. Output power into a mismatched antenna is the power that the
+antenna takes.
+
+.. burst: generated by scripts/datasheet_tables.py, do not edit by hand
+
+.. burst end
+
+The highest device voltage in every case is on the driver's vdig devices, as
+at 50 ohm. The switch itself stays lower. Because Cser sits next to the drain
+and the series pad's capacitance follows it, the load is capacitive at the
+third harmonic (0.8 - j98 ohm at 2.7 GHz against 33.3 + j25.2 ohm at 900 MHz,
+from an ac run of slomar_load at tt into 50 ohm), which keeps the drain peak
+low where the antenna is low or inductive.
+
 Curves
 ------
 
@@ -449,37 +496,107 @@ the top-level wiring are not drawn yet, so the macro's area is not known.
 Integration
 -----------
 
-The output match, the ESD path of rf_out and the supply decoupling are part of
-the macro. The pad, the bond wires and the board are not, and the match is
-centred on the values of the testbenches.
+The switch, the driver, the bias, the sequencer, Cser, Cm and the vdig
+decoupling are on the die. The integrator supplies the three inductors and the
+decoupling at Lfeed's supply end on the board, and the bond wires of the three
+rf pads. Every die node that an inductor touches reaches it through its own
+pad and bond wire, and only three do: the drain, the series pad and the output
+pad. The testbenches hold all of these, with the values below.
 
-Inductors and match. Lfeed (15.5 nH), Lser (16.5 nH) and Lesd (15 nH) are
-simulated as lumped inductors with Q of 30 at 900 MHz and are not in the drawn
-core. They must be realised with at least that Q, by the integrator, together
-with the match's capacitors (Cser 4.0 pF and Cm 3.68 pF, MIM in slomar_load).
-With them the board's 50 ohm becomes 41.1 - j18.8 ohm at rf_out and the drain
-sees 44.3 + j30.2 ohm (900 MHz, typical MIM). A different pad capacitance or
-bond wire moves the drain load, and with it the drain peak and the device
-voltage, so a change must be simulated in the tx and stuck testbenches
-(pad_cap is a parameter of both). The pad's 0.4 pF is an estimate. At 0.3 and
-0.5 pF, output power moved by 0.1 dBm and the device voltage by less than
-1 mV at ff_cold and ss_hot (``signoff sim signoff/slomar.toml tx --corner
-ff_cold --at pad_cap=0.3e-12,0.5e-12``, the same at ss_hot and with the stuck
-testbench, at revision d0e076f on the schematic core, before the driver's
-later mends; not run again since).
+External parts
+~~~~~~~~~~~~~~
 
-Output pad. rf_out swings about 1.1 V below vss in every carrier period, so
-its pad must be an analog pad with no diode or clamp to vss or to a supply.
-The ESD path is Lesd from rf_out to vss. It costs about 2 % of the output,
-and it shorts any dc voltage on the antenna line, so the board must not bias
-rf_out. Lesd has not been simulated against an ESD pulse.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 14 42
 
-Bond wires and decoupling. vdd and vdig each enter through their own bond
-wire, taken as 1 nH with 0.1 ohm, and each has 100 pF of MIM decoupling on the
-die, which puts the bond wire's resonance near 500 MHz. vss is the reference
-of every testbench, so it needs an exposed pad with many down bonds to keep
-the switch current from bouncing the die's ground. vdig must never exceed
-1.89 V, ringing included.
+   * - Part
+     - Value
+     - Q at 900 MHz
+     - Tolerance
+     - Joins
+   * - Lfeed
+     - 15 nH
+     - at least 30
+     - 5 %
+     - the board's vdd to the drain pad's bond wire
+   * - Lser
+     - 13 nH
+     - at least 30
+     - 5 %
+     - the series pad's bond wire to rf_out
+   * - Lesd
+     - 15 nH
+     - at least 30
+     - 5 %
+     - rf_out to ground, the output's dc return and esd path
+   * - Supply decoupling
+     - 1 nF
+     - ESR at most 0.1 ohm, ESL at most 0.4 nH
+     - 10 %
+     - the board's vdd to ground, at Lfeed
+   * - Bond wires
+     - 1 nH, 0.1 ohm
+     -
+     -
+     - one each on the drain, series and output pads, and on vdig
+
+The testbenches take each part at its nominal value. The tolerances were not
+simulated on their own. A 5 % change of Lser is 3.7 ohm of reactance at
+900 MHz and one of Lfeed 4.2 ohm, which move the drain's load far less than
+the vswr 2:1 antenna rows of the burst testbench do. The inductors are 0402
+or 0603 wire-wound parts with these values, and their self-resonance must lie
+above 2.7 GHz so that the load keeps its shape at the third harmonic.
+
+RF pads
+~~~~~~~
+
+The three rf pads are sky130_ef_io__analog_noesd_pad cells in the I/O ring,
+with no diode or clamp. Their capacitance, 0.52 pF, is extracted from the
+kit's layout of the pad (``make pad-cap``), mostly to the ring's supply buses
+under its strap to the core. The drain pad's capacitance is part of the
+class-E shunt with Cshunt, so the rows of the burst testbench run at both ends
+of 0.42 to 0.62 pF (about 20 % around the extraction). Each bond wire is taken
+as 1 nH with 0.1 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Pad
+     - Swing (stuck testbench, ff_cold)
+     - Esd path
+   * - drain
+     - 0.01 to 3.57 V
+     - the switch's n+ drain junction to vss (the 960 um common-gate device),
+       and Lfeed to the board's supply once mounted. A diode to vdig or vdd
+       would conduct at every drain peak. The junction stays reverse biased:
+       the drain's lowest voltage over the tx run is held above -0.3 V at every
+       corner (row drain_junction_off).
+   * - series
+     - -2.36 to 2.23 V
+     - Lser and Lesd to ground on the board. The pad touches only Cser's plate
+       and its own metal, so it has no junction to turn on.
+   * - out
+     - -1.33 to 1.37 V
+     - its bond wire and Lesd to ground on the board. The pad touches only
+       Cm's plate and its own metal.
+
+The swings are from the stuck testbench at ff_cold in the sign-off run (the
+carrier held high twice, which gives the largest drain peak), revision
+1d74a5c. With the antenna at 40 - j30 ohm the drain rings to -0.39 V for one
+carrier period after the burst ends at ff_cold (burst testbench, same
+revision), which forward biases the drain junction by less than its turn-on
+voltage. None of the pads has been simulated against an esd pulse.
+
+Bond wires and decoupling. vdig enters through its own bond wire, taken as
+1 nH with 0.1 ohm, and has 100 pF of MIM decoupling on the die, which puts the
+bond wire's resonance near 500 MHz. vdd is a board supply only: it feeds Lfeed
+and needs the 1 nF at Lfeed's supply end. vss is the reference of every
+testbench, so it needs an exposed pad with many down bonds to keep the switch
+current from bouncing the die's ground. vdig must never exceed 1.89 V,
+ringing included. Lesd shorts any dc voltage on the antenna line, so the
+board must not bias rf_out.
 
 Supply order. rst_n must be held low until vdig is within its range and clk
 runs, and wake must be driven to a known level, low, before rst_n is
