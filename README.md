@@ -2,19 +2,19 @@
 
 Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.3 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.3 uA in sleep (figures from the sign-off run at revision a35ef0b in Results, with the extracted core).
 
-The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a one-capacitor match to 50 ohm sits outside the core. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
+The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a match to 50 ohm sits outside the core: its capacitors are MIM on the die and its three inductors are board parts, each reached through an rf pad and a bond wire. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
 ```
-                 vdig (1.8 V: sequencer, bias, driver)          vdd (0.9 to 1.1 V)
-                    |                                              |  100 pF
- clk  ---+          |                                              |
- rst_n --+--> slomar_seq --bias_en--> slomar_bias --vcg--Rg--+    Lfeed 15.5 nH
- wake ---+      |   |                               gate_cg   |    |
- ready <--------+   +--drv_en--+                    |--Cc 1p--+----+ drain -- Lser 16.5 nH -- Cser 4 pF --+-- rf_out -- pad, bond wire
-                    +--rf_en---+                    Cg 2p     |    |                                   |     (0.4 pF, 1 nH, 50 ohm)
- rf_in --------------------> slomar_driver --gate_cs--> CS/CG cascode   Cshunt 1 pF        Cm 3.68 pF || Lesd 15 nH
- (50 ohm source)                                     (8 fingers each)   |                                  |
-                                                                       vss                                vss
+                 vdig (1.8 V: sequencer, bias, driver)              vdd (0.9 to 1.1 V, board)
+                    |                                                  |  1 nF
+ clk  ---+          |                                                Lfeed 15 nH
+ rst_n --+--> slomar_seq --bias_en--> slomar_bias --vcg--Rg--+         |
+ wake ---+      |   |                               gate_cg   |     bond wire
+ ready <--------+   +--drv_en--+                    |--Cc 1p--+-----[drain pad]--Cser 4 pF--[series pad]--bond wire--Lser 13 nH--+-- rf_out
+                    +--rf_en---+                    Cg 2p     |                                                               |  (antenna)
+ rf_in --------------------> slomar_driver --gate_cs--> CS/CG cascode  Cshunt 0.5 pF                Cm 3.68 pF--[out pad]--bond wire--+
+ (50 ohm source)                                     (8 fingers each)   |                                |                            |
+                                                                       vss                              vss                      Lesd 15 nH -- vss
 ```
 
 ![Switch waveforms at tt, from the sign-off tx run at revision a35ef0b with the extracted core](doc/figures/tx_switch.png)
@@ -23,7 +23,7 @@ The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The c
 
 ## How it works
 
-While the switch conducts, the drain sits near 0.2 V and the feed inductor stores current. When gate_cs falls the drain rises as a damped half-sine set by Cshunt, the switch's own capacitance and the series branch, and returns near zero before the next turn-on. The series branch is tuned a little inductive of 900 MHz (the class-E excess reactance plus the match's series arm). At rf_out the shunt arm Cm (3.68 pF) in parallel with the 15 nH ESD inductor Lesd acts as 1.6 pF, and with the 0.4 pF pad and the 1 nH bond wire it turns the board's 50 ohm into 41.1 - j18.8 ohm, so the drain sees 44.3 + j30.2 ohm. Lfeed (87.7 ohm) is 2.1 times the real part at rf_out, which keeps the drain peak near 3 times vdd rather than the 3.56 times of an ideal class-E stage with a choke, and keeps the first and last pulse of a burst within a few percent of the steady peak.
+While the switch conducts, the drain sits near 0.2 V and the feed inductor stores current. When gate_cs falls the drain rises as a damped half-sine set by Cshunt, the drain pad, the switch's own capacitance and the series branch, and returns near zero before the next turn-on. The inductors are board parts: each die node that one touches reaches it through an rf pad (sky130_ef_io__analog_noesd_pad, 0.52 pF extracted) and a 1 nH bond wire, and only three such nodes exist. Cser sits on the die next to the drain, so the drain's bond wire carries only the feed current, and the series pad's capacitance after it makes the load capacitive at the third harmonic, which keeps the drain peak low into a low or inductive antenna. Lser on the board, the output pad's Cm and the shunt inductor Lesd (the output's dc return and ESD path) match the antenna, so the drain sees 33.3 + j25.2 ohm at 900 MHz into 50 ohm, the series branch 51.6 + j9.5 ohm beside the feed's 90.5 ohm (ac run of slomar_load at tt). The drain peaks near 2.4 V at tt and 3.3 V at ff_cold, and the switch keeps its device voltage well inside 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with the carrier at 45 or 55 % duty.
 
 The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see Design failures).
 
@@ -35,7 +35,7 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd | supply | 0.9 to 1.1 V | drain feed through Lfeed |
+| vdd | supply | 0.9 to 1.1 V | the board's drain supply, which reaches the drain pad through Lfeed; no pin on the die |
 | vdig | supply | 1.71 to 1.89 V | sequencer, bias, driver |
 | vss | ground | | |
 | clk | input | vdig | 32 MHz clock |
@@ -134,7 +134,7 @@ The tools are those of the machine image: ngspice 45, Magic and Netgen, Icarus V
 
 ## Integration
 
-rf_out swings about 1.1 V below vss, so its pad must be an analog pad with no diode or clamp. The ESD path is a 15 nH inductor from rf_out to vss inside slomar_load, which costs about 2 % of the output and means the board must not put a dc bias on rf_out. The tx and stuck testbenches contain the pad (0.4 pF, also run at 0.3 and 0.5 pF), a 1 nH, 0.1 ohm bond wire and the 50 ohm board load, and output power is read at the load after the bond wire. The Datasheet gives the pins, operating conditions, characteristics over the five corners, the curves and the integration notes: the pad, the bond wires and decoupling, the supply order, the carrier input, and the inductors and match off the core.
+The integrator supplies three inductors of Q at least 30 at 900 MHz (Lfeed 15 nH, Lser 13 nH, Lesd 15 nH), 1 nF of decoupling at Lfeed's supply end, and the bond wires of the three rf pads (drain, series and out, each a sky130_ef_io__analog_noesd_pad with no diode, 0.52 pF extracted with `make pad-cap`). Every testbench that holds the load holds these too, since they are part of slomar_load, and the antenna (50 ohm, or the burst testbench's antenna at VSWR 2:1) sits on the board node rf_out. The drain pad swings to about 3.6 V, so its only ESD path on the die is the switch's n+ drain junction to vss, which the row drain_junction_off holds reverse biased; the series and output pads swing about 2 V and 1.3 V below vss and touch only MIM plates, with Lser and Lesd as their dc path to ground. The Datasheet's Integration section gives the parts' values, Q, tolerance and the pads each joins, the pads' swings, the bond wires and decoupling, the supply order and the carrier input.
 
 ## Files
 
