@@ -15,6 +15,8 @@ module slomar_seq (
   logic reset_meta;
   logic reset_sync_n;
   logic bias_settled;
+  logic rf_step;
+  logic rf_clear_n;
   logic clock_enable;
   logic gated_clk;
 
@@ -50,18 +52,29 @@ module slomar_seq (
   // change of wake in mid-sequence turns around at the step reached.
   always_ff @(posedge gated_clk or negedge reset_sync_n)
     if (!reset_sync_n)
-      {bias_en, bias_settled, drv_en, rf_en} <= 4'b0000;
+      {bias_en, bias_settled, drv_en, rf_step} <= 4'b0000;
     else if (wake_sync)
-      {bias_en, bias_settled, drv_en, rf_en} <= {1'b1, bias_en, bias_settled, drv_en};
+      {bias_en, bias_settled, drv_en, rf_step} <= {1'b1, bias_en, bias_settled, drv_en};
     else
-      {bias_en, bias_settled, drv_en, rf_en} <= {drv_en, drv_en, rf_en, 1'b0};
+      {bias_en, bias_settled, drv_en, rf_step} <= {drv_en, drv_en, rf_step, 1'b0};
+
+  // rf enable
+  // wake clears rf_en and ready without the clock, so a clock that stops after
+  // wake falls cannot leave the amplifier transmitting. rf_en is set again only
+  // with wake high in both synchroniser flops, so a short low of wake that is
+  // still in the synchroniser cannot start a second burst before the steps turn.
+  assign rf_clear_n = reset_sync_n & wake;
+
+  always_ff @(posedge gated_clk or negedge rf_clear_n)
+    if (!rf_clear_n) rf_en <= 1'b0;
+    else             rf_en <= wake_meta & wake_sync & drv_en;
 
   // ready
   // The load rings up within about 15 ns of rf_en, so ready follows one cycle
   // later and falls together with rf_en.
-  always_ff @(posedge gated_clk or negedge reset_sync_n)
-    if (!reset_sync_n) ready <= 1'b0;
-    else               ready <= wake_sync & rf_en;
+  always_ff @(posedge gated_clk or negedge rf_clear_n)
+    if (!rf_clear_n) ready <= 1'b0;
+    else             ready <= wake_sync & rf_en;
 
 endmodule
 

@@ -106,7 +106,7 @@ def test_reset_test_counts_an_output_left_unreset(tmp_path):
     copy = project_copy(tmp_path)
     break_file(
         copy / "rtl/slomar_seq.sv",
-        "  always_ff @(posedge gated_clk or negedge reset_sync_n)\n    if (!reset_sync_n) ready <= 1'b0;\n    else ",
+        "  always_ff @(posedge gated_clk or negedge rf_clear_n)\n    if (!rf_clear_n) ready <= 1'b0;\n    else ",
         "  always_ff @(posedge gated_clk)\n    ",
     )
     subprocess.run(["make", "-s", "build/seq/slomar_seq.json"], cwd=ROOT, check=True, timeout=300)

@@ -21,13 +21,17 @@ WAKE_LIMIT = 200.0
 STEADY = 300.0
 AWAKE = 600.0
 ASLEEP = 400.0
+STOPPED = 400.0
+GLITCH = 2.0
 
 STEPS = ("bias_en", "drv_en", "rf_en")
 OUTPUTS = STEPS + ("ready",)
+CLOCKED = ("bias_en", "drv_en")
+UNCLOCKED = ("rf_en", "ready")
 
-# synchroniser latency, from wake or from the release of rst_n to the first step
-WAKE_LATENCY = (2 * PERIOD, 3 * PERIOD)
-RELEASE_LATENCY = (3 * PERIOD, 4 * PERIOD)
+# clock edges from wake or from the release of rst_n to the first step, through the synchronisers
+WAKE_LATENCY = 3
+RELEASE_LATENCY = 4
 
 log = logging.getLogger("sequencer")
 
@@ -57,6 +61,9 @@ class Run:
         self.samples = []
         self.wake = []
         self.resets = []
+        self.clock = None
+        self.clock_rises = []
+        self.stops = []
         self.checks = 0
         self.failures = []
         self.measured = []
@@ -72,7 +79,9 @@ class Run:
         dut.rst_n.value = 0
         self.wake.append((now(), 0))
         self.resets.append([now(), None])
-        Clock(dut.clk, PERIOD, unit="ns").start()
+        self.clock = Clock(dut.clk, PERIOD, unit="ns")
+        self.clock.start()
+        cocotb.start_soon(self.count_clock())
         # 900 MHz is 1111 ps, split 556 high and 555 low on the 1 ps grid
         Clock(dut.rf_in, 1111, unit="ps", period_high=556).start()
         for name in self.signals:
@@ -88,6 +97,11 @@ class Run:
         while True:
             await signal.value_change
             self.changes[name].append((now(), str(signal.value).upper()))
+
+    async def count_clock(self):
+        while True:
+            await RisingEdge(self.dut.clk)
+            self.clock_rises.append(now())
 
     async def sample(self):
         while True:
@@ -110,6 +124,16 @@ class Run:
     def release(self):
         self.dut.rst_n.value = 1
         self.resets[-1][1] = now()
+
+    def stop_clock(self, left_on):
+        """Stops clk at its present level. left_on names the outputs expected high until it runs again."""
+        self.clock.stop()
+        self.stops.append({"start": now(), "end": None, "left_on": tuple(left_on)})
+
+    def restart_clock(self):
+        # the clock carries on from the level it stopped at
+        self.clock.start(start_high=str(self.dut.clk.value) != "1")
+        self.stops[-1]["end"] = now()
 
     async def wake_up(self, hold=AWAKE):
         await self.after_edges()
@@ -144,6 +168,14 @@ class Run:
 
     def all_edges(self, value, start, end, names=OUTPUTS):
         return sorted((at, name) for name in names for at in self.edges(name, value, start, end))
+
+    def clock_edge(self, time, count):
+        """The count-th rising edge of clk after time, or None."""
+        later = [at for at in self.clock_rises if at > time + 1e-3]
+        return later[count - 1] if len(later) >= count else None
+
+    def clock_edges(self, start, end):
+        return [at for at in self.clock_rises if start < at < end]
 
     def window(self, start, end):
         return [sample for sample in self.samples if start <= sample[0] < end]
@@ -200,18 +232,29 @@ class Run:
                     falls = self.all_edges("0", turn, next_reset)
                     end = falls[0][0] if falls else next_reset
                 latency = WAKE_LATENCY if kind == "wake" else RELEASE_LATENCY
-                climbs.append({"start": at, "end": end, "steady_end": steady_end, "latency": latency})
+
+                # a low of wake that no clock edge saw leaves the synchroniser high, so rf_en returns on the next edge
+                carried = False
+                if kind == "wake":
+                    fall = max([time for time, what in events[:index] if what == "sleep"], default=None)
+                    if fall is not None and not self.clock_edges(fall, at) and self.level("rf_en", fall - 1e-3) == "1":
+                        carried = True
+                climbs.append(
+                    {"start": at, "end": end, "steady_end": steady_end, "latency": latency, "carried": carried}
+                )
             elif kind == "sleep":
                 if self.in_reset(at):
                     continue
                 turn = min([time for time, what in later if what == "wake"], default=None)
                 end = next_reset
                 asleep_end = next_reset
+                low_end = next_reset
                 if turn is not None and turn < next_reset:
                     rises = self.all_edges("1", turn, next_reset)
                     end = rises[0][0] if rises else next_reset
                     asleep_end = turn + PERIOD
-                descents.append({"start": at, "end": end, "asleep_end": asleep_end})
+                    low_end = turn
+                descents.append({"start": at, "end": end, "asleep_end": asleep_end, "low_end": low_end})
         return climbs, descents
 
     def level_of_wake(self, time):
@@ -236,17 +279,21 @@ class Run:
         start, end = climb["start"], climb["end"]
         what = f"wake-up at {start:.2f} ns"
         rises = self.all_edges("1", start, end)
-        low, high = climb["latency"]
+        edges = 1 if climb["carried"] else climb["latency"]
+        due = self.clock_edge(start, edges)
         if not rises:
-            self.check(end - start <= high + TOLERANCE, f"{what}: no step rises")
+            self.check(due is None or due >= end - TOLERANCE, f"{what}: no step rises")
             return
         first = rises[0][0]
         self.check(
-            low < first - start <= high + TOLERANCE,
-            f"{what}: first step rises {first - start:.2f} ns after it, outside {low:.2f} to {high:.2f} ns",
+            due is not None and abs(first - due) <= TOLERANCE,
+            f"{what}: first step rises at {first:.2f} ns, not on clock edge {edges} after it"
+            + (f" at {due:.2f} ns" if due is not None else ""),
         )
+        if climb["carried"]:
+            self.check(rises[0][1] == "rf_en", f"{what}: {rises[0][1]} rises first, not rf_en")
 
-        # order and spacing
+        # order and spacing, in clock edges
         levels = {name: self.level(name, first - 1e-3) for name in OUTPUTS}
         missing = [name for name in OUTPUTS if levels[name] != "1"]
         if first_step is not None:
@@ -257,11 +304,14 @@ class Run:
         expected = {}
         time = first
         for index, name in enumerate(missing):
-            if index > 0:
-                time += 2 * PERIOD if missing[index - 1] == "bias_en" else PERIOD
+            if index > 0 and time is not None:
+                time = self.clock_edge(time, 2 if missing[index - 1] == "bias_en" else 1)
             expected[name] = time
+
+        # rf_en and ready never rise once wake has fallen
         for name in OUTPUTS:
-            if name in expected and expected[name] < end - TOLERANCE:
+            limit = min(end, climb["steady_end"]) if name in UNCLOCKED else end
+            if expected.get(name) is not None and expected[name] < limit - TOLERANCE:
                 self.check_edge(name, "1", expected[name], start, end, TOLERANCE, what)
             else:
                 self.check_edge(name, "1", None, start, end, TOLERANCE, what)
@@ -338,34 +388,50 @@ class Run:
     def check_descent(self, descent, reference, reached_step):
         start, end = descent["start"], descent["end"]
         what = f"sleep at {start:.2f} ns"
-        falls = self.all_edges("0", start, end)
-        awake = [name for name in OUTPUTS if self.level(name, start) == "1"]
-        if not falls:
-            self.check(not awake or end - start <= 3 * PERIOD + TOLERANCE, f"{what}: no step falls")
-            return
-        first = falls[0][0]
-        self.check(
-            2 * PERIOD < first - start <= 3 * PERIOD + TOLERANCE,
-            f"{what}: first step falls {first - start:.2f} ns after it, outside {2 * PERIOD:.2f} to {3 * PERIOD:.2f} ns",
-        )
-        late = [(at, name) for at, name in self.all_edges("1", start, end) if at > start + 2 * PERIOD + TOLERANCE]
+
+        # rf_en and ready fall with wake, with no clock edge, and stay low while it is low
+        rf_on = self.level("rf_en", start - 1e-3) == "1"
+        ready_on = self.level("ready", start - 1e-3) == "1"
+        self.check(rf_on or not ready_on, f"{what}: ready high without rf_en")
+        for name in UNCLOCKED:
+            expected = start if self.level(name, start - 1e-3) == "1" else None
+            self.check_edge(name, "0", expected, start, end, RESET_TOLERANCE, what)
+            rises = self.edges(name, "1", start, descent["low_end"])
+            self.check(not rises, f"{what}: {name} rises at {rises[0]:.2f} ns while wake is low" if rises else "")
+
+        # the steps turn on the third clock edge, once wake is low in both synchroniser flops
+        second = self.clock_edge(start, 2)
+        turn = self.clock_edge(start, 3)
+        late = [
+            (at, name)
+            for at, name in self.all_edges("1", start, end, CLOCKED)
+            if second is None or at > second + TOLERANCE
+        ]
         self.check(not late, f"{what}: {late[0][1]} rises at {late[0][0]:.2f} ns" if late else "")
 
-        # order and spacing from the step reached
-        levels = {name: self.level(name, first - 1e-3) for name in OUTPUTS}
-        high = [name for name in STEPS if levels[name] == "1"]
-        reached = high[-1] if high else None
+        # step reached
+        # The RF step falls unseen on the turn when rf_en is already low, and drv_en then falls one edge later.
+        probe = min(turn, end) if turn is not None else end
+        high = [name for name in CLOCKED if self.level(name, probe - 1e-3) == "1"]
+        top = high[-1] if high else None
+        driver_off = self.edges("drv_en", "0", start, end)
+        rf_reached = rf_on or (
+            top == "drv_en" and turn is not None and bool(driver_off) and driver_off[0] > turn + TOLERANCE
+        )
+        reached = "rf_en" if rf_reached else top
         if reached_step is not None:
             self.check(reached == reached_step, f"{what}: turns at {reached}, not at {reached_step}")
+
+        # order and spacing from the step reached, one clock edge apart
         expected = {}
+        time = turn
         if reached is not None:
-            for count, name in enumerate(reversed(STEPS[: STEPS.index(reached) + 1])):
-                expected[name] = first + count * PERIOD
-        if levels["ready"] == "1":
-            expected["ready"] = first
-            self.check("rf_en" in expected and expected["rf_en"] == first, f"{what}: ready high without rf_en")
-        for name in OUTPUTS:
-            if name in expected and expected[name] < end - TOLERANCE:
+            for name in reversed(STEPS[: STEPS.index(reached) + 1]):
+                if name in CLOCKED:
+                    expected[name] = time
+                time = self.clock_edge(time, 1) if time is not None else None
+        for name in CLOCKED:
+            if expected.get(name) is not None and expected[name] < end - TOLERANCE:
                 self.check_edge(name, "0", expected[name], start, end, TOLERANCE, what)
             else:
                 self.check_edge(name, "0", None, start, end, TOLERANCE, what)
@@ -384,7 +450,6 @@ class Run:
             )
 
         # output gone before the driver is switched off
-        driver_off = self.edges("drv_en", "0", start, end)
         if driver_off and reference is not None:
             sample = self.last_sample(driver_off[0])
             self.measured.append(f"{what}: output {100 * sample[2] / reference[1]:.3f} % of its final as drv_en falls")
@@ -432,6 +497,30 @@ class Run:
             else "",
         )
 
+    def check_stop(self, stop, end_of_run):
+        start = stop["start"]
+        end = stop["end"] if stop["end"] is not None else end_of_run
+        what = f"clock stopped at {start:.2f} ns"
+        for name in OUTPUTS:
+            level = self.level(name, start + 1e-3)
+            wanted = "1" if name in stop["left_on"] else "0"
+            self.check(level == wanted, f"{what}: {name} is {level}, not {wanted}")
+
+        # nothing moves until clk runs again, but rf_en and ready as wake falls
+        falls = [at for at, level in self.wake if level == 0 and start < at < end]
+        for name in OUTPUTS:
+            moves = sorted(self.edges(name, "0", start, end) + self.edges(name, "1", start, end))
+            moves = [
+                at
+                for at in moves
+                if not (name in UNCLOCKED and any(abs(at - fall) <= RESET_TOLERANCE for fall in falls))
+            ]
+            self.check(not moves, f"{what}: {name} changes at {moves[0]:.2f} ns" if moves else "")
+        pulses = self.edges("gated_clk", "1", start, end)
+        self.check(not pulses, f"{what}: gated clock edge at {pulses[0]:.2f} ns" if pulses else "")
+        left = [name for name in OUTPUTS if self.level(name, end - 1e-3) == "1"]
+        self.measured.append(f"{what} for {end - start:.2f} ns: {', '.join(left) if left else 'nothing'} left on")
+
     def finish(self, reached=(), resumed=()):
         """Checks every wake-up, sleep and reset of the run. reached and resumed name the expected turning steps."""
         end_of_run = now()
@@ -446,6 +535,7 @@ class Run:
             [(climb["start"], self.check_climb, (climb, reference, first)) for climb, first in zip(climbs, resumed)]
             + [(descent["start"], self.check_descent, (descent, reference, step)) for descent, step in zip(descents, reached)]
             + [(start, self.check_reset, (start, release, end_of_run)) for start, release in self.resets]
+            + [(stop["start"], self.check_stop, (stop, end_of_run)) for stop in self.stops]
         )
         for _, method, arguments in sorted(steps, key=lambda step: step[0]):
             method(*arguments)
@@ -565,3 +655,82 @@ async def reset_after_rf(dut):
 @cocotb.test()
 async def reset_after_ready(dut):
     await reset_case(dut, "reset_after_ready", 7)
+
+
+# clk stopped just after wake falls, so only wake itself can end the burst
+@cocotb.test()
+async def clock_stop_after_sleep(dut):
+    run = Run(dut, "clock_stop_after_sleep")
+    await run.start()
+    await run.wake_up()
+    await run.sleep(hold=0)
+    await Timer(1, unit="ns")
+    run.stop_clock(left_on=("bias_en", "drv_en"))
+    await Timer(STOPPED, unit="ns")
+    run.restart_clock()
+    await Timer(ASLEEP, unit="ns")
+    run.finish(reached=["rf_en"], resumed=["bias_en"])
+
+
+# clk stopped low after drv_en has fallen and before bias_en falls
+@cocotb.test()
+async def clock_stop_mid_sleep(dut):
+    run = Run(dut, "clock_stop_mid_sleep")
+    await run.start()
+    await run.wake_up()
+    await run.sleep(hold=0)
+    await run.after_edges(4)
+    await Timer(PERIOD / 2, unit="ns")
+    run.stop_clock(left_on=("bias_en",))
+    await Timer(STOPPED, unit="ns")
+    run.restart_clock()
+    await Timer(ASLEEP, unit="ns")
+    run.finish(reached=["rf_en"], resumed=["bias_en"])
+
+
+# wake back while clk is stopped, so rf_en must wait for the clock
+@cocotb.test()
+async def wake_during_clock_stop(dut):
+    run = Run(dut, "wake_during_clock_stop")
+    await run.start()
+    await run.wake_up()
+    await run.sleep(hold=0)
+    await Timer(1, unit="ns")
+    run.stop_clock(left_on=("bias_en", "drv_en"))
+    await Timer(STOPPED / 2, unit="ns")
+    run.set_wake(1)
+    await Timer(STOPPED / 2, unit="ns")
+    run.restart_clock()
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
+
+
+# short low of wake between clock edges, which the synchroniser never takes
+@cocotb.test()
+async def wake_glitch(dut):
+    run = Run(dut, "wake_glitch")
+    await run.start()
+    await run.wake_up()
+    await run.sleep(hold=0)
+    await Timer(GLITCH, unit="ns")
+    run.set_wake(1)
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
+
+
+# the same low across a clock edge, so the first synchroniser flop takes it
+@cocotb.test()
+async def wake_glitch_at_edge(dut):
+    run = Run(dut, "wake_glitch_at_edge")
+    await run.start()
+    await run.wake_up()
+    await RisingEdge(dut.clk)
+    await Timer(PERIOD - GLITCH / 2, unit="ns")
+    run.set_wake(0)
+    await Timer(GLITCH, unit="ns")
+    run.set_wake(1)
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
