@@ -7,12 +7,19 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
 # inputs
-# wake and rst_n are launched by registers of the chip's logic on clk, so they
-# arrive a clock-to-q and some wiring after the edge.
-set inputs [get_ports {wake rst_n}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtp_1 -pin Q $inputs
-set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
-set_input_delay -clock clk -min 0.5 $inputs
+# rst_n is launched by a register of the chip's logic on clk, so it arrives a
+# clock-to-q and some wiring after the edge.
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtp_1 -pin Q [get_ports {wake rst_n}]
+set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports rst_n]
+set_input_delay -clock clk -min 0.5 [get_ports rst_n]
+
+# wake
+# wake is asynchronous, since it must end a burst even with clk stopped. Its
+# synchroniser flop has no check to meet, and its path to the clear pins of
+# rf_en and ready is held to 1 ns, within one carrier period. OpenSTA does not
+# time through the clear arc, which adds 0.4 to 0.5 ns to rf_en at the slow corner.
+set_false_path -from [get_ports wake] -to [get_pins -of_objects [all_registers] -filter "name == D"]
+set_max_delay 1.0 -from [get_ports wake] -to [all_registers -async_pins]
 
 # outputs
 # Every output drives the A pin of a sky130_fd_sc_hd__buf_2 enable buffer, and
