@@ -114,6 +114,15 @@ Bridge unknown band
 Time step too small in the tx bench
   With a 10 ps print step the tx run stopped at 51.875 ns with a time step too small at a dac_bridge output of the sequencer, and a small deck with the sequencer and three kit buffers failed in the same way. The cause was not found. With a 50 ps step, which ngspice also takes as the largest step, the run completes and the carrier edges still set the step during transmission.
 
+Burst held on by a stopped clock
+  Every enable of the first sequencer moved only on the gated clock. Its RTL (revision c44e2df) under the cocotb bench of revision a289ef7, on a copy under build/, failed 57 checks. In clock_stop_after_sleep clk stopped 1 ns after wake fell, and rf_en and ready stayed high for the whole 400 ns stop, so the amplifier would have transmitted until rst_n. Most of the other failed checks are the new rule that rf_en and ready fall with wake. rf_en and ready are now flops cleared by wake and the reset synchroniser, so they fall without the clock, and the bench gives no failure.
+
+Second burst after a short low of wake
+  With rf_en set again from wake_sync and drv_en alone, a low of wake that wake_meta had caught cleared rf_en, which was set on the next edge and cleared once more when the low reached the step register, a 31 ns burst before the real resume. resume_at_rf and wake_glitch_at_edge failed 8 checks (bench of revision a289ef7, on a copy under build/). rf_en is now set only with wake high in both synchroniser flops.
+
+Enables gated by wake alone
+  With rf_en and ready taken as the step register's outputs ANDed with wake, both rose again with wake while clk was stopped, and ready rose together with rf_en before the load had rung up. Five cases failed 27 checks (the same bench and copy). Both are now flops, so they rise only on a clock edge.
+
 Recorded runs
 -------------
 
@@ -152,6 +161,9 @@ Hold slack of the routed sequencer
 
 Clock tree on the free-running clock
   The flow's default clock-tree synthesis buffered clk as well as the gated clock, and balanced wake_meta and the clock gate against the gated flops with delay buffers. Seven sky130_fd_sc_hd__clkbuf_8 on clk then switched at 32 MHz in sleep, and OpenSTA gave 32.28 uW for the routed block at ff_100C_1v95 with the clock gate's output quiet, 16.55 uA against 5 uA for the whole macro (``signoff sim signoff/slomar.toml flow --corner tt --samples 0``, revision 22e3eb0). The slacks and the routing gave no sign of it. CTS_ARGS now builds a tree of sky130_fd_sc_hd__clkbuf_1 on ``clock_gate.gated_clk`` alone with no insertion delay, so clk drives wake_meta and the clock gate directly. The same bench gives 1.633 uA, with 0.180 ns of hold slack and no routing violation (revision 521307c), and flow_sleep_current holds the figure to 5 uA.
+
+Bound on wake hidden by its false path
+  The first constraints on wake made its paths to ``all_registers -data_pins`` a false path. In OpenSTA that list also holds the clear pins, so the false path covered the clear pins of rf_en and ready and their 1 ns bound timed nothing (``report_checks -from [get_ports wake]`` gave no path on the synthesised netlist). The false path now names the D pins alone, and the bound is the worst setup check of the routed block (0.901 ns, ``make flow`` at revision 07fe82a).
 
 Real-number model
 -----------------

@@ -64,19 +64,20 @@ Clock tree
 
 Only wake_meta and the clock pin of the clock gate (``clock_gate.latch_gate``,
 sky130_fd_sc_hd__dlclkp_1) are on clk, and they are wired to the clk pin
-directly with no buffer. The other eight flops are on the clock gate's output,
+directly with no buffer. The other nine flops are on the clock gate's output,
 the net ``clock_gate.gated_clk`` after synthesis flattens the design, and
 clock-tree synthesis builds a tree on that net alone: one root
-sky130_fd_sc_hd__clkbuf_1 and two leaf buffers of the same cell. If
-synthesis stops producing that net name, clock-tree synthesis stops with
-CTS-0056 and the flow fails, so it never falls back to the default tree.
+sky130_fd_sc_hd__clkbuf_1, two leaf buffers and one dummy load of the same
+cell. If synthesis stops producing that net name, clock-tree synthesis stops
+with CTS-0056 and the flow fails, so it never falls back to the default tree.
 
 The flow's default tree must not be used. It buffers clk too and delays it
 with extra buffers to balance wake_meta and the clock gate against the gated
 flops, so seven sky130_fd_sc_hd__clkbuf_8 switch at 32 MHz in sleep and the
 block draws more than three times the macro's sleep limit (see Sleep current).
 With ``-no_insertion_delay`` the gated flops are clocked up to about 1 ns
-after wake_meta (0.90 ns of hold skew in the final report), and the hold
+after wake_meta (0.82 ns of source latency in the final report at revision
+07fe82a), and the hold
 repair covers that skew with delay cells (see Cells).
 
 Corners and derate
@@ -104,12 +105,21 @@ A derate of 5 % is applied to cell and net delays at both corners
 Constraints
 -----------
 
-clk is constrained at 31.25 ns (32 MHz). wake and rst_n are launched by
-registers of the chip's logic on the same clock, so they are driven by the Q
-pin of a sky130_fd_sc_hd__dfrtp_1 and arrive a fifth of the period after the
-edge at most. Every output drives the A pin of a sky130_fd_sc_hd__buf_2 enable
+clk is constrained at 31.25 ns (32 MHz). rst_n is launched by a register of
+the chip's logic on the same clock, so it is driven by the Q pin of a
+sky130_fd_sc_hd__dfrtp_1 and arrives a fifth of the period after the edge at
+most. Every output drives the A pin of a sky130_fd_sc_hd__buf_2 enable
 buffer, and a fifth of the period is left for that buffer and the wiring
 beyond it.
+
+wake is asynchronous, because it must end a burst with clk stopped. It is
+driven by the same dfrtp_1 pin but has no input delay. Its path to the D pin
+of wake_meta is a false path, since that flop is the first stage of a
+synchroniser. Its path through an and2 to the clear pins (RESET_B) of rf_en and
+ready is held to 1 ns by ``set_max_delay``, within one carrier period. OpenSTA
+applies the clear pin's recovery check and the clock uncertainty to that
+bound, and it does not time through the flop's clear arc to the output, so the
+bound ends at the clear pins.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +134,12 @@ beyond it.
      - 0.10 ns
    * - Clock transition
      - 0.15 ns
-   * - Input delay (wake, rst_n)
+   * - Input delay (rst_n)
      - 6.25 ns max, 0.5 ns min
+   * - wake to the D pin of wake_meta
+     - false path
+   * - wake to RESET_B of rf_en and ready
+     - 1 ns max
    * - Output delay (bias_en, drv_en, rf_en, ready)
      - 6.25 ns max, 0 ns min
    * - Output load
@@ -159,11 +173,11 @@ number.
 Results
 -------
 
-The whole sign-off run at revision a35ef0b gave the same four figures. The figures below are from ``signoff sim signoff/slomar.toml flow --corner tt
---samples 0 --out build/flow_bench`` at revision 521307c. They are timed on the
-routed block with the wiring that OpenRCX extracted from it (6_final.spef).
-The bench takes about a minute on 4 cores (56 s of wall time in this run),
-nearly all of it in the flow.
+The figures below are from ``make flow`` at revision 07fe82a, which runs the
+same script as the bench. No whole sign-off run has been made on this
+revision. They are timed on the routed block with the wiring that OpenRCX
+extracted from it (6_final.spef). The run takes about a minute on 4 cores
+(48 s of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +187,21 @@ nearly all of it in the flow.
      - Limit
      - Worst path
    * - flow.setup_slack_ns
-     - 22.43 ns
+     - 0.901 ns
      - at least 0
-     - clock gating check at the clock gate's GATE pin, slow corner
+     - wake to RESET_B of rf_en (1 ns bound), fast corner
    * - flow.hold_slack_ns
-     - 0.180 ns
+     - 0.205 ns
      - at least 0
-     - wake_meta to wake_sync, fast corner
+     - bias_settled to drv_en, fast corner
    * - flow.violations
      - 0
      - at most 0
      - routing DRC after detailed routing
    * - flow.sleep_current_ua
-     - 1.633 uA
+     - 1.664 uA
      - at most 5
-     - 3.19 uW at ff_100C_1v95
+     - 3.24 uW at ff_100C_1v95
 
 The slacks are the worst over both corners, taken from the flow's final
 metrics (logs/sky130hd/slomar_seq/base/6_report.json, finish__timing__setup__ws
@@ -197,12 +211,21 @@ bench fails and prints no figure when the flow fails, when either file is
 missing or unreadable, when a value is missing or not a number, or when a
 slack of 1e30 shows that no path was timed. It also fails when 6_final.spef is
 missing, because the final report then times estimated wiring. The flow's
-final report gives a shortest clock period of 8.82 ns, and the antenna check
+final report gives a shortest clock period of 8.84 ns, and the antenna check
 after routing finds no violation.
 
-Of the 3.19 uW in sleep, wake_meta takes 1.60 uW and the clock gate 1.03 uW,
+Since the bound on wake was added, the worst setup slack is that of the bound
+and no longer a clock path. The clock paths keep more than 22 ns (table
+below). OpenSTA does not time through a clear arc by default, so the whole
+path from wake to the rf_en pin was timed once on the routed block of revision
+07fe82a in OpenROAD with ``sta_preset_clear_arcs_enabled`` set, outside the
+flow. It is 1.66 ns at the slow corner and 0.54 ns at the fast corner, through
+the port buffer, the and2, the clear arc of rf_en's dfrtp_1 (0.47 ns slow) and
+the output buffer, and the path to ready is the same within 0.03 ns.
+
+Of the 3.24 uW in sleep, wake_meta takes 1.60 uW and the clock gate 1.03 uW,
 nearly all of it internal power of their clock pins, and the leakage of the
-block is 0.58 uW. The same bench run on the flow's default tree (revision
+block is 0.65 uW. The same bench run on the flow's default tree (revision
 22e3eb0, the clock tree settings above left out, ``--out
 build/flow_bench_stock``) gives the figures below, and the row
 flow_sleep_current fails.
@@ -243,26 +266,32 @@ that command after the run above.
    :header-rows: 1
 
    * - Corner
+     - wake bound
      - Setup, clk
      - Recovery, rst_n
      - Hold, clk
      - Removal
    * - slow
-     - 22.43
+     - 1.24
+     - 22.41
      - 23.50
-     - 0.76
-     - 0.32
+     - 0.83
+     - 0.31
    * - fast
-     - 23.97
+     - 0.90
+     - 23.96
      - 24.28
-     - 0.18
-     - 0.33
+     - 0.20
+     - 0.31
 
-The setup figures of the clk group end at the clock gating check of the
-clock gate's GATE pin, and the hold figures at wake_sync. The recovery figure
-is the check of rst_n at wake_meta. The removal figure is that of rst_n at
-reset_meta at the slow corner and that of reset_sync_n at rf_en at the fast
-corner.
+The wake bound is the 1 ns path from wake to the clear pins of rf_en and
+ready. The other setup figures end at the clock gating check of the clock
+gate's GATE pin. The hold figures end at wake_sync at the slow corner and at
+drv_en, from bias_settled, at the fast corner. The recovery figure is the
+check of rst_n at wake_meta. The removal figure is that of rst_n at
+reset_meta and reset_sync_n at the slow corner and that of reset_sync_n at
+the step register at the fast corner. The wake bound and the clock paths
+were split with ``report_checks -group_path_count 4`` on the same block.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -271,14 +300,15 @@ corner.
      - Cells
      - Area (um2)
    * - After synthesis
-     - 19 (9 dfrtp_1, 1 dlclkp_1, 2 and2_2, 2 mux2_2, 1 inv_1, 1 nor3_1, 1 o21ai_0, 1 or2_2, 1 conb_1)
-     - 304.0
+     - 22 (10 dfrtp_1, 1 dlclkp_1, 1 and2_1, 2 and2_2, 1 and3_2, 2 mux2_2, 1 inv_1, 1 nor3_1, 1 o21ai_0, 1 or2_2, 1 conb_1)
+     - 342.8
    * - Routed, without fill
-     - 48 (the 19 above, 16 taps, 3 clock buffers, 6 port buffers, 4 hold delay cells)
-     - 435.4
+     - 52 (the 22 above, 16 taps, 4 clock-tree cells, 6 port buffers, 4 hold delay cells)
+     - 478.0
 
-The routed cells fill 29 % of the 1506 um2 core. The port buffers were
-resized to clkdlybuf4s15_1 for hold, and the hold delay cells are
+The clock-tree cells are the three buffers and the dummy load named under
+Clock tree. The routed cells fill 32 % of the 1506 um2 core. The port buffers
+were resized to clkdlybuf4s15_1 for hold, and the hold delay cells are
 dlygate4sd3_1. They follow rst_n, wake_meta, reset_meta and reset_sync_n.
 
 Known limits

@@ -7,10 +7,16 @@ Design
 The sequencer (``slomar_seq``, rtl/slomar_seq.sv) runs from the 32 MHz
 bench clock (31.25 ns a cycle). wake passes two synchroniser flops, and a
 one-hot step register then shifts a one up the chain bias_en, bias_settled,
-drv_en, rf_en while the synchronised wake is high and back down while it is
+drv_en, rf_step while the synchronised wake is high and back down while it is
 low. A wake that changes in mid-sequence therefore turns around at the step
-reached. ready follows rf_en by one cycle while wake is high, because the
-load needs about 15 ns to ring up, and falls together with rf_en.
+reached.
+
+rf_en and ready are flops of their own, cleared by wake itself (ANDed with
+the reset synchroniser), so they fall as soon as wake falls, with or without
+a clock. rf_en is set on the clock edge that sets rf_step, provided that wake
+is high in both synchroniser flops. ready follows rf_en by one cycle while
+wake is high, because the load needs about 15 ns to ring up. Both are flop
+outputs, so the kit buffers behind them see one clean edge.
 
 ==========  =========  ==============================================
 Port        Direction  Function
@@ -24,30 +30,55 @@ rf_en       output     lets the carrier through the driver
 ready       output     high from one cycle after rf_en until rf_en falls
 ==========  =========  ==============================================
 
+=================  =============  ==========================================
+Register           Clock          Cleared by
+=================  =============  ==========================================
+wake_meta          clk            rst_n
+reset_meta         gated clock    rst_n
+reset_sync_n       gated clock    rst_n
+wake_sync          gated clock    reset_sync_n
+bias_en            gated clock    reset_sync_n
+bias_settled       gated clock    reset_sync_n
+drv_en             gated clock    reset_sync_n
+rf_step            gated clock    reset_sync_n
+rf_en              gated clock    reset_sync_n or wake low
+ready              gated clock    reset_sync_n or wake low
+=================  =============  ==========================================
+
 When wake rises, the steps follow on rising clock edges.
 
 =====================  ====================  =========================
 Step                   Clock edges           Time after bias_en (ns)
 =====================  ====================  =========================
-bias_en rises          2 to 3 after wake     0
+bias_en rises          3 after wake          0
 drv_en rises           2 after bias_en       62.5
 rf_en rises            1 after drv_en        93.75
 ready rises            1 after rf_en         125
 =====================  ====================  =========================
 
-When wake falls, the steps are undone in reverse order.
+When wake falls, rf_en and ready fall at once and the other steps are undone
+in reverse order on rising clock edges. The step register turns on the third
+edge after wake falls, when rf_step falls, so drv_en is switched off three to
+four cycles after rf_en. That leaves the driver several carrier periods to end
+the burst on a whole pulse before its supply goes.
 
-=====================  ====================  =========================
-Step                   Clock edges           Time after rf_en (ns)
-=====================  ====================  =========================
-rf_en and ready fall   2 to 3 after wake     0
-drv_en falls           1 after rf_en         31.25
-bias_en falls          1 after drv_en        62.5
-=====================  ====================  =========================
+=====================  ====================  ==========================
+Step                   Clock edges           Time after wake (ns)
+=====================  ====================  ==========================
+rf_en and ready fall   none                  0 (gate delays)
+rf_step falls          3 after wake          62.5 to 93.75
+drv_en falls           1 after rf_step       93.75 to 125
+bias_en falls          1 after drv_en        125 to 156.25
+=====================  ====================  ==========================
+
+The step register sees wake two edges late, so a step that was due on one of
+those edges still rises. rf_step can therefore rise after wake has fallen, and
+drv_en then falls one edge after the turn, while rf_en stays low throughout.
 
 rst_n clears the first synchroniser flop and the reset synchroniser at once,
-and the reset synchroniser clears the step register, the second flop and
-ready. Every enable and ready therefore fall together when rst_n is asserted.
+and the reset synchroniser clears the step register, the second flop, rf_en
+and ready. Every enable and ready therefore fall together when rst_n is
+asserted.
 After release, the reset synchroniser takes two clock edges, so with wake
 high bias_en rises 3 to 4 cycles after rst_n is released.
 
@@ -59,6 +90,43 @@ keeps the amplifier in reset draws no more than in sleep. Synthesis
 keeps the kit's sky130_fd_sc_hd__dlclkp_1 (under ``SYNTHESIS``). Simulation
 uses a behavioural latch and AND gate.
 
+Stopped clock
+-------------
+
+clk must run for the wake-up and for the sleep sequence, but not to stop a
+burst. If clk stops after wake falls, rf_en and ready are already low and the
+driver ends the burst on a whole pulse. The clocked enables stay where they
+were until clk runs again.
+
+================================================  =========================
+clk stops                                         Left on
+================================================  =========================
+less than 3 edges after wake falls, after a       bias_en, drv_en
+complete wake-up
+after drv_en falls and before bias_en falls       bias_en
+after bias_en falls                               nothing
+================================================  =========================
+
+The current that this leaves is given in the datasheet (Integration). When clk
+runs again with wake still low, the sleep sequence carries on from the step
+reached. If wake rises again while clk is stopped, rf_en stays low until clk
+runs, because it can only be set on a clock edge. If no clock edge came
+between the fall and the rise of wake, the synchroniser never saw the low, so
+rf_en is set again on the first edge and ready one edge later. Otherwise the
+low passes the synchroniser and the sequence turns and resumes as for any
+short low of wake.
+
+A low of wake shorter than a cycle works the same way with clk running. rf_en
+is set only with wake high in both synchroniser flops, to avoid a second short
+burst while a low that wake_meta caught is still on its way to the step
+register. A low pulse on the clear that is too short to clear a flop cleanly
+can leave rf_en or ready metastable or clear only one of them. The driver
+resynchronises rf_en to the carrier, and the next two clock edges restore the
+order.
+
+rst_n clears every enable with clk stopped as well, through the reset
+synchroniser's own clear.
+
 Testbench
 ---------
 
@@ -66,10 +134,12 @@ The cocotb bench (tests/cocotb) runs cocotb 2.1 on Icarus around the
 real-number model ``slomar``, which contains the sequencer as its instance
 ``sequencer``. The model's parameters are those of the typical corner. clk is
 driven at 32 MHz and rf_in at 900 MHz (556 ps high, 555 ps low). vdd is 1.0 V
-and vdig 1.8 V. wake and rst_n change 5 ns after a rising clock edge. The
-bench records every edge of bias_en, drv_en, rf_en, ready and the gated
-clock, and samples the model's bias level vcg and its output amplitude rf_out
-every 0.5 ns.
+and vdig 1.8 V. wake and rst_n change 5 ns after a rising clock edge, except
+for the short lows of wake below. The bench records every edge of bias_en,
+drv_en, rf_en, ready and the gated clock and every rising edge of clk, and
+samples the model's bias level vcg and its output amplitude rf_out every
+0.5 ns. Expected times are counted in clk edges, so the checks hold across a
+stopped clock.
 
 Every case starts with rst_n held low for three cycles. The checks are then
 applied to each wake-up, each sleep and each reset of the case. The final
@@ -80,57 +150,82 @@ wake-up in the same case.
 ============  ==============================================================
 Event         Checks
 ============  ==============================================================
-wake-up       The first step rises 2 to 3 cycles after wake (3 to 4 after the
-              release of rst_n). The remaining steps rise once each, in the
+wake-up       The first step rises on the third clk edge after wake (the
+              fourth after the release of rst_n). If rf_en was high when wake
+              fell and no clk edge came while wake was low, rf_en rises first,
+              on the first edge. The remaining steps rise once each, in the
               order bias_en, drv_en, rf_en, ready, within 0.5 ns of their
               edges in the wake-up table. A step that is still high when the
               wake-up starts is skipped, and the next one rises on the first
-              edge. No step falls while wake is high. rf_out stays below 1 %
+              edge. rf_en and ready do not rise once wake has fallen again.
+              No step falls while wake is high. rf_out stays below 1 %
               of its final value whenever vcg is more than 1 % from its final
               value, and vcg is within 1 % for as long as rf_en is high.
               rf_out is within 1 dB of its final value for as long as ready is
               high, and it is within 1 dB from at most 200 ns after bias_en.
-sleep         The first step falls 2 to 3 cycles after wake falls, and no step
-              rises more than 2 cycles after it. From the highest step still
-              on, the steps fall in the order of the sleep table, one cycle
-              apart, with ready together with rf_en. rf_out is below 1 % of
-              its final value when drv_en falls. The gated clock has no edge
-              from half a cycle after bias_en falls until wake rises again.
+sleep         rf_en and ready, if high, fall within 0.1 ns of wake and do not
+              rise while wake is low, and ready is never high without rf_en.
+              Neither bias_en nor drv_en rises after the second clk edge after
+              wake. From the highest step reached, bias_en and drv_en fall in
+              the order of the sleep table, one edge apart, from the third
+              edge after wake, or from the fourth if rf_step was reached
+              (rf_en high as wake fell, or drv_en still on after the third
+              edge). rf_out is below 1 % of its final value when drv_en
+              falls. The gated clock has no edge from half a cycle after
+              bias_en falls until wake rises again.
 reset         Every output that is high falls within 0.1 ns of rst_n falling.
               Every output is low while rst_n is low, and none rises. The
               gated clock has no edge from one cycle after rst_n falls until
               its release. If wake
               is low at the release, the gated clock has no edge from 2.5
               cycles after the release until wake rises again.
+clk stop      When clk stops, each output is at the level that the case
+              names, none changes until clk runs again (apart from rf_en and
+              ready as wake falls), and the gated clock has no edge.
 ============  ==============================================================
 
 The cases cover the normal order, a wake that falls at each step of the
-wake-up, a wake that rises again at each step of the sleep and rst_n at each
-step.
+wake-up, a wake that rises again at each step of the sleep, rst_n at each
+step, a clock that stops during the sleep and short lows of wake.
 
-====================  ======================================================
-Case                  Stimulus
-====================  ======================================================
-wake_up_order         wake held high for 600 ns
-sleep_order           wake high for 600 ns, then low
-turn_after_bias       wake high for 1 cycle, so the sleep starts with
-                      bias_en alone, then a full wake-up and sleep
-turn_after_driver     wake high for 3 cycles, so the sleep starts from
-                      drv_en, then a full wake-up and sleep
-turn_after_rf         wake high for 4 cycles, so the sleep starts from rf_en
-                      before ready, then a full wake-up and sleep
-resume_at_rf          full wake-up, wake low for 1 cycle, so the wake-up
-                      resumes at rf_en with drv_en still on, then sleep
-resume_at_driver      full wake-up, wake low for 2 cycles, so it resumes at
-                      drv_en with bias_en still on, then sleep
-resume_at_bias        full wake-up, wake low for 3 cycles, so it resumes
-                      from sleep at bias_en, then sleep
-reset_after_bias      rst_n low for 3 cycles just after bias_en rises, with
-                      wake high, then wake-up after release and sleep
-reset_after_driver    the same, just after drv_en rises
-reset_after_rf        the same, just after rf_en rises
-reset_after_ready     the same, just after ready rises
-====================  ======================================================
+======================  ====================================================
+Case                    Stimulus
+======================  ====================================================
+wake_up_order           wake held high for 600 ns
+sleep_order             wake high for 600 ns, then low
+turn_after_bias         wake high for 1 cycle, so the sleep starts with
+                        bias_en alone, then a full wake-up and sleep
+turn_after_driver       wake high for 3 cycles, so the sleep starts from
+                        drv_en, then a full wake-up and sleep
+turn_after_rf           wake high for 4 cycles, so the sleep starts from
+                        rf_step, with rf_en held low because wake has
+                        already fallen, then a full wake-up and sleep
+resume_at_rf            full wake-up, wake low for 1 cycle, so the wake-up
+                        resumes at rf_en with drv_en still on, then sleep
+resume_at_driver        full wake-up, wake low for 2 cycles, so it resumes
+                        at drv_en with bias_en still on, then sleep
+resume_at_bias          full wake-up, wake low for 3 cycles, so it resumes
+                        from sleep at bias_en, then sleep
+reset_after_bias        rst_n low for 3 cycles just after bias_en rises,
+                        with wake high, then wake-up after release and sleep
+reset_after_driver      the same, just after drv_en rises
+reset_after_rf          the same, just after rf_en rises
+reset_after_ready       the same, just after ready rises
+clock_stop_after_sleep  full wake-up, clk stopped high 1 ns after wake falls
+                        and held for 400 ns, so bias_en and drv_en are left
+                        on, then clk runs again and the sleep finishes
+clock_stop_mid_sleep    full wake-up, clk stopped low after drv_en has
+                        fallen and held for 400 ns, so bias_en is left on,
+                        then the sleep finishes
+wake_during_clock_stop  as clock_stop_after_sleep, with wake high again
+                        halfway through the stop, so rf_en returns on the
+                        first edge once clk runs, then sleep
+wake_glitch             full wake-up, wake low for 2 ns between clk edges,
+                        so rf_en returns on the next edge, then sleep
+wake_glitch_at_edge     full wake-up, wake low for 2 ns across a clk edge,
+                        so wake_meta takes the low and the wake-up resumes
+                        at rf_en, then sleep
+======================  ====================================================
 
 Each failed check is counted. ``make sequencer-bench`` prints the failed
 checks, a few measured values of each wake-up and sleep, and the figure
@@ -155,14 +250,14 @@ prints the sum of both as ``unknown_outputs`` (row sequencer_reset).
 Results
 -------
 
-The whole sign-off run at revision a35ef0b (``signoff run
-signoff/slomar.toml`` in CI on a clean clone) gives the figures below. The sequencer is
-the RTL and the envelope comes from the model with its parameters at tt.
+``make sequencer`` at revision 07fe82a gives the figures below. The
+sequencer is the RTL and the envelope comes from the model with its
+parameters at tt. No whole sign-off run has been made on this revision.
 
 =================================  =========================================
 Figure                             Value
 =================================  =========================================
-failures                           0 of 564 checks
+failures                           0 of 834 checks in 17 cases
 unknown_outputs                    0 of 164 checks on the RTL, 0 of 164 on
                                    the netlist
 vcg at the rise of rf_en           0.001 % below its final 1.398 V
@@ -172,6 +267,9 @@ output when drv_en falls           below 0.001 % of its final value
 =================================  =========================================
 
 The fault fault_sequencer_swap (tests/faults/fault_sequencer_swap.patch)
-swaps the driver and RF steps, so rf_en rises before drv_en and falls after
-it. The same sign-off run reports it caught by the row sequencer_bench, with
-123 failed checks.
+swaps drv_en and rf_step in the step register, so drv_en rises a cycle late,
+rf_en and ready follow it a cycle late and drv_en falls on the turn. The bench
+run on a patched copy of rtl, model and tests (``python3
+tests/cocotb/run_bench.py`` in a folder under build/, at revision a289ef7)
+gives 90 failed checks, with failures in every case. It has not been run
+through ``signoff`` since.

@@ -53,7 +53,8 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 | bias_en + 2 cycles (62.5 ns) | drv_en rises |
 | drv_en + 1 cycle (31.25 ns) | rf_en rises |
 | rf_en + 1 cycle (31.25 ns) | ready rises, once the load has rung up |
-| wake falls | rf_en and ready fall, then drv_en and bias_en, one cycle apart |
+| wake falls | rf_en and ready fall at once without the clock, drv_en 3 to 4 cycles later and bias_en one cycle after it |
+| clk stops after wake falls | rf_en and ready are already low, and the enables still on stay on until clk runs or rst_n falls |
 | wake falls mid-sequence | the sleep order starts from the step reached |
 | rst_n falls | every enable falls at once; the driver and the bias hold on for about 10 ns |
 
