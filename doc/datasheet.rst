@@ -386,7 +386,7 @@ Every step of the sequencer is one clk period (31.25 ns).
    * - rf_en + 1 period
      - ready rises, the output is within 1 dB
    * - wake falls
-     - rf_en and ready fall, then drv_en, then bias_en, one period apart
+     - rf_en and ready fall at once, with no clk edge, then drv_en 3 to 4 periods later and bias_en one period after it
    * - wake falls during wake-up
      - the same order from the step reached
    * - rst_n falls during a burst
@@ -605,6 +605,47 @@ state unknown in its gate-level netlist. vdd may come up before or after vdig.
 If vdig fails during a burst, bias-good stops the carrier as vcg falls (the
 recorded run of a vdig collapse, in the records, gives the device voltages and
 the short pulses that still pass).
+
+Clock. clk must run for the wake-up and for the sleep sequence, but wake ends
+a burst by itself. rf_en and ready fall within a few gate delays of wake (at
+most about 1.7 ns at the slow library corner, Sequencer flow page), with or
+without clk, and the driver's carrier synchroniser then closes the carrier
+gate after a whole pulse. In the tx testbench at tt (``signoff sim
+signoff/slomar.toml tx --corner tt`` at revision 07fe82a, extracted core,
+schematic driver, bias and load) the last gate_cs pulse is 0.566 ns wide like
+the others, and the drain peak after it is within 1 mV of the steady peak. If
+clk stops before the sleep sequence has finished, the enables that are still
+on stay on until clk runs again or rst_n is asserted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - clk stops
+     - Left on
+     - vdig current
+   * - less than three clk edges after wake falls, after a complete wake-up
+     - bias_en, drv_en
+     - about 102 uA at tt with rf_in still and about 35 uA more with the carrier running, the bias up to 200 uA
+   * - after drv_en falls, before bias_en falls
+     - bias_en
+     - about 101 uA at tt, up to 200 uA
+   * - after bias_en falls
+     - nothing
+     - the sleep current
+
+The bias draws 101 uA from vdig at tt once settled (the model bench at tt,
+parameter bias_current_a) and is budgeted at up to 200 uA. With drv_en high,
+rf_en low and rf_in held low or high, the driver draws 0.83 uA at tt, of which
+0.81 uA is the load of bias-good (0.02 uA with vcg at 0), and 4.5 uA with the
+ff models at 70 C and vdig 1.89 V. These driver figures come from an ngspice
+transient of the driver testbench's stage alone with static inputs, which is
+not one of the project's benches. If the carrier keeps running, the driver's
+input stage and carrier flip-flops add about 35 uA at tt. That is the vdig
+current of the same tx run from 430 to 470 ns, with rf_en low and drv_en high
+(139.0 uA), less that from 495 to 505 ns, after the driver's header has turned
+off (104.5 uA). gate_cs is held low throughout, so vdd draws only the switch's
+leakage (0.4 uA in the same window).
 
 Carrier input. rf_in takes a rail-to-rail square wave at vdig level from a
 source of 50 ohm or less with edges near 100 ps. It can run before rf_en and
