@@ -123,14 +123,17 @@ module slomar (
   logic switching;
 
   // switch network over one period
-  // States are the feed current, the drain voltage, the series current and the
-  // series capacitor voltage:
-  //   lfeed   d(i_feed)/dt   = vdd - rfeed i_feed - v_drain
-  //   cdrain  d(v_drain)/dt  = i_feed - i_series - i_switch
-  //   lseries d(i_series)/dt = v_drain - rseries i_series - v_series
-  //   cseries d(v_series)/dt = i_series
-  // The series branch stands for the load as the drain sees it at the carrier
-  // frequency and its second harmonic. Each step of T/points is exact for the
+  // The series capacitor joins the drain to the series pad, and an r-l-c output
+  // branch stands for the bond wire, lser, the match and the antenna beyond it:
+  //   lfeed       d(i_feed)/dt          = vdd - rfeed i_feed - v_drain
+  //   c_drain     d(v_drain)/dt         = i_feed - i_series - i_switch
+  //   cseries     d(v_drain - v_pad)/dt = i_series
+  //   cpad_series d(v_pad)/dt           = i_series - i_output
+  //   loutput     d(i_output)/dt        = v_pad - v_output - routput i_output
+  //   coutput     d(v_output)/dt        = i_output
+  // with c_drain = cdrain + cpad_drain. The series pad and coutput have no path
+  // to ground at dc, so their difference v_pad - v_output is the fourth state,
+  // after i_feed, v_drain and i_output. Each step of T/points is exact for the
   // linear network with the switch current held (matrix exponential), and the
   // switch current is taken as the mean of its values before and after the step.
   localparam integer size = 6;
@@ -148,7 +151,7 @@ module slomar (
   real gate_level[0:points];
   real wave_feed[0:points-1];
   real wave_drain[0:points-1];
-  real series_amplitude;
+  real output_amplitude;
   real drain_top;
   real feed_mean;
 
@@ -209,20 +212,23 @@ module slomar (
 
   // exponential = exp(A h) for the states, vdd and the held switch current
   task automatic step_exponential(input real supply);
-    real h, sum;
+    real h, sum, drain, determinant;
     integer i, j, k, n;
     h = 1.0 / (carrier_hz * points);
     for (i = 0; i < size * size; i = i + 1) term[i] = 0.0;
+    drain = cdrain_f + cpad_drain_f;
+    determinant = drain * cseries_f + drain * cpad_series_f + cseries_f * cpad_series_f;
     term[0*size+0] = -rfeed_ohm / lfeed_h * h;
     term[0*size+1] = -1.0 / lfeed_h * h;
     term[0*size+4] = supply / lfeed_h * h;
-    term[1*size+0] = 1.0 / cdrain_f * h;
-    term[1*size+2] = -1.0 / cdrain_f * h;
-    term[1*size+5] = -1.0 / cdrain_f * h;
-    term[2*size+1] = 1.0 / lseries_h * h;
-    term[2*size+2] = -rseries_ohm / lseries_h * h;
-    term[2*size+3] = -1.0 / lseries_h * h;
-    term[3*size+2] = 1.0 / cseries_f * h;
+    term[1*size+0] = (cseries_f + cpad_series_f) / determinant * h;
+    term[1*size+2] = -cseries_f / determinant * h;
+    term[1*size+5] = -(cseries_f + cpad_series_f) / determinant * h;
+    term[2*size+2] = -routput_ohm / loutput_h * h;
+    term[2*size+3] = 1.0 / loutput_h * h;
+    term[3*size+0] = cseries_f / determinant * h;
+    term[3*size+2] = -((drain + cseries_f) / determinant + 1.0 / coutput_f) * h;
+    term[3*size+5] = -cseries_f / determinant * h;
     for (i = 0; i < size * size; i = i + 1) begin
       power[i] = term[i];
       exponential[i] = term[i] + ((i % (size + 1)) == 0 ? 1.0 : 0.0);
@@ -259,7 +265,7 @@ module slomar (
     a3 = b3;
   endtask
 
-  // one period from state, switching or open, with the fundamental of the series current
+  // one period from state, switching or open, with the fundamental of the output current
   task automatic run_period(input logic closing, output real amplitude);
     integer index;
     real angle, in_phase, quadrature, now, later;
@@ -343,7 +349,7 @@ module slomar (
     state[0] = 0.0;
     state[1] = supply;
     state[2] = 0.0;
-    state[3] = supply;
+    state[3] = 0.0;
     for (index = 1; index <= 80; index = index + 1) begin
       run_period(1'b1, amplitude);
       ring[index] = amplitude;
@@ -355,7 +361,7 @@ module slomar (
     for (iteration = 0; iteration < 12 && residual > 1e-7; iteration = iteration + 1) shoot(residual);
     if (residual > 1e-5) $fatal(1, "slomar: the switch network found no steady state (residual %g)", residual);
     for (index = 0; index < 4; index = index + 1) steady_state[index] = state[index];
-    run_period(1'b1, series_amplitude);
+    run_period(1'b1, output_amplitude);
     feed_mean = 0.0;
     drain_top = 0.0;
     for (index = 0; index < points; index = index + 1) begin
@@ -365,8 +371,8 @@ module slomar (
 
     ring_up_ns = 0.0;
     for (index = 1; index <= 80 && ring_up_ns == 0.0; index = index + 1)
-      if (ring[index] >= (1.0 - $exp(-1.0)) * series_amplitude) begin
-        share = ((1.0 - $exp(-1.0)) * series_amplitude - ring[index-1]) / (ring[index] - ring[index-1]);
+      if (ring[index] >= (1.0 - $exp(-1.0)) * output_amplitude) begin
+        share = ((1.0 - $exp(-1.0)) * output_amplitude - ring[index-1]) / (ring[index] - ring[index-1]);
         ring_up_ns = (index - 1 + share) * 1e9 / carrier_hz;
       end
     if (ring_up_ns == 0.0) $fatal(1, "slomar: the switch network does not ring up in 80 periods");
@@ -377,7 +383,7 @@ module slomar (
     for (index = 1; index <= 80 && ring_down_ns == 0.0; index = index + 1) begin
       previous = level;
       run_period(1'b0, amplitude);
-      level = amplitude / series_amplitude;
+      level = amplitude / output_amplitude;
       if (level <= $exp(-1.0)) begin
         share = (previous - $exp(-1.0)) / (previous - level);
         ring_down_ns = (index - 1 + share) * 1e9 / carrier_hz;
@@ -389,8 +395,8 @@ module slomar (
     for (index = 0; index < 4; index = index + 1) state[index] = steady_state[index];
     run_period(1'b1, amplitude);
 
-    rf_out_steady_v = series_amplitude * rf_out_per_ampere;
-    pout_steady_w = 0.5 * (series_amplitude * load_per_ampere) ** 2 / load_ohm;
+    rf_out_steady_v = output_amplitude * load_per_ampere;
+    pout_steady_w = 0.5 * (output_amplitude * load_per_ampere) ** 2 / load_ohm;
     idd_steady_a = feed_mean;
     drain_peak_v = drain_top;
     drain_efficiency = pout_steady_w / (supply * feed_mean);

@@ -16,6 +16,7 @@ from measure import rawfile, tx  # noqa: E402
 
 DECKS = os.path.join(ROOT, "bench", "model")
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+PARAMETER = re.compile(r"(?<=\s)([A-Za-z_]\w*)=(\{[^}]*\}|\S+)")
 CARRIER = 900e6
 PERIODS = 36
 
@@ -53,6 +54,18 @@ def run(command, folder, log, what):
     return result.stdout, output
 
 
+def signoff_values(line):
+    """A .param line of a deck with each default that signoff sets for the run (SIGNOFF_NAME) replaced by its value."""
+    if not line.startswith(".param "):
+        return line
+
+    def given(match):
+        value = os.environ.get(f"SIGNOFF_{match.group(1).upper()}")
+        return f"{match.group(1)}={value}" if value else match.group(0)
+
+    return PARAMETER.sub(given, line)
+
+
 def ngspice(folder, name, values, expected):
     """Runs bench/model/NAME.sp in folder with the corner's header and netlist and the given .params."""
     text = open(os.path.join(DECKS, f"{name}.sp")).read()
@@ -60,6 +73,7 @@ def ngspice(folder, name, values, expected):
     text = text.replace("$SIGNOFF_NETLIST", environment("SIGNOFF_NETLIST"))
     text = text.replace("$ROOT", ROOT)
     title, _, body = text.partition("\n")
+    body = "\n".join(signoff_values(line) for line in body.splitlines())
     lines = [f".param {key}={value:.9g}" for key, value in values.items()]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write("\n".join([title] + lines + [body]))
@@ -102,19 +116,36 @@ def series_fit(switch, drive):
 
 
 def load_fit(load):
-    """Series r, l and c of the branch beyond the drain, exact at the carrier and its second harmonic."""
+    """Die capacitances of the load and an r, l and c for its output branch, exact at the carrier and in reactance at 2 f0."""
     omega = 2 * math.pi * CARRIER
-    first, second = load["series_x1"], load["series_x2"]
+    capacitances = {}
+    for name in ("pad_drain", "cseries", "pad_series"):
+        values = [load[f"{name}_pf{harmonic}"] for harmonic in (1, 2, 3)]
+        if min(values) <= 0 or max(values) > 1.01 * min(values):
+            raise BenchError(f"{name} of the load ({', '.join(f'{value:.4g}' for value in values)} pF at 1 to 3 f0) "
+                             "is not one capacitor")
+        capacitances[name] = values[0] * 1e-12
+    first, second = load["beyond_x1"], load["beyond_x2"]
     capacitive = (second - 2 * first) / 1.5
     inductive = first + capacitive
     if capacitive <= 0 or inductive <= 0:
-        raise BenchError(f"the series branch ({first:.4g} and {second:.4g} ohm at 1 and 2 f0) is not an lc branch")
-    return load["series_r1"], inductive / omega, 1.0 / (omega * capacitive)
+        raise BenchError(f"the output branch ({first:.4g} and {second:.4g} ohm at 1 and 2 f0) is not an lc branch")
+    return (capacitances["pad_drain"], capacitances["cseries"], capacitances["pad_series"],
+            load["beyond_r1"], inductive / omega, 1.0 / (omega * capacitive))
 
 
-def parameters(bias, drain, switch, driver, load, fit, series, vdig):
+def rest_impedance(fit, harmonic):
+    """What the drain sees of the fitted load beyond its feed, at a harmonic of the carrier."""
+    drain, series, pad, resistance, inductance, capacitance = fit
+    omega = 2 * math.pi * CARRIER * harmonic
+    output = resistance + 1j * (omega * inductance - 1 / (omega * capacitance))
+    branch = 1 / (1j * omega * series) + 1 / (1j * omega * pad + 1 / output)
+    return 1 / (1j * omega * drain + 1 / branch)
+
+
+def parameters(bias, drain, switch, driver, load, fit, output, vdig):
     threshold, gain, common_gate, half = fit
-    resistance, inductance, capacitance = series
+    drain_pad, series, pad, resistance, inductance, capacitance = output
     settle = (bias["settle_ns"] - bias["half_ns"]) / math.log(50)
     clear = (bias["clear_tenth_ns"] - bias["clear_half_ns"]) / math.log(5)
     values = [
@@ -148,11 +179,13 @@ def parameters(bias, drain, switch, driver, load, fit, series, vdig):
         ("cdrain_f", drain["cdrain_pf"] * 1e-12, "drain charge over the hump's rise with the gate network, core"),
         ("lfeed_h", load["feed_x1"] / (2 * math.pi * CARRIER), "feed reactance at f0, load"),
         ("rfeed_ohm", load["feed_r1"], "feed resistance at f0, load"),
-        ("lseries_h", inductance, "series branch reactance at f0 and 2 f0, load"),
-        ("cseries_f", capacitance, "series branch reactance at f0 and 2 f0, load"),
-        ("rseries_ohm", resistance, "series branch resistance at f0, load"),
-        ("rf_out_per_ampere", load["out_per_ampere"], "rf_out amplitude per ampere of series current, load"),
-        ("load_per_ampere", load["load_per_ampere"], "50 ohm load amplitude per ampere of series current, load"),
+        ("cpad_drain_f", drain_pad, "drain pad and wiring, load"),
+        ("cseries_f", series, "series capacitor, load"),
+        ("cpad_series_f", pad, "series pad and wiring, load"),
+        ("loutput_h", inductance, "output branch reactance at f0 and 2 f0, load"),
+        ("coutput_f", capacitance, "output branch reactance at f0 and 2 f0, load"),
+        ("routput_ohm", resistance, "output branch resistance at f0, load"),
+        ("load_per_ampere", load["load_per_ampere"], "antenna amplitude per ampere of output current, load"),
         ("load_ohm", 50.0, "the board's load"),
     ]
     return values
@@ -218,12 +251,13 @@ def main(argv=None):
                           "driver_current_a", "rf_drive_w", "gate_high_v"])
         if driver["good_ns"] > 50:
             raise BenchError(f"bias-good rose at {driver['good_ns']:.1f} ns in the driver run, after its steady window starts")
-        load = ngspice(folder, "load", {}, ["feed_r1", "feed_x1", "series_r1", "series_x1", "series_x2",
-                                             "out_per_ampere", "load_per_ampere"])
-        series = load_fit(load)
+        load = ngspice(folder, "load", {}, [f"{name}{harmonic}" for harmonic in (1, 2, 3) for name in
+                                             ("feed_r", "feed_x", "rest_r", "rest_x", "beyond_r", "beyond_x",
+                                              "pad_drain_pf", "cseries_pf", "pad_series_pf")] + ["load_per_ampere"])
+        output = load_fit(load)
 
         # the model with them
-        values = parameters(bias, drain, switch, driver, load, fit, series, vdig)
+        values = parameters(bias, drain, switch, driver, load, fit, output, vdig)
         corner = environment("SIGNOFF_CORNER")
         command = f"the model bench, signoff sim signoff/slomar.toml model --corner {corner}"
         if corner == "tt":
@@ -241,6 +275,10 @@ def main(argv=None):
 
         for name, value, _ in values:
             print(f"note: {name} = {value:.6g}")
+        for harmonic in (1, 2, 3):
+            fitted = rest_impedance(output, harmonic)
+            print(f"note: load beyond the feed at {harmonic} f0, load run {load[f'rest_r{harmonic}']:.4g} "
+                  f"{load[f'rest_x{harmonic}']:+.4g}j ohm, model {fitted.real:.4g} {fitted.imag:+.4g}j ohm")
         for key in ("drain_peak_v", "drain_eff_pct", "ring_up_ns"):
             if key in found:
                 print(f"note: model {key} = {found[key]:.6g}")

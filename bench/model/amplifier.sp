@@ -3,10 +3,14 @@ slomar model bench: the whole amplifier in steady transmission, enables driven d
 .include $SIGNOFF_NETLIST
 .include $ROOT/build/records/slomar_analog.spice
 
+* capacitance of each rf pad, sky130_ef_io__analog_noesd_pad in the pad ring, extracted
+.param pad_cap=0.52p
 .param f0=900e6 tclk=31.25n
 .param tbias=2n tdrive={tbias+2*tclk} trf={tbias+3*tclk} tcarrier={trf-10n}
 
-* supplies through bond wires
+* supplies
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
+* reaches the die through its bond wire.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
@@ -23,16 +27,13 @@ vrf_en seq_rf_en 0 pwl(0 0 {trf} 0 {trf+100p} {vdig})
 vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_out slomar_analog
+xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_load slomar_analog
 
-* output pad, bond wire and the board's 50 ohm
-cpad rf_out 0 0.4p
-lbond_out rf_out bond_out 1n
-rbond_out bond_out rf_load 0.1
+* antenna, the board's 50 ohm
 rload rf_load 0 50
 
-.save v(rf_load) v(rf_out) v(rf_in) v(vdd_supply) v(vdig_supply) i(vvdd) i(vvdig) i(vrf)
-.save v(xdut.rf_en) v(xdut.drain) v(xdut.gate_cg) v(xdut.gate_cs) v(xdut.vcg) v(xdut.vdd)
+.save v(rf_load) v(rf_in) v(vdd_supply) v(vdig_supply) i(vvdd) i(vvdig) i(vrf)
+.save v(xdut.rf_en) v(xdut.drain) v(xdut.gate_cg) v(xdut.gate_cs) v(xdut.vcg) v(xdut.xload.series) v(xdut.xload.out)
 
 .tran 50p {tstop}
 .control

@@ -1,41 +1,18 @@
-slomar model bench: the load's impedance at the drain, with the top level's decoupling, the pad, the bond wire and 50 ohm
+slomar model bench: the load as the drain sees it, with its pads, bond wires, board parts and the 50 ohm antenna
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* vdd through its bond wire, decoupled by 100 pF of MIM as at the top level
+* capacitance of each rf pad, sky130_ef_io__analog_noesd_pad in the pad ring, extracted
+.param pad_cap=0.52p
+
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead
 vvdd vdd_supply 0 dc {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
-xdecap0 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap6 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap7 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap8 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap9 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap10 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap11 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap12 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap13 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap14 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap15 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap16 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap17 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap18 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap19 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* feed current sensed between vdd and the load
-vfeed vdd load_vdd 0
-xload load_vdd drain rf_out 0 slomar_load
+xload vdd drain rf_load 0 slomar_load
 
-* rf_out's wire load, the pad, the bond wire and the board's 50 ohm
-cwire rf_out 0 20f
-cpad rf_out 0 0.4p
-lbond_out rf_out bond_out 1n
-rbond_out bond_out rf_load 0.1
+* antenna, the board's 50 ohm
 rload rf_load 0 50
 
 * one ampere into the drain
@@ -43,13 +20,34 @@ iprobe 0 drain dc 0 ac 1
 
 .control
 ac lin 3 900e6 2700e6
-* into the feed towards vdd, and on into the series branch
-let feed = -i(vfeed)
-let series = 1 - feed
-let zfeed = (v(drain)-v(vdd))/feed
-let zseries = v(drain)/series
-let out = v(rf_out)/series
-let load = v(rf_load)/series
+
+* branch currents
+* The feed current leaves the drain through its bond wire, and the output current leaves
+* the series pad through its own.
+let feed = i(l.xload.lbond_drain)
+let output = i(l.xload.lbond_series)
+let rest = 1 - feed
+let zfeed = v(drain)/feed
+let zrest = v(drain)/rest
+let zbeyond = v(xload.series)/output
+
+* die capacitances
+* Pads, wiring and MIMs are ideal capacitors, so node voltages and bond wire currents give
+* them: cseries (v(drain) - v(series)) - cpad_series v(series) = output / (j w), and the
+* drain pad takes what is left of the rest. The control language has no imaginary unit,
+* so the sums are written in real and imaginary parts.
+let omega = 2*pi*real(frequency)
+let across = v(drain)-v(xload.series)
+let pad = v(xload.series)
+let charge_r = imag(output)/omega
+let charge_i = -real(output)/omega
+let determinant = imag(across)*real(pad) - real(across)*imag(pad)
+let cseries = (real(pad)*charge_i - imag(pad)*charge_r)/determinant
+let pad_series = (real(across)*charge_i - imag(across)*charge_r)/determinant
+let left_r = imag(rest)/omega - cseries*real(across)
+let left_i = -real(rest)/omega - cseries*imag(across)
+let pad_drain = (left_r*real(v(drain)) + left_i*imag(v(drain)))/(mag(v(drain))^2)
+
 let index = 0
 while index < 3
   let harmonic = index + 1
@@ -57,14 +55,23 @@ while index < 3
   echo "feed_r$&harmonic = $&value"
   let value = imag(zfeed[index])
   echo "feed_x$&harmonic = $&value"
-  let value = real(zseries[index])
-  echo "series_r$&harmonic = $&value"
-  let value = imag(zseries[index])
-  echo "series_x$&harmonic = $&value"
+  let value = real(zrest[index])
+  echo "rest_r$&harmonic = $&value"
+  let value = imag(zrest[index])
+  echo "rest_x$&harmonic = $&value"
+  let value = real(zbeyond[index])
+  echo "beyond_r$&harmonic = $&value"
+  let value = imag(zbeyond[index])
+  echo "beyond_x$&harmonic = $&value"
+  let value = 1e12*cseries[index]
+  echo "cseries_pf$&harmonic = $&value"
+  let value = 1e12*pad_series[index]
+  echo "pad_series_pf$&harmonic = $&value"
+  let value = 1e12*pad_drain[index]
+  echo "pad_drain_pf$&harmonic = $&value"
   let index = index + 1
 end
-let value = mag(out[0])
-echo "out_per_ampere = $&value"
+let load = v(rf_load)/output
 let value = mag(load[0])
 echo "load_per_ampere = $&value"
 .endc
