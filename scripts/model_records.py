@@ -32,7 +32,8 @@ def sweep_temperature(temperature):
     """The model bench's block runs and the model at every vdd of one temperature, typical process and passives."""
     out = os.path.join(STORE, "model_sweep", f"temp_{temperature:g}")
     supplies = ",".join(f"{vdd:g}" for vdd in SUPPLIES)
-    command = [SIGNOFF, "sim", "bench/records/model.toml", "model", "--corner", "tt", "--samples", "0",
+    # one core a sweep, so that --jobs is the number of simulations at once
+    command = [SIGNOFF, "sim", "bench/records/model.toml", "model", "--corner", "tt", "--samples", "0", "-j", "1",
                "--at", f"vdd={supplies}", "--at", f"temp={temperature}", "--out", out]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     found = {}
@@ -65,7 +66,7 @@ def sweep(jobs):
         "driver and load, with the extracted core) are made at that supply and temperature and give the model",
         "its parameters. The whole amplifier is not simulated here, so these figures are the model's.",
         "",
-        f"Made by ``make run_model_sweep`` (``signoff sim bench/records/model.toml model --corner tt --at",
+        f"Made by ``make run_model_sweep`` (``signoff sim bench/records/model.toml model --corner tt -j 1 --at",
         f"vdd=0.9,0.95,1,1.05,1.1 --at temp=T``) at revision {revision()}.",
         "",
     ]
