@@ -6,7 +6,7 @@ bench's block runs at tt) through one burst under the sequencer's RTL: reset rel
 rising at 40 ns and falling at 380 ns, a 32 MHz clock and the 900 MHz carrier running throughout,
 vdd 1.0 V and vdig 1.8 V. The enables column reads bias_en, drv_en and rf_en.
 
-Made by ``make run_model_burst`` (Icarus, ``bench/model/burst_tb.sv``) at revision 0e8f39d.
+Made by ``make run_model_burst`` (Icarus, ``bench/model/burst_tb.sv``) at revision bc4f3cc.
 
 Events
 ------
@@ -49,43 +49,43 @@ Time (ns) Enables vcg (V) Envelope Output (mW) idd (mA) idig (mA)
 209       111     1.398   0.000    0.00        0.00     0.101
 209.5     111     1.398   0.000    0.00        0.00     0.101
 210       111     1.398   0.000    0.00        0.00     0.101
-210.5     111     1.398   0.251    0.66        4.04     2.233
-211       111     1.398   0.537    3.03        8.65     2.233
-211.5     111     1.398   0.714    5.36        11.50    2.233
-212       111     1.398   0.823    7.12        13.26    2.233
-212.5     111     1.398   0.891    8.34        14.35    2.233
-213       111     1.398   0.932    9.14        15.02    2.233
-213.5     111     1.398   0.958    9.65        15.44    2.233
-214       111     1.398   0.974    9.98        15.70    2.233
-214.5     111     1.398   0.984    10.18       15.85    2.233
-215       111     1.398   0.990    10.31       15.95    2.233
-215.5     111     1.398   0.994    10.38       16.01    2.233
-216       111     1.398   0.996    10.43       16.05    2.233
-220       111     1.398   1.000    10.51       16.11    2.233
-240       111     1.398   1.000    10.51       16.11    2.233
-260       111     1.398   1.000    10.51       16.11    2.233
-280       111     1.398   1.000    10.51       16.11    2.233
-300       111     1.398   1.000    10.51       16.11    2.233
-320       111     1.398   1.000    10.51       16.11    2.233
-340       111     1.398   1.000    10.51       16.11    2.233
-360       111     1.398   1.000    10.51       16.11    2.233
-380       111     1.398   1.000    10.51       16.11    2.233
-400       111     1.398   1.000    10.51       16.11    2.233
-420       111     1.398   1.000    10.51       16.11    2.233
-440       111     1.398   1.000    10.51       16.11    2.233
-458       111     1.398   1.000    10.51       16.11    2.233
-458.5     110     1.398   1.000    10.51       16.11    2.233
-459       110     1.398   1.000    10.51       16.11    2.233
-459.5     110     1.398   1.000    10.51       16.11    2.233
-460       110     1.398   1.000    10.51       16.11    2.233
-460.5     110     1.398   0.880    8.15        14.19    0.101
-461       110     1.398   0.466    2.28        7.51     0.101
-461.5     110     1.398   0.247    0.64        3.97     0.101
-462       110     1.398   0.131    0.18        2.10     0.101
-462.5     110     1.398   0.069    0.05        1.11     0.101
-463       110     1.398   0.036    0.01        0.59     0.101
-463.5     110     1.398   0.019    0.00        0.31     0.101
-464       110     1.398   0.010    0.00        0.16     0.101
+210.5     111     1.398   0.197    0.42        3.60     2.233
+211       111     1.398   0.443    2.14        8.10     2.233
+211.5     111     1.398   0.613    4.11        11.22    2.233
+212       111     1.398   0.732    5.84        13.38    2.233
+212.5     111     1.398   0.814    7.23        14.88    2.233
+213       111     1.398   0.871    8.28        15.93    2.233
+213.5     111     1.398   0.910    9.05        16.65    2.233
+214       111     1.398   0.938    9.60        17.15    2.233
+214.5     111     1.398   0.957    9.99        17.50    2.233
+215       111     1.398   0.970    10.27       17.74    2.233
+215.5     111     1.398   0.979    10.47       17.91    2.233
+216       111     1.398   0.986    10.60       18.03    2.233
+220       111     1.398   0.999    10.90       18.28    2.233
+240       111     1.398   1.000    10.92       18.29    2.233
+260       111     1.398   1.000    10.92       18.29    2.233
+280       111     1.398   1.000    10.92       18.29    2.233
+300       111     1.398   1.000    10.92       18.29    2.233
+320       111     1.398   1.000    10.92       18.29    2.233
+340       111     1.398   1.000    10.92       18.29    2.233
+360       111     1.398   1.000    10.92       18.29    2.233
+380       111     1.398   1.000    10.92       18.29    2.233
+400       111     1.398   1.000    10.92       18.29    2.233
+420       111     1.398   1.000    10.92       18.29    2.233
+440       111     1.398   1.000    10.92       18.29    2.233
+458       111     1.398   1.000    10.92       18.29    2.233
+458.5     110     1.398   1.000    10.92       18.29    2.233
+459       110     1.398   1.000    10.92       18.29    2.233
+459.5     110     1.398   1.000    10.92       18.29    2.233
+460       110     1.398   1.000    10.92       18.29    2.233
+460.5     110     1.398   0.883    8.52        16.16    0.101
+461       110     1.398   0.475    2.46        8.69     0.101
+461.5     110     1.398   0.255    0.71        4.67     0.101
+462       110     1.398   0.137    0.21        2.51     0.101
+462.5     110     1.398   0.074    0.06        1.35     0.101
+463       110     1.398   0.040    0.02        0.73     0.101
+463.5     110     1.398   0.021    0.00        0.39     0.101
+464       110     1.398   0.011    0.00        0.21     0.101
 480       110     1.398   0.000    0.00        0.00     0.101
 500       100     1.398   0.000    0.00        0.00     0.101
 520       100     1.398   0.000    0.00        0.00     0.101

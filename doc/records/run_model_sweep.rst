@@ -6,25 +6,25 @@ with vdd from 0.9 to 1.1 V and vdig at 1.8 V. At each point the model bench's bl
 driver and load, with the extracted core) are made at that supply and temperature and give the model
 its parameters. The whole amplifier is not simulated here, so these figures are the model's.
 
-Made by ``make run_model_sweep`` (``signoff sim bench/records/model.toml model --corner tt --at
-vdd=0.9,0.95,1,1.05,1.1 --at temp=T``) at revision 5d5553f.
+Made by ``make run_model_sweep`` (``signoff sim bench/records/model.toml model --corner tt -j 1 --at
+vdd=0.9,0.95,1,1.05,1.1 --at temp=T``) at revision bc4f3cc.
 
 =============== ======= ================== ==================== ======= =================
 Temperature (C) vdd (V) Output power (dBm) Drain efficiency (%) PAE (%) Supply power (mW)
 =============== ======= ================== ==================== ======= =================
-0               0.90    9.53               66.8                 51.3    17.4
-0               0.95    9.94               66.4                 52.2    18.9
-0               1.00    10.32              65.8                 52.7    20.3
-0               1.05    10.65              65.1                 53.0    21.9
-0               1.10    10.95              64.1                 53.0    23.4
-27              0.90    9.42               66.2                 50.6    17.2
-27              0.95    9.84               65.8                 51.4    18.7
-27              1.00    10.22              65.3                 52.0    20.1
-27              1.05    10.56              64.5                 52.4    21.7
-27              1.10    10.87              63.5                 52.4    23.2
-70              0.90    9.26               65.2                 49.4    17.0
-70              0.95    9.68               64.8                 50.3    18.4
-70              1.00    10.06              64.2                 50.9    19.9
-70              1.05    10.40              63.6                 51.3    21.3
-70              1.10    10.71              62.7                 51.4    22.8
+0               0.90    9.74               60.9                 48.2    19.5
+0               0.95    10.14              60.6                 48.9    21.0
+0               1.00    10.50              60.2                 49.4    22.6
+0               1.05    10.81              59.5                 49.6    24.3
+0               1.10    11.09              58.7                 49.5    25.9
+27              0.90    9.62               60.4                 47.6    19.2
+27              0.95    10.02              60.1                 48.3    20.7
+27              1.00    10.38              59.7                 48.8    22.3
+27              1.05    10.71              59.0                 49.0    24.0
+27              1.10    10.99              58.1                 48.9    25.7
+70              0.90    9.44               59.4                 46.5    18.8
+70              0.95    9.84               59.2                 47.2    20.4
+70              1.00    10.21              58.8                 47.7    21.9
+70              1.05    10.54              58.2                 48.0    23.5
+70              1.10    10.82              57.5                 48.1    25.1
 =============== ======= ================== ==================== ======= =================
