@@ -164,3 +164,6 @@ Driver run measured before bias-good at slow process
 
 Model bench's runs raced on a built file
   The model bench first made the macro without its sequencer (build/records/slomar_analog.spice) itself, with make, at the start of each corner's run. signoff runs the five corners side by side, so two runs wrote the same temporary file at once and the run at tt stopped with no figure, which failed model_agreement, model_pout and the fault on model_pout in a CI run (the sign-off run at revision 5cf3553). ``make all`` now builds that file before the sign-off, and the bench only reads it.
+
+Series branch past the series pad
+  With the pads, bond wires and board inductors in slomar_load, the model bench's load run still took the feed current at the load's vdd port, which now also carries the board's decoupling, and read -20.1 ohm of feed reactance at 900 MHz. Its fit of one series R, L and C to the rest of the load found no series L and C (17.7 and -142.7 ohm at 900 and 1800 MHz) and stopped the bench (the load deck of revision 1d74a5c with pad_cap added, at tt). The series pad's 0.54 pF resonates with its bond wire and Lser near 1.8 GHz, so the branch through the series capacitor is close to an open circuit at the second harmonic (496 + j1429 ohm at tt), which one series R, L and C cannot follow at both harmonics. The load run now reads the feed and output currents in the bond wires, and the model gives the series pad its own node with an R, L and C beyond it. ``signoff sim signoff/slomar.toml model`` then stays within 0.004 to 0.099 dB of the transistors over the five corners (revision ade9fc1).

@@ -91,22 +91,51 @@ Steady transmission
 -------------------
 
 The drain network has four states, the feed current i_f, the drain voltage
-v_d, the series current i_s and the series capacitor voltage v_s:
+v_d, the output current i_o and the voltage v_p - v_o across the output
+branch's inductance and resistance:
 
 .. math::
 
    L_f \frac{di_f}{dt} &= v_{dd} - R_f i_f - v_d \\
    C_d \frac{dv_d}{dt} &= i_f - i_s - i_{sw}(v_d, v_g(t)) \\
-   L_s \frac{di_s}{dt} &= v_d - R_s i_s - v_s \\
-   C_s \frac{dv_s}{dt} &= i_s
+   C_s \frac{d(v_d - v_p)}{dt} &= i_s \\
+   C_p \frac{dv_p}{dt} &= i_s - i_o \\
+   L_o \frac{di_o}{dt} &= v_p - v_o - R_o i_o \\
+   C_o \frac{dv_o}{dt} &= i_o
 
-Lfeed and its loss (L_f, R_f) are read from the load's feed impedance at the
-carrier frequency. The branch from the drain to the antenna is a series R_s,
-L_s and C_s that equals the load's series impedance at the carrier frequency
+The series capacitor C_s joins the drain to the series pad, whose node v_p
+carries the pad's capacitance C_p. The output branch R_o, L_o and C_o runs
+from the series pad to ground and stands for the pad's bond wire, Lser and all
+that hangs on rf_out (Lesd, the output pad's bond wire with Cm, and the
+antenna). The series pad and C_o have no dc path to ground in this network,
+so only their difference is carried as a state.
+
+Lfeed with the drain's bond wire and their loss (L_f, R_f) is read from the
+feed impedance at the carrier frequency. C_s, C_p and the drain pad are read
+from the load run, in which every die capacitor is ideal. The output branch
+equals the load's impedance beyond the series pad at the carrier frequency,
 and in reactance at its second harmonic. C_d is the drain capacitance of the
 open switch with Cshunt, Cc, Cg, Rg and the common-gate gate in place, so the
 gate network's share of the drain node (finding D1a of the design review) is
-in the model.
+in the model, plus the drain pad and its wiring.
+
+The series pad has its own node because it resonates with its bond wire and
+Lser near 1.8 GHz. Seen from the drain, the branch through C_s is then close
+to an open circuit at the second harmonic (496 + j1429 ohm at tt), which no
+single series R, L and C can follow at both harmonics. The load that the
+drain sees beyond its feed, from the load run and from the model's network
+(model bench at tt, revision ade9fc1), is the following.
+
+========= ================= =================
+Frequency Load run (ohm)    Model (ohm)
+========= ================= =================
+900 MHz   51.43 + j9.92     51.43 + j9.92
+1800 MHz  7.20 - j182.1     39.91 - j161.1
+2700 MHz  0.22 - j72.36     2.72 - j72.43
+========= ================= =================
+
+The difference at the harmonics is the output branch's resistance, which is
+taken there as at the carrier frequency.
 
 The switch current is the current that the closed switch carries at full
 gate drive, i_full(v), times the conductance share of the present gate level:
@@ -131,20 +160,20 @@ switch current as constant inputs), and the switch current is the mean of
 its values before and after the step. Eighty periods from rest give the
 ring-up. Newton's method on the period map, with a Jacobian from four
 perturbed periods, then finds the steady state. From its period the model
-takes the amplitude I_1 of the series current's fundamental, the mean feed
+takes the amplitude I_1 of the output current's fundamental, the mean feed
 current and the drain's peak:
 
 .. math::
 
-   P_{out} = \frac{(I_1 H_{load})^2}{2 \cdot 50\,\Omega}, \qquad
-   \hat v_{rf\_out} = I_1 H_{out}, \qquad
+   P_{out} = \frac{(I_1 H)^2}{2 \cdot 50\,\Omega}, \qquad
+   \hat v_{rf\_out} = I_1 H, \qquad
    \eta_D = \frac{P_{out}}{v_{dd}\, \bar i_f}, \qquad
    PAE = \frac{P_{out} - P_{rf\_in}}{v_{dd}\, \bar i_f + v_{dig}(i_{drv} + i_{bias})}
 
-H_load and H_out are the amplitudes at the 50 ohm load and at rf_out per
-ampere of series current at the carrier frequency, from the load run. The
-model solves again whenever vdd moves by more than 1 mV, and gives no output
-while vdd is below 0.1 V.
+H is the amplitude at the antenna per ampere of output current at the carrier
+frequency, from the load run. rf_out is the board node that the antenna is
+connected to. The model solves again whenever vdd moves by more than 1 mV,
+and gives no output while vdd is below 0.1 V.
 
 Parameters
 ----------
@@ -178,11 +207,13 @@ switch_gain_s_per_v     core         K of the same fit
 switch_rcg_ohm          core         R_cg of the same fit
 switch_10ma_v to _80ma  core         drain voltage at 10 to 80 mA, gate_cs at vdig, gate_cg following
 cdrain_f                core         charge into the drain over the rise of a 0 to pi vdd hump, over pi vdd
-lfeed_h, rfeed_ohm      load         feed impedance at 900 MHz
-lseries_h, cseries_f    load         series reactance at 900 and 1800 MHz
-rseries_ohm             load         series resistance at 900 MHz
-rf_out_per_ampere       load         rf_out amplitude per ampere of series current at 900 MHz
-load_per_ampere         load         load amplitude per ampere of series current at 900 MHz
+lfeed_h, rfeed_ohm      load         feed impedance at 900 MHz, through the drain's bond wire
+cpad_drain_f            load         drain pad and wiring, from the rest of the drain's current
+cseries_f               load         series capacitor, from the currents into the series pad
+cpad_series_f           load         series pad and wiring, from the same currents
+loutput_h, coutput_f    load         reactance beyond the series pad at 900 and 1800 MHz
+routput_ohm             load         resistance beyond the series pad at 900 MHz
+load_per_ampere         load         antenna amplitude per ampere of output current at 900 MHz
 ======================= ============ ==============================================================
 
 The runs are the following.
@@ -203,9 +234,13 @@ The runs are the following.
   through 50 ohm. Duty, edges and power are taken over the last 20 periods
   before the enables fall at 80 ns, and the run fails if bias-good rises after
   50 ns.
-* load: slomar_load with the top level's vdd decoupling and bond wire, the
-  wire load, pad, bond wire and 50 ohm of the tx testbench, driven by 1 A of
-  ac current into the drain at 900, 1800 and 2700 MHz.
+* load: slomar_load with 1 nH and 0.1 ohm of supply lead at vdd and the
+  50 ohm antenna at rf_out, driven by 1 A of ac current into the drain at
+  900, 1800 and 2700 MHz. The feed and output currents are read in the bond
+  wires of the drain and of the series pad. The capacitances follow from
+  them and from the voltages of the drain and the series pad, since
+  C_s (v_d - v_p) - C_p v_p = i_o / (j omega) at the series pad, and the drain
+  pad takes the rest of the drain's current.
 * amplifier: the macro without its sequencer, the enables driven at the
   sequencer's spacing, 120 ns of transmission after rf_en, with output power
   read as the tx testbench reads it, over 36 whole periods at the end.
@@ -221,8 +256,17 @@ model's ``pout_dbm``, ``supply_mw`` and ``wake_ns``, the transistors'
 in output power that the specification's row model_agreement holds to
 0.5 dB. The row model_pout holds the model's own output power to the
 specification's 7 dBm. A failed simulation, a failed measure or a missing
-figure stops the bench with a non-zero exit. ``make model`` runs it at tt
-(``MODEL_CORNER`` picks another corner).
+figure stops the bench with a non-zero exit, and so does a load whose die
+capacitances differ by more than 1 % between the harmonics or whose branch
+beyond the series pad has no positive series L and C. ``make model`` runs it
+at tt (``MODEL_CORNER`` picks another corner). Its notes give every parameter
+and the load beyond the feed at the three harmonics, from the load run and
+from the model's network.
+
+Each deck sets pad_cap to 0.52 pF. The bench replaces that default with the
+value that signoff sets for the run (``--at pad_cap=0.62p``, for example).
+ngspice keeps the last definition of a parameter, so the deck's own line
+would otherwise hide the value in signoff's header.
 
 wake_ns is the time from bias_en to the start of the run of 0.1 ns steps
 whose envelope stays within 1 dB of its final amplitude, under the
@@ -231,40 +275,51 @@ sequencer with wake rising 40 ns after reset.
 Agreement
 ---------
 
-The whole sign-off run at revision a35ef0b gives the same pout_error_db at
-every corner as the runs below (0.031 dB at tt to 0.125 dB at ff_cold), and
-catches fault_circuit_model at every corner (the model's output power falls to
--6.82 to -3.96 dBm against the row model_pout's 7 dBm).
-
 The model against the whole amplifier with the extracted core and the
 schematic driver, bias and load, from ``signoff sim signoff/slomar.toml
-model --corner C --samples 0`` at revision aa80afd.
+model --corner C --samples 0`` at revision ade9fc1. The whole sign-off was
+not run on this revision.
 
 ========= ============ ============ ========== ============ ============ =======
 Corner    Transistors  Model        Difference Transistors  Model        Model
           pout (dBm)   pout (dBm)   (dB)       supply (mW)  supply (mW)  wake (ns)
 ========= ============ ============ ========== ============ ============ =======
-tt        10.25        10.22        0.03       20.9         20.1         98.6
-ss_hot    8.81         8.88         0.06       16.5         16.0         98.6
-ss_cold   9.11         9.15         0.04       16.8         16.4         98.6
-ff_cold   11.50        11.38        0.12       25.9         24.7         98.5
-ff_hot    11.04        10.95        0.09       25.2         24.0         98.5
+tt        10.38        10.38        0.004      22.6         22.3         99.3
+ss_hot    9.04         9.14         0.099      18.0         17.9         99.3
+ss_cold   9.38         9.44         0.066      18.6         18.5         99.4
+ff_cold   11.35        11.29        0.055      26.5         26.2         99.2
+ff_hot    10.91        10.86        0.054      25.9         25.3         99.1
 ========= ============ ============ ========== ============ ============ =======
 
-The transistors' output power here is read 120 ns after rf_en, and is 0.01
-to 0.07 dB below that of the tx testbench in the sign-off run at revision
-be3c431, which reads it about 250 ns after rf_en. The
-model's supply power is 0.4 to 1.3 mW below the transistors', and its
-drain efficiency 2 to 3 points above them.
-Only output power is held to the transistors.
+The transistors' output power is read 120 ns after rf_en. Over the 36
+periods before that window it is 0.01 to 0.04 dB lower, so the whole
+amplifier is still rising slightly when it is read. The model's supply power
+is 0.1 to 0.7 mW below the transistors', and its drain efficiency 0.2 to
+2.0 points above them (59.7 against 58.9 % at tt). Only output power is held
+to the transistors. The model's drain peak is within 0.07 V of the
+transistors' (2.31 against 2.36 V at tt).
+
+At tt with the rf pads at both ends of their signed-off capacitance
+(``--at pad_cap=0.42p`` and ``--at pad_cap=0.62p``, same revision) the model
+gives 10.53 against 10.54 dBm and 10.23 against 10.22 dBm, 0.007 and
+0.011 dB apart.
 
 The model holds when the load is wrong too. With the series inductor's loss
-resistor entered as 311 ohm (the planted fault fault_circuit_model), the
-model gives -5.25 dBm against -5.19 dBm at tt (the same command with the
-fault's patch applied, revision c64ace5). ``signoff run signoff/slomar.toml
---only faults`` at revision 26f328a found the model's output power between
--7.07 and -3.96 dBm over the five corners, so the row model_pout fails as it
-must.
+resistor entered as 245 ohm in place of 2.45 ohm (the planted fault
+fault_circuit_model), the same command on a copy of revision ade9fc1 with
+the fault's patch applied gives the following, so the row model_pout fails
+at every corner as it must.
+
+========= ============ ============ ==========
+Corner    Transistors  Model        Difference
+          pout (dBm)   pout (dBm)   (dB)
+========= ============ ============ ==========
+tt        -5.73        -5.74        0.010
+ss_hot    -7.45        -7.44        0.013
+ss_cold   -7.26        -7.25        0.012
+ff_cold   -4.30        -4.35        0.052
+ff_hot    -4.47        -4.53        0.068
+========= ============ ============ ==========
 
 Records
 -------
@@ -272,9 +327,13 @@ Records
 ``make run_model_sweep`` makes the model bench's block runs and the model at
 vdd 0.9 to 1.1 V and 0, 27 and 70 C at typical process
 (``bench/records/model.toml``) and writes the record of output power, drain
-efficiency and PAE. ``make run_model_burst`` runs the model with its
-committed tt parameters through one burst under the sequencer and writes the
-record of its envelope from wake to sleep.
+efficiency and PAE. JOBS sets how many temperatures run side by side, each
+on one core. ``make run_model_burst`` runs the model with its committed tt
+parameters through one burst under the sequencer and writes the record of its
+envelope from wake to sleep. Both records and the sweep's figure
+(``make datasheet-figures``) were last made at revision bc4f3cc, with the
+load's pads and bond wires. At 1.0 V and 27 C the sweep gives the model's
+10.38 dBm of the tt row above.
 
 Limits
 ------
@@ -283,8 +342,10 @@ Limits
   modelled.
 * vcg and the bias-good trip do not follow vdig. A run at another vdig needs
   its own block runs.
-* The load is exact at the carrier frequency and in reactance at its second
-  harmonic. Its resistance at the harmonics is taken as at the carrier.
+* The load beyond the series pad is exact at the carrier frequency and in
+  reactance at its second harmonic. Its resistance at the harmonics is taken
+  as at the carrier. The board's vdd decoupling is seen only through the feed
+  impedance at the carrier.
 * A pulse cut short by the on-time limiter, a stuck carrier and a runt first
   or last pulse are outside the model. The carrier either passes whole
   pulses or none.
