@@ -15,12 +15,20 @@ all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spi
 
 include rtl/seq.mk
 
-# the core as the benches simulate it, extracted from its layout
-# signoff/slomar.toml gives slomar_core a layout, so the save lists take its nets from here and never from the schematic.
-EXTRACTED_CORE := build/extracted/slomar_core.spice
+# the core as the benches simulate it: Magic's flattened extraction with the parallel fingers merged
+# signoff/slomar.toml and signoff/slomar_core.toml name this netlist as the core's extraction, so the save lists read it and never the schematic.
+EXTRACTED_CORE := build/layout/slomar_core_merged.spice
 BLOCKS := $(filter-out circuit/slomar.spice circuit/slomar_core.spice,$(CIRCUITS))
 
-$(EXTRACTED_CORE): build/layout/slomar_core.gds signoff/slomar.toml
+$(EXTRACTED_CORE): build/layout/slomar_core.gds layout/slomar_core_merged.tcl scripts/merged_core.py circuit/slomar_core.spice
+	rm -f $@ build/layout/slomar_flat.spice build/layout/slomar_fingers.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slomar_core_merged.tcl > build/layout_merged.log 2>&1 || { tail -20 build/layout_merged.log; exit 1; }
+	$(PYTHON) scripts/merged_core.py build/layout/slomar_flat.spice build/layout/slomar_fingers.spice circuit/slomar_core.spice --output $@
+
+# signoff's own extraction, one MOS a finger, for comparison runs
+SIGNOFF_CORE := build/extracted/slomar_core.spice
+
+$(SIGNOFF_CORE): build/layout/slomar_core.gds signoff/slomar.toml
 	rm -f $@
 	$(SIGNOFF) extract signoff/slomar.toml slomar_core
 	test -s $@
@@ -39,10 +47,10 @@ build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/saveli
 	$(PYTHON) -m measure.savelist $(EXTRACTED_CORE) --cell slomar_core --instance xdut --output $@ \
 	  --also 'v(rf_out)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)'
 
-# the drawn core, from its script
-layout: build/layout/slomar_core.gds
+# the drawn core, from its script, and its merged extraction
+layout: build/layout/slomar_core.gds $(EXTRACTED_CORE)
 
-extract: $(EXTRACTED_CORE)
+extract: $(SIGNOFF_CORE)
 
 build/layout/slomar_core.gds: layout/slomar_core.tcl
 	mkdir -p build
