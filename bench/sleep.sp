@@ -35,12 +35,14 @@ xdut vdd vdig 0 clk rst_n wake ready rf_in rf_out slomar
 rload rf_out 0 50
 rready ready 0 1meg
 
-* sixteen clock periods after reset, once the decoupling has settled
-.tran 50p 800n
+* one 250 ns window from 300 ns
+* The current of each clock period beats with the carrier over 8 clock periods (225 carrier periods), so the
+* window is exactly one beat. From 300 ns, 280 ns after reset, each period repeats the last beat within 0.1 %.
+.tran 50p 550n
 .control
 run
-meas tran ivdd avg i(vvdd) from=300n to=800n
-meas tran ivdig avg i(vvdig) from=300n to=800n
+meas tran ivdd avg i(vvdd) from=300n to=550n
+meas tran ivdig avg i(vvdig) from=300n to=550n
 let idd_ua = -(ivdd + ivdig) * 1e6
 let idd_vdd_ua = -ivdd * 1e6
 let idd_vdig_ua = -ivdig * 1e6
