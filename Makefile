@@ -37,7 +37,7 @@ $(SIGNOFF_CORE): build/layout/slomar_core.gds signoff/slomar.toml
 build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
-	  --cell slomar --instance xdut --output $@ \
+	  --cell slomar --instance xdut --currents xdut.xcore --output $@ \
 	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(ready)'
 
@@ -158,6 +158,12 @@ records: $(RECORD_BUILD)
 
 $(RECORDS): $(RECORD_BUILD)
 	$(PYTHON) scripts/records.py --jobs $(JOBS) $@
+
+# the straps' currents in the Core layout page, from a tx run folder (TX_RUN, with LABEL)
+.PHONY: straps
+straps: layout
+	test -n "$(TX_RUN)"
+	$(PYTHON) scripts/strap_currents.py $(TX_RUN) --label "$(LABEL)"
 
 # the macro without its sequencer, for the decks that time rf_en against the carrier themselves
 build/records/slomar_analog.spice: circuit/slomar.spice

@@ -2,7 +2,7 @@
 
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+$")
 KIT_MODELS = re.compile(r"/libs\.tech/")
@@ -22,6 +22,14 @@ class Device:
     gate: str
     source: str
     body: str
+
+
+@dataclass
+class Part:
+    path: str
+    model: str
+    nodes: list
+    parameters: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -115,6 +123,21 @@ def devices(path, under="", top_cell=None, extra=()):
     With top_cell, the netlist is taken as a library and one instance of that cell, named under, is the top,
     its ports on nets of their own names and vss on ground.
     """
+    found, _ = _flatten(path, under, top_cell, extra)
+    if not found:
+        raise NetlistError(f"{path}: no MOS was found" + f" under {under}" * bool(under))
+    return found
+
+
+def parts(path, under="", top_cell=None, extra=()):
+    """Every instance of a kit device (MOS, capacitor, resistor) below under, with its model and flat nodes."""
+    _, kit = _flatten(path, under, top_cell, extra)
+    if not kit:
+        raise NetlistError(f"{path}: no kit device was found" + f" under {under}" * bool(under))
+    return kit
+
+
+def _flatten(path, under, top_cell, extra):
     top, definitions = read(path)
     for other in extra:
         definitions = read(other)[1] | definitions
@@ -122,7 +145,7 @@ def devices(path, under="", top_cell=None, extra=()):
         if top_cell not in definitions:
             raise NetlistError(f"{path}: there is no subcircuit {top_cell}")
         top = [[under, *["0" if port == "vss" else port for port in definitions[top_cell].ports], top_cell]]
-    found = []
+    found, kit = [], []
 
     def walk(lines, prefix, nets, depth):
         if depth > 30:
@@ -138,8 +161,10 @@ def devices(path, under="", top_cell=None, extra=()):
                     if len(flat) != 4:
                         raise NetlistError(f"{path_here}: a MOS needs four nodes")
                     found.append(Device(path_here, kind[1], *flat))
+                    kit.append(Part(path_here, name, flat, _parameters(words)))
                     continue
                 if name.startswith(KIT_DEVICE) and name not in definitions:
+                    kit.append(Part(path_here, name, flat, _parameters(words)))
                     continue
                 if name not in definitions:
                     raise NetlistError(f"{path_here}: there is no subcircuit {name}")
@@ -158,9 +183,11 @@ def devices(path, under="", top_cell=None, extra=()):
     if under and not chosen:
         raise NetlistError(f"{path}: there is no top-level instance {under}")
     walk(chosen, "", lambda node: "0" if node in GROUNDS else node, 0)
-    if not found:
-        raise NetlistError(f"{path}: no MOS was found" + f" under {under}" * bool(under))
-    return found
+    return found, kit
+
+
+def _parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
 
 
 def _net(node, table, prefix):

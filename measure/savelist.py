@@ -12,10 +12,13 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--also", nargs="*", default=[], help="more vectors, as ngspice names them in .save")
+    parser.add_argument("--currents", default="", help="save the channel current of every MOS and the current of every MIM "
+                        "capacitor under this instance path, for the straps' current densities")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     try:
         devices = netlist.devices(args.files[0], args.instance, args.cell, args.files[1:])
+        probes = currents(netlist.parts(args.files[0], args.instance, args.cell, args.files[1:]), args.currents)
     except netlist.NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -28,9 +31,26 @@ def main(argv=None):
         stream.write(f"* read from {' '.join(args.files)}\n")
         for net in nets:
             stream.write(f".save v({net})\n")
-        for name in args.also:
+        for name in args.also + probes:
             stream.write(f".save {name}\n")
     return 0
+
+
+def currents(parts, under):
+    """ngspice's names for the channel current of each MOS and the current of each MIM capacitor below under."""
+    if not under:
+        return []
+    probes = []
+    for part in parts:
+        if not part.path.startswith(under.lower() + "."):
+            continue
+        if netlist.MOS.match(part.model):
+            probes.append(f"@m.{part.path}.m{part.model}[id]")
+        elif part.model.startswith("sky130_fd_pr__cap_mim_"):
+            probes.append(f"@c.{part.path}.c1[i]")
+    if not probes:
+        raise netlist.NetlistError(f"no MOS or MIM capacitor under {under}")
+    return probes
 
 
 if __name__ == "__main__":
