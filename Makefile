@@ -71,11 +71,14 @@ build/extracted/%.spice: signoff/slomar.toml
 	$(SIGNOFF) extract signoff/slomar.toml $*
 	test -s $@
 
+# SIM_JOBS caps the runs side by side, which are otherwise one a core
+SIM_JOBS ?=
+
 tx: all
-	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt
+	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt $(if $(SIM_JOBS),-j $(SIM_JOBS))
 
 core: all
-	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
+	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt $(if $(SIM_JOBS),-j $(SIM_JOBS))
 
 # the sequencer through the stock OpenROAD flow, in build/flow
 flow:
@@ -159,8 +162,15 @@ records: $(RECORD_BUILD)
 $(RECORDS): $(RECORD_BUILD)
 	$(PYTHON) scripts/records.py --jobs $(JOBS) $@
 
+# records of the core's netlists, each writing doc/records/NAME.rst
+# run_core_rc takes about an hour a run, since signoff's resistance extraction keeps one MOS a finger.
+CORE_RECORDS := run_core_netlists run_core_mismatch run_core_rc
+.PHONY: $(CORE_RECORDS) straps
+
+$(CORE_RECORDS): all
+	$(PYTHON) scripts/core_records.py --jobs $(JOBS) $@
+
 # the straps' currents in the Core layout page, from a tx run folder (TX_RUN, with LABEL)
-.PHONY: straps
 straps: layout
 	test -n "$(TX_RUN)"
 	$(PYTHON) scripts/strap_currents.py $(TX_RUN) --label "$(LABEL)"

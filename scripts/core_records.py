@@ -1,0 +1,241 @@
+"""Records of the tx testbench on the drawn core's netlists: the merged extraction that the sign-off simulates against
+signoff's own extraction with one MOS a finger, and against signoff's extraction with wire resistance."""
+
+import argparse
+import glob
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+
+from records import revision, table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SIGNOFF = os.environ.get("SIGNOFF", "signoff")
+CONFIG = "signoff/slomar.toml"
+STORE = os.path.join(ROOT, "build", "records", "core")
+OUTPUT = os.path.join(ROOT, "doc", "records")
+
+EXTRACTED = re.compile(r'^extracted = "[^"]*"\n', re.MULTILINE)
+TX_MINUTES = re.compile(r'(\[\[bench\]\]\nname = "tx"\n(?:[a-z]+ = .*\n)*?minutes = )\d+')
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# agreement that the merged netlist must show
+POWER_STEP = 0.05
+STRESS_STEP = 0.005
+RC_STEP = 0.1
+
+NETLISTS = {
+    "merged": "merged extraction (make layout, 4 MOS with m and mult)",
+    "fingers": "signoff's own extraction (one MOS a finger)",
+    "rc": "signoff's extraction with wire resistance (parasitics = \"rc\")",
+}
+
+
+class RecordError(Exception):
+    pass
+
+
+def configuration(netlist):
+    """The sign-off's configuration, or a copy of it under build/records/core with the core's netlist changed."""
+    if netlist == "merged":
+        return CONFIG
+    with open(os.path.join(ROOT, CONFIG)) as stream:
+        text = stream.read()
+    if len(EXTRACTED.findall(text)) != 1:
+        raise RecordError(f"{CONFIG} does not name the core's merged extraction exactly once")
+    if netlist == "fingers":
+        text = EXTRACTED.sub("", text)
+    else:
+        # signoff's resistance extraction gives about 11,000 resistors and 307 MOS, several times the run time of
+        # the bench's own limit
+        text = EXTRACTED.sub('parasitics = "rc"\n', text)
+        text, found = TX_MINUTES.subn(r"\g<1>240", text)
+        if found != 1:
+            raise RecordError(f"{CONFIG} has no tx bench with its minutes")
+    os.makedirs(STORE, exist_ok=True)
+    path = os.path.join(STORE, f"slomar_{netlist}.toml")
+    with open(path, "w") as stream:
+        stream.write(text)
+    return os.path.relpath(path, ROOT)
+
+
+def timing_path():
+    """A folder to put first on PATH, whose ngspice runs the real one under /usr/bin/time in the run's folder."""
+    real = shutil.which("ngspice")
+    if real is None:
+        raise RecordError("ngspice is not on PATH")
+    folder = os.path.join(STORE, "bin")
+    os.makedirs(folder, exist_ok=True)
+    wrapper = os.path.join(folder, "ngspice")
+    if os.path.realpath(real) != os.path.realpath(wrapper):
+        with open(wrapper, "w") as stream:
+            stream.write(f'#!/bin/sh\nexec /usr/bin/time -f "%U %S" -o cpu_seconds.txt {real} "$@"\n')
+        os.chmod(wrapper, 0o755)
+    return folder
+
+
+def simulate(record, netlist, corner, samples, jobs):
+    """One signoff sim call; the figures and CPU seconds of each of its runs, by run folder name."""
+    out = os.path.join(STORE, record, f"{netlist}_{corner}")
+    command = [SIGNOFF, "sim", configuration(netlist), "tx", "--corner", corner, "--samples", str(samples),
+               "-j", str(jobs), "--out", os.path.relpath(out, ROOT)]
+    environment = dict(os.environ, PATH=timing_path() + os.pathsep + os.environ["PATH"])
+    print("+ " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    runs = {}
+    for folder in sorted(glob.glob(os.path.join(out, "spec", "tx", "*"))):
+        figures = {}
+        try:
+            with open(os.path.join(folder, "post.log")) as stream:
+                for line in stream:
+                    found = FIGURE.match(line.strip())
+                    if found:
+                        figures[found.group(1)] = float(found.group(2))
+            with open(os.path.join(folder, "cpu_seconds.txt")) as stream:
+                figures["cpu_s"] = sum(float(word) for word in stream.read().split()[-2:])
+        except (OSError, ValueError):
+            pass
+        runs[os.path.basename(folder)] = figures
+    expected = 1 + samples
+    complete = [name for name, figures in runs.items() if {"pout_dbm", "stress_v", "cpu_s"} <= set(figures)]
+    if result.returncode != 0 or len(complete) != expected:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise RecordError(f"{netlist} at {corner}: {len(complete)} of {expected} runs complete, exit "
+                          f"{result.returncode}: {' / '.join(tail)} (see {os.path.relpath(out, ROOT)})")
+    return runs
+
+
+def header(title, text, command):
+    lines = [title, "=" * len(title), "", text, ""]
+    lines += [f"Made by ``make {command}`` at revision ``{revision()}``. Each run is ``signoff sim`` of the tx "
+              f"testbench with the driver, bias and load from their schematics and the kit cells from their extracted "
+              f"layout. The CPU time is that of the run's ngspice, from /usr/bin/time.", ""]
+    return lines
+
+
+def pair_table(pairs, corners, limits):
+    """Figures of two netlists side by side at each corner, with their differences held to limits."""
+    first, second = pairs
+    rows, misses = [], []
+    for corner in corners:
+        one, two = first[corner][corner], second[corner][corner]
+        power = two["pout_dbm"] - one["pout_dbm"]
+        stress = two["stress_v"] - one["stress_v"]
+        rows.append([corner, f"{one['pout_dbm']:.3f}", f"{two['pout_dbm']:.3f}", f"{power:+.3f}", f"{one['stress_v']:.4f}",
+                     f"{two['stress_v']:.4f}", f"{1e3 * stress:+.1f}", f"{one['cpu_s']:.0f}", f"{two['cpu_s']:.0f}"])
+        power_limit, stress_limit = limits
+        if abs(power) > power_limit:
+            misses.append(f"{corner}: output power differs by {power:+.3f} dB, more than {power_limit} dB")
+        if stress_limit is not None and abs(stress) > stress_limit:
+            misses.append(f"{corner}: stress_v differs by {1e3 * stress:+.1f} mV, more than {1e3 * stress_limit:.0f} mV")
+    return rows, misses
+
+
+def run_core_netlists(jobs):
+    corners = ("ff_hot", "ss_hot")
+    merged = {corner: simulate("run_core_netlists", "merged", corner, 0, jobs) for corner in corners}
+    fingers = {corner: simulate("run_core_netlists", "fingers", corner, 0, jobs) for corner in corners}
+    rows, misses = pair_table((merged, fingers), corners, (POWER_STEP, STRESS_STEP))
+    lines = header(
+        "Merged core against one MOS a finger",
+        "The sign-off simulates the core from its own flattened extraction, in which Magic merges the parallel fingers "
+        f"of each device (303 MOS become 4). Here the tx testbench is run on that netlist and on signoff's own "
+        f"extraction of the same layout, which keeps one MOS a finger, at ff_hot and ss_hot. The merged netlist is to "
+        f"give the same output power within {POWER_STEP} dB and the same stress_v within {1e3 * STRESS_STEP:.0f} mV.",
+        "run_core_netlists")
+    lines += table(["Corner", "Pout merged (dBm)", "Pout fingers (dBm)", "Difference (dB)", "stress_v merged (V)",
+                    "stress_v fingers (V)", "Difference (mV)", "CPU merged (s)", "CPU fingers (s)"], rows).splitlines()
+    return "run_core_netlists", lines, misses
+
+
+def spread(values):
+    return statistics.mean(values), statistics.stdev(values), min(values), max(values)
+
+
+def run_core_mismatch(jobs):
+    corner, samples = "ff_cold", 10
+    merged = simulate("run_core_mismatch", "merged", corner, samples, jobs)
+    fingers = simulate("run_core_mismatch", "fingers", corner, samples, jobs)
+    names = [corner] + [f"{corner}_sample_{index}" for index in range(1, samples + 1)]
+    rows = []
+    for name in names:
+        one, two = merged[name], fingers[name]
+        rows.append([name.replace(f"{corner}_", "").replace("_", " "), f"{one['pout_dbm']:.3f}", f"{two['pout_dbm']:.3f}",
+                     f"{one['stress_v']:.4f}", f"{two['stress_v']:.4f}", f"{one['cpu_s']:.0f}", f"{two['cpu_s']:.0f}"])
+    summary = []
+    for label, index in (("mean", 0), ("standard deviation", 1), ("least", 2), ("greatest", 3)):
+        figures = []
+        for key, digits in (("pout_dbm", 3), ("stress_v", 4)):
+            for runs in (merged, fingers):
+                figures.append(f"{spread([runs[name][key] for name in names[1:]])[index]:.{digits}f}")
+        summary.append([label, figures[0], figures[1], figures[2], figures[3], "", ""])
+    cpu = [sum(runs[name]["cpu_s"] for name in names) for runs in (merged, fingers)]
+    summary.append(["CPU of all runs", "", "", "", "", f"{cpu[0]:.0f}", f"{cpu[1]:.0f}"])
+    ratios = []
+    for key in ("pout_dbm", "stress_v"):
+        one, two = (spread([runs[name][key] for name in names[1:]])[1] for runs in (merged, fingers))
+        ratios.append(f"{key} {one / two:.2f}" if two > 0 else f"{key} (no spread on one finger a MOS)")
+    lines = header(
+        "Mismatch of the merged core",
+        f"The kit's mismatch divides each device's threshold draw by the square root of its area, in which it counts "
+        f"the parameter mult but not m. The merged core therefore carries mult equal to m on each device. Here the tx "
+        f"testbench is run at {corner} with the {samples} fixed-seed mismatch samples of the sign-off on the merged "
+        f"netlist and on signoff's own extraction with one MOS a finger. The samples draw mismatch in every block, so "
+        f"single samples differ between the netlists, and their spreads are compared. The nominal run has no mismatch "
+        f"and is left out of the statistics.",
+        "run_core_mismatch")
+    lines += table(["Sample", "Pout merged (dBm)", "Pout fingers (dBm)", "stress_v merged (V)", "stress_v fingers (V)",
+                    "CPU merged (s)", "CPU fingers (s)"], rows + summary).splitlines()
+    lines += ["", f"Standard deviation of the merged netlist over that of one MOS a finger: {', '.join(ratios)}."]
+    return "run_core_mismatch", lines, []
+
+
+def run_core_rc(jobs):
+    corners = ("ff_hot", "ss_hot")
+    merged = {corner: simulate("run_core_rc", "merged", corner, 0, jobs) for corner in corners}
+    wired = {corner: simulate("run_core_rc", "rc", corner, 0, jobs) for corner in corners}
+    rows, misses = pair_table((merged, wired), corners, (RC_STEP, None))
+    lines = header(
+        "Core with wire resistance",
+        "The sign-off's extraction of the core is capacitance only. Here the tx testbench is run on a copy of the "
+        "sign-off's configuration whose core drops the merged extraction and takes signoff's extraction with wire "
+        "resistance (parasitics = \"rc\", one MOS a finger), against the merged netlist of the same layout. The straps "
+        f"are to keep the output power within {RC_STEP} dB of the merged netlist's.",
+        "run_core_rc")
+    lines += table(["Corner", "Pout merged (dBm)", "Pout rc (dBm)", "Difference (dB)", "stress_v merged (V)",
+                    "stress_v rc (V)", "Difference (mV)", "CPU merged (s)", "CPU rc (s)"], rows).splitlines()
+    return "run_core_rc", lines, misses
+
+
+RECORDS = {"run_core_netlists": run_core_netlists, "run_core_mismatch": run_core_mismatch, "run_core_rc": run_core_rc}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 scripts/core_records.py", description=__doc__)
+    parser.add_argument("records", nargs="+", choices=sorted(RECORDS))
+    parser.add_argument("--jobs", type=int, default=1, help="runs of one signoff sim call side by side")
+    args = parser.parse_args(argv)
+    status = 0
+    for name in args.records:
+        try:
+            name, lines, misses = RECORDS[name](args.jobs)
+        except (RecordError, OSError) as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        lines += [""]
+        if misses:
+            lines += ["Misses", "------", ""] + [f"* {miss}" for miss in misses] + [""]
+            status = 1
+        path = os.path.join(OUTPUT, f"{name}.rst")
+        with open(path, "w") as stream:
+            stream.write("\n".join(lines))
+        print(f"{name}: wrote {os.path.relpath(path, ROOT)}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
