@@ -34,12 +34,19 @@ $(SIGNOFF_CORE): build/layout/slomar_core.gds signoff/slomar.toml
 	test -s $@
 
 # every net on a MOS terminal of the macro, for the device voltage figure
+TX_SAVE := circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
+  --cell slomar --instance xdut \
+  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(ready)'
+
 build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
-	  --cell slomar --instance xdut --currents xdut.xcore --output $@ \
-	  --also 'v(rf_out)' 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(ready)'
+	$(PYTHON) -m measure.savelist $(TX_SAVE) --output $@
+
+# the same with the current of each device of the merged core, for the straps' currents only
+# The device names are the merged netlist's, and ngspice writes no waveform at all when a saved vector is missing.
+build/bench/tx_straps_save.spice: build/bench/tx_save.spice
+	$(PYTHON) -m measure.savelist $(TX_SAVE) --currents xdut.xcore --output $@
 
 # every net on a MOS terminal of the core, for its own bench
 build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py
@@ -170,10 +177,11 @@ CORE_RECORDS := run_core_netlists run_core_mismatch run_core_rc
 $(CORE_RECORDS): all
 	$(PYTHON) scripts/core_records.py --jobs $(JOBS) $@
 
-# the straps' currents in the Core layout page, from a tx run folder (TX_RUN, with LABEL)
-straps: layout
-	test -n "$(TX_RUN)"
-	$(PYTHON) scripts/strap_currents.py $(TX_RUN) --label "$(LABEL)"
+# the straps' currents in the Core layout page, from a tx run at STRAP_CORNER that saves the core's currents
+STRAP_CORNER ?= ff_hot
+
+straps: all build/bench/tx_straps_save.spice
+	$(PYTHON) scripts/strap_currents.py --corner $(STRAP_CORNER)
 
 # the macro without its sequencer, for the decks that time rf_en against the carrier themselves
 build/records/slomar_analog.spice: circuit/slomar.spice

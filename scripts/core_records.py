@@ -27,11 +27,8 @@ POWER_STEP = 0.05
 STRESS_STEP = 0.005
 RC_STEP = 0.1
 
-NETLISTS = {
-    "merged": "merged extraction (make layout, 4 MOS with m and mult)",
-    "fingers": "signoff's own extraction (one MOS a finger)",
-    "rc": "signoff's extraction with wire resistance (parasitics = \"rc\")",
-}
+MERGED = "build/layout/slomar_core_merged.spice"
+MULT = re.compile(r" mult=\d+")
 
 
 class RecordError(Exception):
@@ -48,6 +45,17 @@ def configuration(netlist):
         raise RecordError(f"{CONFIG} does not name the core's merged extraction exactly once")
     if netlist == "fingers":
         text = EXTRACTED.sub("", text)
+    elif netlist == "m_only":
+        # the merged netlist as ext2spice gives it, m alone, which draws one finger's mismatch for the whole device
+        with open(os.path.join(ROOT, MERGED)) as stream:
+            merged = stream.read()
+        if not MULT.search(merged):
+            raise RecordError(f"{MERGED} has no device with mult")
+        os.makedirs(STORE, exist_ok=True)
+        alone = os.path.join(STORE, "slomar_core_m_only.spice")
+        with open(alone, "w") as stream:
+            stream.write(MULT.sub("", merged))
+        text = EXTRACTED.sub(f'extracted = "{os.path.relpath(alone, ROOT)}"\n', text)
     else:
         # signoff's resistance extraction gives about 11,000 resistors and 307 MOS, several times the run time of
         # the bench's own limit
@@ -77,10 +85,10 @@ def timing_path():
     return folder
 
 
-def simulate(record, netlist, corner, samples, jobs):
-    """One signoff sim call; the figures and CPU seconds of each of its runs, by run folder name."""
-    out = os.path.join(STORE, record, f"{netlist}_{corner}")
-    command = [SIGNOFF, "sim", configuration(netlist), "tx", "--corner", corner, "--samples", str(samples),
+def simulate(record, netlist, corners, samples, jobs):
+    """One signoff sim call at the corners given; the figures and CPU seconds of each of its runs, by run folder name."""
+    out = os.path.join(STORE, record, netlist)
+    command = [SIGNOFF, "sim", configuration(netlist), "tx", "--corner", ",".join(corners), "--samples", str(samples),
                "-j", str(jobs), "--out", os.path.relpath(out, ROOT)]
     environment = dict(os.environ, PATH=timing_path() + os.pathsep + os.environ["PATH"])
     print("+ " + " ".join(command), flush=True)
@@ -99,11 +107,11 @@ def simulate(record, netlist, corner, samples, jobs):
         except (OSError, ValueError):
             pass
         runs[os.path.basename(folder)] = figures
-    expected = 1 + samples
+    expected = len(corners) * (1 + samples)
     complete = [name for name, figures in runs.items() if {"pout_dbm", "stress_v", "cpu_s"} <= set(figures)]
     if result.returncode != 0 or len(complete) != expected:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise RecordError(f"{netlist} at {corner}: {len(complete)} of {expected} runs complete, exit "
+        raise RecordError(f"{netlist} at {', '.join(corners)}: {len(complete)} of {expected} runs complete, exit "
                           f"{result.returncode}: {' / '.join(tail)} (see {os.path.relpath(out, ROOT)})")
     return runs
 
@@ -121,7 +129,7 @@ def pair_table(pairs, corners, limits):
     first, second = pairs
     rows, misses = [], []
     for corner in corners:
-        one, two = first[corner][corner], second[corner][corner]
+        one, two = first[corner], second[corner]
         power = two["pout_dbm"] - one["pout_dbm"]
         stress = two["stress_v"] - one["stress_v"]
         rows.append([corner, f"{one['pout_dbm']:.3f}", f"{two['pout_dbm']:.3f}", f"{power:+.3f}", f"{one['stress_v']:.4f}",
@@ -136,8 +144,8 @@ def pair_table(pairs, corners, limits):
 
 def run_core_netlists(jobs):
     corners = ("ff_hot", "ss_hot")
-    merged = {corner: simulate("run_core_netlists", "merged", corner, 0, jobs) for corner in corners}
-    fingers = {corner: simulate("run_core_netlists", "fingers", corner, 0, jobs) for corner in corners}
+    merged = simulate("run_core_netlists", "merged", corners, 0, jobs)
+    fingers = simulate("run_core_netlists", "fingers", corners, 0, jobs)
     rows, misses = pair_table((merged, fingers), corners, (POWER_STEP, STRESS_STEP))
     lines = header(
         "Merged core against one MOS a finger",
@@ -157,46 +165,53 @@ def spread(values):
 
 def run_core_mismatch(jobs):
     corner, samples = "ff_cold", 10
-    merged = simulate("run_core_mismatch", "merged", corner, samples, jobs)
-    fingers = simulate("run_core_mismatch", "fingers", corner, samples, jobs)
+    netlists = ("merged", "fingers", "m_only")
+    runs = {netlist: simulate("run_core_mismatch", netlist, [corner], samples, jobs) for netlist in netlists}
     names = [corner] + [f"{corner}_sample_{index}" for index in range(1, samples + 1)]
     rows = []
     for name in names:
-        one, two = merged[name], fingers[name]
-        rows.append([name.replace(f"{corner}_", "").replace("_", " "), f"{one['pout_dbm']:.3f}", f"{two['pout_dbm']:.3f}",
-                     f"{one['stress_v']:.4f}", f"{two['stress_v']:.4f}", f"{one['cpu_s']:.0f}", f"{two['cpu_s']:.0f}"])
+        row = [name.replace(f"{corner}_", "").replace("_", " ")]
+        for key, digits in (("pout_dbm", 3), ("stress_v", 4), ("cpu_s", 0)):
+            row += [f"{runs[netlist][name][key]:.{digits}f}" for netlist in netlists]
+        rows.append(row)
+    spreads = {(netlist, key): spread([runs[netlist][name][key] for name in names[1:]])
+               for netlist in netlists for key in ("pout_dbm", "stress_v")}
     summary = []
     for label, index in (("mean", 0), ("standard deviation", 1), ("least", 2), ("greatest", 3)):
-        figures = []
+        row = [label]
         for key, digits in (("pout_dbm", 3), ("stress_v", 4)):
-            for runs in (merged, fingers):
-                figures.append(f"{spread([runs[name][key] for name in names[1:]])[index]:.{digits}f}")
-        summary.append([label, figures[0], figures[1], figures[2], figures[3], "", ""])
-    cpu = [sum(runs[name]["cpu_s"] for name in names) for runs in (merged, fingers)]
-    summary.append(["CPU of all runs", "", "", "", "", f"{cpu[0]:.0f}", f"{cpu[1]:.0f}"])
+            row += [f"{spreads[netlist, key][index]:.{digits}f}" for netlist in netlists]
+        summary.append(row + [""] * len(netlists))
+    summary.append(["CPU of all runs"] + [""] * (2 * len(netlists)) +
+                   [f"{sum(runs[netlist][name]['cpu_s'] for name in names):.0f}" for netlist in netlists])
     ratios = []
-    for key in ("pout_dbm", "stress_v"):
-        one, two = (spread([runs[name][key] for name in names[1:]])[1] for runs in (merged, fingers))
-        ratios.append(f"{key} {one / two:.2f}" if two > 0 else f"{key} (no spread on one finger a MOS)")
+    for netlist in ("merged", "m_only"):
+        for key in ("pout_dbm", "stress_v"):
+            reference = spreads["fingers", key][1]
+            ratios.append(f"{key} {spreads[netlist, key][1] / reference:.2f} ({netlist})" if reference > 0
+                          else f"{key} (no spread with one MOS a finger)")
     lines = header(
         "Mismatch of the merged core",
         f"The kit's mismatch divides each device's threshold draw by the square root of its area, in which it counts "
         f"the parameter mult but not m. The merged core therefore carries mult equal to m on each device. Here the tx "
         f"testbench is run at {corner} with the {samples} fixed-seed mismatch samples of the sign-off on the merged "
-        f"netlist and on signoff's own extraction with one MOS a finger. The samples draw mismatch in every block, so "
-        f"single samples differ between the netlists, and their spreads are compared. The nominal run has no mismatch "
-        f"and is left out of the statistics.",
+        f"netlist (merged), on signoff's own extraction with one MOS a finger (fingers), and, to show what mult does, "
+        f"on the merged netlist with m alone (m only), whose devices each draw the mismatch of one finger. The samples "
+        f"draw mismatch in every block, so single samples differ between the netlists, and their spreads are compared. "
+        f"The nominal run has no mismatch and is left out of the statistics.",
         "run_core_mismatch")
-    lines += table(["Sample", "Pout merged (dBm)", "Pout fingers (dBm)", "stress_v merged (V)", "stress_v fingers (V)",
-                    "CPU merged (s)", "CPU fingers (s)"], rows + summary).splitlines()
-    lines += ["", f"Standard deviation of the merged netlist over that of one MOS a finger: {', '.join(ratios)}."]
+    header_row = ["Sample"]
+    for figure in ("Pout (dBm)", "stress_v (V)", "CPU (s)"):
+        header_row += [f"{figure} {netlist.replace('_', ' ')}" for netlist in netlists]
+    lines += table(header_row, rows + summary).splitlines()
+    lines += ["", f"Standard deviation over that with one MOS a finger: {', '.join(ratios)}."]
     return "run_core_mismatch", lines, []
 
 
 def run_core_rc(jobs):
     corners = ("ff_hot", "ss_hot")
-    merged = {corner: simulate("run_core_rc", "merged", corner, 0, jobs) for corner in corners}
-    wired = {corner: simulate("run_core_rc", "rc", corner, 0, jobs) for corner in corners}
+    merged = simulate("run_core_rc", "merged", corners, 0, jobs)
+    wired = simulate("run_core_rc", "rc", corners, 0, jobs)
     rows, misses = pair_table((merged, wired), corners, (RC_STEP, None))
     lines = header(
         "Core with wire resistance",
