@@ -114,6 +114,9 @@ Bridge unknown band
 Time step too small in the tx bench
   With a 10 ps print step the tx run stopped at 51.875 ns with a time step too small at a dac_bridge output of the sequencer, and a small deck with the sequencer and three kit buffers failed in the same way. The cause was not found. With a 50 ps step, which ngspice also takes as the largest step, the run completes and the carrier edges still set the step during transmission.
 
+Larger step in the sleep run
+  To shorten the sleep testbench, a largest step of 200 ps was tried against the 50 ps of the tx testbench. With the carrier running at ff_hot it moved idd_ua from 1.2810 uA to 1.3101 uA (2.3 %) and saved only 12 % of the CPU time (``signoff sim`` of trial copies of bench/sleep.sp, 300 to 550 ns window, revision fbd36df), because the carrier's edges set the step anyway. The step stays at 50 ps, and the run is shortened by its window instead: the current of each clock period beats with the carrier over 8 clock periods (250 ns, 225 carrier periods), and one whole beat from 300 ns gives the figure of the old 500 ns window within 0.03 %.
+
 Recorded runs
 -------------
 
@@ -139,7 +142,22 @@ Core layout
 -----------
 
 Extracted core slows the tx bench
-  Magic extracts one device a finger, so the extracted core holds 303 MOS where the schematic has 22, and the amplifier's tx bench judges 479 MOS instead of 194. ``signoff sim signoff/slomar.toml tx --corner ff_hot --samples 0`` took 194 s of CPU on the extracted core (revision 21c3004) against 79 s on the schematic (revision 399ceec, ``--schematic``), over the plan's 2 minutes a run. A trial netlist with the parallel fingers merged into 25 devices, their junction areas and perimeters summed and every wiring capacitance kept, ran in 75 s and moved output power by 0.02 dB, drain efficiency by 0.22 points and the device voltage by 0.5 mV. It is not in, because the amplifier's configuration would simulate such a netlist without checking it against the schematic. No fix is made yet.
+  Magic extracts one device a finger, so the extracted core holds 303 MOS where the schematic has 22, and the amplifier's tx bench judges 479 MOS instead of 194. ``signoff sim signoff/slomar.toml tx --corner ff_hot --samples 0`` took 194 s of CPU on the extracted core (revision 21c3004) against 79 s on the schematic (revision 399ceec, ``--schematic``), over the plan's 2 minutes a run. A trial netlist with the parallel fingers merged was at first kept out, because the amplifier's configuration would have simulated it without checking it against the schematic. ``make layout`` now also extracts the flattened core with its fingers merged (4 MOS), and both configurations name that netlist with ``extracted``, so signoff matches it against the schematic and checks its capacitance before it simulates it. The same tx run takes 61 s of ngspice CPU (record Merged core against one MOS a finger).
+
+Merged devices with the junctions of one finger
+  ext2spice gives a merged device the diffusion areas and perimeters of one of its fingers, and m then multiplies them. An edge finger has about twice the area of an inner one, so the last-stage nfet's diffusion on gate_cs came out at 10.85 um2 against 6.5 um2 summed over its fingers, and the common-source switch's on vss at 66.0 um2 against 77.6 um2. The layout flow now writes the flattened core twice, merged and one device a finger, and scripts/merged_core.py gives each merged device the summed areas and perimeters of its fingers on each net. It also gives each device mult equal to m, since the kit's mismatch counts mult and not m.
+
+Capacitor bottom plates returned through the tap ring
+  The bottom plates of Cg and Cshunt reached vss only through the p-tap ring above the capacitors, whose metal1 is 0.29 um wide. In the tx testbench at ff_hot Cshunt carries 6.9 mA rms and each Cg unit 2.8 mA rms (scripts/strap_currents.py on the merged core), over the 6.1 mA/um rms of metal1 several times. Each bottom plate now joins a metal4 strap over the capacitors through its own via3 column, and the strap runs down both sides of the cell to the metal4 vss bus.
+
+Latch-up spacing after the vss bus
+  The first redraw of the straps widened the gate_cs bus to 2.3 um and the vss bus to 5.6 um, which moved the bottom row of the tap ring down by 1.4 um. The common-gate drains were then 15.15 um from the nearest p-tap, and Magic's full rules gave 185 LU.2 errors (N-diff within 15 um of a P-tap). With a 2.0 um gate bus and a 5.0 um vss bus the tap is 14.55 um from them, and DRC is clean.
+
+Core currents in the sign-off's save list
+  The save list of the tx testbench first also named the channel current of each device of the merged core (``@m.xdut.xcore.x0...[id]``). On signoff's own extraction, with one MOS a finger and other device names, those vectors were empty, and ngspice then wrote no waveform at all ("no writable vector found"), so two tx runs with wire resistance at ff_hot were void after 40 and 52 minutes. The sign-off's save list holds net voltages only again, and ``make straps`` runs its own copy of the tx testbench with a save list that adds the currents (build/bench/tx_straps_save.spice).
+
+Resistance extraction over the bench's time limit
+  signoff's extraction of the core with wire resistance keeps one MOS a finger and adds about 11,000 resistors. The tx testbench at ff_hot on it had not finished after the bench's 20 minutes (1186 s of CPU), and the run was void. The record of the core with wire resistance runs a copy of the sign-off's configuration whose tx bench has 240 minutes.
 
 Save list of the extracted kit cells
   Once the kit buffers and inverters were simulated from their extracted layout, their inner nets lost the # of the kit's netlist (a_27_47 for a_27_47#), and measure.tx stopped on a vector that the save list named otherwise. The save lists are now made from the same extraction (``signoff extract``).
