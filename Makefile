@@ -15,23 +15,38 @@ all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spi
 
 include rtl/seq.mk
 
-# the core as the benches simulate it, extracted from its layout
-# signoff/slomar.toml gives slomar_core a layout, so the save lists take its nets from here and never from the schematic.
-EXTRACTED_CORE := build/extracted/slomar_core.spice
+# the core as the benches simulate it: Magic's flattened extraction with the parallel fingers merged
+# signoff/slomar.toml and signoff/slomar_core.toml name this netlist as the core's extraction, so the save lists read it and never the schematic.
+EXTRACTED_CORE := build/layout/slomar_core_merged.spice
 BLOCKS := $(filter-out circuit/slomar.spice circuit/slomar_core.spice,$(CIRCUITS))
 
-$(EXTRACTED_CORE): build/layout/slomar_core.gds signoff/slomar.toml
+$(EXTRACTED_CORE): build/layout/slomar_core.gds layout/slomar_core_merged.tcl scripts/merged_core.py circuit/slomar_core.spice
+	rm -f $@ build/layout/slomar_flat.spice build/layout/slomar_fingers.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slomar_core_merged.tcl > build/layout_merged.log 2>&1 || { tail -20 build/layout_merged.log; exit 1; }
+	$(PYTHON) scripts/merged_core.py build/layout/slomar_flat.spice build/layout/slomar_fingers.spice circuit/slomar_core.spice --output $@
+
+# signoff's own extraction, one MOS a finger, for comparison runs
+SIGNOFF_CORE := build/extracted/slomar_core.spice
+
+$(SIGNOFF_CORE): build/layout/slomar_core.gds signoff/slomar.toml
 	rm -f $@
 	$(SIGNOFF) extract signoff/slomar.toml slomar_core
 	test -s $@
 
 # every net on a MOS terminal of the macro, for the device voltage figure
+TX_SAVE := circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
+  --cell slomar --instance xdut \
+  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
+  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)' 'v(ready)'
+
 build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m measure.savelist circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
-	  --cell slomar --instance xdut --output $@ \
-	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)' 'v(ready)'
+	$(PYTHON) -m measure.savelist $(TX_SAVE) --output $@
+
+# the same with the current of each device of the merged core, for the straps' currents only
+# The device names are the merged netlist's, and ngspice writes no waveform at all when a saved vector is missing.
+build/bench/tx_straps_save.spice: build/bench/tx_save.spice
+	$(PYTHON) -m measure.savelist $(TX_SAVE) --currents xdut.xcore --output $@
 
 # every net on a MOS terminal of the core, for its own bench
 build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py
@@ -47,10 +62,10 @@ build/bench/burst_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE
 	  --also 'v(rf_load)' 'i(vantenna)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)'
 
-# the drawn core, from its script
-layout: build/layout/slomar_core.gds
+# the drawn core, from its script, and its merged extraction
+layout: build/layout/slomar_core.gds $(EXTRACTED_CORE)
 
-extract: $(EXTRACTED_CORE)
+extract: $(SIGNOFF_CORE)
 
 build/layout/slomar_core.gds: layout/slomar_core.tcl
 	mkdir -p build
@@ -71,11 +86,14 @@ build/extracted/%.spice: signoff/slomar.toml
 	$(SIGNOFF) extract signoff/slomar.toml $*
 	test -s $@
 
+# SIM_JOBS caps the runs side by side, which are otherwise one a core
+SIM_JOBS ?=
+
 tx: all
-	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt
+	$(SIGNOFF) sim signoff/slomar.toml tx --corner tt $(if $(SIM_JOBS),-j $(SIM_JOBS))
 
 core: all
-	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt
+	$(SIGNOFF) sim signoff/slomar_core.toml core --corner tt $(if $(SIM_JOBS),-j $(SIM_JOBS))
 
 # capacitance of the rf pad from its extracted layout, the source of the benches' pad_cap
 pad-cap:
@@ -162,6 +180,20 @@ records: $(RECORD_BUILD)
 
 $(RECORDS): $(RECORD_BUILD)
 	$(PYTHON) scripts/records.py --jobs $(JOBS) $@
+
+# records of the core's netlists, each writing doc/records/NAME.rst
+# run_core_rc takes about an hour a run, since signoff's resistance extraction keeps one MOS a finger.
+CORE_RECORDS := run_core_netlists run_core_mismatch run_core_rc
+.PHONY: $(CORE_RECORDS) straps
+
+$(CORE_RECORDS): all
+	$(PYTHON) scripts/core_records.py --jobs $(JOBS) $@
+
+# the straps' currents in the Core layout page, from a tx run at STRAP_CORNER that saves the core's currents
+STRAP_CORNER ?= ff_hot
+
+straps: all build/bench/tx_straps_save.spice
+	$(PYTHON) scripts/strap_currents.py --corner $(STRAP_CORNER)
 
 # the macro without its sequencer, for the decks that time rf_en against the carrier themselves
 build/records/slomar_analog.spice: circuit/slomar.spice
