@@ -47,7 +47,7 @@ xbias bias_en vcg vdig 0 slomar_bias
 xrg vcg gate_cg 0 sky130_fd_pr__res_high_po w=1 l=5
 xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig 0 slomar_driver
 xdut drain gate_cg gate_cs drive vdrv 0 slomar_core
-xload vdd drain rf_load 0 slomar_load
+xload vdd drain rf_load 0 slomar_load pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50

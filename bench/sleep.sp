@@ -36,7 +36,7 @@ rwake wake 0 50
 vrf rf_source 0 pulse({rf_level*vdig} {(rf_level+rf_swing)*vdig} 5n 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 rload rf_load 0 50
 rready ready 0 1meg
 

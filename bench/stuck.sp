@@ -45,7 +45,7 @@ rhold hold 0 1meg
 vrf rf_drive rf_source 0
 rrf rf_drive rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50

@@ -38,7 +38,7 @@ rwake wake_source wake 50
 vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar
+xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50

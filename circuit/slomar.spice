@@ -1,4 +1,4 @@
-.subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out
+.subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out pad_cap=0.52p
 
 * sequencer and its enable buffers
 * Each enable reaches its buffer through about 20 kohm and a small MIM load. The slower input
@@ -21,7 +21,7 @@ xrg vcg gate_cg vss sky130_fd_pr__res_high_po w=1 l=5
 
 xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss slomar_driver
 xcore drain gate_cg gate_cs drive vdrv vss slomar_core
-xload vdd drain rf_out vss slomar_load
+xload vdd drain rf_out vss slomar_load pad_cap={pad_cap}
 
 * vdig decoupling, 100 pF
 * keeps the driver's carrier current from ringing the bond wire above 1.89 V

@@ -10,7 +10,7 @@ vvdd vdd_supply 0 dc {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 
-xload vdd drain rf_load 0 slomar_load
+xload vdd drain rf_load 0 slomar_load pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50

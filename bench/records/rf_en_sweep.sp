@@ -33,7 +33,7 @@ vrf_en seq_rf_en 0 pwl(0 0 {trf} 0 {trf+100p} {vdig} {trf+tburst} {vdig} {trf+tb
 vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_load slomar_analog
+xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_load slomar_analog pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50
