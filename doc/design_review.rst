@@ -213,3 +213,23 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - None. The variant was not taken in.
      - The reviewer's own transient deck.
 
+   * - R11
+     - Review of the landed design: a real antenna overstressed the switch. At ff_cold with the antenna at 25 ohm (vswr 2:1) the common-gate device of the extracted core saw 2.173 V (Vds, in the first pulses after rf_en), at 40 + j30 ohm 2.142 V, because the drain peaked near 4.1 V in the first pulses with the series inductor at the drain.
+     - high
+     - The load is re-centred with its pads and bond wires (R13). Cser sits next to the drain and the series pad's capacitance follows it, so the load is capacitive at the third harmonic and the drain peaks lower. No soft start of the burst was needed, so ready and the wake-up are unchanged.
+     - Own rows on the burst testbench at both ends of the pads' capacitance: antenna_device_voltage (vswr 2:1 at eight phases, ff_cold), band_device_voltage and band_pout (863 and 928 MHz), duty_device_voltage and duty_pout (45 and 55 % carrier duty). The driver bench's cut_pulses at 45 and 55 % duty is the figure of the pending row limiter_margin_ff.
+   * - R12
+     - Review of the landed design: all switch current left the core by one 4.4 um metal2 strap to one vss pin (about 20 mA average against 12.3 mA at 90 C), the gate_cs feed was 0.6 um of metal1 (about 6 mA rms against 3.7 mA), and the extraction held no wire resistance.
+     - medium
+     - Placeholder
+     - Placeholder
+   * - R13
+     - Review of the landed design: SKY130 cannot make the 15 nH inductors at Q 30, so they are board parts, but the testbenches joined the drain, the series arm and the match to them with no pad or bond wire (a 0.4 pF pad and a 1 nH bond wire at the drain cost 1.1 dB at ff_cold on the schematic core).
+     - medium
+     - slomar_load holds the three rf pads (sky130_ef_io__analog_noesd_pad, 0.52 pF from its extracted layout, ``make pad-cap``), a 1 nH, 0.1 ohm bond wire on each and the board's inductors, so every testbench that holds the load holds them. Only the drain, the series pad and the output pad reach an inductor. Cser and Cm stay MIM on the die, Cshunt is 0.5 pF beside the drain pad, Lfeed is 15 nH and Lser 13 nH. vdd is a board node with 1 nF at Lfeed, and the die's vdd decoupling is gone. The drain's esd path is the switch's drain junction to vss.
+     - Own rows pad_device_voltage (ff_cold) and pad_pout (ss_hot) at 0.42 and 0.62 pF, drain_junction_off (tx, lowest drain voltage at least -0.3 V) and pout_slow_hot_margin (tx at ss_hot, at least 8 dBm). Every locked row runs with the pads in place.
+   * - R14
+     - Review of the landed design: every enable moved only on the gated clock, so a clock that stopped after wake fell left rf_en and ready high and the amplifier transmitting until rst_n (case clock_stop_after_sleep fails on the old RTL, rf_en and ready high through a 400 ns stop).
+     - low
+     - rf_en and ready are flops cleared by wake itself and set only on a clock edge with wake high in both synchroniser flops, so a short low of wake cannot start a second burst. A stopped clock leaves at most bias_en and drv_en on (about 102 uA from vdig at tt), and the driver ends the burst on a whole pulse. The flow bounds wake to the clear pins at 1 ns.
+     - Sequencer bench cases clock_stop_after_sleep, clock_stop_mid_sleep, wake_during_clock_stop, wake_glitch and wake_glitch_at_edge: 0 failed of 834 checks in 17 cases (``make sequencer`` at revision 07fe82a). What a stopped clock leaves on is in the Datasheet's wake-up timing.
