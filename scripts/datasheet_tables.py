@@ -230,26 +230,20 @@ def main(argv=None):
             print(f"datasheet_tables: no sign-off run of {name}; run signoff first", file=sys.stderr)
             return 1
 
-    try:
-        block = [BEGIN, "", f"Generated from the figures that ``signoff run`` printed on revision {revision(args.revision)}.", ""]
-        block += analog_table(runs) + [""] + logic_table(runs) + ["", END]
-    except Missing as error:
-        print(f"datasheet_tables: {error}", file=sys.stderr)
-        return 1
-
-    if not write_between(pathlib.Path(args.datasheet), BEGIN, END, block):
-        print(f"datasheet_tables: {args.datasheet} has no characteristics markers", file=sys.stderr)
-        return 1
-
-    try:
-        block = [BURST_BEGIN, "", f"Generated from the burst testbench's runs of ``signoff run`` on revision {revision(args.revision)}.", ""]
-        block += burst_table(runs) + ["", BURST_END]
-    except Missing as error:
-        print(f"datasheet_tables: {error}", file=sys.stderr)
-        return 1
-    if not write_between(pathlib.Path(args.datasheet), BURST_BEGIN, BURST_END, block):
-        print(f"datasheet_tables: {args.datasheet} has no burst markers", file=sys.stderr)
-        return 1
+    sections = [
+        (BEGIN, END, "characteristics", "the figures that ``signoff run`` printed",
+         lambda: analog_table(runs) + [""] + logic_table(runs)),
+        (BURST_BEGIN, BURST_END, "burst", "the burst testbench's runs of ``signoff run``", lambda: burst_table(runs)),
+    ]
+    for begin, end, markers, source, table in sections:
+        try:
+            block = [begin, "", f"Generated from {source} on revision {revision(args.revision)}.", ""] + table() + ["", end]
+        except Missing as error:
+            print(f"datasheet_tables: {error}", file=sys.stderr)
+            return 1
+        if not write_between(pathlib.Path(args.datasheet), begin, end, block):
+            print(f"datasheet_tables: {args.datasheet} has no {markers} markers", file=sys.stderr)
+            return 1
     return 0
 
 
