@@ -170,7 +170,7 @@ clean:
 # recorded runs, each writing doc/records/NAME.rst
 # scripts/records.py calls signoff sim once per corner and point, and runs JOBS of them side by side.
 JOBS ?= 1
-RECORDS := run_rf_en_sweep run_rf_en_phases run_reset_mid_burst run_vdig_collapse run_block_crossings
+RECORDS := run_rf_en_sweep run_rf_en_phases run_reset_mid_burst run_vdig_collapse run_block_crossings run_antenna_combined
 RECORD_BUILD := all build/records/slomar_analog.spice build/records/analog_save.spice
 
 .PHONY: records $(RECORDS)

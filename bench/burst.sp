@@ -14,7 +14,7 @@ Slomar burst bench: one burst of the macro without its sequencer, bias settled, 
 
 * carrier frequency and the share of each period that rf_in is high
 .param f0=900e6 duty=0.5
-.param tcarrier=10n tstart=30n tstop_burst=180n tstop=210n
+.param tcarrier=10n tstart=30n tstop_burst=180n tstop=210n max_step=50p
 
 * antenna
 * Its reflection is (vswr - 1)/(vswr + 1) at antenna_phase degrees against 50 ohm. It is
@@ -57,7 +57,7 @@ lantenna antenna_in antenna_series {antenna_l}
 cantenna antenna_series antenna_r {antenna_c}
 rantenna antenna_r 0 {antenna_r}
 
-.tran 50p {tstop}
+.tran 50p {tstop} 0 {max_step}
 .control
 run
 write burst.raw

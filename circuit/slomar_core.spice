@@ -36,7 +36,9 @@ xcc gate_cg drain sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcgnd0 gate_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcgnd1 gate_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* class-e shunt, 0.5 pF on top of the switch's own drain capacitance and the drain pad
-xcshunt drain vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+* class-e shunt, 0.7 pF on top of the switch's own drain capacitance and the drain pad
+* sized so that the ring-down after a burst into a capacitive antenna stays within 1.98 V at
+* the low end of the drain pad's capacitance
+xcshunt drain vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 .ends slomar_core

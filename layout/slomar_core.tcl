@@ -9,8 +9,8 @@ set cg_w 22.2
 set cg_l 22.2
 set cc_w 22.2
 set cc_l 22.2
-set cshunt_w 15.4
-set cshunt_l 15.4
+set cshunt_w 18.0
+set cshunt_l 18.0
 
 # strap widths (um), read by scripts/strap_currents.py
 set gate_bus_width 2.0
@@ -99,14 +99,14 @@ proc tap_y {diff contact x y1 y2 side} {
 }
 
 # via1 to via3 on one spot, metal1 to metal4
-proc stack {x1 y1 x2 y2} {
+proc stack {strap x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
     rect metal2 $x1 $y1 $x2 $y2
     rect metal3 $x1 $y1 $x2 $y2
     rect metal4 $x1 $y1 $x2 $y2
-    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    foreach layer {via1 via2 via3} {
+        via_row $strap $layer [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
 }
 
 set vias {}
@@ -188,10 +188,12 @@ rect metal1 $feed_left $gate_bus_bottom $feed_right 2.3
 via_row gate_cs via1 [expr {$feed_left + 0.2}] 0.4 [expr {$feed_right - 0.2}] 2.2
 
 # gate_cg up to metal5 at the left end, bus over the capacitors' lower edge
-stack -3.0 [expr {$row_cg + 2.66}] -1.6 10.4
-rect metal4 -3.0 [expr {$row_cg + 2.66}] -1.6 15.0
-rect via4 -2.89 13.3 -1.71 14.48
-rect metal5 -3.2 12.7 [expr {2 * $cap_pitch + $cc_w + 1.8}] [expr {12.7 + $gate_cg_width}]
+# The stack carries the whole gate_cg current (about 2.8 mA rms at ff_cold), so it is wide enough for many cuts.
+stack gate_cg -3.8 [expr {$row_cg + 2.66}] -1.0 11.4
+rect metal4 -3.8 [expr {$row_cg + 2.66}] -1.0 15.0
+rect metal4 -3.8 12.7 -0.4 15.0
+via_row gate_cg via4 -3.8 12.7 -0.4 14.7
+rect metal5 -3.8 12.7 [expr {2 * $cap_pitch + $cc_w + 1.8}] [expr {12.7 + $gate_cg_width}]
 
 # capacitors, each at the lower left of its slot
 proc capacitor {name j w l} {

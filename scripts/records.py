@@ -44,6 +44,7 @@ NEEDED = {
     "driver": ("stress_v",),
     "sleep": ("idd_ua",),
     "tx": ("pout_dbm", "drain_eff_pct", "pae_pct", "stress_v", "wake_ns"),
+    "burst": ("stress_v", "pout_dbm", "drain_min_v"),
 }
 
 POOL = None
@@ -348,6 +349,46 @@ def block_crossings(runs, info):
     return header, rows, misses, ""
 
 
+# antenna at vswr 2:1 on its capacitive side, together with the band edges and the carrier duty
+COMBINED_PHASES = (225, 247.5, 270, 292.5, 315)
+COMBINED_BANDS = (863e6, 928e6)
+COMBINED_DUTIES = (0.45, 0.55)
+
+
+def combined_case(at):
+    text = f"{at['f0'] / 1e6:g} MHz, {100 * at['duty']:g} %"
+    if "antenna_phase" in at:
+        text = f"vswr 2:1 at {at['antenna_phase']:g} deg, " + text
+    if "max_step" in at:
+        text += f", largest step {at['max_step'] * 1e12:g} ps"
+    return text
+
+
+def run_antenna_combined():
+    points = [("burst", "ff_cold", {"antenna_vswr": 2, "antenna_phase": phase, "f0": band, "duty": duty, "pad_cap": 0.42e-12})
+              for phase in COMBINED_PHASES for band in COMBINED_BANDS for duty in COMBINED_DUTIES]
+    points += [("burst", "ss_hot", {"f0": band, "duty": duty, "pad_cap": 0.62e-12})
+               for band in COMBINED_BANDS for duty in COMBINED_DUTIES]
+    runs = run_points("run_antenna_combined", points)
+    # the deepest ring-down after the burst, where the common-gate device comes closest to its limit
+    rung = [run for run in runs if run["corner"] == "ff_cold" and "drain_min_v" in run["figures"]]
+    if rung:
+        worst = min(rung, key=lambda run: run["figures"]["drain_min_v"])
+        runs += run_points("run_antenna_combined", [("burst", "ff_cold", dict(worst["at"], max_step=10e-12))], "fine")
+    return runs, {}
+
+
+def antenna_combined(runs, info):
+    header = ["corner", "case", "pads (pF)", "device (V)", "lowest drain (V)", "pout (dBm)"]
+    rows, misses = [], []
+    for run in runs:
+        label = f"{run['corner']}, {combined_case(run['at'])}"
+        rows.append([run["corner"], combined_case(run["at"]), f"{run['at']['pad_cap'] * 1e12:.2f}", value(run, "stress_v"),
+                     value(run, "drain_min_v"), value(run, "pout_dbm", 2)])
+        misses += common_misses(run, label)
+    return header, rows, misses, ""
+
+
 def common_misses(run, label):
     misses = []
     if "error" in run:
@@ -393,6 +434,15 @@ TEXT = {
         "carrier are scaled with vdig, as logic on that supply would drive them. The sequencer model's bridges keep their "
         "thresholds and output levels at vdig's nominal value, and the kit buffers after them run from the ramped vdig. "
         "The device voltage is taken over every MOS of the macro for the whole run."),
+    "run_antenna_combined": (
+        "Antenna, band edge and carrier duty together",
+        "The sign-off runs the burst testbench with the antenna at vswr 2:1, at the band edges and at 45 and 55 % "
+        "carrier duty one at a time. Here they are taken together at ff_cold, with the antenna on the capacitive side of "
+        "vswr 2:1 (225 to 315 degrees, where the ring-down after the burst peaks highest), the band edges, both duties "
+        "and the drain pad's low end (0.42 pF). The antenna's reactance is realised at 900 MHz, as in the sign-off. The "
+        "run with the deepest ring-down is repeated with a largest time step of 10 ps against the testbench's 50 ps. At ss_hot the "
+        "band edges and duties are run into 50 ohm with the pads at their high end (0.62 pF), for output power. The "
+        "device voltage is taken over every MOS of the macro, through the first pulses, the burst and its ring-down."),
     "run_block_crossings": (
         "Block testbenches at the crossings of the ranges",
         "Each block's shortest testbench is run at four crossings that the specification's ranges allow but the corners "
@@ -434,6 +484,7 @@ RECORDS = {
     "run_rf_en_sweep": (run_rf_en_sweep, rf_en_sweep),
     "run_vdig_collapse": (run_vdig_collapse, vdig_collapse),
     "run_block_crossings": (run_block_crossings, block_crossings),
+    "run_antenna_combined": (run_antenna_combined, antenna_combined),
 }
 
 

@@ -73,6 +73,7 @@ VIA_ROWS = {
     "gate_cs": ("gate_cs feed onto the inverter output", "gate_cs"),
     "vdrv": ("last-stage pfet sources to vdrv", "vdrv"),
     "cshunt": ("Cshunt top plate to the drain strap", "cshunt"),
+    "gate_cg": ("common-gate gate bus up to the gate_cg bus (Cc's whole current)", "gate_cg"),
 }
 
 
