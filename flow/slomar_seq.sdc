@@ -16,8 +16,11 @@ set_input_delay -clock clk -min 0.5 [get_ports rst_n]
 # wake
 # wake is asynchronous, since it must end a burst even with clk stopped. Its
 # synchroniser flop has no check to meet, and its path to the clear pins of
-# rf_en and ready is held to 1 ns, within one carrier period. OpenSTA does not
-# time through the clear arc, which adds 0.4 to 0.5 ns to rf_en at the slow corner.
+# rf_en, ready, rf_arm_meta and rf_armed is held to 1 ns, within one carrier
+# period. The release of that clear is not timed against clk. Only rf_arm_meta
+# leaves it with D high, and it has a whole cycle to settle before rf_armed
+# takes it. OpenSTA does not time through the clear arc, which adds 0.4 to
+# 0.5 ns to rf_en at the slow corner.
 set_false_path -from [get_ports wake] -to [get_pins -of_objects [all_registers] -filter "name == D"]
 set_max_delay 1.0 -from [get_ports wake] -to [all_registers -async_pins]
 

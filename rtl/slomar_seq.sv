@@ -17,6 +17,8 @@ module slomar_seq (
   logic bias_settled;
   logic rf_step;
   logic rf_clear_n;
+  logic rf_arm_meta;
+  logic rf_armed;
   logic clock_enable;
   logic gated_clk;
 
@@ -60,14 +62,22 @@ module slomar_seq (
 
   // rf enable
   // wake clears rf_en and ready without the clock, so a clock that stops after
-  // wake falls cannot leave the amplifier transmitting. rf_en is set again only
-  // with wake high in both synchroniser flops, so a short low of wake that is
-  // still in the synchroniser cannot start a second burst before the steps turn.
+  // wake falls cannot leave the amplifier transmitting. The clear is released
+  // like a reset, through rf_arm_meta and rf_armed, so rf_en and ready never
+  // leave it with D high, and even a low of wake that no clock edge saw keeps
+  // rf_en low until the third edge after wake returns.
   assign rf_clear_n = reset_sync_n & wake;
 
   always_ff @(posedge gated_clk or negedge rf_clear_n)
+    if (!rf_clear_n) {rf_armed, rf_arm_meta} <= 2'b00;
+    else             {rf_armed, rf_arm_meta} <= {rf_arm_meta, 1'b1};
+
+  // rf_en also waits for wake in both synchroniser flops, so it is not set while
+  // a low of wake is still on its way to the step register, even when the two
+  // synchronisers resolve the same change of wake apart.
+  always_ff @(posedge gated_clk or negedge rf_clear_n)
     if (!rf_clear_n) rf_en <= 1'b0;
-    else             rf_en <= wake_meta & wake_sync & drv_en;
+    else             rf_en <= rf_armed & wake_meta & wake_sync & drv_en;
 
   // ready
   // The load rings up within about 15 ns of rf_en, so ready follows one cycle

@@ -5,7 +5,7 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 # times in ns
@@ -23,6 +23,9 @@ AWAKE = 600.0
 ASLEEP = 400.0
 STOPPED = 400.0
 GLITCH = 2.0
+LONG_GLITCH = 25.0
+AFTER_EDGE = 1.0
+NEAR_EDGE = 0.1
 
 STEPS = ("bias_en", "drv_en", "rf_en")
 OUTPUTS = STEPS + ("ready",)
@@ -233,7 +236,7 @@ class Run:
                     end = falls[0][0] if falls else next_reset
                 latency = WAKE_LATENCY if kind == "wake" else RELEASE_LATENCY
 
-                # a low of wake that no clock edge saw leaves the synchroniser high, so rf_en returns on the next edge
+                # a low of wake that no clock edge saw leaves the steps on, so rf_en is the first to return
                 carried = False
                 if kind == "wake":
                     fall = max([time for time, what in events[:index] if what == "sleep"], default=None)
@@ -279,7 +282,7 @@ class Run:
         start, end = climb["start"], climb["end"]
         what = f"wake-up at {start:.2f} ns"
         rises = self.all_edges("1", start, end)
-        edges = 1 if climb["carried"] else climb["latency"]
+        edges = climb["latency"]
         due = self.clock_edge(start, edges)
         if not rises:
             self.check(due is None or due >= end - TOLERANCE, f"{what}: no step rises")
@@ -588,6 +591,21 @@ async def reset_case(dut, case, cycles):
     run.finish(reached=["rf_en"], resumed=["bias_en", "bias_en"])
 
 
+async def glitch_case(dut, case, delay, low):
+    """A low of wake during the burst, from delay ns after a rising clk edge."""
+    run = Run(dut, case)
+    await run.start()
+    await run.wake_up()
+    await RisingEdge(dut.clk)
+    await Timer(delay, unit="ns")
+    run.set_wake(0)
+    await Timer(low, unit="ns")
+    run.set_wake(1)
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
+
+
 @cocotb.test()
 async def wake_up_order(dut):
     run = Run(dut, "wake_up_order")
@@ -731,6 +749,60 @@ async def wake_glitch_at_edge(dut):
     run.set_wake(0)
     await Timer(GLITCH, unit="ns")
     run.set_wake(1)
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
+
+
+# longer low between two edges, starting just after one
+@cocotb.test()
+async def wake_glitch_long(dut):
+    await glitch_case(dut, "wake_glitch_long", AFTER_EDGE, LONG_GLITCH)
+
+
+# wake back just before an edge, which the synchroniser takes as high
+@cocotb.test()
+async def wake_rise_before_edge(dut):
+    await glitch_case(dut, "wake_rise_before_edge", OFFSET, PERIOD - OFFSET - NEAR_EDGE)
+
+
+# wake back just after an edge, which the synchroniser takes as low
+@cocotb.test()
+async def wake_rise_after_edge(dut):
+    await glitch_case(dut, "wake_rise_after_edge", OFFSET, PERIOD - OFFSET + NEAR_EDGE)
+
+
+# short low just after the edge that sets rf_en, while ready is about to follow
+@cocotb.test()
+async def wake_glitch_after_rf(dut):
+    run = Run(dut, "wake_glitch_after_rf")
+    await run.start()
+    await run.wake_up(hold=0)
+    await RisingEdge(dut.sequencer.rf_en)
+    await Timer(AFTER_EDGE, unit="ns")
+    run.set_wake(0)
+    await Timer(GLITCH, unit="ns")
+    run.set_wake(1)
+    await Timer(AWAKE, unit="ns")
+    await run.sleep()
+    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
+
+
+# clk stopped low while transmitting, and wake low and high again during the stop
+@cocotb.test()
+async def clock_stop_before_sleep(dut):
+    run = Run(dut, "clock_stop_before_sleep")
+    await run.start()
+    await run.wake_up()
+    await FallingEdge(dut.clk)
+    await Timer(1, unit="ns")
+    run.stop_clock(left_on=OUTPUTS)
+    await Timer(STOPPED / 4, unit="ns")
+    run.set_wake(0)
+    await Timer(STOPPED / 4, unit="ns")
+    run.set_wake(1)
+    await Timer(STOPPED / 2, unit="ns")
+    run.restart_clock()
     await Timer(AWAKE, unit="ns")
     await run.sleep()
     run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
