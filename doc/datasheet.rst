@@ -389,6 +389,8 @@ Every step of the sequencer is one clk period (31.25 ns).
      - rf_en and ready fall at once, with no clk edge, then drv_en 3 to 4 periods later and bias_en one period after it
    * - wake falls during wake-up
      - the same order from the step reached
+   * - wake low briefly, then high again
+     - rf_en and ready fall at once, rf_en rises again on the third clk edge after wake returns at the earliest, and ready one period after it
    * - rst_n falls during a burst
      - every enable falls at once, the burst ends on a whole pulse
 
@@ -396,6 +398,16 @@ The clock must be 32 MHz. ready rises four periods (125 ns) after bias_en, and
 the row ready_after_envelope holds the output's settling to before that
 point at every corner (its margin is in the README's results), so a faster
 clock eats into that margin.
+
+A low of wake stops the burst however short it is, and the burst restarts
+once, no sooner than two to three periods after wake returns, with ready one
+period later as in a normal wake-up. If no clk edge came while wake was low,
+bias_en and drv_en stay on and the restart comes at that earliest point.
+Otherwise the sequencer turns and resumes from the step
+reached (Wake-up sequencer, Short lows of wake). Each low of wake must last at
+least 1 ns, because a shorter one can clear some of the sequencer's flops on
+wake and not others. Every stop and restart adds a burst edge at the switch,
+so wake should not be used to key the carrier.
 
 The carrier waits for two flip-flops and a latch clocked by rf_in, so the
 first pulse reaches the switch two to three carrier periods after rf_en, and
@@ -608,7 +620,7 @@ the short pulses that still pass).
 
 Clock. clk must run for the wake-up and for the sleep sequence, but wake ends
 a burst by itself. rf_en and ready fall within a few gate delays of wake (at
-most about 1.7 ns at the slow library corner, Sequencer flow page), with or
+most about 1.75 ns at the slow library corner, Sequencer flow page), with or
 without clk, and the driver's carrier synchroniser then closes the carrier
 gate after a whole pulse. In the tx testbench at tt (``signoff sim
 signoff/slomar.toml tx --corner tt`` at revision 07fe82a, extracted core,

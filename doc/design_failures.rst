@@ -120,6 +120,9 @@ Burst held on by a stopped clock
 Second burst after a short low of wake
   With rf_en set again from wake_sync and drv_en alone, a low of wake that wake_meta had caught cleared rf_en, which was set on the next edge and cleared once more when the low reached the step register, a 31 ns burst before the real resume. resume_at_rf and wake_glitch_at_edge failed 8 checks (bench of revision a289ef7, on a copy under build/). rf_en is now set only with wake high in both synchroniser flops.
 
+Burst restarted one edge after a glitch of wake
+  rf_en and ready were cleared by wake and set again from wake_meta, wake_sync and drv_en alone. A low of wake between two clock edges never reached wake_meta, so it cleared both and the next edge set rf_en again, just after its clear had been released with D high. The burst was stopped and restarted within one cycle, and wake rising near a clock edge could leave rf_en or ready metastable. An Icarus testbench of the RTL of revision acd56f8 with a 2 ns low at 426.9 ns held rf_en low only until the next edge (453.1 ns) and ready until 484.4 ns, and a 25 ns low from 1 ns after an edge did the same. The wake clear now also holds a two-flop release chain (rf_arm_meta and rf_armed) that shifts in a one on the gated clock, and rf_en is set only with rf_armed high. rf_en and ready leave their clear with D low, only rf_arm_meta can go metastable, and rf_en returns on the third edge after wake (515.6 ns in the same testbench) with ready one edge later. The cocotb bench of revision ab6fd36 holds every wake-up to that edge, and on the RTL of revision acd56f8 (a copy under build/) it fails 6 checks in six cases.
+
 Enables gated by wake alone
   With rf_en and ready taken as the step register's outputs ANDed with wake, both rose again with wake while clk was stopped, and ready rose together with rf_en before the load had rung up. Five cases failed 27 checks (the same bench and copy). Both are now flops, so they rise only on a clock edge.
 

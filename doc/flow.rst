@@ -64,7 +64,7 @@ Clock tree
 
 Only wake_meta and the clock pin of the clock gate (``clock_gate.latch_gate``,
 sky130_fd_sc_hd__dlclkp_1) are on clk, and they are wired to the clk pin
-directly with no buffer. The other nine flops are on the clock gate's output,
+directly with no buffer. The other eleven flops are on the clock gate's output,
 the net ``clock_gate.gated_clk`` after synthesis flattens the design, and
 clock-tree synthesis builds a tree on that net alone: one root
 sky130_fd_sc_hd__clkbuf_1, two leaf buffers and one dummy load of the same
@@ -76,8 +76,8 @@ with extra buffers to balance wake_meta and the clock gate against the gated
 flops, so seven sky130_fd_sc_hd__clkbuf_8 switch at 32 MHz in sleep and the
 block draws more than three times the macro's sleep limit (see Sleep current).
 With ``-no_insertion_delay`` the gated flops are clocked up to about 1 ns
-after wake_meta (0.82 ns of source latency in the final report at revision
-07fe82a), and the hold
+after wake_meta (0.88 ns of source latency in the final report at revision
+ab6fd36), and the hold
 repair covers that skew with delay cells (see Cells).
 
 Corners and derate
@@ -115,11 +115,14 @@ beyond it.
 wake is asynchronous, because it must end a burst with clk stopped. It is
 driven by the same dfrtp_1 pin but has no input delay. Its path to the D pin
 of wake_meta is a false path, since that flop is the first stage of a
-synchroniser. Its path through an and2 to the clear pins (RESET_B) of rf_en and
-ready is held to 1 ns by ``set_max_delay``, within one carrier period. OpenSTA
-applies the clear pin's recovery check and the clock uncertainty to that
-bound, and it does not time through the flop's clear arc to the output, so the
-bound ends at the clear pins.
+synchroniser. Its path through an and2 to the clear pins (RESET_B) of rf_en,
+ready and their release chain (rf_arm_meta and rf_armed) is held to 1 ns by
+``set_max_delay``, within one carrier period. OpenSTA applies the clear pin's
+recovery check and the clock uncertainty to that bound, and it does not time
+through the flop's clear arc to the output, so the bound ends at the clear
+pins. The release of that clear cannot be timed against clk, because wake has
+no clock. Only rf_arm_meta leaves the clear with D high, and it has a whole
+cycle to settle before rf_armed takes it (Wake-up sequencer, Design).
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +141,7 @@ bound ends at the clear pins.
      - 6.25 ns max, 0.5 ns min
    * - wake to the D pin of wake_meta
      - false path
-   * - wake to RESET_B of rf_en and ready
+   * - wake to RESET_B of rf_en, ready, rf_arm_meta and rf_armed
      - 1 ns max
    * - Output delay (bias_en, drv_en, rf_en, ready)
      - 6.25 ns max, 0 ns min
@@ -173,11 +176,11 @@ number.
 Results
 -------
 
-The figures below are from ``make flow`` at revision 07fe82a, which runs the
+The figures below are from ``make flow`` at revision ab6fd36, which runs the
 same script as the bench. No whole sign-off run has been made on this
 revision. They are timed on the routed block with the wiring that OpenRCX
 extracted from it (6_final.spef). The run takes about a minute on 4 cores
-(48 s of wall time).
+(58 s of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -187,21 +190,21 @@ extracted from it (6_final.spef). The run takes about a minute on 4 cores
      - Limit
      - Worst path
    * - flow.setup_slack_ns
-     - 0.901 ns
+     - 0.880 ns
      - at least 0
-     - wake to RESET_B of rf_en (1 ns bound), fast corner
+     - wake to RESET_B of rf_arm_meta (1 ns bound), fast corner
    * - flow.hold_slack_ns
-     - 0.205 ns
+     - 0.192 ns
      - at least 0
-     - bias_settled to drv_en, fast corner
+     - wake_meta to the GATE pin of the clock gate, fast corner
    * - flow.violations
      - 0
      - at most 0
      - routing DRC after detailed routing
    * - flow.sleep_current_ua
-     - 1.664 uA
+     - 1.730 uA
      - at most 5
-     - 3.24 uW at ff_100C_1v95
+     - 3.37 uW at ff_100C_1v95
 
 The slacks are the worst over both corners, taken from the flow's final
 metrics (logs/sky130hd/slomar_seq/base/6_report.json, finish__timing__setup__ws
@@ -211,21 +214,22 @@ bench fails and prints no figure when the flow fails, when either file is
 missing or unreadable, when a value is missing or not a number, or when a
 slack of 1e30 shows that no path was timed. It also fails when 6_final.spef is
 missing, because the final report then times estimated wiring. The flow's
-final report gives a shortest clock period of 8.84 ns, and the antenna check
+final report gives a shortest clock period of 10.02 ns, and the antenna check
 after routing finds no violation.
 
 Since the bound on wake was added, the worst setup slack is that of the bound
-and no longer a clock path. The clock paths keep more than 22 ns (table
+and no longer a clock path. The clock paths keep more than 21 ns (table
 below). OpenSTA does not time through a clear arc by default, so the whole
 path from wake to the rf_en pin was timed once on the routed block of revision
-07fe82a in OpenROAD with ``sta_preset_clear_arcs_enabled`` set, outside the
-flow. It is 1.66 ns at the slow corner and 0.54 ns at the fast corner, through
-the port buffer, the and2, the clear arc of rf_en's dfrtp_1 (0.47 ns slow) and
-the output buffer, and the path to ready is the same within 0.03 ns.
+ab6fd36 in OpenROAD with ``sta_preset_clear_arcs_enabled`` set, outside the
+flow. It is 1.74 ns at the slow corner and 0.57 ns at the fast corner, through
+the port buffer, the and2, the clear arc of rf_en's dfrtp_1 (0.50 ns slow) and
+the output buffer, and the path to ready is the same within 0.04 ns.
 
-Of the 3.24 uW in sleep, wake_meta takes 1.60 uW and the clock gate 1.03 uW,
+Of the 3.37 uW in sleep, wake_meta takes 1.60 uW and the clock gate 1.03 uW,
 nearly all of it internal power of their clock pins, and the leakage of the
-block is 0.65 uW. The same bench run on the flow's default tree (revision
+block is 0.75 uW. The two flops of the release chain are held in their clear
+in sleep and leak 0.07 uW together. The same bench run on the flow's default tree (revision
 22e3eb0, the clock tree settings above left out, ``--out
 build/flow_bench_stock``) gives the figures below, and the row
 flow_sleep_current fails.
@@ -272,26 +276,25 @@ that command after the run above.
      - Hold, clk
      - Removal
    * - slow
-     - 1.24
-     - 22.41
-     - 23.50
-     - 0.83
-     - 0.31
+     - 1.19
+     - 21.23
+     - 22.39
+     - 0.85
+     - 0.97
    * - fast
-     - 0.90
-     - 23.96
-     - 24.28
-     - 0.20
+     - 0.88
+     - 23.58
+     - 23.89
+     - 0.19
      - 0.31
 
-The wake bound is the 1 ns path from wake to the clear pins of rf_en and
-ready. The other setup figures end at the clock gating check of the clock
-gate's GATE pin. The hold figures end at wake_sync at the slow corner and at
-drv_en, from bias_settled, at the fast corner. The recovery figure is the
-check of rst_n at wake_meta. The removal figure is that of rst_n at
-reset_meta and reset_sync_n at the slow corner and that of reset_sync_n at
-the step register at the fast corner. The wake bound and the clock paths
-were split with ``report_checks -group_path_count 4`` on the same block.
+The wake bound is the 1 ns path from wake to the clear pins of rf_en, ready,
+rf_arm_meta and rf_armed, which lie within 0.01 ns of each other. The other
+setup figures end at the clock gating check of the clock gate's GATE pin,
+from rst_n. The hold figures end at the same pin, from wake_meta. The
+recovery figure is the check of rst_n at wake_meta. The removal figure is
+that of reset_sync_n at the step register. The wake bound and the clock paths
+were split with ``report_checks -group_path_count 8`` on the same block.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -300,16 +303,18 @@ were split with ``report_checks -group_path_count 4`` on the same block.
      - Cells
      - Area (um2)
    * - After synthesis
-     - 22 (10 dfrtp_1, 1 dlclkp_1, 1 and2_1, 2 and2_2, 1 and3_2, 2 mux2_2, 1 inv_1, 1 nor3_1, 1 o21ai_0, 1 or2_2, 1 conb_1)
-     - 342.8
+     - 24 (12 dfrtp_1, 1 dlclkp_1, 1 and2_1, 1 and2_2, 1 and2_4, 1 and3_1, 2 mux2_2, 1 inv_1, 1 nor3_1, 1 o21ai_0, 1 or2_2, 1 conb_1)
+     - 392.9
    * - Routed, without fill
-     - 52 (the 22 above, 16 taps, 4 clock-tree cells, 6 port buffers, 4 hold delay cells)
-     - 478.0
+     - 58 (the 24 above, a second conb_1, 16 taps, 4 clock-tree cells, 6 port buffers, 7 hold delay cells)
+     - 561.8
 
 The clock-tree cells are the three buffers and the dummy load named under
-Clock tree. The routed cells fill 32 % of the 1506 um2 core. The port buffers
+Clock tree. The routed cells fill 37 % of the 1506 um2 core. The port buffers
 were resized to clkdlybuf4s15_1 for hold, and the hold delay cells are
-dlygate4sd3_1. They follow rst_n, wake_meta, reset_meta and reset_sync_n.
+dlygate4sd3_1. Two follow rst_n, two wake_meta, and one each reset_meta,
+reset_sync_n and rf_arm_meta. The flow gives each of the two constant D pins
+(reset_meta and rf_arm_meta) a tie cell of its own, hence the second conb_1.
 
 Known limits
 ------------

@@ -13,10 +13,23 @@ reached.
 
 rf_en and ready are flops of their own, cleared by wake itself (ANDed with
 the reset synchroniser), so they fall as soon as wake falls, with or without
-a clock. rf_en is set on the clock edge that sets rf_step, provided that wake
-is high in both synchroniser flops. ready follows rf_en by one cycle while
-wake is high, because the load needs about 15 ns to ring up. Both are flop
-outputs, so the kit buffers behind them see one clean edge.
+a clock. The same clear holds a two-flop release chain (rf_arm_meta and
+rf_armed), which shifts in a one on the gated clock once wake is high again,
+as a reset synchroniser does. rf_en is set on the clock edge that sets
+rf_step, provided that rf_armed is high and wake is high in both synchroniser
+flops. ready follows rf_en by one cycle while wake is high, because the load
+needs about 15 ns to ring up. Both are flop outputs, so the kit buffers
+behind them see one clean edge.
+
+rf_armed is low whenever the clear is released, so rf_en and ready always
+leave their clear with D low. Only rf_arm_meta, whose D is tied high, can be
+left metastable by wake rising near a clock edge, and it has a whole cycle to
+settle before rf_armed takes it. rf_en therefore rises no earlier than the
+third clock edge after wake rises, whether or not the synchroniser saw wake
+fall. The synchroniser terms stay in rf_en's set condition because the two
+chains can resolve the same change of wake on different edges, and rf_en
+must not be set while a low of wake is still on its way to the step
+register.
 
 ==========  =========  ==============================================
 Port        Direction  Function
@@ -41,6 +54,8 @@ bias_en            gated clock    reset_sync_n
 bias_settled       gated clock    reset_sync_n
 drv_en             gated clock    reset_sync_n
 rf_step            gated clock    reset_sync_n
+rf_arm_meta        gated clock    reset_sync_n or wake low
+rf_armed           gated clock    reset_sync_n or wake low
 rf_en              gated clock    reset_sync_n or wake low
 ready              gated clock    reset_sync_n or wake low
 =================  =============  ==========================================
@@ -76,9 +91,9 @@ those edges still rises. rf_step can therefore rise after wake has fallen, and
 drv_en then falls one edge after the turn, while rf_en stays low throughout.
 
 rst_n clears the first synchroniser flop and the reset synchroniser at once,
-and the reset synchroniser clears the step register, the second flop, rf_en
-and ready. Every enable and ready therefore fall together when rst_n is
-asserted.
+and the reset synchroniser clears the step register, the second flop, the
+release chain, rf_en and ready. Every enable and ready therefore fall together
+when rst_n is asserted.
 After release, the reset synchroniser takes two clock edges, so with wake
 high bias_en rises 3 to 4 cycles after rst_n is released.
 
@@ -89,6 +104,36 @@ has been released. While rst_n is held low the gate is shut, so a chip that
 keeps the amplifier in reset draws no more than in sleep. Synthesis
 keeps the kit's sky130_fd_sc_hd__dlclkp_1 (under ``SYNTHESIS``). Simulation
 uses a behavioural latch and AND gate.
+
+Short lows of wake
+------------------
+
+A low of wake stops the burst at once, however short it is, because it
+clears rf_en and ready. rf_en rises again on the third clock edge after wake
+returns and ready one edge later, as in a normal wake-up. rf_en is then low
+for two to three cycles more than the low itself, and a glitch stops and
+restarts the burst exactly once. The driver ends the burst on a whole pulse
+and starts the next one on a whole pulse, but each stop and restart adds a
+burst edge at the switch.
+
+What the steps do depends on whether a clock edge saw the low.
+
+====================================  ====================================
+Low of wake                           Steps
+====================================  ====================================
+no clock edge while wake is low       bias_en and drv_en stay on, rf_en
+                                      rises first
+wake_meta takes the low on one edge   rf_step falls and rises again,
+                                      drv_en stays on, rf_en rises first
+longer lows                           the sleep sequence turns at the step
+                                      reached, as in the sleep table
+====================================  ====================================
+
+A low shorter than the clear pulse that the kit's flops need (0.37 ns for
+sky130_fd_sc_hd__dfrtp_1 at the slow library corner with a sharp edge) can
+clear some of the four flops on the wake clear and not others, so rf_en or
+ready can then leave its clear with D high. The datasheet therefore asks for
+lows of at least 1 ns.
 
 Stopped clock
 -------------
@@ -109,20 +154,9 @@ after bias_en falls                               nothing
 
 The current that this leaves is given in the datasheet (Integration). When clk
 runs again with wake still low, the sleep sequence carries on from the step
-reached. If wake rises again while clk is stopped, rf_en stays low until clk
-runs, because it can only be set on a clock edge. If no clock edge came
-between the fall and the rise of wake, the synchroniser never saw the low, so
-rf_en is set again on the first edge and ready one edge later. Otherwise the
-low passes the synchroniser and the sequence turns and resumes as for any
-short low of wake.
-
-A low of wake shorter than a cycle works the same way with clk running. rf_en
-is set only with wake high in both synchroniser flops, to avoid a second short
-burst while a low that wake_meta caught is still on its way to the step
-register. A low pulse on the clear that is too short to clear a flop cleanly
-can leave rf_en or ready metastable or clear only one of them. The driver
-resynchronises rf_en to the carrier, and the next two clock edges restore the
-order.
+reached. If wake falls and rises again while clk is stopped, rf_en stays low
+until clk runs and rises on its third edge, with ready one edge later, as
+after any short low of wake.
 
 rst_n clears every enable with clk stopped as well, through the reset
 synchroniser's own clear.
@@ -135,10 +169,10 @@ real-number model ``slomar``, which contains the sequencer as its instance
 ``sequencer``. The model's parameters are those of the typical corner. clk is
 driven at 32 MHz and rf_in at 900 MHz (556 ps high, 555 ps low). vdd is 1.0 V
 and vdig 1.8 V. wake and rst_n change 5 ns after a rising clock edge, except
-for the short lows of wake below. The bench records every edge of bias_en,
-drv_en, rf_en, ready and the gated clock and every rising edge of clk, and
-samples the model's bias level vcg and its output amplitude rf_out every
-0.5 ns. Expected times are counted in clk edges, so the checks hold across a
+for the short lows of wake and the changes near a clock edge below. The bench
+records every edge of bias_en, drv_en, rf_en, ready and the gated clock and
+every rising edge of clk, and samples the model's bias level vcg and its
+output amplitude rf_out every 0.5 ns. Expected times are counted in clk edges, so the checks hold across a
 stopped clock.
 
 Every case starts with rst_n held low for three cycles. The checks are then
@@ -152,12 +186,12 @@ Event         Checks
 ============  ==============================================================
 wake-up       The first step rises on the third clk edge after wake (the
               fourth after the release of rst_n). If rf_en was high when wake
-              fell and no clk edge came while wake was low, rf_en rises first,
-              on the first edge. The remaining steps rise once each, in the
-              order bias_en, drv_en, rf_en, ready, within 0.5 ns of their
-              edges in the wake-up table. A step that is still high when the
-              wake-up starts is skipped, and the next one rises on the first
-              edge. rf_en and ready do not rise once wake has fallen again.
+              fell and no clk edge came while wake was low, that step is
+              rf_en. The remaining steps rise once each, in the order
+              bias_en, drv_en, rf_en, ready, within 0.5 ns of their edges in
+              the wake-up table. A step that is still high when the wake-up
+              starts is skipped, and the next one is the first to rise.
+              rf_en and ready do not rise once wake has fallen again.
               No step falls while wake is high. rf_out stays below 1 %
               of its final value whenever vcg is more than 1 % from its final
               value, and vcg is within 1 % for as long as rf_en is high.
@@ -186,46 +220,64 @@ clk stop      When clk stops, each output is at the level that the case
 
 The cases cover the normal order, a wake that falls at each step of the
 wake-up, a wake that rises again at each step of the sleep, rst_n at each
-step, a clock that stops during the sleep and short lows of wake.
+step, a clock that stops during the sleep or the burst, short lows of wake
+and wake rising close to a clock edge.
 
-======================  ====================================================
-Case                    Stimulus
-======================  ====================================================
-wake_up_order           wake held high for 600 ns
-sleep_order             wake high for 600 ns, then low
-turn_after_bias         wake high for 1 cycle, so the sleep starts with
-                        bias_en alone, then a full wake-up and sleep
-turn_after_driver       wake high for 3 cycles, so the sleep starts from
-                        drv_en, then a full wake-up and sleep
-turn_after_rf           wake high for 4 cycles, so the sleep starts from
-                        rf_step, with rf_en held low because wake has
-                        already fallen, then a full wake-up and sleep
-resume_at_rf            full wake-up, wake low for 1 cycle, so the wake-up
-                        resumes at rf_en with drv_en still on, then sleep
-resume_at_driver        full wake-up, wake low for 2 cycles, so it resumes
-                        at drv_en with bias_en still on, then sleep
-resume_at_bias          full wake-up, wake low for 3 cycles, so it resumes
-                        from sleep at bias_en, then sleep
-reset_after_bias        rst_n low for 3 cycles just after bias_en rises,
-                        with wake high, then wake-up after release and sleep
-reset_after_driver      the same, just after drv_en rises
-reset_after_rf          the same, just after rf_en rises
-reset_after_ready       the same, just after ready rises
-clock_stop_after_sleep  full wake-up, clk stopped high 1 ns after wake falls
-                        and held for 400 ns, so bias_en and drv_en are left
-                        on, then clk runs again and the sleep finishes
-clock_stop_mid_sleep    full wake-up, clk stopped low after drv_en has
-                        fallen and held for 400 ns, so bias_en is left on,
-                        then the sleep finishes
-wake_during_clock_stop  as clock_stop_after_sleep, with wake high again
-                        halfway through the stop, so rf_en returns on the
-                        first edge once clk runs, then sleep
-wake_glitch             full wake-up, wake low for 2 ns between clk edges,
-                        so rf_en returns on the next edge, then sleep
-wake_glitch_at_edge     full wake-up, wake low for 2 ns across a clk edge,
-                        so wake_meta takes the low and the wake-up resumes
-                        at rf_en, then sleep
-======================  ====================================================
+========================  ====================================================
+Case                      Stimulus
+========================  ====================================================
+wake_up_order             wake held high for 600 ns
+sleep_order               wake high for 600 ns, then low
+turn_after_bias           wake high for 1 cycle, so the sleep starts with
+                          bias_en alone, then a full wake-up and sleep
+turn_after_driver         wake high for 3 cycles, so the sleep starts from
+                          drv_en, then a full wake-up and sleep
+turn_after_rf             wake high for 4 cycles, so the sleep starts from
+                          rf_step, with rf_en held low because wake has
+                          already fallen, then a full wake-up and sleep
+resume_at_rf              full wake-up, wake low for 1 cycle, so the wake-up
+                          resumes at rf_en with drv_en still on, then sleep
+resume_at_driver          full wake-up, wake low for 2 cycles, so it resumes
+                          at drv_en with bias_en still on, then sleep
+resume_at_bias            full wake-up, wake low for 3 cycles, so it resumes
+                          from sleep at bias_en, then sleep
+reset_after_bias          rst_n low for 3 cycles just after bias_en rises,
+                          with wake high, then wake-up after release and sleep
+reset_after_driver        the same, just after drv_en rises
+reset_after_rf            the same, just after rf_en rises
+reset_after_ready         the same, just after ready rises
+clock_stop_after_sleep    full wake-up, clk stopped high 1 ns after wake falls
+                          and held for 400 ns, so bias_en and drv_en are left
+                          on, then clk runs again and the sleep finishes
+clock_stop_mid_sleep      full wake-up, clk stopped low after drv_en has
+                          fallen and held for 400 ns, so bias_en is left on,
+                          then the sleep finishes
+wake_during_clock_stop    as clock_stop_after_sleep, with wake high again
+                          halfway through the stop, so rf_en returns on the
+                          third edge once clk runs, then sleep
+wake_glitch               full wake-up, wake low for 2 ns between clk edges,
+                          so the steps stay on and rf_en returns on the third
+                          edge after wake, then sleep
+wake_glitch_at_edge       full wake-up, wake low for 2 ns across a clk edge,
+                          so wake_meta takes the low and the wake-up resumes
+                          at rf_en, then sleep
+wake_glitch_long          as wake_glitch with a 25 ns low from 1 ns after a
+                          clk edge
+wake_rise_before_edge     full wake-up, wake low from 5 ns after a clk edge
+                          to 0.1 ns before the next, which the synchroniser
+                          takes as high, then sleep
+wake_rise_after_edge      the same low ending 0.1 ns after the next edge,
+                          which wake_meta takes, so the steps turn and resume
+                          at rf_en, then sleep
+wake_glitch_after_rf      wake low for 2 ns from 1 ns after the edge that sets
+                          rf_en in a wake-up, before ready has risen, then
+                          sleep
+clock_stop_before_sleep   full wake-up, clk stopped low while transmitting,
+                          wake low for 100 ns and high again within the
+                          400 ns stop, so rf_en and ready fall with wake and
+                          rf_en returns on the third edge once clk runs, then
+                          sleep
+========================  ====================================================
 
 Each failed check is counted. ``make sequencer-bench`` prints the failed
 checks, a few measured values of each wake-up and sleep, and the figure
@@ -250,26 +302,46 @@ prints the sum of both as ``unknown_outputs`` (row sequencer_reset).
 Results
 -------
 
-``make sequencer`` at revision 07fe82a gives the figures below. The
+``make sequencer`` at revision ab6fd36 gives the figures below. The
 sequencer is the RTL and the envelope comes from the model with its
 parameters at tt. No whole sign-off run has been made on this revision.
 
 =================================  =========================================
 Figure                             Value
 =================================  =========================================
-failures                           0 of 834 checks in 17 cases
+failures                           0 of 1105 checks in 22 cases
 unknown_outputs                    0 of 164 checks on the RTL, 0 of 164 on
                                    the netlist
-vcg at the rise of rf_en           0.001 % below its final 1.398 V
-output when ready rises            within 0.001 dB of its final 1.034 V
-output within 1 dB after bias_en   98.00 to 99.25 ns
+vcg at the rise of rf_en           within 0.001 % of its final 1.398 V
+output when ready rises            within 0.001 dB of its final 1.045 V
+output within 1 dB after bias_en   98.50 to 99.75 ns
 output when drv_en falls           below 0.001 % of its final value
 =================================  =========================================
+
+The cocotb bench was also run once on the synthesised netlist of the same
+revision, with the kit's functional cell models and 10 ps unit delays, and
+gave 0 failed of 1105 checks. That run is not part of ``make sequencer``. It
+used ``make -C tests/cocotb`` with VERILOG_SOURCES and COMPILE_ARGS given on
+the command line, on a copy of the netlist under build/ in which the gated
+clock's net is renamed gated_clk for the bench.
+
+With the d_cosim image and the transistor netlist of the same revision
+(``make all``), ``signoff sim signoff/slomar.toml tx --corner tt --samples 0``
+gives 10.398 dBm, a highest device voltage of 1.867 V, a wake-up of 100 ns and
+a ready margin of 24.59 ns (extracted core, schematic driver, bias and load).
+The sleep testbench, which holds the synthesised sequencer at transistor
+level, has not been run on this revision.
+
+The RTL of revision acd56f8, from before the release chain, fails 6 checks of
+the same bench (run on a copy under build/), one in each of
+wake_during_clock_stop, wake_glitch, wake_glitch_long, wake_rise_before_edge,
+wake_glitch_after_rf and clock_stop_before_sleep. In each, rf_en rises on the
+first clock edge after wake returns.
 
 The fault fault_sequencer_swap (tests/faults/fault_sequencer_swap.patch)
 swaps drv_en and rf_step in the step register, so drv_en rises a cycle late,
 rf_en and ready follow it a cycle late and drv_en falls on the turn. The bench
 run on a patched copy of rtl, model and tests (``python3
-tests/cocotb/run_bench.py`` in a folder under build/, at revision a289ef7)
-gives 90 failed checks, with failures in every case. It has not been run
+tests/cocotb/run_bench.py`` in a folder under build/, at revision ab6fd36)
+gives 112 failed checks, with failures in every case. It has not been run
 through ``signoff`` since.

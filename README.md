@@ -56,6 +56,7 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 | wake falls | rf_en and ready fall at once without the clock, drv_en 3 to 4 cycles later and bias_en one cycle after it |
 | clk stops after wake falls | rf_en and ready are already low, and the enables still on stay on until clk runs or rst_n falls |
 | wake falls mid-sequence | the sleep order starts from the step reached |
+| wake low briefly | rf_en and ready fall at once, and rf_en rises again on the third clock edge after wake returns at the earliest, ready one cycle later |
 | rst_n falls | every enable falls at once; the driver and the bias hold on for about 10 ns |
 
 ## Results
