@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. W1 to W4 come from an independent review of a limiter variant that was then not taken in, which ran driver-only decks of its own with a stand-in for the core's last stage. S1 to S4 come from an independent review of the sequencer after ready was given its own register. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. W1 to W4 come from an independent review of a limiter variant that was then not taken in, which ran driver-only decks of its own with a stand-in for the core's last stage. S1 to S4 come from an independent review of the sequencer after ready was given its own register. R11 to R14 come from a reading of the design as it stood after its third landing, with tx runs of the whole amplifier into an antenna at vswr 2:1, at 868 and 928 MHz and at 45 and 55 % carrier duty. X1 to X4 come from an independent review of the change that mends R11 to R14, which read the specification and the changed circuits and ran its own ngspice decks on the schematic core at ff_cold and ss_hot and its own Icarus testbench of the sequencer. It did not simulate the extracted layout, the tx testbench or mismatch. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +233,23 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - low
      - rf_en and ready are flops cleared by wake itself and set only on a clock edge with wake high in both synchroniser flops, so a short low of wake cannot start a second burst. A stopped clock leaves at most bias_en and drv_en on (about 102 uA from vdig at tt), and the driver ends the burst on a whole pulse. The flow bounds wake to the clear pins at 1 ns.
      - Sequencer bench cases clock_stop_after_sleep, clock_stop_mid_sleep, wake_during_clock_stop, wake_glitch and wake_glitch_at_edge: 0 failed of 834 checks in 17 cases (``make sequencer`` at revision 07fe82a). What a stopped clock leaves on is in the Datasheet's wake-up timing.
+   * - X1
+     - Independent review of the change for R11 to R14: the ring-down after a burst still overstressed the common-gate device. At ff_cold with the drain pad at 0.42 pF, the carrier at 928 MHz and 55 % duty and the antenna at 40 - j30 ohm, the first missing pulse after rf_en fell took the drain to 3.91 V and the common-gate device's Vds to 2.004 V (2.022 V at 262.5 degrees, 1.982 V with the antenna's reactance realised at 900 MHz), in the reviewer's own decks on the schematic core with a 10 ps step. Cshunt was 0.5 pF then.
+     - high
+     - Cshunt is 0.7 pF (18 by 18 um). The reviewer's decks gave 1.943 V for the worst case with it and 8.38 dBm at ss_hot, 928 MHz, 45 % duty, pads at 0.62 pF.
+     - Rows antenna_device_voltage, band_device_voltage and duty_device_voltage at both ends of the pads' capacitance. Record Antenna, band edge and carrier duty together: vswr 2:1 at 225 to 315 degrees with 863 and 928 MHz and 45 and 55 % duty at ff_cold and pads at 0.42 pF, every run within 1.958 V (the driver's latch), the deepest ring-down repeated with a 10 ps step (1.956 V). The same record finds output power 6.99 dBm at ss_hot with 928 MHz and 55 % duty together and pads at 0.62 pF, from the limiter's slow clear (pending row limiter_margin_ff).
+   * - X2
+     - Independent review of the sequencer's asynchronous stop: a low of wake between two clock edges cleared rf_en and ready, and the next edge set rf_en again just after its clear was released with D high. In Icarus a 2 ns low at 426.9 ns held rf_en low only until 453.1 ns and ready until 484.4 ns, and a 25 ns low did the same. wake rising near a clock edge could leave rf_en or ready metastable, and every stop adds a burst-end transient at the switch.
+     - medium
+     - The wake clear also holds a two-flop release chain (rf_arm_meta, rf_armed) that shifts in a one on the gated clock, and rf_en is set only with rf_armed high. rf_en and ready leave their clear with D low, and metastability is confined to rf_arm_meta. A glitch stops the burst once, and it restarts on the third clock edge after wake returns at the earliest, with ready one edge later. The 1 ns wake bound of the flow covers the two new clear pins.
+     - Sequencer bench cases wake_glitch, wake_glitch_long, wake_glitch_after_rf, wake_rise_before_edge, wake_rise_after_edge and clock_stop_before_sleep: 0 failed of 1105 checks in 22 cases (``make sequencer`` at revision ab6fd36); the RTL before the fix fails 6 of them. ``make flow`` at ab6fd36: 0.880 ns setup, 0.192 ns hold, no violation, 1.730 uA.
+   * - X3
+     - Independent review: a clock that stops after wake falls still leaves bias_en and drv_en on, so the macro draws 0.128 mA from vdig at ff_hot with the carrier stopped and 0.169 mA with it running, against the 5 uA of power-down.
+     - low
+     - None in the logic. The burst ends, which is what R14 asks. The Datasheet's wake-up timing says what a stopped clock leaves on and what it draws, and that clk must run until bias_en has fallen, four to five periods after wake falls, to reach power-down.
+     - Sequencer bench cases clock_stop_after_sleep and clock_stop_mid_sleep check which enables stay on.
+   * - X4
+     - Independent review: the gate_cg stack from the common-gate gate bus up to metal5 carried the whole gate current (2.8 mA rms, no average) through 9 via1, 6 via2, 6 via3 and one via4 cut, 0.31 mA a via1 cut against the kit's 0.29 mA, and it was not in the strap table.
+     - low
+     - The stack is 2.8 by 2.14 um with two via4 cuts, and its cuts are a row of the strap table.
+     - The Core layout page's strap table (scripts/strap_currents.py from the tx run at ff_hot): 48 via1, 30 via2, 30 via3 and 2 via4 cuts on gate_cg.
