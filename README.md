@@ -117,15 +117,18 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make tx` | draws and extracts the core, builds the sequencer and the save list, then runs the tx bench at tt and its 10 mismatch samples and prints their figures (about 10 minutes) |
+| `make tx` | draws the core and writes its merged extraction, builds the sequencer and the save lists, then runs the tx bench at tt and its 10 mismatch samples side by side and prints their figures (TX_MINUTES in a fresh clone on 8 cores; `SIM_JOBS=N` caps the runs at once) |
 | `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
-| `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds |
+| `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds, and the flattened extraction with parallel fingers merged that the benches simulate (build/layout/slomar_core_merged.spice) |
+| `make pad-cap` | extracts the rf pad (sky130_ef_io__analog_noesd_pad) in Magic and prints its capacitance, the benches' pad_cap |
+| `make straps` | a tx run at ff_hot (STRAP_CORNER) with the core's device currents saved, then the strap table of the Core layout page |
 | `make core` | the core's own bench at tt on the extracted core |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, printing its slacks, routing violations and sleep current (about a minute) |
 | `make flow-figure` | draws doc/figures/slomar_seq_layout.png from the last flow run's GDS |
 | `make flow-corners` | the worst slack of each corner of the last flow run, from its routed block and extracted wiring |
 | `make sequencer` | the sequencer's cocotb bench around the real-number model and its reset test in Icarus on the RTL and the synthesised netlist, printing failures and unknown_outputs (a few seconds) |
-| `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6) |
+| `make records JOBS=6` | the recorded runs outside the sign-off, rewriting doc/records (about 20 minutes at JOBS=6); one at a time by name, such as `make run_antenna_combined JOBS=6` |
+| `make run_core_netlists`, `make run_core_mismatch`, `make run_core_rc` | the core's records: merged extraction against one MOS a finger, their mismatch, and a run with wire resistance (about an hour) |
 | `make readme` | writes the results table above and the Datasheet's characteristics from the same sign-off runs (RUNS, REVISION) |
 | `make datasheet-figures` | draws the Datasheet's model sweep curve from its record, and the tx figures from TX_RUN with LABEL |
 | `make model` | the real-number model's bench at tt (`MODEL_CORNER=ss_cold` for another corner): block runs, the model and the whole amplifier |
@@ -143,13 +146,13 @@ The integrator supplies three inductors of Q at least 30 at 900 MHz (Lfeed 15 nH
 | Path | Contents |
 |---|---|
 | circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load, and the top level slomar |
-| layout/ | the Magic script that draws slomar_core |
+| layout/ | the Magic script that draws slomar_core, and the one that writes its merged extraction |
 | rtl/ | the sequencer slomar_seq and its build rules |
 | flow/ | the sequencer's OpenROAD flow: its script, config.mk, constraints, the sleep power script and the reader of its figures |
 | model/ | the real-number SystemVerilog model of the macro and its tt parameters (Real-number model page) |
-| bench/ | ngspice benches: tx, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
-| measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, wake-up time, burst edges) and the save lists |
-| scripts/ | synthesis of the sequencer and its SPICE netlist, the model bench and its records, the recorded runs, the README's results table, figures |
+| bench/ | ngspice benches: tx, burst, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
+| measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, lowest drain voltage, wake-up time, burst edges, pulses cut by the on-time limiter) and the save lists |
+| scripts/ | synthesis of the sequencer and its SPICE netlist, the merged core netlist, the rf pad's capacitance, the straps' currents, the model bench and its records, the recorded runs, the README's results table and the Datasheet's tables, figures |
 | signoff/ | both sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement and the scripts (inputs in tests/cases), the sequencer's cocotb bench (tests/cocotb) and reset test (tests/reset), and the planted faults (tests/faults) |
 | doc/ | datasheet, design review, design failures, core layout, real-number model, wake-up sequencer, sequencer flow, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
