@@ -24,6 +24,18 @@ Output node below vss
 Match comments behind the sizes
   The load's comments gave 35 ohm at the match and Lfeed at 2.5 times the load. With the 1.6 pF shunt capacitor of that time, 50 ohm became 41.5 - j18.8 ohm at rf_out, so Lfeed was 2.1 times the load. Every sizing comment in slomar_load is now worked out from the present sizes at 900 MHz with typical MIM capacitance.
 
+Drain peak into a low or inductive antenna
+  With the series inductor at the drain and the pads left out, the extracted core saw 2.173 V (common-gate Vds) at ff_cold into 25 ohm and 2.142 V into 40 + j30 ohm, in the first pulses after rf_en, where the drain reached about 4.1 V (tx testbench with the antenna changed, ``signoff sim`` at revision c44e2df). The load now holds its pads and bond wires and is re-centred with Cser next to the drain: the series pad's capacitance follows Cser, so the load is capacitive at the third harmonic and the drain peaks near 3.3 V in the same cases. The burst testbench gives at most 1.956 V into every antenna at vswr 2:1 at ff_cold, on the driver's latch, with the switch lower (``signoff sim signoff/slomar.toml burst --corner ff_cold`` at revision aa63155). No soft start of the burst was needed.
+
+Ring-down after a burst into a capacitive antenna
+  With Cshunt at 0.5 pF, the drain pad at the low end of its range (0.42 pF), the carrier at 928 MHz and 55 % duty and the antenna at 40 - j30 ohm, the first missing pulse after a burst took the drain to 3.91 V and the common-gate device to 2.004 V at ff_cold in an independent reviewer's decks on the schematic core (X1 in the design review). The same case on the extracted core in the burst testbench gave 1.897 V (revision acd56f8). Cshunt is now 0.7 pF, which gives 1.815 V there at a cost of about 0.1 dB at ss_hot.
+
+Coupling-capacitor fault seen only with an antenna
+  Once the load was re-centred and Cshunt raised to 0.7 pF, the planted fault fault_cc_open (Cc left out of schematic and layout) left the core at 1.927 V at ff_cold into 50 ohm, inside the core's own row, and the configuration of the drawn core reported it as not caught (CI run at revision f460b14). Without Cc the common-gate device still takes the drain swing, but the drain now peaks near 3 V into 50 ohm. Into an antenna at vswr 2:1 it reaches 2.15 to 2.66 V at ff_cold (burst testbench on a patched copy), so the fault now runs in the amplifier's configuration and must fail antenna_device_voltage.
+
+Pad capacitance that the rows could not set
+  The pads' capacitance was first a global parameter read inside slomar_load, and signoff refused the rows that set pad_cap, because the burst testbench itself never used {pad_cap} (``signoff sim signoff/slomar.toml burst``, revision 1d74a5c). pad_cap is now a parameter of slomar and slomar_load that every testbench passes down, and the runs at 0.42 and 0.62 pF give different figures.
+
 Driver
 ------
 
@@ -128,6 +140,9 @@ Enables gated by wake alone
 
 Larger step in the sleep run
   To shorten the sleep testbench, a largest step of 200 ps was tried against the 50 ps of the tx testbench. With the carrier running at ff_hot it moved idd_ua from 1.2810 uA to 1.3101 uA (2.3 %) and saved only 12 % of the CPU time (``signoff sim`` of trial copies of bench/sleep.sp, 300 to 550 ns window, revision fbd36df), because the carrier's edges set the step anyway. The step stays at 50 ps, and the run is shortened by its window instead: the current of each clock period beats with the carrier over 8 clock periods (250 ns, 225 carrier periods), and one whole beat from 300 ns gives the figure of the old 500 ns window within 0.03 %.
+
+Limiter count taken from the trip node
+  The driver bench's count of pulses cut by the on-time limiter first counted each rise of the limiter's trip node through half of vdig. At ff_cold with a 50 % carrier it counted every pulse (50 of 50), although gate_cs stayed as long as the carrier's own pulse (0.558 against 0.556 ns), because the trip rises just as the pulse ends by itself (``signoff sim signoff/slomar.toml driver --corner ff_cold --at duty=0.45,0.5,0.55``, revision 1d74a5c). measure.limiter now counts a pulse as cut when gate_cs ends more than 10 ps before the carrier's pulse before it would: none at 45 and 50 %, every pulse by 15 ps at 55 %.
 
 Recorded runs
 -------------
