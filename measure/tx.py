@@ -150,15 +150,19 @@ def device_voltage(vectors, devices):
     return worst
 
 
-def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True):
-    """Every figure that the run allows, and notes on those it doesn't. Without transmission, only the device voltage."""
+def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True, stress=True):
+    """Every figure that the run allows, and notes on those it doesn't. Without transmission, only the device voltage;
+    without stress, no device voltage."""
     vectors = rawfile.read(raw)
-    devices = netlist.devices(netlist_path, under)
     found, notes = {}, []
-    value, where, quantity, moment = device_voltage(vectors, devices)
-    found["stress_v"] = value
-    notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
-    notes.append(f"device voltage judged on {len(devices)} MOS under {under}")
+    if stress:
+        devices = netlist.devices(netlist_path, under)
+        value, where, quantity, moment = device_voltage(vectors, devices)
+        found["stress_v"] = value
+        notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
+        notes.append(f"device voltage judged on {len(devices)} MOS under {under}")
+    else:
+        notes.append("device voltage not judged")
     if not transmission:
         return found, notes
     try:
@@ -197,9 +201,14 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=900e6)
     parser.add_argument("--load", type=float, default=50.0)
     parser.add_argument("--stress-only", action="store_true", help="only the device voltage, for runs with no steady transmission")
+    parser.add_argument("--no-stress", action="store_true", help="no device voltage, for a netlist whose nets the save "
+                        "list does not name, such as one extracted with wire resistance")
     args = parser.parse_args(argv)
+    if args.stress_only and args.no_stress:
+        parser.error("--stress-only and --no-stress leave nothing to measure")
     try:
-        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only)
+        found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only,
+                               not args.no_stress)
     except (MeasureError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

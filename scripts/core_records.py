@@ -20,6 +20,9 @@ OUTPUT = os.path.join(ROOT, "doc", "records")
 
 EXTRACTED = re.compile(r'^extracted = "[^"]*"\n', re.MULTILINE)
 TX_MINUTES = re.compile(r'(\[\[bench\]\]\nname = "tx"\n(?:[a-z]+ = .*\n)*?minutes = )\d+')
+TX_POST = re.compile(r'(\[\[bench\]\]\nname = "tx"\n(?:[a-z]+ = .*\n)*?post = "python3 -m measure\.tx)"')
+CORE_CONFIG = "signoff/slomar_core.toml"
+PASS = re.compile(r"^\s*pass slomar_core: (.*)$", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # agreement that the merged netlist must show
@@ -59,10 +62,13 @@ def configuration(netlist):
     else:
         # signoff's resistance extraction gives about 11,000 resistors and 307 MOS, several times the run time of
         # the bench's own limit
+        # The extraction splits each net into pieces that the save list does not name, so the device voltage is
+        # not judged there.
         text = EXTRACTED.sub('parasitics = "rc"\n', text)
         text, found = TX_MINUTES.subn(r"\g<1>240", text)
-        if found != 1:
-            raise RecordError(f"{CONFIG} has no tx bench with its minutes")
+        text, posts = TX_POST.subn(r'\g<1> --no-stress"', text)
+        if found != 1 or posts != 1:
+            raise RecordError(f"{CONFIG} has no tx bench with its minutes and its post step")
     os.makedirs(STORE, exist_ok=True)
     path = os.path.join(STORE, f"slomar_{netlist}.toml")
     with open(path, "w") as stream:
@@ -85,7 +91,27 @@ def timing_path():
     return folder
 
 
-def simulate(record, netlist, corners, samples, jobs):
+def resistance_report():
+    """What signoff's pex check reports on the core extracted with wire resistance."""
+    with open(os.path.join(ROOT, CORE_CONFIG)) as stream:
+        text = stream.read()
+    if len(EXTRACTED.findall(text)) != 1:
+        raise RecordError(f"{CORE_CONFIG} does not name the core's merged extraction exactly once")
+    os.makedirs(STORE, exist_ok=True)
+    path = os.path.join(STORE, "slomar_core_rc.toml")
+    with open(path, "w") as stream:
+        stream.write(EXTRACTED.sub('parasitics = "rc"\n', text))
+    command = [SIGNOFF, "run", os.path.relpath(path, ROOT), "--only", "pex", "-v", "--out",
+               os.path.relpath(os.path.join(STORE, "rc_pex"), ROOT)]
+    print("+ " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    found = PASS.search(result.stdout)
+    if result.returncode != 0 or not found:
+        raise RecordError(f"signoff's pex with wire resistance did not pass: {result.stdout.strip()[-300:]}")
+    return found.group(1).split(" in ")[0]
+
+
+def simulate(record, netlist, corners, samples, jobs, needed=("pout_dbm", "stress_v")):
     """One signoff sim call at the corners given; the figures and CPU seconds of each of its runs, by run folder name."""
     out = os.path.join(STORE, record, netlist)
     command = [SIGNOFF, "sim", configuration(netlist), "tx", "--corner", ",".join(corners), "--samples", str(samples),
@@ -108,7 +134,7 @@ def simulate(record, netlist, corners, samples, jobs):
             pass
         runs[os.path.basename(folder)] = figures
     expected = len(corners) * (1 + samples)
-    complete = [name for name, figures in runs.items() if {"pout_dbm", "stress_v", "cpu_s"} <= set(figures)]
+    complete = [name for name, figures in runs.items() if {*needed, "cpu_s"} <= set(figures)]
     if result.returncode != 0 or len(complete) != expected:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise RecordError(f"{netlist} at {', '.join(corners)}: {len(complete)} of {expected} runs complete, exit "
@@ -131,13 +157,17 @@ def pair_table(pairs, corners, limits):
     for corner in corners:
         one, two = first[corner], second[corner]
         power = two["pout_dbm"] - one["pout_dbm"]
-        stress = two["stress_v"] - one["stress_v"]
-        rows.append([corner, f"{one['pout_dbm']:.3f}", f"{two['pout_dbm']:.3f}", f"{power:+.3f}", f"{one['stress_v']:.4f}",
-                     f"{two['stress_v']:.4f}", f"{1e3 * stress:+.1f}", f"{one['cpu_s']:.0f}", f"{two['cpu_s']:.0f}"])
-        power_limit, stress_limit = limits
-        if abs(power) > power_limit:
-            misses.append(f"{corner}: output power differs by {power:+.3f} dB, more than {power_limit} dB")
-        if stress_limit is not None and abs(stress) > stress_limit:
+        row = [corner, f"{one['pout_dbm']:.3f}", f"{two['pout_dbm']:.3f}", f"{power:+.3f}"]
+        if stress_limit := limits[1]:
+            stress = two["stress_v"] - one["stress_v"]
+            row += [f"{one['stress_v']:.4f}", f"{two['stress_v']:.4f}", f"{1e3 * stress:+.1f}"]
+        else:
+            efficiency = two["drain_eff_pct"] - one["drain_eff_pct"]
+            row += [f"{one['drain_eff_pct']:.2f}", f"{two['drain_eff_pct']:.2f}", f"{efficiency:+.2f}"]
+        rows.append(row + [f"{one['cpu_s']:.0f}", f"{two['cpu_s']:.0f}"])
+        if abs(power) > limits[0]:
+            misses.append(f"{corner}: output power differs by {power:+.3f} dB, more than {limits[0]} dB")
+        if stress_limit and abs(stress) > stress_limit:
             misses.append(f"{corner}: stress_v differs by {1e3 * stress:+.1f} mV, more than {1e3 * stress_limit:.0f} mV")
     return rows, misses
 
@@ -210,18 +240,22 @@ def run_core_mismatch(jobs):
 
 def run_core_rc(jobs):
     corners = ("ff_hot", "ss_hot")
+    report = resistance_report()
     merged = simulate("run_core_rc", "merged", corners, 0, jobs)
-    wired = simulate("run_core_rc", "rc", corners, 0, jobs)
+    wired = simulate("run_core_rc", "rc", corners, 0, jobs, needed=("pout_dbm", "drain_eff_pct"))
     rows, misses = pair_table((merged, wired), corners, (RC_STEP, None))
     lines = header(
         "Core with wire resistance",
         "The sign-off's extraction of the core is capacitance only. Here the tx testbench is run on a copy of the "
         "sign-off's configuration whose core drops the merged extraction and takes signoff's extraction with wire "
         "resistance (parasitics = \"rc\", one MOS a finger), against the merged netlist of the same layout. The straps "
-        f"are to keep the output power within {RC_STEP} dB of the merged netlist's.",
+        f"are to keep the output power within {RC_STEP} dB of the merged netlist's. signoff's pex check on the same "
+        f"extraction (a copy of the core's configuration with parasitics = \"rc\", ``--only pex``) reports {report}. "
+        "That extraction splits each net into pieces that the tx save list does not name, so its runs measure the "
+        "transmission figures and not the device voltage (``measure.tx --no-stress``).",
         "run_core_rc")
-    lines += table(["Corner", "Pout merged (dBm)", "Pout rc (dBm)", "Difference (dB)", "stress_v merged (V)",
-                    "stress_v rc (V)", "Difference (mV)", "CPU merged (s)", "CPU rc (s)"], rows).splitlines()
+    lines += table(["Corner", "Pout merged (dBm)", "Pout rc (dBm)", "Difference (dB)", "Drain efficiency merged (%)",
+                    "Drain efficiency rc (%)", "Difference (points)", "CPU merged (s)", "CPU rc (s)"], rows).splitlines()
     return "run_core_rc", lines, misses
 
 

@@ -87,3 +87,18 @@ def test_save_list_names_the_core_currents(tmp_path):
                              "--currents", "xdut.xother", "--output", str(tmp_path / "other.spice")],
                             capture_output=True, text=True, cwd=ROOT)
     assert absent.returncode != 0
+
+
+def test_transmission_figures_without_the_device_voltage(tmp_path):
+    from measure import tx
+
+    cases = os.path.join(ROOT, "tests", "cases")
+    # a netlist whose nets the waveform does not hold would fail the device voltage
+    absent = tmp_path / "absent.sp"
+    absent.write_text("* absent\nxdut a b c 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.end\n")
+    with pytest.raises(tx.MeasureError):
+        tx.figures(os.path.join(cases, "sine.raw"), str(absent))
+    found, notes = tx.figures(os.path.join(cases, "sine.raw"), str(absent), stress=False)
+    assert "stress_v" not in found
+    assert 10 ** (found["pout_dbm"] / 10) == pytest.approx(10.0, rel=0.01)
+    assert "device voltage not judged" in notes
