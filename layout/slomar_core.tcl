@@ -137,14 +137,14 @@ set feed_left [expr {$feed_right - $feed_width}]
 rect metal1 $feed_left $gate_bus_bottom $right $gate_bus_top
 rect metal1 -3.0 [expr {$row_cg + 2.66}] $right [expr {$row_cg + 3.2}]
 
-# vss bus over the common-source row, metal2 to metal4, from the left return strap to the right one
+# vss bus over the common-source row, metal2 to metal4
 set vss_top -0.2
 set vss_bottom [expr {$vss_top - $vss_bus_width}]
 set ring_left -19.5
 set left_strap [expr {$ring_left + 0.8}]
 
 # capacitor slots, bottom plates from y_plate
-# A slot is wide enough for the widest capacitor, so that a size change moves no other part.
+# Slots are placed by index and not one after another, so a capacitor left out moves no other part.
 set y_plate 14.0
 set cap_pitch [expr {max($cg_w, $cc_w, $cshunt_w) + 3.8}]
 set cap_top [expr {$y_plate + max($cg_l, $cc_l, $cshunt_l) + 0.4}]
@@ -211,7 +211,7 @@ proc plate_via {j w} {
     rect via4 [expr {$x + 2.4}] 12.95 [expr {$x + $w - 2.6}] 14.13
 }
 
-# bottom plate up to the vss return strap over the capacitors, from the plate's own via3 column on its right edge
+# bottom plate up to the vss return strap, from the plate's own via3 column on its right edge
 proc plate_ground {j w l} {
     set x [expr {$::cap_pitch * $j + $w + 1.36}]
     rect metal4 $x [expr {$::y_plate + 0.06}] [expr {$x + 2.14}] [expr {$::cap_top + 0.5}]
@@ -239,7 +239,7 @@ rect metal4 [expr {$cshunt_x + 2.0}] 11.6 [expr {$cshunt_x + $cshunt_w - 2.2}] 1
 via_row cshunt via3 [expr {$cshunt_x + 2.3}] 11.9 [expr {$cshunt_x + $cshunt_w - 2.5}] 12.5
 rect metal4 [expr {$cshunt_x + $cshunt_w + 1.36}] [expr {$y_plate + 0.06}] $right_strap [expr {$y_plate + $cshunt_l + 0.34}]
 
-# vss return straps for the capacitors' bottom plates: over the capacitors and down both sides to the bus
+# vss return straps over the capacitors and down both sides to the bus
 set return_bottom [expr {$cap_top + 0.5}]
 set return_top [expr {$return_bottom + $return_width}]
 rect metal4 $left_strap $return_bottom $right_strap_end $return_top

@@ -34,6 +34,10 @@ MERGED = "build/layout/slomar_core_merged.spice"
 MULT = re.compile(r" mult=\d+")
 
 
+RENDER = False
+REVISIONS = set()
+
+
 class RecordError(Exception):
     pass
 
@@ -112,13 +116,21 @@ def resistance_report():
 
 
 def simulate(record, netlist, corners, samples, jobs, needed=("pout_dbm", "stress_v")):
-    """One signoff sim call at the corners given; the figures and CPU seconds of each of its runs, by run folder name."""
+    """One signoff sim call at the corners given; the figures and CPU seconds of each of its runs, by run folder name,
+    and the revision they were made at. With RENDER the runs of an earlier call are read again instead."""
     out = os.path.join(STORE, record, netlist)
-    command = [SIGNOFF, "sim", configuration(netlist), "tx", "--corner", ",".join(corners), "--samples", str(samples),
-               "-j", str(jobs), "--out", os.path.relpath(out, ROOT)]
-    environment = dict(os.environ, PATH=timing_path() + os.pathsep + os.environ["PATH"])
-    print("+ " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    made = os.path.join(out, "revision.txt")
+    tail = []
+    if not RENDER:
+        command = [SIGNOFF, "sim", configuration(netlist), "tx", "--corner", ",".join(corners), "--samples",
+                   str(samples), "-j", str(jobs), "--out", os.path.relpath(out, ROOT)]
+        environment = dict(os.environ, PATH=timing_path() + os.pathsep + os.environ["PATH"])
+        here = revision()
+        print("+ " + " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        with open(made, "w") as stream:
+            stream.write(here + "\n")
     runs = {}
     for folder in sorted(glob.glob(os.path.join(out, "spec", "tx", "*"))):
         figures = {}
@@ -133,18 +145,22 @@ def simulate(record, netlist, corners, samples, jobs, needed=("pout_dbm", "stres
         except (OSError, ValueError):
             pass
         runs[os.path.basename(folder)] = figures
+    # signoff sim exits non-zero when a row has no value, as stress_v on the copy with wire resistance, so a record
+    # takes the runs that printed the figures it needs
     expected = len(corners) * (1 + samples)
     complete = [name for name, figures in runs.items() if {*needed, "cpu_s"} <= set(figures)]
-    if result.returncode != 0 or len(complete) != expected:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise RecordError(f"{netlist} at {', '.join(corners)}: {len(complete)} of {expected} runs complete, exit "
-                          f"{result.returncode}: {' / '.join(tail)} (see {os.path.relpath(out, ROOT)})")
+    if len(complete) != expected or not os.path.exists(made):
+        raise RecordError(f"{netlist} at {', '.join(corners)}: {len(complete)} of {expected} runs complete: "
+                          f"{' / '.join(tail)} (see {os.path.relpath(out, ROOT)})")
+    with open(made) as stream:
+        REVISIONS.add(stream.read().strip())
     return runs
 
 
 def header(title, text, command):
     lines = [title, "=" * len(title), "", text, ""]
-    lines += [f"Made by ``make {command}`` at revision ``{revision()}``. Each run is ``signoff sim`` of the tx "
+    made = ", ".join(f"``{name}``" for name in sorted(REVISIONS))
+    lines += [f"Made by ``make {command}`` at revision {made}. Each run is ``signoff sim`` of the tx "
               f"testbench with the driver, bias and load from their schematics and the kit cells from their extracted "
               f"layout. The CPU time is that of the run's ngspice, from /usr/bin/time.", ""]
     return lines
@@ -238,6 +254,66 @@ def run_core_mismatch(jobs):
     return "run_core_mismatch", lines, []
 
 
+def series_resistance(path):
+    """Effective series resistance (ohm) that the extraction with wire resistance puts in the switch's path on vss, mid
+    and drain: as extracted, and with the resistor from each finger's terminal to its contact shorted, which leaves
+    the straps' own share. Each finger's terminal takes an equal share of the switch current."""
+    import numpy as np
+
+    networks, mos = {}, []
+    with open(path) as stream:
+        for line in stream:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].startswith("R") and len(words) >= 4:
+                networks.setdefault(words[1].split("__")[0], []).append((words[1], words[2], float(words[3])))
+            elif words[0].startswith("X") and len(words) > 5 and "fet_" in words[5]:
+                mos.append((words[1:5], words[5]))
+    terminals = {node for nodes, _ in mos for node in (nodes[0], nodes[2])}
+
+    def effective(net, injected, ground, shorted):
+        nodes = sorted({node for edge in networks.get(net, []) for node in edge[:2]} | set(injected) | {ground})
+        index = {node: position for position, node in enumerate(nodes)}
+        conductance = np.zeros((len(nodes), len(nodes)))
+        for first, second, ohm in networks.get(net, []):
+            if shorted and (first in terminals) != (second in terminals):
+                ohm = 1e-4
+            one, two, g = index[first], index[second], 1 / max(ohm, 1e-6)
+            conductance[one, one] += g
+            conductance[two, two] += g
+            conductance[one, two] -= g
+            conductance[two, one] -= g
+        current = np.zeros(len(nodes))
+        for node, share in injected.items():
+            current[index[node]] += share
+        keep = [position for position in range(len(nodes)) if position != index[ground]]
+        volts = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep])
+        return float(current[keep] @ volts)
+
+    def shares(select, net):
+        found = {}
+        for nodes, model in mos:
+            if select(nodes, model):
+                for node in (nodes[0], nodes[2]):
+                    if node.split("__")[0] == net:
+                        found[node] = found.get(node, 0) + 1
+        total = sum(found.values())
+        if not total:
+            raise RecordError(f"{path}: no switch terminal on {net}")
+        return {node: count / total for node, count in found.items()}
+
+    common_source = lambda nodes, model: model.endswith("nfet_01v8_lvt")
+    common_gate = lambda nodes, model: model.endswith("nfet_01v8") and nodes[1].startswith("gate_cg")
+    mid = shares(common_source, "mid")
+    for node, share in shares(common_gate, "mid").items():
+        mid[node] = mid.get(node, 0) - share
+    cases = {"vss": (shares(common_source, "vss"), "vss"), "mid": (mid, next(iter(mid))),
+             "drain": (shares(common_gate, "drain"), "drain")}
+    return {net: tuple(effective(net, injected, ground, shorted) for shorted in (False, True))
+            for net, (injected, ground) in cases.items()}
+
+
 def run_core_rc(jobs):
     corners = ("ff_hot", "ss_hot")
     report = resistance_report()
@@ -256,6 +332,16 @@ def run_core_rc(jobs):
         "run_core_rc")
     lines += table(["Corner", "Pout merged (dBm)", "Pout rc (dBm)", "Difference (dB)", "Drain efficiency merged (%)",
                     "Drain efficiency rc (%)", "Difference (points)", "CPU merged (s)", "CPU rc (s)"], rows).splitlines()
+    extracted = os.path.join(STORE, "run_core_rc", "rc", "netlists", "slomar_core.spice")
+    found = series_resistance(extracted)
+    lines += ["", "Where the resistance sits", "-------------------------", "",
+              "The resistance that the extraction puts in the switch's path is taken from its netlist "
+              f"(``{os.path.relpath(extracted, ROOT)}``) as the effective series resistance of each net with the "
+              "switch current shared equally by the fingers' terminals. Magic joins each finger's source or drain to "
+              "its contact column through a resistor of its own (34.3 ohm for a 5 um n-channel finger), so the second "
+              "column shorts those resistors and leaves the straps, vias and contacts above them.", ""]
+    lines += table(["Net", "As extracted (ohm)", "Finger terminals shorted (ohm)"],
+                   [[net, f"{whole:.3f}", f"{straps:.3f}"] for net, (whole, straps) in found.items()]).splitlines()
     return "run_core_rc", lines, misses
 
 
@@ -266,9 +352,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/core_records.py", description=__doc__)
     parser.add_argument("records", nargs="+", choices=sorted(RECORDS))
     parser.add_argument("--jobs", type=int, default=1, help="runs of one signoff sim call side by side")
+    parser.add_argument("--render", action="store_true", help="write the pages again from the runs in build/records/core, "
+                        "simulating nothing")
     args = parser.parse_args(argv)
+    global RENDER
+    RENDER = args.render
     status = 0
     for name in args.records:
+        REVISIONS.clear()
         try:
             name, lines, misses = RECORDS[name](args.jobs)
         except (RecordError, OSError) as error:
