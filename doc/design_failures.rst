@@ -159,6 +159,9 @@ Core currents in the sign-off's save list
 Resistance extraction over the bench's time limit
   signoff's extraction of the core with wire resistance keeps one MOS a finger and adds about 11,000 resistors. The tx testbench at ff_hot on it had not finished after the bench's 20 minutes (1186 s of CPU), and the run was void. The record of the core with wire resistance runs a copy of the sign-off's configuration whose tx bench has 240 minutes.
 
+Output power lost to the extraction with wire resistance
+  The tx testbench on signoff's extraction of the redrawn core with wire resistance gave 10.249 dBm at ff_hot and 8.098 dBm at ss_hot, 0.794 dB and 0.767 dB below the merged netlist of the same layout, against the 0.1 dB aimed at (record Core with wire resistance, revision 5eca1a1). Most of it is not in the straps. Magic joins each finger's source and drain to its contact column through a resistor of 34.3 ohm, which puts 0.78, 0.63 and 0.87 ohm on vss, mid and drain in the switch's path, while the kit's model already gives each 5 um finger about 12.6 ohm of its own (rsh times nrs, from a plain ngspice operating point of one finger with and without nrs and nrd). The straps, vias and contacts above the fingers hold 0.07, 0.01 and 0.24 ohm, and lumped resistors of those values in a copy of the merged run's deck cost 0.087 dB at ss_hot (8.778 dBm against 8.865 dBm). A metal5 strap over the drain with via4 along it was tried and left every drain resistor of the extraction unchanged, so it was not kept. No fix is made, and the row core_wire_resistance is on the pending list.
+
 Save list of the extracted kit cells
   Once the kit buffers and inverters were simulated from their extracted layout, their inner nets lost the # of the kit's netlist (a_27_47 for a_27_47#), and measure.tx stopped on a vector that the save list named otherwise. The save lists are now made from the same extraction (``signoff extract``).
 

@@ -50,8 +50,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - DR8
      - A tx run with 250 to 400 BSIM4 instances over 370 ns could take over 3 CPU minutes.
      - medium
-     - Eight fingers a device, the carrier started 70 ns before rf_en, a 50 ps largest step, and shared mismatch samples.
-     - With the extracted core (303 MOS against 22 in the schematic) one tx run took 163 s of wall time on one core in the sign-off run (ff_hot), and the whole of CI took 14.5 minutes on 8 cores. Over the plan's 2 minutes a run, so it is on the pending list.
+     - Eight fingers a device, the carrier started 70 ns before rf_en, a 50 ps largest step, and shared mismatch samples. The drawn core is simulated from its flattened extraction with the parallel fingers merged (4 MOS against 303), and the sleep run averages one 250 ns beat of the carrier against the clock.
+     - On the merged core one tx run takes 61 s of ngspice CPU at ff_hot and 68 s at ss_hot, against 178 s and 154 s with one MOS a finger (record Merged core against one MOS a finger, revision 286e977). No run of the amplifier's configuration takes more than 97 s of CPU, the longest being the sleep run with the carrier toggling (Core layout page, In the amplifier).
    * - DR9
      - With Q = 30 inductors the inductor loss is 17 to 24 % of the dc power, over a 15 % budget.
      - medium
@@ -137,6 +137,11 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - Every figure names the run that made it and whether it comes from the schematic or the extracted core. The README's results table is written by scripts/readme_results.py from the sign-off runs' spec/values.csv, between markers, and says so.
      - tests/test_readme_results.py (a missing or empty values file fails, a pending row is marked). The README's results table is generated from the sign-off run at be3c431.
+   * - R12
+     - From the review of the landed design: all switch current left the drawn core through one 4.4 um metal2 source strap to one vss pin at its end, about 20 mA average against 12.3 mA (2.8 mA/um at 90 C in the kit's tech LEF), and the gate_cs feed was 0.6 um of metal1 carrying about 6 mA rms against 3.7 mA. The extraction is capacitance only, so the straps' resistance was in no figure.
+     - medium
+     - A metal3 and metal4 vss bus over the common-source row, fed by via2 and via3 along its length and labelled as the vss pin over its whole length; metal4 added to the drain strap; a 7.8 um gate_cs feed onto a 2.0 um gate bus; the bottom plates of Cg and Cshunt returned to the bus through metal4 straps in place of the tap ring's 0.29 um metal1.
+     - Current-density table of the Core layout page (``make straps``, tx at ff_hot): every strap, column and via row is within the kit's limits, the closest being the columns of the last-stage nfet at 5.24 of 6.1 mA/um rms. Record Core with wire resistance: output power 0.794 dB (ff_hot) and 0.767 dB (ss_hot) below the merged netlist, against 0.1 dB aimed at (revision 5eca1a1). The straps, vias and contacts hold 0.24 ohm on drain, 0.07 ohm on vss and 0.01 ohm on mid, about 0.09 dB at ss_hot; the rest is the resistor that the extraction puts at each finger's terminal, which counts the transistor model's own source and drain resistance again. Pending (core_wire_resistance).
    * - V1
      - Independent review of R5 to R8: limit_rc is not emptied in a normal low phase (about 0.2 V remains), so at ff_cold with resistors low the limiter trips 48 ps after a normal pulse ends in the review's deck. With a 53 % carrier duty every normal pulse is cut again.
      - high

@@ -4,20 +4,22 @@ Core layout
 The core (``slomar_core``) is drawn by one Magic script, layout/slomar_core.tcl.
 The script places the kit's devices with ``magic::gencell`` and paints the
 straps, buses and vias by hand. ``make layout`` runs it in batch and writes
-build/layout/slomar_core.mag and build/layout/slomar_core.gds. Neither is kept
-in the repository.
+build/layout/slomar_core.mag and build/layout/slomar_core.gds, then extracts
+the flattened core with its parallel fingers merged into
+build/layout/slomar_core_merged.spice, the netlist that every bench
+simulates. None of these is kept in the repository.
 
 .. figure:: figures/slomar_core_layout.png
    :width: 100%
 
    The drawn core from build/layout/slomar_core.gds: diffusion, poly, local
    interconnect, metal1 to metal5 and the MIM layer. Drawn by
-   scripts/plot_layout.py at revision 672ad4f.
+   scripts/plot_layout.py at revision 2633e38.
 
 Floorplan
 ---------
 
-The cell is 123.9 um wide and 43.7 um high (5418 um2). Every device keeps the
+The cell is 128.2 um wide and 47.9 um high (6144 um2). Every device keeps the
 generator's orientation, with vertical fingers of 5 um on a 0.48 um pitch.
 
 .. list-table::
@@ -39,26 +41,29 @@ generator's orientation, with vertical fingers of 5 um on a 0.48 um pitch.
        pfet above it in its own n-well
    * - Cg (2 x 1 pF)
      - cap_mim_m3_1, 22.2 x 22.2 um
-     - above the common-gate row, first and second places
+     - above the common-gate row, first and second slots
    * - Cc (1 pF)
      - cap_mim_m3_1, 22.2 x 22.2 um
-     - third place
+     - third slot
    * - Cshunt (1 pF)
      - cap_mim_m3_1, 22.2 x 22.2 um
-     - fourth place, over the right end of the drain strap
+     - fourth slot, over the right end of the drain strap
 
-A p-tap ring on local interconnect and metal1 surrounds the whole cell and
-ties the substrate around the switch.
+The capacitors' widths and lengths are set at the top of the script. Each
+slot is as wide as the widest capacitor and 3.8 um more, and the straps and
+the tap ring follow the largest capacitor, so a change of size is made in
+one line there and in the schematic. A p-tap ring on local interconnect and
+metal1 surrounds the whole cell and ties the substrate around the switch.
 
 Straps and buses
 ----------------
 
 Each slice has its common-source drains and its common-gate sources facing
-each other across the two gate straps between the rows, and one metal2 strap (6.2 um
-wide) joins them along the row. This strap is the mid node, labelled ``mid``
-so that the extracted netlist keeps the name. The fingers are contacted to the
-straps by via1 on every diffusion column, sources and drains on alternate
-columns.
+each other across the two gate straps between the rows, and one metal2 strap
+(6.2 um wide) joins them along the row. This strap is the mid node, labelled
+``mid`` so that the extracted netlist keeps the name. The fingers are
+contacted to the straps by via1 on every diffusion column, sources and drains
+on alternate columns.
 
 .. list-table::
    :header-rows: 1
@@ -68,22 +73,32 @@ columns.
      - Strap
      - Joins
    * - vss
-     - metal2, 4.4 um, under the common-source row
-     - common-source sources, last-stage nfet source, bottom of the p-tap ring
+     - metal2 under the common-source row, with a metal3 and metal4 bus
+       (5.0 um each) over it from one side of the cell to the other, joined
+       by via2 and via3 along its length
+     - common-source sources, last-stage nfet source, bottom of the p-tap
+       ring, the return straps of the capacitors
+   * - vss returns
+     - metal4, 4.0 um, over the capacitors and down both sides of the cell
+       to the bus
+     - bottom plates of Cg and Cshunt, each through its own via3 column
    * - mid
      - metal2, 6.2 um, between the rows
      - common-source drains, common-gate sources
    * - drain
-     - metal2 2.2 um with metal3 5.9 um above it, over the common-gate row
+     - metal2 2.2 um, metal3 5.9 um and metal4 5.5 um over the common-gate
+       row, joined by via2 and via3 along it
      - common-gate drains, Cc bottom plate, Cshunt top plate, drain pin
    * - gate_cs
-     - metal1 bus under the common-source row
-     - inverter output strap (metal2) at the left end
+     - metal1 feed, 7.8 um wide, from the inverter output strap (metal2) down
+       to a 2.0 um metal1 bus under the common-source row
+     - last-stage drains, common-source gates
    * - gate_cg
-     - metal1 bus over the common-gate row, stacked to metal5 at the left end
+     - metal1 bus over the common-gate row, stacked to a 2.0 um metal5 bus at
+       the left end
      - common-gate gates, Cc and Cg top plates
    * - vdrv
-     - metal2 over the pfet
+     - metal2, 4.2 um, over the pfet
      - pfet sources, n-well tap
 
 Every gate has a metal1 ring on both ends of its fingers, and each row is fed
@@ -92,8 +107,35 @@ gate_cg bus runs on metal5 along the lower edge of the capacitors and reaches
 each top plate through via4 and a metal4 stub. The top plates of Cc and both
 Cg units are on gate_cg, so the substrate capacitance of their bottom plates
 stays off the divider. Cc's bottom plate drops straight onto the metal3 drain
-strap. Cshunt's top plate reaches the drain strap through metal4 and via3,
-and its bottom plate goes to the top of the p-tap ring like those of Cg.
+strap. Cshunt's top plate reaches the drain strap through metal4 and via3.
+Its bottom plate joins the right return strap directly, and the bottom plates
+of Cg reach the return strap over the capacitors. The bottom row of the tap
+ring is held 14.55 um from the common-gate drains, inside the 15 um of the
+latch-up rule, which bounds the gate bus and the vss bus in height.
+
+Current density
+---------------
+
+The straps are sized for their average and rms current in steady
+transmission at ff_hot (1.1 V, vdig 1.89 V), where the switch carries the most
+current. ``make straps`` runs the tx testbench at that corner with the
+channel current of each device of the merged core and the current of each
+MIM saved, and scripts/strap_currents.py takes the average and rms of each
+strap's current over the 36 carrier periods before rf_en falls. A strap is
+taken to carry its whole current through its narrowest section, which holds
+for the drain strap, fed from the pin at its right end, and overstates the
+vss bus, whose pin runs along its length. Parallel metals share a strap's
+current by their widths. An inner diffusion column carries the current of
+the two fingers beside it. Via cuts are counted in the GDS inside each row
+of vias that the layout script draws for a strap. The limits are those of
+the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) at Tj 90 C, average and
+rms for metals and average for cuts, which the LEF gives for no other
+quantity. A burst transmitter runs far below these averages, and the table
+takes them as if it transmitted without end.
+
+.. straps: generated by scripts/strap_currents.py, do not edit by hand
+
+.. straps end
 
 Pins
 ----
@@ -120,47 +162,82 @@ Pins
      - metal2
      - top of the last stage
    * - vss
-     - metal2
-     - bottom of the last stage, on the source strap
+     - metal4
+     - the whole length of the vss bus
+
+Extraction
+----------
+
+signoff's own extraction gives one MOS a finger, 303 in the core. ``make
+layout`` therefore also runs layout/slomar_core_merged.tcl, which flattens the
+core and has ext2spice merge its parallel fingers, and writes the core twice:
+merged (4 MOS, the 4 MIM capacitors and the wiring capacitances) and one
+device a finger. scripts/merged_core.py gives the merged netlist the
+schematic's name and port order and two corrections. ext2spice gives a merged
+device the junction areas and perimeters of one finger, so each device takes
+instead the sum over its fingers on each net, divided by m. The kit's
+mismatch divides a device's draw by the square root of its area, counted with
+the parameter mult and not with m, so each device carries mult equal to m.
+Without mult a merged device would draw the mismatch of one finger.
+
+Both configurations name the merged netlist with ``extracted`` on the core's
+[[cell]]. signoff then matches it against the schematic and requires at least
+half of Magic's wiring capacitance in it before any bench simulates it. The
+save lists of the tx, stuck and core benches take the core's nets from the
+same file.
+
+The record Merged core against one MOS a finger (``make run_core_netlists``
+at revision 286e977) runs the tx testbench at ff_hot and ss_hot on both
+netlists. Output power agrees within 0.001 dB and stress_v within 0.7 mV, and
+a run takes 61 s (ff_hot) and 68 s (ss_hot) of ngspice CPU on the merged core
+against 178 s and 154 s with one MOS a finger. The record Mismatch of the
+merged core (``make run_core_mismatch``, same revision) runs the 10 mismatch
+samples of the sign-off at ff_cold on both, and on the merged netlist with m
+alone. The merged netlist follows the per-finger one within 0.009 dB in every
+sample, and the spread of output power is 0.115 dB against 0.113 dB. With m
+alone a sample drifts by up to 0.053 dB and the spread grows to 0.125 dB.
+stress_v agrees in every sample but one, in which the per-finger run's
+highest figure is the Vgs of a driver device (xdriver.xclock2.xn, 1.962 V)
+and not the core's.
 
 Verification
 ------------
 
-``signoff run -j 3 signoff/slomar_core.toml`` at revision 21c3004 gave zero
-DRC errors (the kit's KLayout deck and Magic's full rules, antenna rules not
-run), and LVS matched 22 merged devices and 6 ports. The drawn capacitors
-equal the schematic's (four 22.2 x 22.2 um units). The extraction is
-capacitance only, 794.5 fF of wiring in all.
+``signoff run signoff/slomar_core.toml`` at revision 0e4bc52 gave SIGNOFF
+PASS. DRC found no error (the kit's KLayout deck and Magic's full rules,
+antenna rules not run), LVS matched 22 merged devices and 6 ports, and the
+merged netlist holds 841.5 fF of wiring. The drawn capacitors equal the
+schematic's (four 22.2 x 22.2 um units).
 
-.. list-table:: Largest wiring capacitances of the extracted core
+.. list-table:: Largest wiring capacitances of the merged core
    :header-rows: 1
 
    * - Between
      - fF
    * - drain, mid
-     - 197.6
+     - 201.4
    * - gate_cg, vss
-     - 130.8
-   * - mid, vss
-     - 92.8
-   * - drain, gate_cg
-     - 86.8
+     - 133.2
    * - gate_cs, vss
-     - 79.6
+     - 105.1
+   * - mid, vss
+     - 99.5
+   * - drain, gate_cg
+     - 92.0
    * - drain, vss
-     - 71.3
+     - 73.8
    * - gate_cg, mid
-     - 48.1
+     - 48.0
 
-The 86.8 fF from drain to gate_cg adds about 9 % to Cc.
+The 92.0 fF from drain to gate_cg adds about 9 % to Cc. The gate_cs feed and
+the wider gate bus under the vss strap add 26 fF on gate_cs.
 
-The core bench (bench/core.sp) drives the extracted core through the driver
-and the bias and loads it with slomar_load, the 0.4 pF pad, the 1 nH bond wire
-and 50 ohm for one 150 ns burst. The row core_device_voltage takes the highest
-|Vds|, |Vdg| or |Vgs| over every MOS of the core, one device a finger (303 MOS).
-The figures below are from the extracted core, from the same run.
+The core bench (bench/core.sp) drives the core through the driver and the
+bias and loads it with slomar_load, the 0.4 pF pad, the 1 nH bond wire and
+50 ohm for one 150 ns burst. The row core_device_voltage takes the highest
+|Vds|, |Vdg| or |Vgs| over every MOS of the core.
 
-.. list-table::
+.. list-table:: core bench, ``signoff run signoff/slomar_core.toml`` at revision 0e4bc52
    :header-rows: 1
 
    * - Corner
@@ -168,50 +245,72 @@ The figures below are from the extracted core, from the same run.
      - Drain peak (V)
      - mid peak (V)
      - gate_cg peak (V)
-     - Highest on the switch (V)
    * - tt
-     - 1.841
-     - 2.775
-     - 1.366
-     - 2.084
-     - 1.796
+     - 1.848
+     - 2.856
+     - 1.349
+     - 2.074
    * - ss_hot
-     - 1.768
-     - 2.556
-     - 1.229
-     - 1.976
-     - 1.699
+     - 1.758
+     - 2.384
+     - 1.197
+     - 1.949
    * - ss_cold
-     - 1.760
-     - 2.618
-     - 1.198
-     - 1.987
-     - 1.726
+     - 1.763
+     - 2.459
+     - 1.165
+     - 1.958
    * - ff_cold
-     - 1.935
-     - 3.271
-     - 1.541
-     - 2.187
-     - 1.887
+     - 1.927
+     - 3.466
+     - 1.620
+     - 2.258
    * - ff_hot
-     - 1.931
-     - 3.188
-     - 1.550
-     - 2.172
-     - 1.890
+     - 1.930
+     - 3.304
+     - 1.606
+     - 2.212
 
 The limit is 1.98 V and is met at every corner. At every corner the highest
-figure is the Vgs of a last-stage nfet finger, set by the overshoot of drive
-above vdig at the start of the burst. On the switch the highest figure is the
-Vgs of the common-source devices (gate_cs). The common-gate devices see at most
-1.74 V (Vds at ff_cold). The drain peaks at the first pulses of the burst, with
-the load's match re-centred for the pad.
+figure is the Vgs of the last-stage nfet, set by the overshoot of drive above
+vdig at the start of the burst. The drain peaks at the first pulses of the
+burst. A run of the core bench takes 11 to 13 s of ngspice CPU.
 
-With the driver's later mends, the sign-off run at revision be3c431
-(``signoff run signoff/slomar_core.toml`` in ``.ci/run`` on a clean clone)
-gave core.stress_v of 1.848 V (tt), 1.758 V (ss_hot), 1.763 V (ss_cold),
-1.927 V (ff_cold) and 1.930 V (ff_hot) on the extracted core, with DRC clean,
-LVS matched and both faults caught.
+Wire resistance
+---------------
+
+The merged netlist carries no wire resistance. The record Core with wire
+resistance (``make run_core_rc``, revision 5eca1a1) runs the tx testbench at
+ff_hot and ss_hot on a copy of the sign-off's configuration whose core takes
+signoff's extraction with ``parasitics = "rc"`` in place of the merged
+netlist. signoff's pex check on that extraction reports 842.5 fF and 11160
+resistors of wiring. Output power falls by 0.794 dB at ff_hot and 0.767 dB at
+ss_hot, and drain efficiency by about 7 points, so the aim of 0.1 dB is
+missed. A run takes 39 to 43 minutes of CPU.
+
+Most of the loss is not in the straps. The extraction joins each finger's
+source and drain to its contact column through a resistor of its own (34.3
+ohm for a 5 um n-channel finger, where Magic's technology file gives 185 ohm
+a contact on n-diffusion), which puts 0.78 ohm on vss, 0.63 ohm on mid
+and 0.87 ohm on drain in the switch's path. The kit's transistor model
+already gives each 5 um finger about 12.6 ohm of source and drain resistance
+(rsh times nrs and nrd), as a tt operating point of one nfet_01v8_lvt finger
+at 50 mV shows (148.9 ohm with the model's nrs and nrd, 123.6 ohm with both
+set to 0, plain ngspice), so these resistors count that resistance a second
+time. With them shorted, the straps, vias and contacts above the fingers
+hold 0.07 ohm on vss, 0.01 ohm on mid and 0.24 ohm on drain, most of it the
+metal3 drain strap fed from the pin at its right end. A trial metal5 strap
+over the drain, with via4 along it, left every drain resistor of the
+extraction as it was, so the network does not see metals stacked on the
+drain strap, and the trial was not kept.
+
+The share of the straps was estimated by a run of the merged core with
+lumped resistors in the switch's path (ngspice on a copy of the merged run's
+deck at ss_hot, revision 5eca1a1). With the extracted values (0.78, 0.63 and
+0.87 ohm) it gave 8.149 dBm, within 0.05 dB of the run with wire resistance,
+and with the straps' share alone (0.07, 0.01 and 0.24 ohm) 8.778 dBm, 0.087 dB
+below the merged netlist. The aim is therefore not met on signoff's
+extraction, and the row core_wire_resistance stands on the pending list.
 
 Faults
 ------
@@ -219,10 +318,11 @@ Faults
 Two planted faults are run by the same configuration. fault_layout_via
 leaves out the via4 from Cc's top plate to the gate_cg bus and must fail LVS.
 fault_cc_open removes Cc from the schematic and the layout alike, which keeps
-LVS matched, and must fail core_device_voltage. Both were caught in the run
-above.
+LVS matched, and must fail core_device_voltage. The fault's build,
+``make layout``, writes the merged netlist again, so the fault is simulated on
+the core without Cc.
 
-.. list-table::
+.. list-table:: ``signoff run signoff/slomar_core.toml`` at revision 0e4bc52
    :header-rows: 1
    :widths: 22 18 60
 
@@ -235,72 +335,56 @@ above.
        on a net of its own
    * - fault_cc_open
      - core_device_voltage
-     - 2.031 to 2.661 V, over the limit at all five corners (highest at
-       ff_cold)
+     - 1.875 to 2.812 V, over the limit at four of the five corners
+       (highest at ff_cold)
 
 In the amplifier
 ----------------
 
-signoff/slomar.toml gives slomar_core its layout, so tx, stuck, sleep and
-every row of the amplifier simulate the extracted core in place of the
-schematic. ``make`` extracts it with ``signoff extract signoff/slomar.toml
-slomar_core`` into build/extracted/slomar_core.spice, and the save lists of the
-tx, stuck and core benches take the core's nets from that netlist. A missing
-extraction stops the build, and the save lists never read the schematic core,
-so it cannot stand in.
-The drain's estimated wire load is gone from circuit/slomar.spice, since the
-extracted core holds that wiring. The estimates on rf_out, rf_in, vcg and the
-enables are outside the core and stay.
+signoff/slomar.toml gives slomar_core its layout and its merged extraction,
+so tx, stuck, sleep and every row of the amplifier simulate the merged core
+in place of the schematic. A missing extraction stops the build, and the save
+lists never read the schematic core, so it cannot stand in. The drain's
+estimated wire load is gone from circuit/slomar.spice, since the extracted
+core holds that wiring. The estimates on rf_out, rf_in, vcg and the enables
+are outside the core and stay.
 
-.. list-table:: tx at ff_hot, ``signoff sim signoff/slomar.toml tx --corner ff_hot --samples 0``
+The CPU time of every run of the amplifier's configuration other than the
+mismatch samples was taken in a fresh clone at revision 286e977, one bench at
+one corner at a time (``signoff sim signoff/slomar.toml BENCH --corner C
+--samples 0 -j 1``), with /usr/bin/time around each ngspice. The model bench
+runs several decks, so it was timed around its whole ``signoff sim``.
+
+.. list-table:: CPU time of one run
    :header-rows: 1
 
-   * - Figure
-     - Schematic core
-     - Extracted core
-   * - Output power (dBm)
-     - 10.888
-     - 10.869
-   * - Drain efficiency (%)
-     - 60.79
-     - 62.75
-   * - PAE (%)
-     - 50.14
-     - 50.22
-   * - Supply power (mW)
-     - 24.39
-     - 24.24
-   * - Wake-up (ns)
-     - 97.78
-     - 97.78
-   * - stress_v (V)
-     - 2.011
-     - 2.011
-   * - MOS judged
-     - 194
-     - 479
-   * - CPU time of the run (s)
-     - 79
-     - 194
+   * - Bench
+     - Runs
+     - CPU of one run (s)
+   * - tx
+     - tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - 55 to 64
+   * - tx, mismatch samples
+     - 10 at ff_cold (record Mismatch of the merged core)
+     - 57 to 63
+   * - stuck
+     - ff_cold, ss_cold and ss_hot, each at its own vdd and at 1.1 V
+     - 55 to 61
+   * - sleep
+     - ff_hot, idle, with the carrier toggling, and with it parked at vdig/2
+     - 52, 97 and 68
+   * - driver
+     - five corners
+     - 34 to 39
+   * - bias
+     - five corners
+     - 1.8 to 2.1
+   * - model
+     - five corners, whole bench
+     - 28 to 32
 
-The schematic column is from revision 399ceec with ``--schematic`` and the
-30 fF drain estimate that the schematic then carried. The extracted column is
-from revision 21c3004. At both, stress_v is the Vds of the driver's carrier
-gate (xdriver.xgate.xne), outside the core. In the extracted core the
-highest figure is 1.940 V, again the Vgs of a last-stage nfet finger. The run
-takes about 2.5 times the CPU time, because Magic extracts one device a
-finger.
+No run takes more than 3 minutes of CPU. On signoff's own extraction, one
+MOS a finger, a tx run took 154 to 178 s (record Merged core against one MOS
+a finger), and the sleep run with the carrier toggling took about 150 s over
+its former 800 ns.
 
-At tt on the extracted core (``signoff sim signoff/slomar.toml tx --corner tt
---samples 0``, revision 6106945) tx gives 10.37 dBm, 62.8 % drain efficiency,
-50.4 % PAE, 21.5 mW from the supplies and 98.9 ns of wake-up. stress_v is
-1.927 V (Vds of the driver's enable stage xenable_ng), and 1.856 V in the
-core. That run also takes 195 s of CPU.
-
-With the carrier held high twice at ff_cold (``signoff sim
-signoff/slomar.toml stuck --corner ff_cold --samples 0``, revision 21c3004),
-stuck.stress_v is 1.968 V, again at the driver's carrier gate. The core's
-highest figure there is 1.947 V and the drain peaks at 3.39 V. The run takes
-183 s of CPU. The sleep bench at ff_hot (``signoff sim signoff/slomar.toml
-sleep --corner ff_hot --samples 0``, revision 9524823) gives 1.226 uA from
-vdd and vdig together, in 155 s of CPU.
