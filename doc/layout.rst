@@ -425,3 +425,10 @@ MOS a finger, a tx run took 154 to 178 s (record Merged core against one MOS
 a finger), and the sleep run with the carrier toggling took about 150 s over
 its former 800 ns.
 
+``make tx SIM_JOBS=3`` in a fresh clone at revision 439e128 took 259 s of
+wall time and 695 s of CPU, the build included: the nominal run at tt and its
+10 mismatch samples, three at a time. signoff's default is one run a core,
+which on 8 cores would take the 11 runs in two rounds in place of four,
+about 2.3 minutes by the same figures. That was not run, since this machine
+was shared.
+

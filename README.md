@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make tx` | draws and extracts the core, builds the sequencer and the save list, then runs the tx bench at tt and its 10 mismatch samples and prints their figures (`SIM_JOBS=N` caps the runs side by side) |
+| `make tx` | draws and extracts the core, builds the sequencer and the save list, then runs the tx bench at tt and its 10 mismatch samples and prints their figures (4.3 minutes from a fresh clone with `SIM_JOBS=3`; `SIM_JOBS=N` caps the runs side by side, which are otherwise one a core) |
 | `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
 | `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds, and the merged extraction build/layout/slomar_core_merged.spice that the benches simulate |
 | `make core` | the core's own bench at tt on the extracted core |
