@@ -137,11 +137,6 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - Every figure names the run that made it and whether it comes from the schematic or the extracted core. The README's results table is written by scripts/readme_results.py from the sign-off runs' spec/values.csv, between markers, and says so.
      - tests/test_readme_results.py (a missing or empty values file fails, a pending row is marked). The README's results table is generated from the sign-off run at be3c431.
-   * - R12
-     - From the review of the landed design: all switch current left the drawn core through one 4.4 um metal2 source strap to one vss pin at its end, about 20 mA average against 12.3 mA (2.8 mA/um at 90 C in the kit's tech LEF), and the gate_cs feed was 0.6 um of metal1 carrying about 6 mA rms against 3.7 mA. The extraction is capacitance only, so the straps' resistance was in no figure.
-     - medium
-     - A metal3 and metal4 vss bus over the common-source row, fed by via2 and via3 along its length and labelled as the vss pin over its whole length; metal4 added to the drain strap; a 7.8 um gate_cs feed onto a 2.0 um gate bus; the bottom plates of Cg and Cshunt returned to the bus through metal4 straps in place of the tap ring's 0.29 um metal1.
-     - Current-density table of the Core layout page (``make straps``, tx at ff_hot): every strap, column and via row is within the kit's limits, the closest being the columns of the last-stage nfet at 5.24 of 6.1 mA/um rms. Record Core with wire resistance: output power 0.794 dB (ff_hot) and 0.767 dB (ss_hot) below the merged netlist, against 0.1 dB aimed at (revision 5eca1a1). The straps, vias and contacts hold 0.24 ohm on drain, 0.07 ohm on vss and 0.01 ohm on mid, about 0.09 dB at ss_hot; the rest is the resistor that the extraction puts at each finger's terminal, which counts the transistor model's own source and drain resistance again. Pending (core_wire_resistance).
    * - V1
      - Independent review of R5 to R8: limit_rc is not emptied in a normal low phase (about 0.2 V remains), so at ff_cold with resistors low the limiter trips 48 ps after a normal pulse ends in the review's deck. With a 53 % carrier duty every normal pulse is cut again.
      - high
@@ -224,10 +219,10 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The load is re-centred with its pads and bond wires (R13). Cser sits next to the drain and the series pad's capacitance follows it, so the load is capacitive at the third harmonic and the drain peaks lower. No soft start of the burst was needed, so ready and the wake-up are unchanged.
      - Own rows on the burst testbench at both ends of the pads' capacitance: antenna_device_voltage (vswr 2:1 at eight phases, ff_cold), band_device_voltage and band_pout (863 and 928 MHz), duty_device_voltage and duty_pout (45 and 55 % carrier duty). The driver bench's cut_pulses at 45 and 55 % duty is the figure of the pending row limiter_margin_ff.
    * - R12
-     - Review of the landed design: all switch current left the core by one 4.4 um metal2 strap to one vss pin (about 20 mA average against 12.3 mA at 90 C), the gate_cs feed was 0.6 um of metal1 (about 6 mA rms against 3.7 mA), and the extraction held no wire resistance.
+     - From the review of the landed design: all switch current left the drawn core through one 4.4 um metal2 source strap to one vss pin at its end, about 20 mA average against 12.3 mA (2.8 mA/um at 90 C in the kit's tech LEF), and the gate_cs feed was 0.6 um of metal1 carrying about 6 mA rms against 3.7 mA. The extraction is capacitance only, so the straps' resistance was in no figure.
      - medium
-     - Placeholder
-     - Placeholder
+     - A metal3 and metal4 vss bus over the common-source row, fed by via2 and via3 along its length and labelled as the vss pin over its whole length; metal4 added to the drain strap; a 7.8 um gate_cs feed onto a 2.0 um gate bus; the bottom plates of Cg and Cshunt returned to the bus through metal4 straps in place of the tap ring's 0.29 um metal1.
+     - Current-density table of the Core layout page (``make straps``, tx at ff_hot): every strap, column and via row is within the kit's limits, the closest being the columns of the last-stage nfet at 5.24 of 6.1 mA/um rms. Record Core with wire resistance: output power 0.794 dB (ff_hot) and 0.767 dB (ss_hot) below the merged netlist, against 0.1 dB aimed at (revision 5eca1a1). The straps, vias and contacts hold 0.24 ohm on drain, 0.07 ohm on vss and 0.01 ohm on mid, about 0.09 dB at ss_hot; the rest is the resistor that the extraction puts at each finger's terminal, which counts the transistor model's own source and drain resistance again. Pending (core_wire_resistance).
    * - R13
      - Review of the landed design: SKY130 cannot make the 15 nH inductors at Q 30, so they are board parts, but the testbenches joined the drain, the series arm and the match to them with no pad or bond wire (a 0.4 pF pad and a 1 nH bond wire at the drain cost 1.1 dB at ff_cold on the schematic core).
      - medium
