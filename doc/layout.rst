@@ -45,8 +45,8 @@ generator's orientation, with vertical fingers of 5 um on a 0.48 um pitch.
    * - Cc (1 pF)
      - cap_mim_m3_1, 22.2 x 22.2 um
      - third slot
-   * - Cshunt (1 pF)
-     - cap_mim_m3_1, 22.2 x 22.2 um
+   * - Cshunt (0.7 pF)
+     - cap_mim_m3_1, 18 x 18 um
      - fourth slot, over the right end of the drain strap
 
 The capacitors' widths and lengths are set at the top of the script. Each
@@ -352,14 +352,17 @@ extraction, and the row core_wire_resistance stands on the pending list.
 Faults
 ------
 
-Two planted faults are run by the same configuration. fault_layout_via
-leaves out the via4 from Cc's top plate to the gate_cg bus and must fail LVS.
-fault_cc_open removes Cc from the schematic and the layout alike, which keeps
-LVS matched, and must fail core_device_voltage. The fault's build,
+fault_layout_via leaves out the via4 from Cc's top plate to the gate_cg bus
+and must fail LVS. It is run by the core's configuration. fault_cc_open
+removes Cc from the schematic and the layout alike, which keeps LVS matched.
+It was judged by core_device_voltage until Cshunt became 0.7 pF, after which
+the core without Cc stayed at 1.927 V at ff_cold into 50 ohm. It now runs in
+the amplifier's configuration and must fail antenna_device_voltage, where an
+antenna at vswr 2:1 raises the drain peak. The fault's build,
 ``make layout``, writes the merged netlist again, so the fault is simulated on
 the core without Cc.
 
-.. list-table:: ``signoff run signoff/slomar_core.toml`` at revision 0e4bc52
+.. list-table:: ``signoff run signoff/slomar_core.toml`` at revision 0e4bc52, with Cshunt at 1 pF
    :header-rows: 1
    :widths: 22 18 60
 
