@@ -454,6 +454,10 @@ TEXT = {
 }
 
 
+# what a record without misses has shown, where it checks less than the others
+CLEAN = {"run_antenna_combined": "Every run met the device voltage row and gave at least 7 dBm."}
+
+
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = " ".join("=" * width for width in widths)
@@ -474,7 +478,7 @@ def page(name, made, header, rows, misses, extra=""):
     if misses:
         parts += ["Misses", "------", ""] + [f"* {miss}" for miss in misses] + [""]
     else:
-        parts += ["Every run met the device voltage row, produced no runt pulse and, where it transmits, at least 7 dBm.", ""]
+        parts += [CLEAN.get(name, "Every run met the device voltage row, produced no runt pulse and, where it transmits, at least 7 dBm."), ""]
     return "\n".join(parts)
 
 
