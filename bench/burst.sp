@@ -18,14 +18,15 @@ Slomar burst bench: one burst of the macro without its sequencer, bias settled, 
 
 * antenna
 * Its reflection is (vswr - 1)/(vswr + 1) at antenna_phase degrees against 50 ohm. It is
-* built as a resistor with a series inductor or capacitor that has the reactance at 900 MHz.
+* built as a resistor with a series inductor or capacitor that has the reactance at 900 MHz
+* (5.655e9 rad/s). An unused inductor is 0 H, a short.
 .param antenna_vswr=1 antenna_phase=0 radians_per_degree=0.0174532925199433
 .param antenna_gamma={(antenna_vswr-1)/(antenna_vswr+1)}
 .param antenna_cos={cos(antenna_phase*radians_per_degree)} antenna_sin={sin(antenna_phase*radians_per_degree)}
 .param antenna_norm={1-2*antenna_gamma*antenna_cos+antenna_gamma*antenna_gamma}
 .param antenna_r={50*(1-antenna_gamma*antenna_gamma)/antenna_norm}
 .param antenna_x={100*antenna_gamma*antenna_sin/antenna_norm}
-.param antenna_l={antenna_x > 1e-3 ? antenna_x/(5.65486677646163e9) : 1p}
+.param antenna_l={antenna_x > 1e-3 ? antenna_x/(5.65486677646163e9) : 0}
 .param antenna_c={antenna_x < -1e-3 ? -1/(5.65486677646163e9*antenna_x) : 1}
 
 * supplies
@@ -52,6 +53,9 @@ rrf rf_source rf_in 50
 xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_load slomar_analog pad_cap={pad_cap}
 
 * antenna, its current sensed at the port
+* 0.1 pF of feed trace at the port. Without it rf_load touches only inductors, and ngspice
+* put single points of up to 30 kV there at carrier breakpoints.
+cantenna_feed rf_load 0 0.1p
 vantenna rf_load antenna_in 0
 lantenna antenna_in antenna_series {antenna_l}
 cantenna antenna_series antenna_r {antenna_c}

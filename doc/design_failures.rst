@@ -141,6 +141,9 @@ Enables gated by wake alone
 Larger step in the sleep run
   To shorten the sleep testbench, a largest step of 200 ps was tried against the 50 ps of the tx testbench. With the carrier running at ff_hot it moved idd_ua from 1.2810 uA to 1.3101 uA (2.3 %) and saved only 12 % of the CPU time (``signoff sim`` of trial copies of bench/sleep.sp, 300 to 550 ns window, revision fbd36df), because the carrier's edges set the step anyway. The step stays at 50 ps, and the run is shortened by its window instead: the current of each clock period beats with the carrier over 8 clock periods (250 ns, 225 carrier periods), and one whole beat from 300 ns gives the figure of the old 500 ns window within 0.03 %.
 
+Points of 30 kV at the antenna port
+  In the burst testbench the antenna's port rf_load touched only inductors (Lser, Lesd, the output pad's bond wire and the antenna's own series inductor, 1 pH where the antenna has no reactance). ngspice then put single points of 600 V to 30 kV on rf_load at carrier breakpoints, with the antenna's current read as zero for a few points after, in 1 of the 36 burst runs of a CI run (ss_hot, 45 % duty, pads at 0.62 pF, revision 8ecc171) and in 3 of 11 runs of ``signoff sim`` at ss_hot with 45 % duty. They fell outside the window of output power there, but could fall inside it. The testbench now gives the port 0.1 pF of feed trace, and an unused antenna inductor is 0 H. The same 11 runs show no such point, and output power moved by at most 0.04 dB.
+
 Limiter count taken from the trip node
   The driver bench's count of pulses cut by the on-time limiter first counted each rise of the limiter's trip node through half of vdig. At ff_cold with a 50 % carrier it counted every pulse (50 of 50), although gate_cs stayed as long as the carrier's own pulse (0.558 against 0.556 ns), because the trip rises just as the pulse ends by itself (``signoff sim signoff/slomar.toml driver --corner ff_cold --at duty=0.45,0.5,0.55``, revision 1d74a5c). measure.limiter now counts a pulse as cut when gate_cs ends more than 10 ps before the carrier's pulse before it would: none at 45 and 50 %, every pulse by 15 ps at 55 %.
 
