@@ -237,7 +237,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Independent review of the change for R11 to R14: the ring-down after a burst still overstressed the common-gate device. At ff_cold with the drain pad at 0.42 pF, the carrier at 928 MHz and 55 % duty and the antenna at 40 - j30 ohm, the first missing pulse after rf_en fell took the drain to 3.91 V and the common-gate device's Vds to 2.004 V (2.022 V at 262.5 degrees, 1.982 V with the antenna's reactance realised at 900 MHz), in the reviewer's own decks on the schematic core with a 10 ps step. Cshunt was 0.5 pF then.
      - high
      - Cshunt is 0.7 pF (18 by 18 um). The reviewer's decks gave 1.943 V for the worst case with it and 8.38 dBm at ss_hot, 928 MHz, 45 % duty, pads at 0.62 pF.
-     - Rows antenna_device_voltage, band_device_voltage and duty_device_voltage at both ends of the pads' capacitance. Record Antenna, band edge and carrier duty together: vswr 2:1 at 225 to 315 degrees with 863 and 928 MHz and 45 and 55 % duty at ff_cold and pads at 0.42 pF, every run within 1.958 V (the driver's latch), the deepest ring-down repeated with a 10 ps step (1.956 V). The same record finds output power only 7.32 dBm at ss_hot with 928 MHz and 55 % duty together and pads at 0.62 pF, from the limiter's slow clear (pending row limiter_margin_ff), at revision 10310dd.
+     - Rows antenna_device_voltage, band_device_voltage and duty_device_voltage at both ends of the pads' capacitance. Record Antenna, band edge and carrier duty together: vswr 2:1 at 225 to 315 degrees with 863 and 928 MHz and 45 and 55 % duty at ff_cold and pads at 0.42 pF, every run within 1.957 V (the driver's latch), the deepest ring-down repeated with a 10 ps step (1.956 V). The same record finds output power only 7.52 dBm at ss_hot with 928 MHz and 55 % duty together and pads at 0.62 pF, from the limiter's slow clear (pending row limiter_margin_ff), at revision 7c6a6bc.
    * - X2
      - Independent review of the sequencer's asynchronous stop: a low of wake between two clock edges cleared rf_en and ready, and the next edge set rf_en again just after its clear was released with D high. In Icarus a 2 ns low at 426.9 ns held rf_en low only until 453.1 ns and ready until 484.4 ns, and a 25 ns low did the same. wake rising near a clock edge could leave rf_en or ready metastable, and every stop adds a burst-end transient at the switch.
      - medium
