@@ -120,7 +120,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R7
      - rf_out swung to -0.92 V (tt) and -1.02 V (ff_cold) with 50 ohm on the die node and no pad, ESD device or bond wire, so a pad diode to vss would conduct every cycle.
      - medium
-     - The rf_out pad carries no diode. A 15 nH inductor from rf_out to vss in slomar_load is the ESD path, and the match's shunt arm was resized to 3.68 pF for it. The tx and stuck testbenches contain a 0.4 pF pad (parameter pad_cap), a 1 nH bond wire and the 50 ohm load, and power is read at the load.
+     - The rf_out pad carries no diode. A 15 nH inductor from rf_out to vss in slomar_load is the ESD path, and the match's shunt arm was resized to 3.68 pF for it. The tx and stuck testbenches contain a 0.4 pF pad (parameter pad_cap), a 1 nH bond wire and the 50 ohm load, and power is read at the load. The load with its pads (R13) has since taken this arrangement into slomar_load.
      - Benches tx and stuck with the pad in place: row pout 10.29 dBm tt and 8.88 dBm ss_hot (sign-off run at be3c431, extracted core). tx and stuck at ff_cold and ss_hot with pad_cap 0.3 and 0.5 pF (Datasheet, Integration).
    * - R8
      - The carrier input was not gated, so with the carrier running after bias_en fell vdig drew 23.7 uA at tt and 27.1 uA at ff_hot as the input inverters clocked the synchroniser and latch.
@@ -217,7 +217,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Review of the landed design: a real antenna overstressed the switch. At ff_cold with the antenna at 25 ohm (vswr 2:1) the common-gate device of the extracted core saw 2.173 V (Vds, in the first pulses after rf_en), at 40 + j30 ohm 2.142 V, because the drain peaked near 4.1 V in the first pulses with the series inductor at the drain.
      - high
      - The load is re-centred with its pads and bond wires (R13). Cser sits next to the drain and the series pad's capacitance follows it, so the load is capacitive at the third harmonic and the drain peaks lower. No soft start of the burst was needed, so ready and the wake-up are unchanged.
-     - Own rows on the burst testbench at both ends of the pads' capacitance: antenna_device_voltage (vswr 2:1 at eight phases, ff_cold), band_device_voltage and band_pout (863 and 928 MHz), duty_device_voltage and duty_pout (45 and 55 % carrier duty). The driver bench's cut_pulses at 45 and 55 % duty is the figure of the pending row limiter_margin_ff.
+     - Own rows on the burst testbench at both ends of the pads' capacitance: antenna_device_voltage (vswr 2:1 at eight phases, ff_cold) 1.957 V at worst, band_device_voltage 1.956 V and band_pout 8.48 dBm (863 and 928 MHz), duty_device_voltage 1.956 V and duty_pout 8.47 dBm (45 and 55 % carrier duty), each worst on the driver's vdig devices, in the sign-off run at revision 033a9c0. The two cases of the review now give 1.852 V (25 ohm) and 1.854 V (40 + j30 ohm) on the common-gate device in the independent reviewer's decks. The driver bench's cut_pulses at 45 and 55 % duty is the figure of the pending row limiter_margin_ff.
    * - R12
      - From the review of the landed design: all switch current left the drawn core through one 4.4 um metal2 source strap to one vss pin at its end, about 20 mA average against 12.3 mA (2.8 mA/um at 90 C in the kit's tech LEF), and the gate_cs feed was 0.6 um of metal1 carrying about 6 mA rms against 3.7 mA. The extraction is capacitance only, so the straps' resistance was in no figure.
      - medium
@@ -226,8 +226,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R13
      - Review of the landed design: SKY130 cannot make the 15 nH inductors at Q 30, so they are board parts, but the testbenches joined the drain, the series arm and the match to them with no pad or bond wire (a 0.4 pF pad and a 1 nH bond wire at the drain cost 1.1 dB at ff_cold on the schematic core).
      - medium
-     - slomar_load holds the three rf pads (sky130_ef_io__analog_noesd_pad, 0.52 pF from its extracted layout, ``make pad-cap``), a 1 nH, 0.1 ohm bond wire on each and the board's inductors, so every testbench that holds the load holds them. Only the drain, the series pad and the output pad reach an inductor. Cser and Cm stay MIM on the die, Cshunt is 0.5 pF beside the drain pad, Lfeed is 15 nH and Lser 13 nH. vdd is a board node with 1 nF at Lfeed, and the die's vdd decoupling is gone. The drain's esd path is the switch's drain junction to vss.
-     - Own rows pad_device_voltage (ff_cold) and pad_pout (ss_hot) at 0.42 and 0.62 pF, drain_junction_off (tx, lowest drain voltage at least -0.3 V) and pout_slow_hot_margin (tx at ss_hot, at least 8 dBm). Every locked row runs with the pads in place.
+     - slomar_load holds the three rf pads (sky130_ef_io__analog_noesd_pad, 0.52 pF from its extracted layout, ``make pad-cap``), a 1 nH, 0.1 ohm bond wire on each and the board's inductors, so every testbench that holds the load holds them. Only the drain, the series pad and the output pad reach an inductor. Cser and Cm stay MIM on the die, Cshunt is 0.5 pF beside the drain pad (0.7 pF after X1), Lfeed is 15 nH and Lser 13 nH. vdd is a board node with 1 nF at Lfeed, and the die's vdd decoupling is gone. The drain's esd path is the switch's drain junction to vss.
+     - Own rows pad_device_voltage (ff_cold) 1.955 V and pad_pout (ss_hot) 8.79 dBm at 0.42 and 0.62 pF, drain_junction_off (tx, lowest drain voltage at least -0.3 V) 0.010 V at worst (ss_hot), and pout_slow_hot_margin (tx at ss_hot, at least 8 dBm) 9.02 dBm, in the sign-off run at revision 033a9c0. Every locked row runs with the pads in place.
    * - R14
      - Review of the landed design: every enable moved only on the gated clock, so a clock that stopped after wake fell left rf_en and ready high and the amplifier transmitting until rst_n (case clock_stop_after_sleep fails on the old RTL, rf_en and ready high through a 400 ns stop).
      - low

@@ -1,6 +1,6 @@
 # Slomar: 900 MHz class-E transmit power amplifier for SKY130
 
-Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.3 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.3 uA in sleep (figures from the sign-off run at revision a35ef0b in Results, with the extracted core).
+Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.3 dBm into 50 ohm at 1.0 V (9.0 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, keeps every device within 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with a carrier duty of 45 to 55 %, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.3 uA in sleep (figures from the sign-off run at revision 033a9c0 in Results, with the extracted core, pads, bond wires and board inductors).
 
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a match to 50 ohm sits outside the core: its capacitors are MIM on the die and its three inductors are board parts, each reached through an rf pad and a bond wire. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
@@ -12,18 +12,18 @@ The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The c
  wake ---+      |   |                               gate_cg   |     bond wire
  ready <--------+   +--drv_en--+                    |--Cc 1p--+-----[drain pad]--Cser 4 pF--[series pad]--bond wire--Lser 13 nH--+-- rf_out
                     +--rf_en---+                    Cg 2p     |                                                               |  (antenna)
- rf_in --------------------> slomar_driver --gate_cs--> CS/CG cascode  Cshunt 0.5 pF                Cm 3.68 pF--[out pad]--bond wire--+
+ rf_in --------------------> slomar_driver --gate_cs--> CS/CG cascode  Cshunt 0.7 pF                Cm 3.68 pF--[out pad]--bond wire--+
  (50 ohm source)                                     (8 fingers each)   |                                |                            |
                                                                        vss                              vss                      Lesd 15 nH -- vss
 ```
 
-![Switch waveforms at tt, from the sign-off tx run at revision a35ef0b with the extracted core](doc/figures/tx_switch.png)
+![Switch waveforms at tt, from the sign-off tx run at revision 033a9c0 with the extracted core](doc/figures/tx_switch.png)
 
 ![Wake-up and burst envelope at tt, from the same run](doc/figures/tx_envelope.png)
 
 ## How it works
 
-While the switch conducts, the drain sits near 0.2 V and the feed inductor stores current. When gate_cs falls the drain rises as a damped half-sine set by Cshunt, the drain pad, the switch's own capacitance and the series branch, and returns near zero before the next turn-on. The inductors are board parts: each die node that one touches reaches it through an rf pad (sky130_ef_io__analog_noesd_pad, 0.52 pF extracted) and a 1 nH bond wire, and only three such nodes exist. Cser sits on the die next to the drain, so the drain's bond wire carries only the feed current, and the series pad's capacitance after it makes the load capacitive at the third harmonic, which keeps the drain peak low into a low or inductive antenna. Lser on the board, the output pad's Cm and the shunt inductor Lesd (the output's dc return and ESD path) match the antenna, so the drain sees 33.3 + j25.2 ohm at 900 MHz into 50 ohm, the series branch 51.6 + j9.5 ohm beside the feed's 90.5 ohm (ac run of slomar_load at tt). The drain peaks near 2.4 V at tt and 3.3 V at ff_cold, and the switch keeps its device voltage well inside 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with the carrier at 45 or 55 % duty.
+While the switch conducts, the drain sits near 0.2 V and the feed inductor stores current. When gate_cs falls the drain rises as a damped half-sine set by Cshunt, the drain pad, the switch's own capacitance and the series branch, and returns near zero before the next turn-on. The inductors are board parts: each die node that one touches reaches it through an rf pad (sky130_ef_io__analog_noesd_pad, 0.52 pF extracted) and a 1 nH bond wire, and only three such nodes exist. Cser sits on the die next to the drain, so the drain's bond wire carries only the feed current, and the series pad's capacitance after it makes the load capacitive at the third harmonic, which keeps the drain peak low into a low or inductive antenna. Lser on the board, the output pad's Cm and the shunt inductor Lesd (the output's dc return and ESD path) match the antenna, so the drain sees 33.3 + j25.2 ohm at 900 MHz into 50 ohm, the series branch 51.6 + j9.5 ohm beside the feed's 90.5 ohm (ac run of slomar_load at tt). The drain peaks near 2.4 V at tt and 2.7 V at ff_cold into 50 ohm (3.5 V into an antenna at VSWR 2:1), and the switch keeps its device voltage well inside 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with the carrier at 45 or 55 % duty.
 
 The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see Design failures).
 
@@ -65,40 +65,49 @@ The tables below come from the whole sign-off (`make test`, which runs both conf
 
 <!-- results: generated by scripts/readme_results.py, do not edit by hand -->
 
-Generated from spec/values.csv of `signoff run` on revision a35ef0b, one table a configuration.
+Generated from spec/values.csv of `signoff run` on revision 033a9c0, one table a configuration.
 
 **slomar** (`signoff run signoff/slomar.toml`)
 
 | Row | Specification | tt | Worst (where) | Netlist | Status |
 |---|---|---|---|---|---|
 | highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS with the carrier held high for 10 ns twice | at most 1.98 V |  | 1.956 V (ff_cold) | schematic | met |
-| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS with the carrier held high twice, slow process at 1.1 V | at most 1.98 V |  | 1.885 V (ss_cold vdd=1.1) | schematic | met |
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS with the carrier held high twice, slow process at 1.1 V | at most 1.98 V |  | 1.771 V (ss_cold vdd=1.1) | schematic | met |
 | power-down supply current, vdd plus vdig, with rf_in toggling at 900 MHz through 50 ohm with 100 ps edges | at most 5 uA |  | 1.281 uA (ff_hot rf_swing=1) | schematic | met |
-| power-down supply current, vdd plus vdig, with rf_in held at vdig/2 through 50 ohm | at most 5 uA |  | 1.287 uA (ff_hot rf_level=0.5) | schematic | met |
+| power-down supply current, vdd plus vdig, with rf_in held at vdig/2 through 50 ohm | at most 5 uA |  | 1.288 uA (ff_hot rf_level=0.5) | schematic | met |
 | gate_cs pulse with the carrier held high less a normal gate_cs pulse, driver bench | at least 0.05 ns | 0.2249 ns | 0.09128 ns (ff_cold) | schematic | met |
-| bias_en to ready rising, less bias_en to the output staying within 1 dB of its final envelope | at least 0 ns | 25.7 ns | 22.2 ns (ss_hot) | schematic | met |
-| output power of the real-number model into 50 ohm, its parameters from block runs at the corner | at least 7 dBm | 10.22 dBm | 8.878 dBm (ss_hot) | schematic | met |
-| sequencer supply current in sleep, Liberty power of the routed block with its SPEF at ff_100C_1v95, clk at 32 MHz, inputs static, clock gate output quiet | at most 5 uA | 1.633 uA | 1.633 uA (tt) | extracted core | met |
-| output power into 50 ohm, whole amplifier, typical corner | at least 7 dBm | 10.29 dBm | 10.29 dBm (tt) | schematic | met |
-| output power into 50 ohm over 0.9 to 1.1 V and 0 to 70 C | at least 7 dBm | 10.29 dBm | 8.877 dBm (ss_hot) | schematic | met |
-| output power at 0.9 V, slow corner, 70 C | at least 7 dBm |  | 8.877 dBm (ss_hot) | schematic | met |
-| drain efficiency | at least 35 % | 63.36 % | 59.71 % (ss_hot) | schematic | met |
-| power-added efficiency, counting driver and bias | at least 25 % | 51.01 % | 46.66 % (ss_hot) | schematic | met |
-| power-added efficiency at the typical corner (stretch) | at least 35 % (stretch) | 51.01 % | 51.01 % (tt) | schematic | met (stretch, gates nothing) |
+| bias_en to ready rising, less bias_en to the output staying within 1 dB of its final envelope | at least 0 ns | 24.59 ns | 21.09 ns (ss_cold) | schematic | met |
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS through one burst, antenna at vswr 2:1 at eight phases | at most 1.98 V |  | 1.956 V (ff_cold antenna_phase=180 antenna_vswr=2 pad_cap=0.62p) | schematic | met |
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS through one burst at 863 and 928 MHz | at most 1.98 V |  | 1.955 V (ff_cold f0=928000000.0 pad_cap=0.42p) | schematic | met |
+| output power into 50 ohm at 863 and 928 MHz | at least 7 dBm |  | 8.465 dBm (ss_hot f0=928000000.0 pad_cap=0.62p) | schematic | met |
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS through one burst, carrier high 45 and 55 % of each period | at most 1.98 V |  | 1.956 V (ff_cold duty=0.45 pad_cap=0.62p) | schematic | met |
+| output power into 50 ohm, carrier high 45 and 55 % of each period | at least 7 dBm |  | 7.942 dBm (ss_hot duty=0.55 pad_cap=0.62p) | schematic | met |
+| highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS through one burst into 50 ohm, rf pads at both ends of their capacitance | at most 1.98 V |  | 1.956 V (ff_cold pad_cap=0.42p) | schematic | met |
+| output power into 50 ohm, rf pads at both ends of their capacitance | at least 7 dBm |  | 8.8 dBm (ss_hot pad_cap=0.62p) | schematic | met |
+| output power into 50 ohm at 0.9 V, slow corner, 70 C, with 1 dB kept above the specification's limit | at least 8 dBm |  | 9.018 dBm (ss_hot) | schematic | met |
+| lowest drain voltage over the whole run; the drain pad's esd path is the switch's n+ drain junction to vss | at least -0.3 V | 0.02041 V | 0.009764 V (ss_hot) | schematic | met |
+| output power of the real-number model into 50 ohm, its parameters from block runs at the corner | at least 7 dBm | 10.32 dBm | 9.064 dBm (ss_hot) | schematic | met |
+| sequencer supply current in sleep, Liberty power of the routed block with its SPEF at ff_100C_1v95, clk at 32 MHz, inputs static, clock gate output quiet | at most 5 uA | 1.73 uA | 1.73 uA (tt) | extracted core | met |
+| output power into 50 ohm, whole amplifier, typical corner | at least 7 dBm | 10.34 dBm | 10.34 dBm (tt) | schematic | met |
+| output power into 50 ohm over 0.9 to 1.1 V and 0 to 70 C | at least 7 dBm | 10.34 dBm | 9.018 dBm (ss_hot) | schematic | met |
+| output power at 0.9 V, slow corner, 70 C | at least 7 dBm |  | 9.018 dBm (ss_hot) | schematic | met |
+| drain efficiency | at least 35 % | 58.09 % | 55.23 % (ss_hot) | schematic | met |
+| power-added efficiency, counting driver and bias | at least 25 % | 47.41 % | 43.98 % (ss_hot) | schematic | met |
+| power-added efficiency at the typical corner (stretch) | at least 35 % (stretch) | 47.41 % | 47.41 % (tt) | schematic | met (stretch, gates nothing) |
 | highest \|Vds\|, \|Vdg\| or \|Vgs\| on any MOS, wake-up and transmission included | at most 1.98 V | 1.867 V | 1.957 V (ff_hot) | schematic | met |
-| bias enable to output staying within 1 dB of its final envelope, under the sequencer | at most 200 ns | 98.89 ns | 102.2 ns (ss_hot) | schematic | met |
-| power-down supply current at 1.1 V, fast corner, 70 C | at most 5 uA |  | 1.287 uA (ff_hot) | schematic | met |
-| supply power while transmitting at 1.0 V, typical, 27 C | at most 45 mW | 20.9 mW | 20.9 mW (tt) | schematic | met |
+| bias enable to output staying within 1 dB of its final envelope, under the sequencer | at most 200 ns | 100 ns | 103.3 ns (ss_cold) | schematic | met |
+| power-down supply current at 1.1 V, fast corner, 70 C | at most 5 uA |  | 1.288 uA (ff_hot) | schematic | met |
+| supply power while transmitting at 1.0 V, typical, 27 C | at most 45 mW | 22.71 mW | 22.71 mW (tt) | schematic | met |
 | bias enable to the common-gate bias within 1% of its final level, from a cleared state | at most 200 ns | 47.67 ns | 70.63 ns (ss_cold) | schematic | met |
 | device_voltage_mismatch | at most 1.98 V |  | 1.959 V (ff_cold sample 2) | schematic | met |
-| pout_mismatch | at least 7 dBm |  | 10.08 dBm (tt sample 10) | schematic | met |
-| drain_efficiency_mismatch | at least 35 % |  | 61.63 % (tt sample 10) | schematic | met |
-| pae_mismatch | at least 25 % |  | 49.38 % (tt sample 10) | schematic | met |
-| \|model - transistors\| output power, model parameters from block simulations at the same corner | at most 0.5 dB | 0.03149 dB | 0.1245 dB (ff_cold) | schematic | met |
+| pout_mismatch | at least 7 dBm |  | 10.11 dBm (tt sample 10) | schematic | met |
+| drain_efficiency_mismatch | at least 35 % |  | 56.47 % (tt sample 10) | schematic | met |
+| pae_mismatch | at least 25 % |  | 45.85 % (tt sample 10) | schematic | met |
+| \|model - transistors\| output power, model parameters from block simulations at the same corner | at most 0.5 dB | 0.006181 dB | 0.1003 dB (ss_hot) | schematic | met |
 | self-checking cocotb bench around the model: failed checks | at most 0 | 0 | 0 (tt) | extracted core | met |
 | outputs still unknown after reset in Icarus | at most 0 | 0 | 0 (tt) | extracted core | met |
-| worst setup slack, slow and fast library corners, 5% derate | at least 0 ns | 22.43 ns | 22.43 ns (tt) | extracted core | met |
-| worst hold slack, slow and fast library corners, 5% derate | at least 0 ns | 0.1796 ns | 0.1796 ns (tt) | extracted core | met |
+| worst setup slack, slow and fast library corners, 5% derate | at least 0 ns | 0.8805 ns | 0.8805 ns (tt) | extracted core | met |
+| worst hold slack, slow and fast library corners, 5% derate | at least 0 ns | 0.1924 ns | 0.1924 ns (tt) | extracted core | met |
 | routing DRC violations after detailed routing | at most 0 | 0 | 0 (tt) | extracted core | met |
 
 **slomar_core** (`signoff run signoff/slomar_core.toml`)
