@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
+# Magic's technology file and the flow read it from the environment
+export PDK_ROOT
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CIRCUITS := $(wildcard circuit/*.spice)
 
