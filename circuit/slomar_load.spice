@@ -3,7 +3,8 @@
 * Only three die nodes reach an inductor: the drain (lfeed), the series pad (lser) and
 * the output pad (lser's far end, lesd and the antenna). Each does so through its own
 * sky130_ef_io__analog_noesd_pad and a 1 nH bond wire. rf_out and vdd are board nodes.
-* pad_cap is each pad's capacitance, 0.52 pF from the pad's extracted layout (make pad-cap). Reactances below are at 900 MHz with the MIMs at their typical value.
+* pad_cap is each pad's capacitance, 0.52 pF from the pad's extracted layout (make pad-cap).
+* Reactances below are at 900 MHz with the MIMs at their typical value.
 
 * series capacitor on the die, 4.0 pF in four units
 * It sits next to the drain, so the drain's bond wire carries only the feed current and

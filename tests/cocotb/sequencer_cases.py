@@ -741,17 +741,7 @@ async def wake_glitch(dut):
 # the same low across a clock edge, so the first synchroniser flop takes it
 @cocotb.test()
 async def wake_glitch_at_edge(dut):
-    run = Run(dut, "wake_glitch_at_edge")
-    await run.start()
-    await run.wake_up()
-    await RisingEdge(dut.clk)
-    await Timer(PERIOD - GLITCH / 2, unit="ns")
-    run.set_wake(0)
-    await Timer(GLITCH, unit="ns")
-    run.set_wake(1)
-    await Timer(AWAKE, unit="ns")
-    await run.sleep()
-    run.finish(reached=["rf_en", "rf_en"], resumed=["bias_en", "rf_en"])
+    await glitch_case(dut, "wake_glitch_at_edge", PERIOD - GLITCH / 2, GLITCH)
 
 
 # longer low between two edges, starting just after one
