@@ -39,7 +39,7 @@ $(SIGNOFF_CORE): build/layout/slomar_core.gds signoff/slomar.toml
 TX_SAVE := circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spice $(EXTRACTED) $(KIT_CELLS) \
   --cell slomar --instance xdut \
   --also 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)' 'v(ready)'
+  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.series)' 'v(xdut.out)' 'v(vss)' 'v(vdig)' 'v(ready)'
 
 build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
@@ -62,7 +62,7 @@ build/bench/burst_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE
 	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar_analog --instance xdut --output $@ \
 	  --also 'v(rf_load)' 'i(vantenna)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)'
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.series)' 'v(xdut.out)' 'v(vss)' 'v(vdig)'
 
 # the drawn core, from its script, and its merged extraction
 layout: build/layout/slomar_core.gds $(EXTRACTED_CORE)
@@ -209,7 +209,7 @@ build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_C
 	$(PYTHON) -m measure.savelist $< $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
 	  --cell slomar_analog --instance xdut --output $@ \
 	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd_supply)' 'v(vdig_supply)' 'i(vvdd)' 'i(vvdig)' 'i(vrf)' \
-	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.xload.series)' 'v(xdut.xload.out)'
+	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.series)' 'v(xdut.out)' 'v(vss)' 'v(vdig)'
 
 # the datasheet's curves from recorded runs: the model's sweep record and a tx run folder (TX_RUN, with LABEL)
 .PHONY: datasheet-figures

@@ -1,4 +1,7 @@
-.subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out pad_cap=0.52p
+.subckt slomar vdd vdig_board board vdig vss clk rst_n wake ready rf_in rf_out pad_cap=0.52p
+
+* The die in its package on the board. vdd, vdig_board, board and rf_out are board nodes;
+* vdig and vss are the die's own, for the sources of the blocks around it on the die.
 
 * sequencer and its enable buffers
 * Each enable reaches its buffer through about 20 kohm and a small MIM load. The slower input
@@ -21,7 +24,9 @@ xrg vcg gate_cg vss sky130_fd_pr__res_high_po w=1 l=5
 
 xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss slomar_driver
 xcore drain gate_cg gate_cs drive vdrv vss slomar_core
-xload vdd drain rf_out vss slomar_load pad_cap={pad_cap}
+xload drain series out vss slomar_load pad_cap={pad_cap}
+xpackage vdig vss drain series out vdig_board board feed series_board rf_out slomar_package
+xboard vdd feed series_board rf_out board slomar_board
 
 * vdig decoupling, 100 pF
 * keeps the driver's carrier current from ringing the bond wire above 1.89 V
