@@ -200,7 +200,7 @@ straps: all build/bench/tx_straps_save.spice
 # the macro without its sequencer, for the decks that time rf_en against the carrier themselves
 build/records/slomar_analog.spice: circuit/slomar.spice
 	mkdir -p $(dir $@)
-	sed -e 's/^\.subckt slomar vdd vdig vss clk rst_n wake ready rf_in rf_out pad_cap=0.52p$$/.subckt slomar_analog vdd vdig vss seq_bias_en seq_drv_en seq_rf_en rf_in rf_out pad_cap=0.52p/' \
+	sed -e 's/^\.subckt slomar vdd vdig_board board vdig vss clk rst_n wake ready rf_in rf_out pad_cap=0.52p$$/.subckt slomar_analog vdd vdig_board board vdig vss seq_bias_en seq_drv_en seq_rf_en rf_in rf_out pad_cap=0.52p/' \
 	  -e '/^xseq /d' -e 's/^\.ends slomar$$/.ends slomar_analog/' $< > $@.tmp
 	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -q slomar_seq $@.tmp
 	mv $@.tmp $@

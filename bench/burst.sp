@@ -4,6 +4,8 @@ Slomar burst bench: one burst of the macro without its sequencer, bias settled, 
 .include ../circuit/slomar_driver.spice
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
+.include ../circuit/slomar_package.spice
+.include ../circuit/slomar_board.spice
 .include ../build/records/slomar_analog.spice
 .include ../build/bench/burst_save.spice
 
@@ -30,27 +32,25 @@ Slomar burst bench: one burst of the macro without its sequencer, bias settled, 
 .param antenna_c={antenna_x < -1e-3 ? -1/(5.65486677646163e9*antenna_x) : 1}
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
-* reaches the die through its bond wire.
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 vvdig vdig_supply 0 {vdig}
-lvdig vdig_supply vdig_bond 1n
-rvdig vdig_bond vdig 0.1
 
-* enables with the sequencer's output edges
+* enables with the sequencer's output edges, on the die's ground
 * bias_en is high from the start, so the bias is settled in the operating point. drv_en
 * starts low so that it clears the driver's synchroniser.
-vbias_en seq_bias_en 0 {vdig}
-vdrv_en seq_drv_en 0 pwl(0 0 2n 0 2.1n {vdig})
-vrf_en seq_rf_en 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdig} {tstop_burst} {vdig} {tstop_burst+100p} 0)
+vbias_en seq_bias_en vss {vdig}
+vdrv_en seq_drv_en vss pwl(0 0 2n 0 2.1n {vdig})
+vrf_en seq_rf_en vss pwl(0 0 {tstart} 0 {tstart+100p} {vdig} {tstop_burst} {vdig} {tstop_burst+100p} 0)
 
 * carrier through 50 ohm
-vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {duty/f0-100p} {1/f0})
+vrf rf_source vss pulse(0 {vdig} {tcarrier} 100p 100p {duty/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 seq_bias_en seq_drv_en seq_rf_en rf_in rf_load slomar_analog pad_cap={pad_cap}
+xdut vdd vdig_supply 0 vdig vss seq_bias_en seq_drv_en seq_rf_en rf_in rf_load slomar_analog pad_cap={pad_cap}
 
 * antenna, its current sensed at the port
 * 0.1 pF of feed trace at the port. Without it rf_load touches only inductors, and ngspice

@@ -4,6 +4,8 @@ Slomar stuck bench: the tx run with the carrier held high for 10 ns mid-burst an
 .include ../circuit/slomar_driver.spice
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
+.include ../circuit/slomar_package.spice
+.include ../circuit/slomar_board.spice
 .include ../circuit/slomar.spice
 .include seq_cosim.spice
 .include ../build/bench/tx_save.spice
@@ -17,40 +19,39 @@ Slomar stuck bench: the tx run with the carrier held high for 10 ns mid-burst an
 .param thold_mid=300n thold_end=443n
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
-* reaches the die through its bond wire.
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 vvdig vdig_supply 0 {vdig}
-lvdig vdig_supply vdig_bond 1n
-rvdig vdig_bond vdig 0.1
 
 * clock, reset and wake through 50 ohm
-vclk clk_source 0 pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* They come from other blocks on the die, so they return to the die's ground.
+vclk clk_source vss pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 20n 0 20.5n {vdig})
+vrst rst_source vss pwl(0 0 20n 0 20.5n {vdig})
 rrst rst_source rst_n 50
-vwake wake_source 0 pwl(0 0 {twake} 0 {twake+0.5n} {vdig} {tsleep} {vdig} {tsleep+0.5n} 0)
+vwake wake_source vss pwl(0 0 {twake} 0 {twake+0.5n} {vdig} {tsleep} {vdig} {tsleep+0.5n} 0)
 rwake wake_source wake 50
 
 * carrier through 50 ohm, held high twice
 * the second hold spans the fall of rf_en, so the carrier stops high as the burst ends
-vcarrier carrier 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
-vhold hold 0 pwl(0 0 {thold_mid} 0 {thold_mid+100p} {vdig} {thold_mid+10n} {vdig} {thold_mid+10.1n} 0
+vcarrier carrier vss pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
+vhold hold vss pwl(0 0 {thold_mid} 0 {thold_mid+100p} {vdig} {thold_mid+10n} {vdig} {thold_mid+10.1n} 0
 + {thold_end} 0 {thold_end+100p} {vdig} {thold_end+10n} {vdig} {thold_end+10.1n} 0)
-brf rf_source 0 v = max(v(carrier), v(hold))
-rcarrier carrier 0 1meg
-rhold hold 0 1meg
+brf rf_source vss v = max(v(carrier,vss), v(hold,vss))
+rcarrier carrier vss 1meg
+rhold hold vss 1meg
 vrf rf_drive rf_source 0
 rrf rf_drive rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
+xdut vdd vdig_supply 0 vdig vss clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50
 
-rready ready 0 1meg
+rready ready vss 1meg
 
 .tran 50p {tstop}
 .control
