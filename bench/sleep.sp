@@ -4,6 +4,7 @@ Slomar sleep bench: supply current in sleep with the clock running
 .include ../circuit/slomar_driver.spice
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
+.include ../circuit/slomar_decap.spice
 .include ../circuit/slomar.spice
 .include ../build/seq/slomar_seq.spice
 

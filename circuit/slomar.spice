@@ -28,28 +28,8 @@ xload drain series out vss slomar_load pad_cap={pad_cap}
 xpackage vdig vss drain series out vdig_board board feed series_board rf_out slomar_package
 xboard vdd feed series_board rf_out board slomar_board
 
-* vdig decoupling, 100 pF
-* keeps the driver's carrier current from ringing the bond wire above 1.89 V
-xdecap_vdig0 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig1 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig2 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig3 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig4 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig5 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig6 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig7 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig8 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig9 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig10 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig11 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig12 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig13 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig14 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig15 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig16 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig17 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig18 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecap_vdig19 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* vdig decoupling
+xdecap vdig vss slomar_decap
 
 * estimated wire loads
 * the drain's own wiring is in the extracted core, and the load carries its pads' wiring
