@@ -54,7 +54,7 @@ build/bench/tx_straps_save.spice: build/bench/tx_save.spice
 build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.savelist $(EXTRACTED_CORE) --cell slomar_core --instance xdut --output $@ \
-	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)' 'v(xload.series)' 'v(xload.out)'
+	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)' 'v(series)' 'v(out)' 'v(vss)'
 
 # every net on a MOS terminal of the macro without its sequencer, for the burst bench
 build/bench/burst_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py

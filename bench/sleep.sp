@@ -4,6 +4,8 @@ Slomar sleep bench: supply current in sleep with the clock running
 .include ../circuit/slomar_driver.spice
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
+.include ../circuit/slomar_package.spice
+.include ../circuit/slomar_board.spice
 .include ../circuit/slomar_decap.spice
 .include ../circuit/slomar.spice
 .include ../build/seq/slomar_seq.spice
@@ -16,30 +18,29 @@ Slomar sleep bench: supply current in sleep with the clock running
 .param rf_level=0 rf_swing=0
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
-* reaches the die through its bond wire.
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 vvdig vdig_supply 0 {vdig}
-lvdig vdig_supply vdig_bond 1n
-rvdig vdig_bond vdig 0.1
 
 * clock and reset through 50 ohm, wake held low
-vclk clk_source 0 pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* They come from other blocks on the die, so they return to the die's ground.
+vclk clk_source vss pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 20n 0 20.5n {vdig})
+vrst rst_source vss pwl(0 0 20n 0 20.5n {vdig})
 rrst rst_source rst_n 50
-rwake wake 0 50
+rwake wake vss 50
 
 * carrier input through 50 ohm
 * rf_level sets its low level and rf_swing its swing, both as shares of vdig
-vrf rf_source 0 pulse({rf_level*vdig} {(rf_level+rf_swing)*vdig} 5n 100p 100p {0.5/f0-100p} {1/f0})
+vrf rf_source vss pulse({rf_level*vdig} {(rf_level+rf_swing)*vdig} 5n 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
+xdut vdd vdig_supply 0 vdig vss clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 rload rf_load 0 50
-rready ready 0 1meg
+rready ready vss 1meg
 
 * one 250 ns window from 300 ns
 * The current of each clock period beats with the carrier over 8 clock periods (225 carrier periods), so the

@@ -163,22 +163,44 @@ def device_voltage(vectors, devices):
     return worst
 
 
-def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True, stress=True, current=None):
+def split_switch(devices, mid):
+    """(switch, rest): the MOS with a terminal on the switch's mid node, and every other MOS."""
+    switch = [device for device in devices if mid in (device.drain, device.source)]
+    return switch, [device for device in devices if device not in switch]
+
+
+def lowest(vectors, net, ground):
+    """Lowest voltage of net against the die's ground over the whole run."""
+    return float(np.min(vector(vectors, net) - vector(vectors, ground)))
+
+
+def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True, stress=True, current=None,
+            ground="vss", drain=None, mid=None):
     """Every figure that the run allows, and notes on those it doesn't. Without transmission, only the device voltage;
     without stress, no device voltage."""
     vectors = rawfile.read(raw)
     found, notes = {}, []
+    drain = (drain or f"{under}.drain").lower()
+    mid = (mid or f"{under}.xcore.mid").lower()
     if stress:
         devices = netlist.devices(netlist_path, under)
         value, where, quantity, moment = device_voltage(vectors, devices)
         found["stress_v"] = value
         notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
         notes.append(f"device voltage judged on {len(devices)} MOS under {under}")
+        switch, rest = split_switch(devices, mid)
+        for name, group in (("switch_stress_v", switch), ("aim_stress_v", rest)):
+            if not group:
+                notes.append(f"no {name}: no MOS {'on' if name == 'switch_stress_v' else 'off'} {mid}")
+                continue
+            value, where, quantity, moment = device_voltage(vectors, group)
+            found[name] = value
+            notes.append(f"{name}: {quantity} of {where} at {moment * 1e9:.3f} ns, {len(group)} MOS")
     else:
         notes.append("device voltage not judged")
-    drain = f"{under}.drain"
-    if drain.lower() in vectors:
-        found["drain_min_v"] = float(np.min(vectors[drain.lower()]))
+    for name, net in (("drain_min_v", drain), ("mid_min_v", mid)):
+        if net in vectors:
+            found[name] = lowest(vectors, net, ground)
     if not transmission:
         return found, notes
     try:
@@ -189,7 +211,8 @@ def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmi
     pout = output_power(vectors, start, frequency, load, current)
     drain = supply_power(vectors, "vdd_supply", "vvdd", start, stop)
     logic = supply_power(vectors, "vdig_supply", "vvdig", start, stop)
-    drive = mean_power(vector(vectors, "time"), vector(vectors, "rf_in"), -vector(vectors, "vrf#branch"), start, stop)
+    carrier = vector(vectors, "rf_in") - vector(vectors, ground)
+    drive = mean_power(vector(vectors, "time"), carrier, -vector(vectors, "vrf#branch"), start, stop)
     found["pout_dbm"] = 10 * math.log10(pout / 1e-3)
     found["drain_eff_pct"] = 100 * pout / drain
     found["pae_pct"] = 100 * (pout - drive) / (drain + logic)
@@ -218,6 +241,9 @@ def main(argv=None):
                         help="the carrier frequency; signoff's f0 where a row sets it, else 900 MHz")
     parser.add_argument("--load", type=float, default=50.0)
     parser.add_argument("--current", help="the current into the load, for a load that is no plain resistor (vantenna#branch)")
+    parser.add_argument("--ground", default="vss", help="the die's ground, which the drain and mid minimums are taken against")
+    parser.add_argument("--drain", help="the switch's drain net (UNDER.drain)")
+    parser.add_argument("--mid", help="the switch's mid net, which tells its MOS from the rest (UNDER.xcore.mid)")
     parser.add_argument("--stress-only", action="store_true", help="only the device voltage, for runs with no steady transmission")
     parser.add_argument("--no-stress", action="store_true", help="no device voltage, for a netlist whose nets the save "
                         "list does not name, such as one extracted with wire resistance")
@@ -226,7 +252,7 @@ def main(argv=None):
         parser.error("--stress-only and --no-stress leave nothing to measure")
     try:
         found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only,
-                               not args.no_stress, args.current)
+                               not args.no_stress, args.current, args.ground, args.drain, args.mid)
     except (MeasureError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

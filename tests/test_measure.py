@@ -20,9 +20,10 @@ def test_sine_of_known_amplitude_gives_its_power():
     # 1 V peak into 50 ohm is 10 mW
     assert abs(10 ** (found["pout_dbm"] / 10) - 10.0) < 0.1
     assert found["drain_eff_pct"] == pytest.approx(50.0, rel=0.01)
-    assert found["pae_pct"] == pytest.approx(100 * (10 - 0.5) / 21, rel=0.01)
+    # rf_in at 1.0 V against the die's ground at -0.05 V, 0.5 mA
+    assert found["pae_pct"] == pytest.approx(100 * (10 - 0.525) / 21, rel=0.01)
     assert found["supply_mw"] == pytest.approx(21.0, rel=0.001)
-    assert found["rf_drive_mw"] == pytest.approx(0.5, rel=0.001)
+    assert found["rf_drive_mw"] == pytest.approx(0.525, rel=0.001)
 
 
 def test_power_is_read_at_the_load_after_the_bond_wire():
@@ -174,7 +175,30 @@ def test_load_current_of_the_wrong_sign_is_refused():
         tx.output_power(vectors, tx.transmit_window(vectors, 900e6)[0], 900e6, 50.0, "vantenna#branch")
 
 
-def test_drain_minimum_is_read_over_the_whole_run():
-    found, _ = tx.figures(case("sine.raw"), PAIR)
-    # drain 1.0 + 0.7 sin
-    assert found["drain_min_v"] == pytest.approx(0.3, abs=0.005)
+def test_drain_minimum_is_read_over_the_whole_run_against_the_die_ground():
+    found, _ = tx.figures(case("sine.raw"), PAIR, mid="xdut.mid")
+    # drain 1.0 + 0.7 sin and mid 0.5 + 0.5 sin, against the die's ground at -0.05 V
+    assert found["drain_min_v"] == pytest.approx(0.35, abs=0.005)
+    assert found["mid_min_v"] == pytest.approx(0.05, abs=0.005)
+
+
+def test_drain_minimum_without_the_die_ground_fails():
+    with pytest.raises(tx.MeasureError, match="no vector nowhere"):
+        tx.figures(case("sine.raw"), PAIR, ground="nowhere")
+
+
+def test_switch_and_the_rest_are_judged_apart():
+    found, _ = tx.figures(case("sine.raw"), case("three_devices.sp"), mid="xdut.mid")
+    # vgs of xc: logic 1.9 + 0.05 sin against 0; vdg of xb: drain against gate 0.2
+    assert found["stress_v"] == pytest.approx(1.95, abs=0.005)
+    assert found["aim_stress_v"] == pytest.approx(1.95, abs=0.005)
+    assert found["switch_stress_v"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_switch_is_told_by_its_mid_node_alone():
+    devices = netlist.devices(case("three_devices.sp"), "xdut")
+    switch, rest = tx.split_switch(devices, "xdut.mid")
+    assert [device.path for device in switch] == ["xdut.xa", "xdut.xb"]
+    assert [device.path for device in rest] == ["xdut.xc"]
+    switch, rest = tx.split_switch(devices[::-1], "xdut.mid")
+    assert sorted(device.path for device in switch) == ["xdut.xa", "xdut.xb"]

@@ -40,6 +40,8 @@ def waveforms(sign=1.0, load=True):
         "xdut.drain": 1.0 + 0.7 * np.sin(2 * math.pi * FREQUENCY * time),
         "xdut.mid": 0.5 + 0.5 * np.sin(2 * math.pi * FREQUENCY * time),
         "xdut.gate": np.full_like(time, 0.2),
+        "xdut.logic": 1.9 + 0.05 * np.sin(2 * math.pi * FREQUENCY * time),
+        "vss": np.full_like(time, -0.05),
     }
     if load:
         vectors["rf_load"] = burst(time, 1.0)
