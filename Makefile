@@ -1,3 +1,7 @@
+# the project's python packages, in a virtual environment under build/, since a system python may refuse pip
+# Every recipe and signoff's post commands find its python3 first.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
@@ -11,11 +15,18 @@ CIRCUITS := $(wildcard circuit/*.spice)
 EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout extract tx core pad-cap flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
+.PHONY: all venv layout extract tx core pad-cap flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
 
-all: build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice build/bench/burst_save.spice layout build/records/slomar_analog.spice
+all: venv build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice build/bench/burst_save.spice layout build/records/slomar_analog.spice
 
 include rtl/seq.mk
+
+venv: $(VENV)/bin/activate
+
+$(VENV)/bin/activate: requirements.txt
+	python3 -m venv $(VENV) || { echo "python3 cannot make a virtual environment (Debian: apt-get install python3-venv)" >&2; exit 1; }
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # the core as the benches simulate it: Magic's flattened extraction with the parallel fingers merged
 # signoff/slomar.toml and signoff/slomar_core.toml name this netlist as the core's extraction, so the save lists read it and never the schematic.
@@ -65,7 +76,7 @@ build/bench/burst_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE
 	  'v(xdut.bias_en)' 'v(xdut.drv_en)' 'v(xdut.rf_en)' 'v(xdut.vcg)' 'v(xdut.drain)' 'v(xdut.series)' 'v(xdut.out)' 'v(vss)' 'v(vdig)'
 
 # the drawn core, from its script, and its merged extraction
-layout: build/layout/slomar_core.gds $(EXTRACTED_CORE)
+layout: venv build/layout/slomar_core.gds $(EXTRACTED_CORE)
 
 extract: $(SIGNOFF_CORE)
 
@@ -139,7 +150,7 @@ MODEL_RECORDS := run_model_sweep run_model_burst
 $(MODEL_RECORDS): all
 	$(PYTHON) scripts/model_records.py --jobs $(JOBS) $@
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # sequencer benches in Icarus

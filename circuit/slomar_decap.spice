@@ -1,26 +1,26 @@
 .subckt slomar_decap vdig vss
 
-* 100 pF of mim
-* keeps the driver's carrier current from ringing the bond wire above 1.89 V
-xunit0 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit1 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit2 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit3 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit4 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit5 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit6 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit7 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit8 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit9 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit10 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit11 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit12 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit13 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit14 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit15 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit16 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit17 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit18 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xunit19 vdig vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* The vdig bond and the die's ground bonds form a loop of about 1.1 nH with this capacitance.
+* The direct capacitance sets the impedance in the band, the damping branch takes the loop's
+* resonance near 400 MHz from a q near 30 to about 3. Thin-oxide gate in inversion gives four
+* times the capacitance of mim for the area, and 2 um fingers keep its channel resistance
+* well below the reactance at the carrier.
+
+* direct, about 80 pF
+xdirect0 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdirect1 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdirect2 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdirect3 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdirect4 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+
+* damping branch, about 110 pF through 3 ohm
+xdamp_r vdig damp sky130_fd_pr__res_generic_po w=16 l=1 $ near the loop's characteristic impedance
+xdamp0 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdamp1 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdamp2 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdamp3 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdamp4 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdamp5 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdamp6 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 
 .ends slomar_decap

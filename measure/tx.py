@@ -169,9 +169,9 @@ def split_switch(devices, mid):
     return switch, [device for device in devices if device not in switch]
 
 
-def lowest(vectors, net, ground):
-    """Lowest voltage of net against the die's ground over the whole run."""
-    return float(np.min(vector(vectors, net) - vector(vectors, ground)))
+def on_die(vectors, net, ground):
+    """Voltage of net against the die's ground."""
+    return vector(vectors, net) - vector(vectors, ground)
 
 
 def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True, stress=True, current=None,
@@ -200,7 +200,12 @@ def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmi
         notes.append("device voltage not judged")
     for name, net in (("drain_min_v", drain), ("mid_min_v", mid)):
         if net in vectors:
-            found[name] = lowest(vectors, net, ground)
+            found[name] = float(np.min(on_die(vectors, net, ground)))
+    if "drain_min_v" in found and "mid_min_v" in found:
+        found["junction_min_v"] = min(found["drain_min_v"], found["mid_min_v"])
+    if "vdig" in vectors:
+        supply = on_die(vectors, "vdig", ground)
+        found["vdig_peak_v"], found["vdig_dip_v"] = float(np.max(supply)), float(np.min(supply))
     if not transmission:
         return found, notes
     try:
@@ -211,7 +216,7 @@ def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmi
     pout = output_power(vectors, start, frequency, load, current)
     drain = supply_power(vectors, "vdd_supply", "vvdd", start, stop)
     logic = supply_power(vectors, "vdig_supply", "vvdig", start, stop)
-    carrier = vector(vectors, "rf_in") - vector(vectors, ground)
+    carrier = on_die(vectors, "rf_in", ground)
     drive = mean_power(vector(vectors, "time"), carrier, -vector(vectors, "vrf#branch"), start, stop)
     found["pout_dbm"] = 10 * math.log10(pout / 1e-3)
     found["drain_eff_pct"] = 100 * pout / drain

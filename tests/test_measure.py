@@ -180,6 +180,14 @@ def test_drain_minimum_is_read_over_the_whole_run_against_the_die_ground():
     # drain 1.0 + 0.7 sin and mid 0.5 + 0.5 sin, against the die's ground at -0.05 V
     assert found["drain_min_v"] == pytest.approx(0.35, abs=0.005)
     assert found["mid_min_v"] == pytest.approx(0.05, abs=0.005)
+    assert found["junction_min_v"] == found["mid_min_v"]
+
+
+def test_vdig_ring_is_read_against_the_die_ground():
+    found, _ = tx.figures(case("sine.raw"), PAIR)
+    # vdig 1.8 + 0.03 sin against the die's ground at -0.05 V
+    assert found["vdig_peak_v"] == pytest.approx(1.88, abs=0.002)
+    assert found["vdig_dip_v"] == pytest.approx(1.82, abs=0.002)
 
 
 def test_drain_minimum_without_the_die_ground_fails():

@@ -42,6 +42,7 @@ def waveforms(sign=1.0, load=True):
         "xdut.gate": np.full_like(time, 0.2),
         "xdut.logic": 1.9 + 0.05 * np.sin(2 * math.pi * FREQUENCY * time),
         "vss": np.full_like(time, -0.05),
+        "vdig": 1.8 + 0.03 * np.sin(2 * math.pi * FREQUENCY * time),
     }
     if load:
         vectors["rf_load"] = burst(time, 1.0)
