@@ -4,6 +4,9 @@ Slomar record: the tx run with rst_n asserted mid-burst at a share of the carrie
 .include ../../circuit/slomar_driver.spice
 .include ../../circuit/slomar_bias.spice
 .include ../../circuit/slomar_load.spice
+.include ../../circuit/slomar_decap.spice
+.include ../../circuit/slomar_package.spice
+.include ../../circuit/slomar_board.spice
 .include ../../circuit/slomar.spice
 .include ../seq_cosim.spice
 .include ../../build/bench/tx_save.spice
@@ -14,33 +17,31 @@ Slomar record: the tx run with rst_n asserted mid-burst at a share of the carrie
 .param twake=40n tcarrier=150n treset={320n+phase/f0} tstop=370n
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
-* reaches the die through its bond wire.
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 vvdig vdig_supply 0 {vdig}
-lvdig vdig_supply vdig_bond 1n
-rvdig vdig_bond vdig 0.1
 
 * clock, reset and wake through 50 ohm, reset asserted for good mid-burst and wake left high
-vclk clk_source 0 pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+vclk clk_source vss pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 20n 0 20.5n {vdig} {treset} {vdig} {treset+0.5n} 0)
+vrst rst_source vss pwl(0 0 20n 0 20.5n {vdig} {treset} {vdig} {treset+0.5n} 0)
 rrst rst_source rst_n 50
-vwake wake_source 0 pwl(0 0 {twake} 0 {twake+0.5n} {vdig})
+vwake wake_source vss pwl(0 0 {twake} 0 {twake+0.5n} {vdig})
 rwake wake_source wake 50
 
 * carrier through 50 ohm
-vrf rf_source 0 pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
+vrf rf_source vss pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
+xdut vdd vdig_supply 0 vdig vss clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50
 
-rready ready 0 1meg
+rready ready vss 1meg
 
 .tran 50p {tstop}
 .control

@@ -4,6 +4,9 @@ Slomar record: the tx run with the carrier shifted by a share of its period agai
 .include ../../circuit/slomar_driver.spice
 .include ../../circuit/slomar_bias.spice
 .include ../../circuit/slomar_load.spice
+.include ../../circuit/slomar_decap.spice
+.include ../../circuit/slomar_package.spice
+.include ../../circuit/slomar_board.spice
 .include ../../circuit/slomar.spice
 .include ../seq_cosim.spice
 .include ../../build/bench/tx_save.spice
@@ -14,33 +17,31 @@ Slomar record: the tx run with the carrier shifted by a share of its period agai
 .param twake=40n tcarrier=150n tsleep=300n tstop=440n
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead, and vdig
-* reaches the die through its bond wire.
+* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 vvdig vdig_supply 0 {vdig}
-lvdig vdig_supply vdig_bond 1n
-rvdig vdig_bond vdig 0.1
 
 * clock, reset and wake through 50 ohm
-vclk clk_source 0 pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+vclk clk_source vss pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 20n 0 20.5n {vdig})
+vrst rst_source vss pwl(0 0 20n 0 20.5n {vdig})
 rrst rst_source rst_n 50
-vwake wake_source 0 pwl(0 0 {twake} 0 {twake+0.5n} {vdig} {tsleep} {vdig} {tsleep+0.5n} 0)
+vwake wake_source vss pwl(0 0 {twake} 0 {twake+0.5n} {vdig} {tsleep} {vdig} {tsleep+0.5n} 0)
 rwake wake_source wake 50
 
 * carrier through 50 ohm, delayed by phase periods
-vrf rf_source 0 pulse(0 {vdig} {tcarrier+phase/f0} 100p 100p {0.5/f0-100p} {1/f0})
+vrf rf_source vss pulse(0 {vdig} {tcarrier+phase/f0} 100p 100p {0.5/f0-100p} {1/f0})
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
+xdut vdd vdig_supply 0 vdig vss clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50
 
-rready ready 0 1meg
+rready ready vss 1meg
 
 .tran 50p {tstop}
 .control

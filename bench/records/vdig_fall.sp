@@ -4,6 +4,9 @@ Slomar record: vdig falling from its top to 0 V in 1 us during a burst
 .include ../../circuit/slomar_driver.spice
 .include ../../circuit/slomar_bias.spice
 .include ../../circuit/slomar_load.spice
+.include ../../circuit/slomar_decap.spice
+.include ../../circuit/slomar_package.spice
+.include ../../circuit/slomar_board.spice
 .include ../../circuit/slomar.spice
 .include ../seq_cosim.spice
 .include ../../build/bench/tx_save.spice
@@ -13,35 +16,33 @@ Slomar record: vdig falling from its top to 0 V in 1 us during a burst
 .param f0=900e6 tclk=31.25n
 .param twake=40n tcarrier=150n tfall=300n tramp=1u tstop=1340n
 
-* supplies through bond wires, vdig ramped down mid-burst
+* supplies, vdig and the die's ground through the package's bond wires, vdig ramped down mid-burst
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 vvdig vdig_supply 0 pwl(0 {vdig} {tfall} {vdig} {tfall+tramp} 0)
-lvdig vdig_supply vdig_bond 1n
-rvdig vdig_bond vdig 0.1
 
 * clock, reset, wake and carrier come from the vdig domain, so they fall with it
 vclk clk_unit 0 pulse(0 1 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vrst rst_unit 0 pwl(0 0 20n 0 20.5n 1)
 vwake wake_unit 0 pwl(0 0 {twake} 0 {twake+0.5n} 1)
 vcarrier carrier_unit 0 pulse(0 1 {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
-bclk clk_source 0 v = v(clk_unit)*v(vdig_supply)
-brst rst_source 0 v = v(rst_unit)*v(vdig_supply)
-bwake wake_source 0 v = v(wake_unit)*v(vdig_supply)
-brf rf_drive 0 v = v(carrier_unit)*v(vdig_supply)
+bclk clk_source vss v = v(clk_unit)*v(vdig_supply)
+brst rst_source vss v = v(rst_unit)*v(vdig_supply)
+bwake wake_source vss v = v(wake_unit)*v(vdig_supply)
+brf rf_drive vss v = v(carrier_unit)*v(vdig_supply)
 rclk clk_source clk 50
 rrst rst_source rst_n 50
 rwake wake_source wake 50
 vrf rf_drive rf_source 0
 rrf rf_source rf_in 50
 
-xdut vdd vdig 0 clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
+xdut vdd vdig_supply 0 vdig vss clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
 
 * antenna, the board's 50 ohm
 rload rf_load 0 50
 
-rready ready 0 1meg
+rready ready vss 1meg
 
 .tran 50p {tstop}
 .control
