@@ -6,12 +6,13 @@
 * times the capacitance of mim for the area, and 2 um fingers keep its channel resistance
 * well below the reactance at the carrier.
 
-* direct, about 80 pF
+* direct, about 95 pF
 xdirect0 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 xdirect1 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 xdirect2 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 xdirect3 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 xdirect4 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
+xdirect5 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 
 * damping branch, about 110 pF through 3 ohm
 xdamp_r vdig damp sky130_fd_pr__res_generic_po w=16 l=1 $ near the loop's characteristic impedance
