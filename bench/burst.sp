@@ -33,11 +33,12 @@ Slomar burst bench: one burst of the macro without its sequencer, bias settled, 
 .param antenna_c={antenna_x < -1e-3 ? -1/(5.65486677646163e9*antenna_x) : 1}
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead. vdig and
 * the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p $ with the lead's inductor alone, ngspice's step collapsed at a carrier edge here
 vvdig vdig_supply 0 {vdig}
 
 * enables with the sequencer's output edges, on the die's ground

@@ -17,11 +17,12 @@ Slomar core bench: the core driven through slomar_driver and loaded by slomar_lo
 .param tstart=30n tstop_burst=180n tstop=210n
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead. vdig and
 * the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 {vdig}
 
 * vdig decoupling as at the top level

@@ -11,11 +11,12 @@ slomar model bench: the whole amplifier in steady transmission, enables driven d
 .param tbias=2n tdrive={tbias+2*tclk} trf={tbias+3*tclk} tcarrier={trf-10n}
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead. vdig and
 * the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 {vdig}
 
 * enables at the sequencer's spacing, with its output edges, on the die's ground

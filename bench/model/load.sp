@@ -7,10 +7,11 @@ slomar model bench: the load as the drain sees it, with its pads, bond wires, bo
 * capacitance of each rf pad, sky130_ef_io__analog_noesd_pad in the pad ring, extracted
 .param pad_cap=0.52p
 
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead
+* vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead
 vvdd vdd_supply 0 dc {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 
 xload drain series out vss slomar_load pad_cap={pad_cap}
 xpackage vdig vss drain series out vdig_board 0 feed series_board rf_load slomar_package

@@ -17,11 +17,12 @@ Slomar record: the tx run with the carrier shifted by a share of its period agai
 .param twake=40n tcarrier=150n tsleep=300n tstop=440n
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead. vdig and
 * the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 {vdig}
 
 * clock, reset and wake through 50 ohm

@@ -17,11 +17,12 @@ Slomar record: rf_en stepped across the synchroniser's capturing edge, short bur
 .param trf={tbias+3*tclk+offset*1e-12} tstop={tbias+3*tclk+tburst+8n}
 
 * supplies
-* vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and
+* vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead. vdig and
 * the die's ground reach the board through their bond wires in the package.
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 {vdig}
 
 * enables at the sequencer's spacing, with its output edges

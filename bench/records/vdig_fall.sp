@@ -20,6 +20,7 @@ Slomar record: vdig falling from its top to 0 V in 1 us during a burst
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 pwl(0 {vdig} {tfall} {vdig} {tfall+tramp} 0)
 
 * clock, reset, wake and carrier come from the vdig domain, so they fall with it

@@ -20,6 +20,7 @@ Slomar record: vdig rising from 0 V to its top in 1 us with vdd already up
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 pwl(0 0 {trise} 0 {trise+tramp} {vdig})
 
 * clock, reset, wake and carrier come from the vdig domain, so they rise with it
