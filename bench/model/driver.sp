@@ -22,7 +22,7 @@ rrf rf_source rf_in 50
 
 * enables through kit buffers, both on early and off together at 80 ns
 venable_drv drv_seq vss pwl(0 0 2n 0 2.5n {vdig} 80n {vdig} 80.5n 0)
-venable_rf rf_seq vss pwl(0 0 5n 0 5.5n {vdig} 80n {vdig} 80.5n 0)
+venable_rf rf_seq vss pwl(0 0 5.2n 0 5.7n {vdig} 80n {vdig} 80.5n 0) $ at 5 ns it fell 0.5 fs from a carrier edge, and the step collapsed
 xbuf_drv drv_seq vss vss vseq vseq drv_en sky130_fd_sc_hd__buf_2
 xbuf_rf rf_seq vss vss vseq vseq rf_en sky130_fd_sc_hd__buf_2
 
