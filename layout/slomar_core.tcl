@@ -35,9 +35,27 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # a via row that carries a strap's current, noted for the current table
+# A long row goes in pieces of at most 4 um with 0.4 um gaps, because Magic's resistance
+# extraction joins one contact area to its metals at its centre only.
 proc via_row {strap layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
+    set horizontal [expr {$x2 - $x1 >= $y2 - $y1}]
+    set length [expr {$horizontal ? $x2 - $x1 : $y2 - $y1}]
+    set pieces [expr {int(ceil(($length + 0.4) / 4.4))}]
+    set step [expr {($length + 0.4) / $pieces}]
+    for {set k 0} {$k < $pieces} {incr k} {
+        set start [expr {round($k * $step * 200) / 200.0}]
+        set end [expr {$k == $pieces - 1 ? $length : round((($k + 1) * $step - 0.4) * 200) / 200.0}]
+        if {$horizontal} {
+            rect $layer [grid [expr {$x1 + $start}]] $y1 [grid [expr {$x1 + $end}]] $y2
+        } else {
+            rect $layer $x1 [grid [expr {$y1 + $start}]] $x2 [grid [expr {$y1 + $end}]]
+        }
+    }
     lappend ::vias [list $strap $layer $x1 $y1 $x2 $y2]
+}
+
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
 }
 
 proc device {model name x y nf} {
