@@ -22,10 +22,15 @@ include rtl/seq.mk
 EXTRACTED_CORE := build/layout/slomar_core_merged.spice
 BLOCKS := $(filter-out circuit/slomar.spice circuit/slomar_core.spice,$(CIRCUITS))
 
-$(EXTRACTED_CORE): build/layout/slomar_core.gds layout/slomar_core_merged.tcl scripts/merged_core.py circuit/slomar_core.spice
-	rm -f $@ build/layout/slomar_flat.spice build/layout/slomar_fingers.spice
+# The straps' resistance goes in as three lumped resistors, from Magic's resistance extraction with each finger's
+# own path shorted, since the transistor model holds that path already.
+$(EXTRACTED_CORE): build/layout/slomar_core.gds layout/slomar_core_merged.tcl layout/slomar_core_rc.tcl scripts/merged_core.py circuit/slomar_core.spice
+	rm -f $@ build/layout/slomar_flat.spice build/layout/slomar_fingers.spice build/layout/slomar_rc.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slomar_core_merged.tcl > build/layout_merged.log 2>&1 || { tail -20 build/layout_merged.log; exit 1; }
-	$(PYTHON) scripts/merged_core.py build/layout/slomar_flat.spice build/layout/slomar_fingers.spice circuit/slomar_core.spice --output $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slomar_core_rc.tcl > build/layout_rc.log 2>&1 || { tail -20 build/layout_rc.log; exit 1; }
+	test -s build/layout/slomar_rc.spice
+	$(PYTHON) scripts/merged_core.py build/layout/slomar_flat.spice build/layout/slomar_fingers.spice circuit/slomar_core.spice \
+	  --network build/layout/slomar_rc.spice --output $@
 
 # signoff's own extraction, one MOS a finger, for comparison runs
 SIGNOFF_CORE := build/extracted/slomar_core.spice
@@ -54,7 +59,7 @@ build/bench/tx_straps_save.spice: build/bench/tx_save.spice
 build/bench/core_save.spice: $(EXTRACTED_CORE) measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.savelist $(EXTRACTED_CORE) --cell slomar_core --instance xdut --output $@ \
-	  --also 'v(rf_load)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)' 'v(xload.series)' 'v(xload.out)'
+	  --also 'v(drain)' 'v(rf_load)' 'v(rf_in)' 'v(vdd)' 'v(vdig)' 'v(vcg)' 'v(rf_en)' 'v(xload.series)' 'v(xload.out)'
 
 # every net on a MOS terminal of the macro without its sequencer, for the burst bench
 build/bench/burst_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py
