@@ -1,5 +1,5 @@
 """Records of the tx testbench on the drawn core's netlists: the merged extraction that the sign-off simulates against
-signoff's own extraction with one MOS a finger, and against signoff's extraction with wire resistance."""
+signoff's own extraction with one MOS a finger, and the bounds of the core's wire resistance."""
 
 import argparse
 import glob
@@ -28,10 +28,15 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # agreement that the merged netlist must show
 POWER_STEP = 0.05
 STRESS_STEP = 0.005
-RC_STEP = 0.1
+
+# the straps' cost, and output power at ss_hot with 1 dB kept above the specification's 7 dBm
+STRAPS_STEP = 0.1
+UPPER_POUT = 8.0
 
 MERGED = "build/layout/slomar_core_merged.spice"
 MULT = re.compile(r" mult=\d+")
+STRAP = re.compile(r"^Rstrap_(\w+) (\w+) \w+ (\S+)\n", re.MULTILINE)
+FINGER = re.compile(r"^(X\S* (?:\S+ ){4}sky130_fd_pr__[np]fet_\w+ .*)$", re.MULTILINE)
 
 
 RENDER = False
@@ -40,6 +45,15 @@ REVISIONS = set()
 
 class RecordError(Exception):
     pass
+
+
+def write_netlist(name, text):
+    """A netlist of the core under build/records/core, by its path from the project's root."""
+    os.makedirs(STORE, exist_ok=True)
+    path = os.path.join(STORE, name)
+    with open(path, "w") as stream:
+        stream.write(text)
+    return os.path.relpath(path, ROOT)
 
 
 def configuration(netlist):
@@ -58,17 +72,28 @@ def configuration(netlist):
             merged = stream.read()
         if not MULT.search(merged):
             raise RecordError(f"{MERGED} has no device with mult")
-        os.makedirs(STORE, exist_ok=True)
-        alone = os.path.join(STORE, "slomar_core_m_only.spice")
-        with open(alone, "w") as stream:
-            stream.write(MULT.sub("", merged))
-        text = EXTRACTED.sub(f'extracted = "{os.path.relpath(alone, ROOT)}"\n', text)
+        text = EXTRACTED.sub(f'extracted = "{write_netlist("slomar_core_m_only.spice", MULT.sub("", merged))}"\n', text)
+    elif netlist == "capacitance":
+        # the merged netlist without the straps' lumped resistors, its switch terminals back on their nets
+        with open(os.path.join(ROOT, MERGED)) as stream:
+            merged = stream.read()
+        straps = STRAP.findall(merged)
+        if len(straps) != 3:
+            raise RecordError(f"{MERGED} does not hold the straps' three resistors")
+        alone = STRAP.sub("", merged)
+        for net, node, _ in straps:
+            alone = re.sub(rf"(?<=\s){node}(?=\s)", net, alone)
+        text = EXTRACTED.sub(f'extracted = "{write_netlist("slomar_core_capacitance.spice", alone)}"\n', text)
     else:
-        # signoff's resistance extraction gives about 11,000 resistors and 307 MOS, several times the run time of
-        # the bench's own limit
-        # The extraction splits each net into pieces that the save list does not name, so the device voltage is
-        # not judged there.
-        text = EXTRACTED.sub('parasitics = "rc"\n', text)
+        # signoff's resistance extraction, one MOS a finger, with the MOS's own source and drain resistance taken out,
+        # so that Magic's resistors from each finger's terminal to its contacts count that path once
+        # It splits each net into pieces that the save list does not name, so the device voltage is not judged there.
+        with open(resistance_report()[1]) as stream:
+            extraction = stream.read()
+        fingers = FINGER.subn(r"\1 nrd=0 nrs=0", extraction)
+        if fingers[1] < 300:
+            raise RecordError(f"signoff's resistance extraction holds {fingers[1]} MOS, not one a finger")
+        text = EXTRACTED.sub(f'extracted = "{write_netlist("slomar_core_rc_once.spice", fingers[0])}"\n', text)
         text, found = TX_MINUTES.subn(r"\g<1>240", text)
         text, posts = TX_POST.subn(r'\g<1> --no-stress"', text)
         if found != 1 or posts != 1:
@@ -96,7 +121,7 @@ def timing_path():
 
 
 def resistance_report():
-    """What signoff's pex check reports on the core extracted with wire resistance."""
+    """What signoff's pex check reports on the core extracted with wire resistance, and the netlist it wrote."""
     with open(os.path.join(ROOT, CORE_CONFIG)) as stream:
         text = stream.read()
     if len(EXTRACTED.findall(text)) != 1:
@@ -112,7 +137,8 @@ def resistance_report():
     found = PASS.search(result.stdout)
     if result.returncode != 0 or not found:
         raise RecordError(f"signoff's pex with wire resistance did not pass: {result.stdout.strip()[-300:]}")
-    return found.group(1).split(" in ")[0]
+    report, netlist = found.group(1).split(" in ")
+    return report, os.path.join(ROOT, netlist.strip())
 
 
 def simulate(record, netlist, corners, samples, jobs, needed=("pout_dbm", "stress_v")):
@@ -254,94 +280,44 @@ def run_core_mismatch(jobs):
     return "run_core_mismatch", lines, []
 
 
-def series_resistance(path):
-    """Effective series resistance (ohm) that the extraction with wire resistance puts in the switch's path on vss, mid
-    and drain: as extracted, and with the resistor from each finger's terminal to its contact shorted, which leaves
-    the straps' own share. Each finger's terminal takes an equal share of the switch current."""
-    import numpy as np
-
-    networks, mos = {}, []
-    with open(path) as stream:
-        for line in stream:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].startswith("R") and len(words) >= 4:
-                networks.setdefault(words[1].split("__")[0], []).append((words[1], words[2], float(words[3])))
-            elif words[0].startswith("X") and len(words) > 5 and "fet_" in words[5]:
-                mos.append((words[1:5], words[5]))
-    terminals = {node for nodes, _ in mos for node in (nodes[0], nodes[2])}
-
-    def effective(net, injected, ground, shorted):
-        nodes = sorted({node for edge in networks.get(net, []) for node in edge[:2]} | set(injected) | {ground})
-        index = {node: position for position, node in enumerate(nodes)}
-        conductance = np.zeros((len(nodes), len(nodes)))
-        for first, second, ohm in networks.get(net, []):
-            if shorted and (first in terminals) != (second in terminals):
-                ohm = 1e-4
-            one, two, g = index[first], index[second], 1 / max(ohm, 1e-6)
-            conductance[one, one] += g
-            conductance[two, two] += g
-            conductance[one, two] -= g
-            conductance[two, one] -= g
-        current = np.zeros(len(nodes))
-        for node, share in injected.items():
-            current[index[node]] += share
-        keep = [position for position in range(len(nodes)) if position != index[ground]]
-        volts = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep])
-        return float(current[keep] @ volts)
-
-    def shares(select, net):
-        found = {}
-        for nodes, model in mos:
-            if select(nodes, model):
-                for node in (nodes[0], nodes[2]):
-                    if node.split("__")[0] == net:
-                        found[node] = found.get(node, 0) + 1
-        total = sum(found.values())
-        if not total:
-            raise RecordError(f"{path}: no switch terminal on {net}")
-        return {node: count / total for node, count in found.items()}
-
-    common_source = lambda nodes, model: model.endswith("nfet_01v8_lvt")
-    common_gate = lambda nodes, model: model.endswith("nfet_01v8") and nodes[1].startswith("gate_cg")
-    mid = shares(common_source, "mid")
-    for node, share in shares(common_gate, "mid").items():
-        mid[node] = mid.get(node, 0) - share
-    cases = {"vss": (shares(common_source, "vss"), "vss"), "mid": (mid, next(iter(mid))),
-             "drain": (shares(common_gate, "drain"), "drain")}
-    return {net: tuple(effective(net, injected, ground, shorted) for shorted in (False, True))
-            for net, (injected, ground) in cases.items()}
-
-
 def run_core_rc(jobs):
     corners = ("ff_hot", "ss_hot")
-    report = resistance_report()
-    merged = simulate("run_core_rc", "merged", corners, 0, jobs)
-    wired = simulate("run_core_rc", "rc", corners, 0, jobs, needed=("pout_dbm", "drain_eff_pct"))
-    rows, misses = pair_table((merged, wired), corners, (RC_STEP, None))
+    netlists = ("capacitance", "merged", "rc_once")
+    report = resistance_report()[0]
+    with open(os.path.join(ROOT, MERGED)) as stream:
+        straps = {net: float(ohm) for net, _, ohm in STRAP.findall(stream.read())}
+    runs = {netlist: simulate("run_core_rc", netlist, corners, 0, jobs, needed=("pout_dbm", "drain_eff_pct"))
+            for netlist in netlists}
+    rows, misses = [], []
+    for corner in corners:
+        figures = [runs[netlist][corner] for netlist in netlists]
+        power = [figure["pout_dbm"] for figure in figures]
+        rows.append([corner] + [f"{value:.3f}" for value in power] +
+                    [f"{power[1] - power[0]:+.3f}", f"{power[2] - power[0]:+.3f}"] +
+                    [f"{figure['drain_eff_pct']:.2f}" for figure in figures] +
+                    [f"{figure['cpu_s']:.0f}" for figure in figures])
+        if power[0] - power[1] > STRAPS_STEP:
+            misses.append(f"{corner}: the straps cost {power[0] - power[1]:.3f} dB, more than {STRAPS_STEP} dB")
+        if corner == "ss_hot" and power[2] < UPPER_POUT:
+            misses.append(f"ss_hot: {power[2]:.3f} dBm at the upper bound, under {UPPER_POUT} dBm")
     lines = header(
         "Core with wire resistance",
-        "The sign-off's extraction of the core is capacitance only. Here the tx testbench is run on a copy of the "
-        "sign-off's configuration whose core drops the merged extraction and takes signoff's extraction with wire "
-        "resistance (parasitics = \"rc\", one MOS a finger), against the merged netlist of the same layout. The straps "
-        f"are to keep the output power within {RC_STEP} dB of the merged netlist's. signoff's pex check on the same "
-        f"extraction (a copy of the core's configuration with parasitics = \"rc\", ``--only pex``) reports {report}. "
-        "That extraction splits each net into pieces that the tx save list does not name, so its runs measure the "
-        "transmission figures and not the device voltage (``measure.tx --no-stress``).",
+        "The kit's nfet_01v8_lvt and nfet_01v8 hold each finger's source and drain resistance, from the middle of its "
+        "contacts to its gate (nrd and nrs times rsh). Magic's resistance extraction puts its own resistors on that "
+        "path (about 34 ohm for a 5 um finger), so the core's wire resistance is bounded by two netlists of the same "
+        "layout, each against the merged netlist with capacitance only. The lower bound is the merged netlist that the "
+        "sign-off simulates, whose straps, vias and contacts above the fingers are three lumped resistors from Magic's "
+        f"resistance extraction with each finger's own path shorted ({', '.join(f'{net} {ohm:.3f} ohm' for net, ohm in straps.items())}, "
+        "written by ``make layout``). The upper bound is signoff's extraction with wire resistance, one MOS a finger, "
+        "with nrd = nrs = 0 on every MOS, so that the path counts once, by Magic's reckoning. signoff's pex check on "
+        f"that extraction (a copy of the core's configuration with parasitics = \"rc\", ``--only pex``) reports "
+        f"{report}. It splits each net into pieces that the tx save list does not name, so its runs measure the "
+        "transmission figures and not the device voltage (``measure.tx --no-stress``). The straps are to cost at most "
+        f"{STRAPS_STEP} dB, and output power at ss_hot is to stay at least {UPPER_POUT} dBm at the upper bound.",
         "run_core_rc")
-    lines += table(["Corner", "Pout merged (dBm)", "Pout rc (dBm)", "Difference (dB)", "Drain efficiency merged (%)",
-                    "Drain efficiency rc (%)", "Difference (points)", "CPU merged (s)", "CPU rc (s)"], rows).splitlines()
-    extracted = os.path.join(STORE, "run_core_rc", "rc", "netlists", "slomar_core.spice")
-    found = series_resistance(extracted)
-    lines += ["", "Where the resistance sits", "-------------------------", "",
-              "The resistance that the extraction puts in the switch's path is taken from its netlist "
-              f"(``{os.path.relpath(extracted, ROOT)}``) as the effective series resistance of each net with the "
-              "switch current shared equally by the fingers' terminals. Magic joins each finger's source or drain to "
-              "its contact column through a resistor of its own (34.3 ohm for a 5 um n-channel finger), so the second "
-              "column shorts those resistors and leaves the straps, vias and contacts above them.", ""]
-    lines += table(["Net", "As extracted (ohm)", "Finger terminals shorted (ohm)"],
-                   [[net, f"{whole:.3f}", f"{straps:.3f}"] for net, (whole, straps) in found.items()]).splitlines()
+    lines += table(["Corner", "Pout capacitance (dBm)", "Pout straps (dBm)", "Pout rc (dBm)", "Straps (dB)", "rc (dB)",
+                    "Drain eff. capacitance (%)", "Drain eff. straps (%)", "Drain eff. rc (%)", "CPU capacitance (s)",
+                    "CPU straps (s)", "CPU rc (s)"], rows).splitlines()
     return "run_core_rc", lines, misses
 
 
