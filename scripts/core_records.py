@@ -286,8 +286,9 @@ def run_core_rc(jobs):
     report = resistance_report()[0]
     with open(os.path.join(ROOT, MERGED)) as stream:
         straps = {net: float(ohm) for net, _, ohm in STRAP.findall(stream.read())}
+    # the long runs first, so that a netlist that signoff refuses shows at once
     runs = {netlist: simulate("run_core_rc", netlist, corners, 0, jobs, needed=("pout_dbm", "drain_eff_pct"))
-            for netlist in netlists}
+            for netlist in reversed(netlists)}
     rows, misses = [], []
     for corner in corners:
         figures = [runs[netlist][corner] for netlist in netlists]
