@@ -2,6 +2,7 @@
 signoff's own extraction with one MOS a finger, and the bounds of the core's wire resistance."""
 
 import argparse
+import functools
 import glob
 import os
 import re
@@ -31,7 +32,7 @@ STRESS_STEP = 0.005
 
 # the straps' cost, and output power at ss_hot with 1 dB kept above the specification's 7 dBm
 STRAPS_STEP = 0.1
-UPPER_POUT = 8.0
+UPPER_POUT = 8
 
 MERGED = "build/layout/slomar_core_merged.spice"
 MULT = re.compile(r" mult=\d+")
@@ -120,6 +121,7 @@ def timing_path():
     return folder
 
 
+@functools.cache
 def resistance_report():
     """What signoff's pex check reports on the core extracted with wire resistance, and the netlist it wrote."""
     with open(os.path.join(ROOT, CORE_CONFIG)) as stream:
