@@ -189,7 +189,8 @@ $(RECORDS): $(RECORD_BUILD)
 	$(PYTHON) scripts/records.py --jobs $(JOBS) $@
 
 # records of the core's netlists, each writing doc/records/NAME.rst
-# run_core_rc takes about an hour a run, since signoff's resistance extraction keeps one MOS a finger.
+# run_core_rc takes about 45 minutes of CPU for each of its two upper-bound runs, since signoff's resistance extraction keeps
+# one MOS a finger, so give it JOBS=2.
 CORE_RECORDS := run_core_netlists run_core_mismatch run_core_rc
 .PHONY: $(CORE_RECORDS) straps
 

@@ -190,7 +190,13 @@ Resistance extraction over the bench's time limit
   signoff's extraction of the core with wire resistance keeps one MOS a finger and adds about 11,000 resistors. The tx testbench at ff_hot on it had not finished after the bench's 20 minutes (1186 s of CPU), and the run was void. The record of the core with wire resistance runs a copy of the sign-off's configuration whose tx bench has 240 minutes.
 
 Output power lost to the extraction with wire resistance
-  The tx testbench on signoff's extraction of the redrawn core with wire resistance gave 10.249 dBm at ff_hot and 8.098 dBm at ss_hot, 0.794 dB and 0.767 dB below the merged netlist of the same layout, against the 0.1 dB aimed at (record Core with wire resistance, revision 5eca1a1). Most of it is not in the straps. Magic joins each finger's source and drain to its contact column through a resistor of 34.3 ohm, which puts 0.78, 0.63 and 0.87 ohm on vss, mid and drain in the switch's path, while the kit's model already gives each 5 um finger about 12.6 ohm of its own (rsh times nrs, from a plain ngspice operating point of one finger with and without nrs and nrd). The straps, vias and contacts above the fingers hold 0.07, 0.01 and 0.24 ohm, and lumped resistors of those values in a copy of the merged run's deck cost 0.087 dB at ss_hot (8.778 dBm against 8.865 dBm). A metal5 strap over the drain with via4 along it was tried and left every drain resistor of the extraction unchanged, so it was not kept. No fix is made, and the row core_wire_resistance is on the pending list.
+  The tx testbench on signoff's extraction of the redrawn core with wire resistance gave 10.249 dBm at ff_hot and 8.098 dBm at ss_hot, 0.794 dB and 0.767 dB below the merged netlist of the same layout, against the 0.1 dB aimed at (record Core with wire resistance, revision 5eca1a1). Most of it is not in the straps. Magic joins each finger's source and drain to its contact column through a resistor of 34.3 ohm, which puts 0.78, 0.63 and 0.87 ohm on vss, mid and drain in the switch's path, while the kit's model already gives each 5 um finger about 12.6 ohm of its own (rsh times nrs, from a plain ngspice operating point of one finger with and without nrs and nrd). The straps, vias and contacts above the fingers hold 0.07, 0.01 and 0.24 ohm, and lumped resistors of those values in a copy of the merged run's deck cost 0.087 dB at ss_hot (8.778 dBm against 8.865 dBm). A metal5 strap over the drain with via4 along it was tried and left every drain resistor of the extraction unchanged, so it was not kept. The core's wire resistance is now given by two bounds (Core layout page, Wire resistance).
+
+Straps' resistance understated by the shorted terminals
+  The straps' figures above (0.07, 0.01 and 0.24 ohm) came from signoff's extraction with every resistor that touches a finger's terminal shorted. That network is reduced, and a column node there also joins the terminals of the neighbouring columns through 68.7 ohm resistors, so shorting them joined the columns to each other and left out part of the straps. On Magic's own network, with only each finger's path through its diffusion and contacts shorted, the same layout gave 0.266 ohm on vss, 0.084 ohm on mid and 0.755 ohm on drain. The lumped resistors of the merged core are taken from Magic's own network.
+
+Via rows joined at their centre
+  Magic's resistance extraction joins one contact area to the metals above and below it at its centre only. Every via row of the straps was one area up to 120 um long, so the drain's metal3 and metal4 reached the strap at the middle of the row, and the 0.755 ohm on drain was five times the strap's own resistance by hand (metal3 and metal4 fed from one end with the current taken off along it, about 0.14 ohm). It would also explain the metal5 trial, whose via4 row along the drain was one area too. Each via row longer than 4 um is now drawn in pieces of at most 4 um with 0.4 um gaps, and the network gives 0.148 ohm on drain and 0.103 ohm on vss, with DRC and LVS clean.
 
 Save list of the extracted kit cells
   Once the kit buffers and inverters were simulated from their extracted layout, their inner nets lost the # of the kit's netlist (a_27_47 for a_27_47#), and measure.tx stopped on a vector that the save list named otherwise. The save lists are now made from the same extraction (``signoff extract``).

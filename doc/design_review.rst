@@ -222,7 +222,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - From the review of the landed design: all switch current left the drawn core through one 4.4 um metal2 source strap to one vss pin at its end, about 20 mA average against 12.3 mA (2.8 mA/um at 90 C in the kit's tech LEF), and the gate_cs feed was 0.6 um of metal1 carrying about 6 mA rms against 3.7 mA. The extraction is capacitance only, so the straps' resistance was in no figure.
      - medium
      - A metal3 and metal4 vss bus over the common-source row, fed by via2 and via3 along its length and labelled as the vss pin over its whole length; metal4 added to the drain strap; a 7.8 um gate_cs feed onto a 2.0 um gate bus; the bottom plates of Cg and Cshunt returned to the bus through metal4 straps in place of the tap ring's 0.29 um metal1.
-     - Current-density table of the Core layout page (``make straps``, tx at ff_hot): every strap, column and via row is within the kit's limits, the closest being the columns of the last-stage nfet at 5.24 of 6.1 mA/um rms. Record Core with wire resistance: output power 0.794 dB (ff_hot) and 0.767 dB (ss_hot) below the merged netlist, against 0.1 dB aimed at (revision 5eca1a1). The straps, vias and contacts hold 0.24 ohm on drain, 0.07 ohm on vss and 0.01 ohm on mid, about 0.09 dB at ss_hot; the rest is the resistor that the extraction puts at each finger's terminal, which counts the transistor model's own source and drain resistance again. Pending (core_wire_resistance).
+     - Current-density table of the Core layout page (``make straps``, tx at ff_hot): every strap, column and via row is within the kit's limits, the closest being the columns of the last-stage nfet at 5.24 of 6.1 mA/um rms. Record Core with wire resistance (revision a4cd025), against the merged netlist with capacitance only: the straps as three lumped resistors (vss 0.103, mid 0.084, drain 0.148 ohm), which every bench now carries, cost 0.109 dB at ff_hot and 0.116 dB at ss_hot, over the 0.1 dB aimed at; signoff's extraction with wire resistance and nrd = nrs = 0, which counts each finger's own path once, costs 0.393 and 0.435 dB and keeps 8.580 dBm at ss_hot. Pending (core_wire_resistance).
    * - R13
      - Review of the landed design: SKY130 cannot make the 15 nH inductors at Q 30, so they are board parts, but the testbenches joined the drain, the series arm and the match to them with no pad or bond wire (a 0.4 pF pad and a 1 nH bond wire at the drain cost 1.1 dB at ff_cold on the schematic core).
      - medium

@@ -219,7 +219,8 @@ device the junction areas and perimeters of one finger, so each device takes
 instead the sum over its fingers on each net, divided by m. The kit's
 mismatch divides a device's draw by the square root of its area, counted with
 the parameter mult and not with m, so each device carries mult equal to m.
-Without mult a merged device would draw the mismatch of one finger.
+Without mult a merged device would draw the mismatch of one finger. The
+straps' resistance enters as three lumped resistors (Wire resistance below).
 
 Both configurations name the merged netlist with ``extracted`` on the core's
 [[cell]]. signoff then matches it against the schematic and requires at least
@@ -320,38 +321,96 @@ burst. A run of the core bench takes 11 to 13 s of ngspice CPU.
 Wire resistance
 ---------------
 
-The merged netlist carries no wire resistance. The record Core with wire
-resistance (``make run_core_rc``, revision 5eca1a1) runs the tx testbench at
-ff_hot and ss_hot on a copy of the sign-off's configuration whose core takes
-signoff's extraction with ``parasitics = "rc"`` in place of the merged
-netlist. signoff's pex check on that extraction reports 842.5 fF and 11160
-resistors of wiring. Output power falls by 0.794 dB at ff_hot and 0.767 dB at
-ss_hot, and drain efficiency by about 7 points, so the aim of 0.1 dB is
-missed. A run takes 39 to 43 minutes of CPU.
+The kit's nfet_01v8_lvt and nfet_01v8 hold each finger's own source and drain
+resistance, from the middle of its contacts to its gate (nrd = nrs = 0.14/w by
+default, with rsh = 89.1 nf/w + 443.5 ohm, about 12.9 ohm a side for a 5 um
+finger). Magic's resistance extraction puts its own resistors on the same path:
+3.96 ohm from each finger's terminal to its diffusion and a 185 ohm resistor
+for each contact from there to the local interconnect, about 34 ohm in all. A
+run with the whole extraction therefore counts that path twice, and the core's
+wire resistance is given by two bounds, each against the merged netlist with
+capacitance only.
 
-Most of the loss is not in the straps. The extraction joins each finger's
-source and drain to its contact column through a resistor of its own (34.3
-ohm for a 5 um n-channel finger, where Magic's technology file gives 185 ohm
-a contact on n-diffusion), which puts 0.78 ohm on vss, 0.63 ohm on mid
-and 0.87 ohm on drain in the switch's path. The kit's transistor model
-already gives each 5 um finger about 12.6 ohm of source and drain resistance
-(rsh times nrs and nrd), as a tt operating point of one nfet_01v8_lvt finger
-at 50 mV shows (148.9 ohm with the model's nrs and nrd, 123.6 ohm with both
-set to 0, plain ngspice), so these resistors count that resistance a second
-time. With them shorted, the straps, vias and contacts above the fingers
-hold 0.07 ohm on vss, 0.01 ohm on mid and 0.24 ohm on drain, most of it the
-metal3 drain strap fed from the pin at its right end. A trial metal5 strap
-over the drain, with via4 along it, left every drain resistor of the
-extraction as it was, so the network does not see metals stacked on the
-drain strap, and the trial was not kept.
+The lower bound is in every bench. ``make layout`` runs Magic's resistance
+extraction of the flattened core from its GDS (layout/slomar_core_rc.tcl), one
+MOS a finger, with each port at the centre of its pin. scripts/merged_core.py
+shorts the resistors from every finger's terminal through its diffusion and
+contacts, and reduces what remains on vss, mid and drain to the resistance that
+the switch current meets with an equal share in each finger. The merged netlist
+joins the switch's terminals to those nets through three resistors, and its
+wiring capacitance stays on the nets themselves. signoff's lvs and pex pass on
+it through ``extracted`` (``signoff run signoff/slomar_core.toml --only
+drc,lvs,pex`` at revision 8daa5d2: no DRC violation, 22 devices and 6 ports
+match, 826.9 fF and 3 resistors of wiring).
 
-The share of the straps was estimated by a run of the merged core with
-lumped resistors in the switch's path (ngspice on a copy of the merged run's
-deck at ss_hot, revision 5eca1a1). With the extracted values (0.78, 0.63 and
-0.87 ohm) it gave 8.149 dBm, within 0.05 dB of the run with wire resistance,
-and with the straps' share alone (0.07, 0.01 and 0.24 ohm) 8.778 dBm, 0.087 dB
-below the merged netlist. The aim is therefore not met on signoff's
-extraction, and the row core_wire_resistance stands on the pending list.
+.. list-table:: Straps' lumped resistance, ``make layout`` at revision 44694e0
+   :header-rows: 1
+
+   * - Resistor
+     - From
+     - To
+     - ohm
+   * - Rstrap_vss
+     - common-source sources (source_cs)
+     - vss
+     - 0.103
+   * - Rstrap_mid
+     - common-source drains (drain_cs)
+     - mid, on the common-gate sources
+     - 0.084
+   * - Rstrap_drain
+     - common-gate drains (drain_cg)
+     - drain
+     - 0.148
+
+On vss most of the figure is the metal4 bus from the centre of the pin to its
+ends, so it overstates a bus that the level above joins along its length. On
+mid it is the local interconnect and its contacts in each column, and on drain
+the metal3 and metal4 strap fed from the pin at its right end.
+
+The upper bound is signoff's extraction with wire resistance (``parasitics =
+"rc"``, one MOS a finger) with nrd = nrs = 0 on every MOS, so that the path from
+each finger's terminal to its contacts counts once, by Magic's reckoning. It is
+not in the sign-off. The record Core with wire resistance (``make run_core_rc``)
+runs the tx testbench at ff_hot and ss_hot on the merged netlist with
+capacitance only, on the merged netlist with the straps (the sign-off's) and on
+that extraction.
+
+.. list-table:: tx testbench, record Core with wire resistance (``make run_core_rc`` at revision a4cd025)
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance only (dBm)
+     - Straps lumped, lower bound (dBm)
+     - Extraction with nrd = nrs = 0, upper bound (dBm)
+     - Drain efficiency, capacitance only, lower and upper bound (%)
+   * - ff_hot
+     - 10.738
+     - 10.628 (-0.109 dB)
+     - 10.345 (-0.393 dB)
+     - 57.11, 56.34, 53.83
+   * - ss_hot
+     - 9.014
+     - 8.899 (-0.116 dB)
+     - 8.580 (-0.435 dB)
+     - 54.90, 54.10, 51.61
+
+At ss_hot the upper bound keeps 8.580 dBm, above the 8 dBm that holds 1 dB
+over the specification's 7 dBm. The lower bound misses the aim that the straps
+cost at most 0.1 dB by 0.009 dB at ff_hot and 0.016 dB at ss_hot. A run of the
+upper bound takes 2855 s (ff_hot) and 2638 s (ss_hot) of ngspice CPU, against
+about 50 s for the merged netlist with or without the straps, because
+signoff's extraction keeps one MOS a finger and 12921 resistors.
+
+Magic's resistance extraction joins one contact area to the metals above and
+below it at the area's centre only. Each via row of the straps was first drawn
+as one area, up to 120 um long, so the drain's metal3 and metal4 reached the
+strap at the middle of the row alone. With the finger paths shorted the network
+then gave 0.755 ohm on drain and 0.266 ohm on vss, against 0.148 and 0.103 ohm
+once the rows were drawn in pieces, and a metal5 strap over the drain with one
+via4 row along it changed nothing. Every via row longer than 4 um is therefore
+drawn in pieces of at most 4 um with 0.4 um gaps, which leaves out about a
+tenth of its cuts.
 
 Faults
 ------
