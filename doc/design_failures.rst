@@ -196,7 +196,7 @@ Straps' resistance understated by the shorted terminals
   The straps' figures above (0.07, 0.01 and 0.24 ohm) came from signoff's extraction with every resistor that touches a finger's terminal shorted. That network is reduced, and a column node there also joins the terminals of the neighbouring columns through 68.7 ohm resistors, so shorting them joined the columns to each other and left out part of the straps. On Magic's own network, with only each finger's path through its diffusion and contacts shorted, the same layout gave 0.266 ohm on vss, 0.084 ohm on mid and 0.755 ohm on drain. The lumped resistors of the merged core are taken from Magic's own network.
 
 Via rows joined at their centre
-  Magic's resistance extraction joins one contact area to the metals above and below it at its centre only. Every via row of the straps was one area up to 120 um long, so the drain's metal3 and metal4 reached the strap at the middle of the row, and the 0.755 ohm on drain was five times the strap's own resistance by hand (metal3 and metal4 fed from one end with the current taken off along it, about 0.14 ohm). It would also explain the metal5 trial, whose via4 row along the drain was one area too. Each via row longer than 4 um is now drawn in pieces of at most 4 um with 0.4 um gaps, and the network gives 0.148 ohm on drain and 0.103 ohm on vss, with DRC and LVS clean.
+  Magic's resistance extraction joins one contact area to the metals above and below it at its centre only. Every via row of the straps was one area up to 120 um long, so the drain's metal3 and metal4 reached the strap at the middle of the row, and the 0.755 ohm on drain was five times the strap's own resistance by hand (metal3 and metal4 fed from one end with the current taken off along it, about 0.14 ohm). Each via row longer than 4 um is now drawn in pieces of at most 4 um with 0.4 um gaps, and the network gives 0.148 ohm on drain and 0.103 ohm on vss, with DRC and LVS clean.
 
 Save list of the extracted kit cells
   Once the kit buffers and inverters were simulated from their extracted layout, their inner nets lost the # of the kit's netlist (a_27_47 for a_27_47#), and measure.tx stopped on a vector that the save list named otherwise. The save lists are now made from the same extraction (``signoff extract``).

@@ -407,8 +407,8 @@ below it at the area's centre only. Each via row of the straps was first drawn
 as one area, up to 120 um long, so the drain's metal3 and metal4 reached the
 strap at the middle of the row alone. With the finger paths shorted the network
 then gave 0.755 ohm on drain and 0.266 ohm on vss, against 0.148 and 0.103 ohm
-once the rows were drawn in pieces, and a metal5 strap over the drain with one
-via4 row along it changed nothing. Every via row longer than 4 um is therefore
+once the rows were drawn in pieces. An earlier trial of a metal5 strap over
+the drain with via4 along it changed nothing. Every via row longer than 4 um is therefore
 drawn in pieces of at most 4 um with 0.4 um gaps, which leaves out about a
 tenth of its cuts.
 
