@@ -176,6 +176,9 @@ def core_nets(path):
         raise StrapError(f"{path}: the core {core} is not defined with {len(nodes)} ports")
     outer_ports = dict(zip(definitions[cell].ports, netlist._instance(outer)[0]))
     found = {"mid": f"{CORE}.mid"}
+    # the switch's own terminal nodes, joined to vss, mid and drain by the straps' lumped resistors
+    inside = {word for words in definitions[core].lines for word in words[1:5]} if core in definitions else set()
+    found.update({node: f"{CORE}.{node}" for node in ("source_cs", "drain_cs", "drain_cg") if node in inside})
     for port, node in zip(ports, nodes):
         if node in outer_ports:
             node = outer_ports[node]
@@ -199,12 +202,14 @@ def currents(vectors, parts, nets):
 
     vss, mid, drain = nets["vss"], nets["mid"], nets["drain"]
     gate_cs, vdrv, gate_cg = nets["gate_cs"], nets["vdrv"], nets["gate_cg"]
+    source_cs, drain_cs, drain_cg = nets.get("source_cs", vss), nets.get("drain_cs", mid), nets.get("drain_cg", drain)
     found = {}
-    found["vss_mos"] = sum((channel(vectors, part, vss) for part in on(vss, mos)), zero)
+    found["vss_mos"] = sum((channel(vectors, part, node) for node in {vss, source_cs} for part in on(node, mos)), zero)
     found["returns"] = sum((plate(vectors, part, vss) for part in on(vss, mim)), zero)
     found["vss"] = found["vss_mos"] + found["returns"]
-    found["mid"] = sum((channel(vectors, part, mid) for part in on(mid, mos) if vss in part.nodes[:3:2]), zero)
-    found["drain_mos"] = sum((channel(vectors, part, drain) for part in on(drain, mos)), zero)
+    found["mid"] = sum((channel(vectors, part, drain_cs) for part in on(drain_cs, mos) if source_cs in part.nodes[:3:2]),
+                       zero)
+    found["drain_mos"] = sum((channel(vectors, part, drain_cg) for part in on(drain_cg, mos)), zero)
     found["drain"] = found["drain_mos"] + sum((plate(vectors, part, drain) for part in on(drain, mim)), zero)
     found["gate_cs"] = -sum((channel(vectors, part, gate_cs) for part in on(gate_cs, mos)), zero)
     found["vdrv"] = sum((channel(vectors, part, vdrv) for part in on(vdrv, mos)), zero)
