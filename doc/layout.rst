@@ -402,6 +402,14 @@ upper bound takes 2855 s (ff_hot) and 2638 s (ss_hot) of ngspice CPU, against
 about 50 s for the merged netlist with or without the straps, because
 signoff's extraction keeps one MOS a finger and 12921 resistors.
 
+A metal5 strap over the drain strap and the vss bus, each joined by via4 rows
+in pieces, was tried on a copy of the layout at revision 316e6d4 (DRC and LVS
+clean). It gave 0.094 ohm on vss and 0.121 ohm on drain, and the tx testbench
+at ss_hot gave 8.906 dBm against 9.010 dBm with capacitance only, 0.105 dB
+(``signoff sim``, not a record), so it was not kept. What remains is mostly in
+the local interconnect, contacts and columns above the fingers (mid holds 0.084
+ohm of it) and in the single point at which the network joins the vss pin.
+
 Magic's resistance extraction joins one contact area to the metals above and
 below it at the area's centre only. Each via row of the straps was first drawn
 as one area, up to 120 um long, so the drain's metal3 and metal4 reached the
