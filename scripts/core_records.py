@@ -57,6 +57,19 @@ def write_netlist(name, text):
     return os.path.relpath(path, ROOT)
 
 
+def capacitance_only():
+    """The merged netlist without the straps' lumped resistors, its switch terminals back on their nets."""
+    with open(os.path.join(ROOT, MERGED)) as stream:
+        merged = stream.read()
+    straps = STRAP.findall(merged)
+    if len(straps) != 3:
+        raise RecordError(f"{MERGED} does not hold the straps' three resistors")
+    alone = STRAP.sub("", merged)
+    for net, node, _ in straps:
+        alone = re.sub(rf"(?<=\s){node}(?=\s)", net, alone)
+    return alone
+
+
 def configuration(netlist):
     """The sign-off's configuration, or a copy of it under build/records/core with the core's netlist changed."""
     if netlist == "merged":
@@ -69,22 +82,12 @@ def configuration(netlist):
         text = EXTRACTED.sub("", text)
     elif netlist == "m_only":
         # the merged netlist as ext2spice gives it, m alone, which draws one finger's mismatch for the whole device
-        with open(os.path.join(ROOT, MERGED)) as stream:
-            merged = stream.read()
+        merged = capacitance_only()
         if not MULT.search(merged):
             raise RecordError(f"{MERGED} has no device with mult")
         text = EXTRACTED.sub(f'extracted = "{write_netlist("slomar_core_m_only.spice", MULT.sub("", merged))}"\n', text)
     elif netlist == "capacitance":
-        # the merged netlist without the straps' lumped resistors, its switch terminals back on their nets
-        with open(os.path.join(ROOT, MERGED)) as stream:
-            merged = stream.read()
-        straps = STRAP.findall(merged)
-        if len(straps) != 3:
-            raise RecordError(f"{MERGED} does not hold the straps' three resistors")
-        alone = STRAP.sub("", merged)
-        for net, node, _ in straps:
-            alone = re.sub(rf"(?<=\s){node}(?=\s)", net, alone)
-        text = EXTRACTED.sub(f'extracted = "{write_netlist("slomar_core_capacitance.spice", alone)}"\n', text)
+        text = EXTRACTED.sub(f'extracted = "{write_netlist("slomar_core_capacitance.spice", capacitance_only())}"\n', text)
     else:
         # signoff's resistance extraction, one MOS a finger, with the MOS's own source and drain resistance taken out,
         # so that Magic's resistors from each finger's terminal to its contacts count that path once
@@ -218,14 +221,15 @@ def pair_table(pairs, corners, limits):
 
 def run_core_netlists(jobs):
     corners = ("ff_hot", "ss_hot")
-    merged = simulate("run_core_netlists", "merged", corners, 0, jobs)
+    merged = simulate("run_core_netlists", "capacitance", corners, 0, jobs)
     fingers = simulate("run_core_netlists", "fingers", corners, 0, jobs)
     rows, misses = pair_table((merged, fingers), corners, (POWER_STEP, STRESS_STEP))
     lines = header(
         "Merged core against one MOS a finger",
         "The sign-off simulates the core from its own flattened extraction, in which Magic merges the parallel fingers "
-        f"of each device (303 MOS become 4). Here the tx testbench is run on that netlist and on signoff's own "
-        f"extraction of the same layout, which keeps one MOS a finger, at ff_hot and ss_hot. The merged netlist is to "
+        f"of each device (303 MOS become 4). Here the tx testbench is run on that netlist, without the straps' three "
+        f"lumped resistors, and on signoff's own extraction of the same layout, which keeps one MOS a finger and "
+        f"capacitance only, at ff_hot and ss_hot. The merged netlist is to "
         f"give the same output power within {POWER_STEP} dB and the same stress_v within {1e3 * STRESS_STEP:.0f} mV.",
         "run_core_netlists")
     lines += table(["Corner", "Pout merged (dBm)", "Pout fingers (dBm)", "Difference (dB)", "stress_v merged (V)",
@@ -239,8 +243,9 @@ def spread(values):
 
 def run_core_mismatch(jobs):
     corner, samples = "ff_cold", 10
-    netlists = ("merged", "fingers", "m_only")
+    netlists = ("capacitance", "fingers", "m_only")
     runs = {netlist: simulate("run_core_mismatch", netlist, [corner], samples, jobs) for netlist in netlists}
+    label = {"capacitance": "merged", "m_only": "m only"}
     names = [corner] + [f"{corner}_sample_{index}" for index in range(1, samples + 1)]
     rows = []
     for name in names:
@@ -259,24 +264,24 @@ def run_core_mismatch(jobs):
     summary.append(["CPU of all runs"] + [""] * (2 * len(netlists)) +
                    [f"{sum(runs[netlist][name]['cpu_s'] for name in names):.0f}" for netlist in netlists])
     ratios = []
-    for netlist in ("merged", "m_only"):
+    for netlist in ("capacitance", "m_only"):
         for key in ("pout_dbm", "stress_v"):
             reference = spreads["fingers", key][1]
-            ratios.append(f"{key} {spreads[netlist, key][1] / reference:.2f} ({netlist})" if reference > 0
+            ratios.append(f"{key} {spreads[netlist, key][1] / reference:.2f} ({label[netlist]})" if reference > 0
                           else f"{key} (no spread with one MOS a finger)")
     lines = header(
         "Mismatch of the merged core",
         f"The kit's mismatch divides each device's threshold draw by the square root of its area, in which it counts "
         f"the parameter mult but not m. The merged core therefore carries mult equal to m on each device. Here the tx "
         f"testbench is run at {corner} with the {samples} fixed-seed mismatch samples of the sign-off on the merged "
-        f"netlist (merged), on signoff's own extraction with one MOS a finger (fingers), and, to show what mult does, "
+        f"netlist without the straps' lumped resistors (merged), on signoff's own extraction with one MOS a finger (fingers), and, to show what mult does, "
         f"on the merged netlist with m alone (m only), whose devices each draw the mismatch of one finger. The samples "
         f"draw mismatch in every block, so single samples differ between the netlists, and their spreads are compared. "
         f"The nominal run has no mismatch and is left out of the statistics.",
         "run_core_mismatch")
     header_row = ["Sample"]
     for figure in ("Pout (dBm)", "stress_v (V)", "CPU (s)"):
-        header_row += [f"{figure} {netlist.replace('_', ' ')}" for netlist in netlists]
+        header_row += [f"{figure} {label.get(netlist, netlist)}" for netlist in netlists]
     lines += table(header_row, rows + summary).splitlines()
     lines += ["", f"Standard deviation over that with one MOS a finger: {', '.join(ratios)}."]
     return "run_core_mismatch", lines, []
