@@ -712,10 +712,57 @@ Integration
 
 The switch, the driver, the bias, the sequencer, Cser, Cm and the vdig
 decoupling are on the die. The integrator supplies the three inductors and the
-decoupling at Lfeed's supply end on the board, and the bond wires of the three
-rf pads. Every die node that an inductor touches reaches it through its own
+decoupling at Lfeed's supply end on the board, and the bond wires of the ten
+pads below. Every die node that an inductor touches reaches it through its own
 pad and bond wire, and only three do: the drain, the series pad and the output
 pad. The testbenches hold all of these, with the values below.
+
+Pads and bonds
+~~~~~~~~~~~~~~
+
+The macro has one ground, vss, which carries the switch's sources, the driver,
+the bias, the sequencer, the decoupling and the match's shunt capacitor. It
+leaves the die through six bond wires. The pads sit in one row along the
+die's edge in the order below, and every testbench models each bond as 1 nH
+with 0.1 ohm, coupled to its neighbours by 0.3 and to its second neighbours by
+0.15 (circuit/slomar_package.spice). vdig sits at the end of the row, beside
+two ground bonds, so neither rf bond couples into it, and a ground bond stands
+on each side of every rf bond and carries its return current beside it. The
+carrier, clk, wake and rst_n come from other blocks on the die and are taken
+against vss, while vdd, vdig's supply and the antenna return to the board's
+ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 76
+
+   * - Place
+     - Pad
+     - Carries
+   * - 1
+     - vdig
+     - the logic supply, from the board
+   * - 2, 3
+     - vss
+     - ground
+   * - 4
+     - drain
+     - the feed current from Lfeed
+   * - 5
+     - vss
+     - ground, the drain's and the series arm's return
+   * - 6
+     - series
+     - the series arm's carrier current to Lser, 22 to 28 mA
+   * - 7
+     - vss
+     - ground, the series arm's and the output's return
+   * - 8
+     - out
+     - the match's shunt capacitor to rf_out
+   * - 9, 10
+     - vss
+     - ground
 
 External parts
 ~~~~~~~~~~~~~~
@@ -753,7 +800,7 @@ External parts
      - 1 nH, 0.1 ohm
      -
      -
-     - one each on the drain, series and output pads, and on vdig
+     - one each on the drain, series and output pads, on vdig and on six vss pads, in the order of Pads and bonds
 
 The testbenches take each part at its nominal value. The tolerances were not
 simulated on their own. A 5 % change of Lser is 3.7 ohm of reactance at

@@ -163,9 +163,9 @@ def device_voltage(vectors, devices):
     return worst
 
 
-def split_switch(devices, mid):
-    """(switch, rest): the MOS with a terminal on the switch's mid node, and every other MOS."""
-    switch = [device for device in devices if mid in (device.drain, device.source)]
+def split_switch(devices, nets):
+    """(switch, rest): the MOS whose drain or source is on one of the switch's inner nets, and every other MOS."""
+    switch = [device for device in devices if device.drain in nets or device.source in nets]
     return switch, [device for device in devices if device not in switch]
 
 
@@ -175,23 +175,25 @@ def on_die(vectors, net, ground):
 
 
 def figures(raw, netlist_path, under="xdut", frequency=900e6, load=50.0, transmission=True, stress=True, current=None,
-            ground="vss", drain=None, mid=None):
+            ground="vss", drain=None, mid=None, switch=None):
     """Every figure that the run allows, and notes on those it doesn't. Without transmission, only the device voltage;
     without stress, no device voltage."""
     vectors = rawfile.read(raw)
     found, notes = {}, []
     drain = (drain or f"{under}.drain").lower()
     mid = (mid or f"{under}.xcore.mid").lower()
+    # the merged core joins the common-source drain to mid through its strap resistance
+    switch = [net.lower() for net in (switch or [mid, f"{under}.xcore.drain_cs"])]
     if stress:
         devices = netlist.devices(netlist_path, under)
         value, where, quantity, moment = device_voltage(vectors, devices)
         found["stress_v"] = value
         notes.append(f"highest device voltage: {quantity} of {where} at {moment * 1e9:.3f} ns")
         notes.append(f"device voltage judged on {len(devices)} MOS under {under}")
-        switch, rest = split_switch(devices, mid)
-        for name, group in (("switch_stress_v", switch), ("aim_stress_v", rest)):
+        inside, rest = split_switch(devices, switch)
+        for name, group in (("switch_stress_v", inside), ("aim_stress_v", rest)):
             if not group:
-                notes.append(f"no {name}: no MOS {'on' if name == 'switch_stress_v' else 'off'} {mid}")
+                notes.append(f"no {name}: no MOS {'on' if name == 'switch_stress_v' else 'off'} {' or '.join(switch)}")
                 continue
             value, where, quantity, moment = device_voltage(vectors, group)
             found[name] = value
@@ -248,7 +250,9 @@ def main(argv=None):
     parser.add_argument("--current", help="the current into the load, for a load that is no plain resistor (vantenna#branch)")
     parser.add_argument("--ground", default="vss", help="the die's ground, which the drain and mid minimums are taken against")
     parser.add_argument("--drain", help="the switch's drain net (UNDER.drain)")
-    parser.add_argument("--mid", help="the switch's mid net, which tells its MOS from the rest (UNDER.xcore.mid)")
+    parser.add_argument("--mid", help="the switch's mid net (UNDER.xcore.mid)")
+    parser.add_argument("--switch", nargs="+", help="the switch's inner nets, which tell its MOS from the rest "
+                        "(the mid net and UNDER.xcore.drain_cs)")
     parser.add_argument("--stress-only", action="store_true", help="only the device voltage, for runs with no steady transmission")
     parser.add_argument("--no-stress", action="store_true", help="no device voltage, for a netlist whose nets the save "
                         "list does not name, such as one extracted with wire resistance")
@@ -257,7 +261,7 @@ def main(argv=None):
         parser.error("--stress-only and --no-stress leave nothing to measure")
     try:
         found, notes = figures(args.raw, args.netlist, args.under, args.frequency, args.load, not args.stress_only,
-                               not args.no_stress, args.current, args.ground, args.drain, args.mid)
+                               not args.no_stress, args.current, args.ground, args.drain, args.mid, args.switch)
     except (MeasureError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -205,8 +205,11 @@ def test_switch_and_the_rest_are_judged_apart():
 
 def test_switch_is_told_by_its_mid_node_alone():
     devices = netlist.devices(case("three_devices.sp"), "xdut")
-    switch, rest = tx.split_switch(devices, "xdut.mid")
+    switch, rest = tx.split_switch(devices, ["xdut.mid"])
     assert [device.path for device in switch] == ["xdut.xa", "xdut.xb"]
     assert [device.path for device in rest] == ["xdut.xc"]
-    switch, rest = tx.split_switch(devices[::-1], "xdut.mid")
+    switch, rest = tx.split_switch(devices[::-1], ["xdut.mid"])
     assert sorted(device.path for device in switch) == ["xdut.xa", "xdut.xb"]
+    # a strap between the common-source drain and mid leaves the common-source device on its own net
+    switch, rest = tx.split_switch(devices, ["xdut.drain"])
+    assert [device.path for device in switch] == ["xdut.xb"]
