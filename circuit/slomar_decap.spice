@@ -15,7 +15,9 @@ xdirect4 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 xdirect5 vss vdig vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 
 * damping branch, about 110 pF through 3 ohm
-xdamp_r vdig damp sky130_fd_pr__res_generic_po w=16 l=1 $ near the loop's characteristic impedance
+* The kit's model holds the poly body alone (1.8 ohm here), so r adds the two heads, each two
+* rows of 117 contacts at about 152 ohm a contact, with the kit's spread of poly heads.
+xdamp_r vdig damp sky130_fd_pr__res_generic_po w=40 l=1.5 r={1.3*sw_poly_head_res} $ near the loop's characteristic impedance
 xdamp0 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 xdamp1 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
 xdamp2 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1000 l=2 nf=200
