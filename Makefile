@@ -8,7 +8,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 
 # kit cells that signoff simulates from their extracted layout, as listed in signoff/slomar.toml
 # Their inner nets lose the # of the kit's netlist, so the save lists are made from the same extraction.
-EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
+EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlrtn_2
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
 .PHONY: all layout extract tx core pad-cap flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
@@ -74,13 +74,13 @@ build/layout/slomar_core.gds: layout/slomar_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	test -s $@
 
-# every net on a MOS terminal of the driver, its last inverter and the switch in the driver bench
+# every net on a MOS terminal of the driver bench's die: driver, core and the kit cells
 # The deck includes the list itself, so an empty one stands in while it is read.
-build/bench/driver_save.spice: bench/driver.sp circuit/slomar_driver.spice $(EXTRACTED) measure/netlist.py measure/savelist.py
+build/bench/driver_save.spice: bench/driver.sp $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
 	test -f $@ || : > $@
-	$(PYTHON) -m measure.savelist bench/driver.sp circuit/slomar_driver.spice $(EXTRACTED) $(KIT_CELLS) \
-	  --cell driver_stage --instance xdut --output $@.tmp || { rm -f $@ $@.tmp; exit 1; }
+	$(PYTHON) -m measure.savelist bench/driver.sp $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
+	  --cell driver_stage --instance xdut --also 'v(vss)' --output $@.tmp || { rm -f $@ $@.tmp; exit 1; }
 	mv $@.tmp $@
 
 build/extracted/%.spice: signoff/slomar.toml

@@ -18,82 +18,6 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
-.subckt slomar_driver_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast limiter reset
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna y a stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow input next to the rail
-xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
-.ends
-
-.subckt slomar_driver_nor2 a b y vdd vss
-xpb stack b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow input next to the rail
-xpa y a stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
-.ends
-
-* clock input gate, sizes of the small inverter
-.subckt slomar_driver_nand2_small a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna y a stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable next to the rail
-xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps carrier kicks off the stack node
-.ends
-
-* passes a to y while on is high
-* Equal halves, so the two clock phases inject nearly equal and opposite charge.
-.subckt slomar_driver_pass a y on on_b vdd vss
-xp y on_b a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn y on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-
-* keeper, drives y with the inverse of a while on is high
-* A static inverter and a long pass gate, so no stack node is left floating
-* and the pass gate sets the weakness.
-.subckt slomar_driver_keeper a y on on_b vdd vss
-xp a_b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn a_b a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpass_p y on_b a_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
-xpass_n y on a_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
-xa_b_c a_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ clock feedthrough from the pass gate
-.ends
-
-* rising-edge flip-flop, q low while clear is high
-* The clear forces master and slave into the states that a low d leaves, so
-* neither toggles with the carrier while cleared.
-.subckt slomar_driver_dff clk clk_b d clear clear_b q vdd vss
-xmaster_pass d master clk_b clk vdd vss slomar_driver_pass
-xmaster_nand master clear_b master_b vdd vss slomar_driver_nand2
-xmaster_keep master_b master clk clk_b vdd vss slomar_driver_keeper
-xslave_pass master_b slave clk clk_b vdd vss slomar_driver_pass
-xslave_nor slave clear slave_b vdd vss slomar_driver_nor2
-xslave_keep slave_b slave clk_b clk vdd vss slomar_driver_keeper
-
-* storage loads
-* The MIM loads keep clock feedthrough on the storage nodes near 30 mV.
-xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smaller than the slave's, so request charges it within the low phase at ss_cold
-xslave_c slave vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xq_c q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xq_b_c q_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the slave_b kick through xout1 off q_b
-
-* output buffer
-* Two inverters delay q so that the next stage has closed before q moves.
-xout1 slave_b q_b vdd vss slomar_driver_inv
-xout2 q_b q vdd vss slomar_driver_inv
-.ends
-
-* latch transparent while clk is low
-.subckt slomar_driver_latch clk clk_b d q vdd vss
-xpass d store clk_b clk vdd vss slomar_driver_pass
-xinv store store_b vdd vss slomar_driver_inv
-xkeep store_b store clk clk_b vdd vss slomar_driver_keeper
-xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ no larger, or sync2 cannot charge it through the pass gate in the low phase at ss_cold
-xout store_b q vdd vss slomar_driver_inv_strong $ holds gate_en against the stack kicks
-.ends
-
 * carrier gate
 * The carrier device sits next to vss, so the stack node moves with y and no
 * device sees more than the supply. The tie holds the stack between bursts.
@@ -122,15 +46,15 @@ xhold_up hold_b en_hold vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xhold_down hold_b en_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ soft start, vdrv charges over a few ns
 
 * bias good
+* bias_good turns the feedback pfet off as it rises, so good_x regenerates and the edge
+* stays sharp however slowly vcg moves. The rising trip is the higher one.
 xgood_p good_x vss vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA load
+xgood_fb good_x bias_good vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ doubles the load while the bias is not good
 xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near 1.05 to 1.2 V
 xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode sets the trip
 xgood_sc good_s vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps the vcg edge from pulling the diode node below vss
 xgood_i good_x vss vss vdig vdig bias_good sky130_fd_sc_hd__inv_1
-xgood_nand rf_en bias_good request_b vdig vss slomar_driver_nand2
-xgood_nc request_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the rf_en edge
-xgood_inv request_b request vdig vss slomar_driver_inv
-xgood_c request vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs clock feedthrough
+xgood_and rf_en bias_good vss vss vdig vdig request sky130_fd_sc_hd__and2_1
 
 * carrier input
 * The poly resistor slows the carrier edges at the gate inputs, which keeps
@@ -138,15 +62,12 @@ xgood_c request vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs clock feedthrou
 xinput_r rf_in carrier vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm
 
 * synchroniser and gating latch
-* The first clock gate is held by en_hold, so a carrier that runs while the
-* driver is off clocks nothing. Both clock phases come from small gates, so
-* their edges match and stay slow.
-xclock1 carrier en_hold clock_b vdig vss slomar_driver_nand2_small
-xclock2 clock_b clock vdig vss slomar_driver_inv
-xsync1 clock clock_b request hold_b en_hold sync1 vdig vss slomar_driver_dff
-xsync2 clock clock_b sync1 hold_b en_hold sync2 vdig vss slomar_driver_dff
-xlatch clock clock_b sync2 gate_en vdig vss slomar_driver_latch
-xlatch_c gate_en vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the carrier gate's input kicks gate_en through its overlap capacitance
+* The clock gate is held by en_hold, so a carrier that runs while the driver is off
+* clocks nothing, and en_hold clears both flip-flops and the latch.
+xclock carrier en_hold vss vss vdig vdig clock sky130_fd_sc_hd__and2_1
+xsync1 clock request en_hold vss vss vdig vdig sync1 sky130_fd_sc_hd__dfrtp_1
+xsync2 clock sync1 en_hold vss vss vdig vdig sync2 sky130_fd_sc_hd__dfrtp_1
+xlatch sync2 clock en_hold vss vss vdig vdig gate_en sky130_fd_sc_hd__dlrtn_2 $ drives the carrier gate's enable pair
 xlimit_en gate_en gate_en_b vdig vss slomar_driver_inv_wide
 xlimit_ec gate_en_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs edge feedthrough
 
@@ -197,7 +118,6 @@ cwire_good_x good_x vss 1f
 cwire_bias_good bias_good vss 1f
 cwire_request request vss 2f
 cwire_carrier carrier vss 4f
-cwire_clock_b clock_b vss 4f
 cwire_clock clock vss 4f
 cwire_sync1 sync1 vss 2f
 cwire_sync2 sync2 vss 2f
