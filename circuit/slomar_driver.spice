@@ -18,6 +18,18 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
+* rising-edge flip-flop with clear, of six kit gates
+* The slow clear is the input next to vss in every gate, so its fall leaves no stack
+* node floating.
+.subckt slomar_driver_flop clock d clear_b q q_b vdd vss
+xsample data_b set_b vss vss vdd vdd sample sky130_fd_sc_hd__nand2_1
+xset clock sample clear_b vss vss vdd vdd set_b sky130_fd_sc_hd__nand3_1
+xreset clock set_b data_b vss vss vdd vdd reset_b sky130_fd_sc_hd__nand3_1
+xdata reset_b d clear_b vss vss vdd vdd data_b sky130_fd_sc_hd__nand3_1
+xq set_b q_b vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
+xq_b reset_b q clear_b vss vss vdd vdd q_b sky130_fd_sc_hd__nand3_1
+.ends
+
 * carrier gate
 * The carrier device sits next to vss, so the stack node moves with y and no
 * device sees more than the supply. The tie holds the stack between bursts.
@@ -64,10 +76,16 @@ xinput_r rf_in carrier vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm
 * synchroniser and gating latch
 * The clock gate is held by en_hold, so a carrier that runs while the driver is off
 * clocks nothing, and en_hold clears both flip-flops and the latch.
-xclock carrier en_hold vss vss vdig vdig clock sky130_fd_sc_hd__and2_1
-xsync1 clock request en_hold vss vss vdig vdig sync1 sky130_fd_sc_hd__dfrtp_1
-xsync2 clock sync1 en_hold vss vss vdig vdig sync2 sky130_fd_sc_hd__dfrtp_1
-xlatch sync2 clock en_hold vss vss vdig vdig gate_en sky130_fd_sc_hd__dlrtn_2 $ drives the carrier gate's enable pair
+xclock_nand carrier en_hold vss vss vdig vdig clock_b sky130_fd_sc_hd__nand2_1
+xclock_inv clock_b vss vss vdig vdig clock sky130_fd_sc_hd__inv_1
+xsync1 clock request en_hold sync1 sync1_b vdig vss slomar_driver_flop
+xsync2 clock sync1 en_hold sync2 sync2_b vdig vss slomar_driver_flop
+
+* latch transparent while the carrier is low
+xlatch_set clock_b sync2 en_hold vss vss vdig vdig latch_set_b sky130_fd_sc_hd__nand3_1
+xlatch_reset sync2_b clock_b vss vss vdig vdig latch_reset_b sky130_fd_sc_hd__nand2_1
+xlatch_q latch_set_b gate_en_n vss vss vdig vdig gate_en sky130_fd_sc_hd__nand2_2 $ drives the carrier gate's enable pair
+xlatch_qb latch_reset_b gate_en en_hold vss vss vdig vdig gate_en_n sky130_fd_sc_hd__nand3_1
 xlimit_en gate_en gate_en_b vdig vss slomar_driver_inv_wide
 xlimit_ec gate_en_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs edge feedthrough
 
@@ -121,6 +139,7 @@ cwire_carrier carrier vss 4f
 cwire_clock clock vss 4f
 cwire_sync1 sync1 vss 2f
 cwire_sync2 sync2 vss 2f
+cwire_clock_b clock_b vss 4f
 cwire_gate_en gate_en vss 3f
 cwire_gate_en_b gate_en_b vss 2f
 cwire_carrier_b carrier_b vss 3f
