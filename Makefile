@@ -8,7 +8,7 @@ CIRCUITS := $(wildcard circuit/*.spice)
 
 # kit cells that signoff simulates from their extracted layout, as listed in signoff/slomar.toml
 # Their inner nets lose the # of the kit's netlist, so the save lists are made from the same extraction.
-EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand3_1
+EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
 .PHONY: all layout extract tx core pad-cap flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset

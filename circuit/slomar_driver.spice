@@ -18,16 +18,80 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
-* rising-edge flip-flop with clear, of six kit gates
-* The slow clear is the input next to vss in every gate, so its fall leaves no stack
-* node floating.
-.subckt slomar_driver_flop clock d clear_b q q_b vdd vss
-xsample data_b set_b vss vss vdd vdd sample sky130_fd_sc_hd__nand2_1
-xset clock sample clear_b vss vss vdd vdd set_b sky130_fd_sc_hd__nand3_1
-xreset clock set_b data_b vss vss vdd vdd reset_b sky130_fd_sc_hd__nand3_1
-xdata reset_b d clear_b vss vss vdd vdd data_b sky130_fd_sc_hd__nand3_1
-xq set_b q_b vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
-xq_b reset_b q clear_b vss vss vdd vdd q_b sky130_fd_sc_hd__nand3_1
+.subckt slomar_driver_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast limiter reset
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow input next to the rail
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
+.ends
+
+.subckt slomar_driver_nor2 a b y vdd vss
+xpb stack b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow input next to the rail
+xpa y a stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps input kicks off the stack node
+.ends
+
+* clock input gate, sizes of the small inverter
+.subckt slomar_driver_nand2_small a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable next to the rail
+xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps carrier kicks off the stack node
+.ends
+
+* passes a to y while on is high
+* Equal halves, so the two clock phases inject nearly equal and opposite charge.
+.subckt slomar_driver_pass a y on on_b vdd vss
+xp y on_b a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn y on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* keeper, drives y with the inverse of a while on is high
+* A static inverter and a long pass gate, so no stack node is left floating
+* and the pass gate sets the weakness.
+.subckt slomar_driver_keeper a y on on_b vdd vss
+xp a_b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn a_b a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpass_p y on_b a_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
+xpass_n y on a_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, overdriven by the input pass gate
+xa_b_c a_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ clock feedthrough from the pass gate
+.ends
+
+* rising-edge flip-flop, q low while clear is high
+* The clear forces master and slave into the states that a low d leaves, so
+* neither toggles with the carrier while cleared.
+.subckt slomar_driver_dff clk clk_b d clear clear_b q vdd vss
+xmaster_pass d master clk_b clk vdd vss slomar_driver_pass
+xmaster_nand master clear_b master_b vdd vss slomar_driver_nand2
+xmaster_keep master_b master clk clk_b vdd vss slomar_driver_keeper
+xslave_pass master_b slave clk clk_b vdd vss slomar_driver_pass
+xslave_nor slave clear slave_b vdd vss slomar_driver_nor2
+xslave_keep slave_b slave clk_b clk vdd vss slomar_driver_keeper
+
+* storage loads
+* The MIM loads keep clock feedthrough on the storage nodes near 30 mV.
+xmaster_c master vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smaller than the slave's, so request charges it within the low phase at ss_cold
+xslave_c slave vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xq_c q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xq_b_c q_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the slave_b kick through xout1 off q_b
+
+* output buffer
+* Two inverters delay q so that the next stage has closed before q moves.
+xout1 slave_b q_b vdd vss slomar_driver_inv
+xout2 q_b q vdd vss slomar_driver_inv
+.ends
+
+* latch transparent while clk is low
+.subckt slomar_driver_latch clk clk_b d q vdd vss
+xpass d store clk_b clk vdd vss slomar_driver_pass
+xinv store store_b vdd vss slomar_driver_inv
+xkeep store_b store clk clk_b vdd vss slomar_driver_keeper
+xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ no larger, or sync2 cannot charge it through the pass gate in the low phase at ss_cold
+xout store_b q vdd vss slomar_driver_inv_strong $ holds gate_en against the stack kicks
 .ends
 
 * carrier gate
@@ -66,7 +130,10 @@ xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.
 xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode sets the trip
 xgood_sc good_s vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps the vcg edge from pulling the diode node below vss
 xgood_i good_x vss vss vdig vdig bias_good sky130_fd_sc_hd__inv_1
-xgood_and rf_en bias_good vss vss vdig vdig request sky130_fd_sc_hd__and2_1
+xgood_nand rf_en bias_good request_b vdig vss slomar_driver_nand2
+xgood_nc request_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the rf_en edge
+xgood_inv request_b request vdig vss slomar_driver_inv
+xgood_c request vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs clock feedthrough
 
 * carrier input
 * The poly resistor slows the carrier edges at the gate inputs, which keeps
@@ -74,18 +141,15 @@ xgood_and rf_en bias_good vss vss vdig vdig request sky130_fd_sc_hd__and2_1
 xinput_r rf_in carrier vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1 kohm
 
 * synchroniser and gating latch
-* The clock gate is held by en_hold, so a carrier that runs while the driver is off
-* clocks nothing, and en_hold clears both flip-flops and the latch.
-xclock_nand carrier en_hold vss vss vdig vdig clock_b sky130_fd_sc_hd__nand2_1
-xclock_inv clock_b vss vss vdig vdig clock sky130_fd_sc_hd__inv_1
-xsync1 clock request en_hold sync1 sync1_b vdig vss slomar_driver_flop
-xsync2 clock sync1 en_hold sync2 sync2_b vdig vss slomar_driver_flop
-
-* latch transparent while the carrier is low
-xlatch_set clock_b sync2 en_hold vss vss vdig vdig latch_set_b sky130_fd_sc_hd__nand3_1
-xlatch_reset sync2_b clock_b vss vss vdig vdig latch_reset_b sky130_fd_sc_hd__nand2_1
-xlatch_q latch_set_b gate_en_n vss vss vdig vdig gate_en sky130_fd_sc_hd__nand2_2 $ drives the carrier gate's enable pair
-xlatch_qb latch_reset_b gate_en en_hold vss vss vdig vdig gate_en_n sky130_fd_sc_hd__nand3_1
+* The first clock gate is held by en_hold, so a carrier that runs while the
+* driver is off clocks nothing. Both clock phases come from small gates, so
+* their edges match and stay slow.
+xclock1 carrier en_hold clock_b vdig vss slomar_driver_nand2_small
+xclock2 clock_b clock vdig vss slomar_driver_inv
+xsync1 clock clock_b request hold_b en_hold sync1 vdig vss slomar_driver_dff
+xsync2 clock clock_b sync1 hold_b en_hold sync2 vdig vss slomar_driver_dff
+xlatch clock clock_b sync2 gate_en vdig vss slomar_driver_latch
+xlatch_c gate_en vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the carrier gate's input kicks gate_en through its overlap capacitance
 xlimit_en gate_en gate_en_b vdig vss slomar_driver_inv_wide
 xlimit_ec gate_en_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs edge feedthrough
 
@@ -136,10 +200,10 @@ cwire_good_x good_x vss 1f
 cwire_bias_good bias_good vss 1f
 cwire_request request vss 2f
 cwire_carrier carrier vss 4f
+cwire_clock_b clock_b vss 4f
 cwire_clock clock vss 4f
 cwire_sync1 sync1 vss 2f
 cwire_sync2 sync2 vss 2f
-cwire_clock_b clock_b vss 4f
 cwire_gate_en gate_en vss 3f
 cwire_gate_en_b gate_en_b vss 2f
 cwire_carrier_b carrier_b vss 3f
