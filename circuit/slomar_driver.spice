@@ -87,11 +87,15 @@ xout2 q_b q vdd vss slomar_driver_inv
 
 * latch transparent while clk is low
 .subckt slomar_driver_latch clk clk_b d q vdd vss
-xpass d store clk_b clk vdd vss slomar_driver_pass
+* The nfet half opens first and kicks a high store upward, so the load sets that kick
+* and the wider pfet half charges the load within the low phase at ss_cold.
+xpass_p store clk d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpass_n store clk_b d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv store store_b vdd vss slomar_driver_inv
 xkeep store_b store clk clk_b vdd vss slomar_driver_keeper
-xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ no larger, or sync2 cannot charge it through the pass gate in the low phase at ss_cold
-xout store_b q vdd vss slomar_driver_inv_strong $ holds gate_en against the stack kicks
+xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xout_p q store_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ holds gate_en against the carrier gate's kicks
+xout_n q store_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 * carrier gate
@@ -122,15 +126,18 @@ xhold_up hold_b en_hold vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xhold_down hold_b en_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ soft start, vdrv charges over a few ns
 
 * bias good
-* bias_good turns the feedback pfet off as it rises, so good_x regenerates and the edge
-* stays sharp however slowly vcg moves. The rising trip is the higher one.
-xgood_p good_x vss vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA load
-xgood_fb good_x bias_good vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ doubles the load while the bias is not good
-xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near 1.05 to 1.2 V
+* The poly load holds the trip on vcg as vdig falls. While bias_good is low the long
+* pfet feeds the diode node, so good_x regenerates as it trips and the edge stays
+* sharp however slowly vcg moves. The rising trip is the higher one.
+xgood_r vdig good_x vss sky130_fd_pr__res_high_po w=0.35 l=700 $ trips near 1.29 V at ss_cold and 1.17 V at ff_cold, falling
+xgood_fb_limit good_fb vss vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, 30 to 45 mV of hysteresis
+xgood_fb good_s bias_good good_fb vdig sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so the bias_good edge barely kicks the diode node
+xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode sets the trip
 xgood_sc good_s vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps the vcg edge from pulling the diode node below vss
 xgood_i good_x vss vss vdig vdig bias_good sky130_fd_sc_hd__inv_1
-xgood_nand rf_en bias_good request_b vdig vss slomar_driver_nand2
+xenable_r rf_en enable_slow vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, slows the buffer's edge so it kicks request_b less
+xgood_nand enable_slow bias_good request_b vdig vss slomar_driver_nand2
 xgood_nc request_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the rf_en edge
 xgood_inv request_b request vdig vss slomar_driver_inv
 xgood_c request vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs clock feedthrough
@@ -199,6 +206,7 @@ cwire_hold_b hold_b vss 5f
 cwire_good_x good_x vss 1f
 cwire_bias_good bias_good vss 1f
 cwire_request request vss 2f
+cwire_enable_slow enable_slow vss 1f
 cwire_carrier carrier vss 4f
 cwire_clock_b clock_b vss 4f
 cwire_clock clock vss 4f
