@@ -14,9 +14,9 @@ slomar driver bench
 .options num_threads=1
 
 * the die without its sequencer, in its package on the board
-.subckt driver_stage rf_in bias_en rf_en drv_en vdd vdig_board board rf_out vdig vss pad_cap=0.52p
+.subckt driver_stage rf_in bias_en rf_en drv_en vdd vdig_board board rf_out vdig vdig_driver vss pad_cap=0.52p
 xbias bias_en vcg vdig vss slomar_bias
-xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss slomar_driver
+xdriver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig_driver vss slomar_driver
 xrg vcg gate_cg vss sky130_fd_pr__res_high_po w=1 l=5
 xcore drain gate_cg gate_cs drive vdrv vss slomar_core
 xload drain series out vss slomar_load pad_cap={pad_cap}
@@ -37,7 +37,10 @@ rvdd vdd_bond vdd 0.1
 vvdig vdig_supply 0 {vdig}
 vlevel rail_level 0 {vdig}
 
-xdut rf_in bias_en rf_en drv_en vdd vdig_supply 0 rf_load vdig vss driver_stage pad_cap={pad_cap}
+xdut rf_in bias_en rf_en drv_en vdd vdig_supply 0 rf_load vdig vdig_driver vss driver_stage pad_cap={pad_cap}
+
+* the driver's own supply current, the core's last stage included through vdrv
+vmeter vdig vdig_driver 0
 rload rf_load 0 50
 
 * carrier: running from 10 ns, held high from 154.8 to 164.8 ns, stopped to 175 ns,
@@ -63,7 +66,7 @@ xbuf_drv drv_seq vss vss vdig vdig drv_en sky130_fd_sc_hd__buf_2
 xbuf_rf rf_seq vss vss vdig vdig rf_en sky130_fd_sc_hd__buf_2
 
 .include ../build/bench/driver_save.spice
-.save v(rail_level) v(rf_in) i(vvdig)
+.save v(rail_level) v(rf_in) i(vmeter)
 .tran 2p 375n 0 10p
 
 .control
@@ -79,17 +82,17 @@ let duty_flag = 0.5*(1+tanh(40*(gate-rail/2)/rail))
 meas tran duty_avg avg duty_flag from=130n to=152.2222n
 meas tran rise_s trig gate val=$&low_level rise=1 td=130n targ gate val=$&high_level rise=1 td=130n
 meas tran fall_s trig gate val=$&high_level fall=1 td=130n targ gate val=$&low_level fall=1 td=130n
-meas tran supply_a avg i(vvdig) from=130n to=152.2222n
+meas tran supply_a avg i(vmeter) from=130n to=152.2222n
 let duty_pct = 100*duty_avg
 let rise_ps = 1e12*rise_s
 let fall_ps = 1e12*fall_s
-let power_mw = -1e3*rail*supply_a
+let power_mw = 1e3*rail*supply_a
 
 * sleep with the carrier low, then held high
-meas tran sleep_low_a avg i(vvdig) from=305n to=325n
-meas tran sleep_high_a avg i(vvdig) from=355n to=375n
-let leakage_low_ua = -1e6*sleep_low_a
-let leakage_high_ua = -1e6*sleep_high_a
+meas tran sleep_low_a avg i(vmeter) from=305n to=325n
+meas tran sleep_high_a avg i(vmeter) from=355n to=375n
+let leakage_low_ua = 1e6*sleep_low_a
+let leakage_high_ua = 1e6*sleep_high_a
 let leakage_ua = leakage_low_ua
 if leakage_high_ua > leakage_low_ua
   let leakage_ua = leakage_high_ua
