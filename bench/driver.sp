@@ -11,7 +11,8 @@ slomar driver bench
 .param vdd=1.0 vdig=1.8
 .param pad_cap=0.52p
 .param f0=900e6 duty=0.5
-.options num_threads=1
+* gmin ten times the default: the transient otherwise stalls in its first step at ss_cold
+.options num_threads=1 gmin=1e-11
 
 * the die without its sequencer, in its package on the board
 .subckt driver_stage rf_in bias_en rf_en drv_en vdd vdig_board board rf_out vdig vdig_driver vss pad_cap=0.52p

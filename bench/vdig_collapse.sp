@@ -12,7 +12,8 @@ slomar vdig collapse bench: vdig falls from its top to 0 V in 1 us during a burs
 .param pad_cap=0.52p
 .param f0=900e6
 .param tfall=200.3n tramp=1u
-.options num_threads=1
+* gmin ten times the default: the transient otherwise stalls in its first step at ss_cold
+.options num_threads=1 gmin=1e-11
 
 * the die without its sequencer, in its package on the board
 * vcg comes from the bias on vdig, so bias-good sees vcg fall with vdig.
@@ -58,7 +59,7 @@ xbuf_bias bias_seq vss vss vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xbuf_drv drv_seq vss vss vdig vdig drv_en sky130_fd_sc_hd__buf_2
 xbuf_rf rf_seq vss vss vdig vdig rf_en sky130_fd_sc_hd__buf_2
 
-.save v(xdut.gate_cs) v(vss) v(vdig) v(rf_in) v(xdut.vcg) v(xdut.xdriver.bias_good) v(xdut.xdriver.request) v(xdut.xdriver.gate_en)
+.save v(xdut.gate_cs) v(vss) v(vdig) v(rf_in) v(xdut.vcg) v(xdut.xdriver.good_x) v(xdut.xdriver.bias_good) v(xdut.xdriver.request) v(xdut.xdriver.gate_en)
 .tran 50p {tfall+tramp+10n} 0 10p
 
 .control

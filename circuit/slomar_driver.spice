@@ -130,7 +130,7 @@ xhold_down hold_b en_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 a
 * pfet feeds the diode node, so good_x regenerates as it trips and the edge stays
 * sharp however slowly vcg moves. The rising trip is the higher one.
 xgood_r vdig good_x vss sky130_fd_pr__res_high_po w=0.35 l=700 $ trips near 1.29 V at ss_cold and 1.17 V at ff_cold, falling
-xgood_fb good_s bias_good en_hold vdig sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, 30 to 45 mV of hysteresis; fed from en_hold, so none in sleep
+xgood_fb good_s bias_good en_hold vdig sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 uA, 40 to 60 mV of hysteresis; fed from en_hold, so none in sleep
 xgood_n1 good_x vcg good_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode sets the trip
 xgood_sc good_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the vcg and bias_good edges from pulling the diode node below vss

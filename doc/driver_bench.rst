@@ -8,8 +8,10 @@ The driver (``slomar_driver``) gates the 900 MHz carrier and drives the
 common-source gate (gate_cs) through a tapered chain on the headered supply
 vdrv. Every gate that toggles at the carrier rate is a transistor-level gate
 of the driver's own, defined in the same file, with junction areas on every
-device. The two kit inverters on the hold and bias-good paths, like the
-sequencer's enable buffers, are simulated from the kit's extracted layout.
+device. The two kit inverters on the hold and bias-good paths are simulated from
+the kit's SPICE netlist, because signoff takes the cells inside a listed block
+from the kit; the enable buffers in the benches are simulated from the kit's
+extracted layout.
 
 * rf_en is ANDed with bias-good and synchronised to rf_in by two static
   pass-gate flip-flops, then passed by a latch that is transparent while
@@ -32,7 +34,20 @@ sequencer's enable buffers, are simulated from the kit's extracted layout.
   carrier gate never sees its enable and its carrier fall together. The clear
   is slow on purpose. A carrier that rises again early in its low phase finds
   limit_rc still partly charged, and that pulse is cut early.
-* Bias-good is an lvt stack sensing vcg by its gate only.
+* Bias-good is an lvt stack sensing vcg by its gate only, on a high-resistance
+  poly load (w=0.35, l=700), so its trip on vcg holds as vdig falls: 1.17 V
+  with vcg falling at ff_cold and about 1.29 V with vcg rising at ss_cold (DC
+  sweep of the stage with the sign-off corners' models). While bias_good is
+  low, a long pfet fed from en_hold adds about 2 uA to the lvt diode node, so
+  the stage trips higher with vcg rising than falling and good_x regenerates
+  as it trips. The pfet is fed from en_hold, so it draws nothing in sleep.
+* rf_en reaches the request gate through 20 kohm of poly, which slows the
+  enable buffer's edge so that it kicks request_b less.
+* The latch's store node carries 3 x 3 um of MIM, and the pfet half of its
+  pass gate is 0.84 um wide so that it still charges the store within the
+  carrier's low phase at ss_cold. The nfet half opens first, and the load
+  sets the kick it gives a high store. The latch output inverter (pfet 12 um,
+  nfet 3 um) holds gate_en against the carrier gate's kicks.
 * The chain is the carrier gate (8 um devices), 19 um, 60 um, then the
   155 um last inverter of the core (pfet_01v8 w=120 nf=24, nfet_01v8 w=35
   nf=7). The first pfet is narrower than the taper to bring the duty near
@@ -45,38 +60,59 @@ sequencer's enable buffers, are simulated from the kit's extracted layout.
 Testbench
 ---------
 
-The testbench (bench/driver.sp) contains the driver, a copy of the core's
-last inverter and the 8 nfet_01v8_lvt instances (w=50 nf=10) with their drains
-tied through 10 ohm to vdd. rf_in is fed through 50 ohm with 100 ps edges and
-is held high for 10 ns from a rising edge at 150.2 ns. vdig and vdd are fed
-through 1 nH and 0.1 ohm, each with 100 pF of MIM decoupling as at the top
-level. drv_en and rf_en arrive through sky130_fd_sc_hd__buf_2 cells on a
-separate supply that is not counted. vcg is held at 1.30 V and is cleared one
-sequencer step after drv_en falls.
+The testbench (bench/driver.sp) holds the die without its sequencer: the
+driver, the bias block, the gate resistor, the core (its merged extraction,
+which signoff supplies because signoff/slomar.toml names it ``extracted``),
+slomar_load, slomar_decap, every bond wire of slomar_package and slomar_board,
+with a 50 ohm antenna. vdig and the die's ground reach the board only through
+their bond wires. vdd is fed through 1 nH and 0.1 ohm of supply lead. The
+carrier, the enables and bias_en come from other blocks on the die, so their
+sources return to the die's ground, and the enables pass through
+sky130_fd_sc_hd__buf_2 cells on vdig. vcg comes from the bias block.
 
-It runs through signoff as the bench ``driver``. The deck prints the timing
-figures, and ``python3 -m measure.tx`` reads its waveforms and prints
-stress_v over every MOS under the driver stage. The save list
-(build/bench/driver_save.spice) is made by ``make`` from the same netlists.
+The enables follow the sequencer's steps (bias_en at 5.3 ns, drv_en two
+cycles later, rf_en one cycle after that; on the way down rf_en, drv_en 20 ns
+later and bias_en one cycle after it). The carrier runs from 10 ns, before
+drv_en, is held high for 10 ns from 154.8 ns, is stopped for 10 ns, runs again
+while rf_en and drv_en fall, stops at 255 ns and is held high again in sleep.
+Every step of a source falls at least 40 ps from a carrier edge, because two
+breakpoints a femtosecond apart stop the transient. The run lasts 375 ns.
 
-=============== ==========================================================
-Figure          Measurement
-=============== ==========================================================
-duty_pct        time gate_cs spends above vdig/2, 20 whole periods
-rise_ps         10 to 90 % rise of gate_cs
-fall_ps         90 to 10 % fall of gate_cs
-power_mw        vdig power over 20 whole periods of transmission
-pulse_ns        width at vdig/2 of a normal gate_cs pulse
-stuck_pulse_ns  width at vdig/2 of the gate_cs pulse when rf_in is held
-                high
-limit_margin_ns stuck_pulse_ns less pulse_ns, the limiter's margin over a
-                normal pulse (row driver_limit_margin, at least 0.05 ns)
-stuck_peak_v    highest gate_cs during the rest of that window
-leakage_ua      vdig current with drv_en low, the larger of rf_in low and
-                rf_in high, each about 160 ns after the burst ends
-stress_v        largest abs(Vds), abs(Vgs) or abs(Vdg) over the whole run of
-                every MOS in the driver, the last inverter and the switch
-=============== ==========================================================
+It runs through signoff as the bench ``driver``. The deck prints the timing,
+power and leakage figures, and ``python3 -m measure.tx --stress-only`` reads
+its waveforms and prints stress_v over every MOS under the die instance: the
+driver, the bias, the core and the enable path's parts inside the die. The
+save list (build/bench/driver_save.spice) is made by ``make`` from the same
+netlists. The on-time limiter's figures come from the limiter's own bench.
+
+============== ===========================================================
+Figure         Measurement
+============== ===========================================================
+duty_pct       time gate_cs spends above vdig/2, 20 whole periods from
+               130 ns
+rise_ps        10 to 90 % rise of gate_cs
+fall_ps        90 to 10 % fall of gate_cs
+power_mw       the driver's vdig power over the same 20 periods, through a
+               0 V meter on its vdig pin (the core's last stage is fed from
+               vdrv, so it is included; the bias block is not)
+leakage_ua     the driver's vdig current in sleep, the larger of rf_in low
+               (305 to 325 ns) and rf_in high (355 to 375 ns)
+stress_v       largest abs(Vds), abs(Vgs) or abs(Vdg) over the whole run of
+               every MOS of the die instance
+============== ===========================================================
+
+vdig collapse
+-------------
+
+bench/vdig_collapse.sp holds the same die and runs a burst in which vdig falls
+from its corner value to 0 V in 1 us from 200.3 ns. The carrier, bias_en,
+drv_en and rf_en are scaled with vdig on the die, as logic on that supply
+would drive them. ``python3 -m measure.collapse`` takes the median width of
+the gate_cs pulses from 130 to 200 ns as a normal pulse, and counts the pulses
+after 200.3 ns that cross half of the present vdig (never less than 0.3 V) but
+are narrower than 0.9 of a normal one (short_pulses), and those that rise above
+0.3 V without reaching that level (partial_pulses). runt_pulses is their sum.
+held_at_end flags a gate_cs still above the level when the run ends.
 
 Results
 -------
