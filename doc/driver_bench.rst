@@ -117,36 +117,38 @@ held_at_end flags a gate_cs still above the level when the run ends.
 Results
 -------
 
-The figures below are from the schematic, from the driver bench of the whole
-sign-off run (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean
-clone) at revision be3c431, with each corner's supplies, temperature and
-resistor and capacitor parameters (high at ss, low at ff).
+The figures below are from ``signoff sim signoff/slomar.toml driver --corner
+CORNER --samples 0`` at revision 4e4e67b, with the merged extraction of the core
+and the schematics of the driver, the bias and the load, at each corner's
+supplies, temperature and resistor and capacitor parameters. The last column
+is the driver's own worst device, from the same waveforms.
 
-======= ======== ========= ========= ========== ========== ========== =========== ============ ==========
-Corner  Duty (%) Rise (ps) Fall (ps) Power (mW) Pulse (ns) Stuck (ns) Margin (ns) Leakage (uA) Stress (V)
-======= ======== ========= ========= ========== ========== ========== =========== ============ ==========
-tt      51.0     92        71        3.32       0.568      0.793      0.225       0.005        1.867
-ss_hot  51.3     109       86        2.94       0.570      0.861      0.291       0.008        1.779
-ss_cold 52.6     109       78        2.88       0.582      0.922      0.340       0.002        1.810
-ff_cold 50.0     79        57        3.83       0.558      0.649      0.091       0.037        1.956
-ff_hot  49.9     84        73        3.91       0.555      0.665      0.111       0.493        1.957
-======= ======== ========= ========= ========== ========== ========== =========== ============ ==========
+======= ======== ========= ========= ========== ============ ========== ===============================================
+Corner  Duty (%) Rise (ps) Fall (ps) Power (mW) Leakage (uA) Stress (V) Driver's worst device
+======= ======== ========= ========= ========== ============ ========== ===============================================
+tt      50.8     125       90        3.94       0.036        1.863      --
+ss_hot  50.9     151       112       3.50       0.096        1.776      vgs of xlimit_n, 1.776 V
+ss_cold 51.9     152       101       3.43       0.073        1.774      --
+ff_cold 50.0     106       70        4.48       0.025        1.949      vdg of xsync2.xmaster_nand.xpa, 1.947 V
+ff_hot  49.9     112       91        4.58       0.571        1.948      vdg of xsync2.xmaster_nand.xpa, 1.948 V
+======= ======== ========= ========= ========== ============ ========== ===============================================
 
-Margin is the limiter's margin over a normal pulse: the pulse that the limiter
-ends when rf_in is held high, less a normal pulse. It is smallest at ff_cold,
-where the resistors are low and the chain is fastest. At ff_cold the limiter
-reaches its threshold just as a normal pulse ends, while the carrier has
-already fallen and chain1 is already falling, so the pull-down on chain1
-moves no edge. limit_rc keeps about 0.15 V from one pulse to the next there,
-and the margin figure includes it. The independent review found that a
-carrier duty of 53 % brings the cut of every normal pulse back at ff_cold
-(in its own deck), so the margin is on the pending list against the 0.15 ns
-that the review asks for.
+At ff_cold the worst device of the die instance is the bias block's xhold_p
+(vds 1.949 V as bias_en falls), and the core's last stage reaches 1.936 V (vgs
+of its nfet). The driver's worst device is the master nand of the second
+flip-flop as the carrier restarts after being stopped, with vdig 10 to 30 mV
+above its nominal value against the die's ground.
 
-Duty, the stuck pulse and the sleep leakage meet their budgets. The rise at
-ss_cold (109 ps) is over the 60 ps budget, and the power at tt (3.32 mW) is
-over the 3 mW budget, as before. The device voltage in the driver is highest
-at ff, on the latch, whose storage node the clock phases kick about 60 mV
-above vdig. It stays below 1.96 V at every corner. limit_trip is driven by a
-strong inverter, so the overlap of the cut device no longer kicks it below
-vss when chain1 falls.
+The power is the driver's alone, and most of it charges the switch's gate and
+the last stage's input. These two alone take about 2.9 mW at tt (about 0.75 pF
+on gate_cs and 0.23 pF on drive at 1.8 V and 900 MHz), so the 3 mW budget is
+not met, and the rise at ss (151 ps) stays over the 60 ps budget.
+
+The vdig collapse bench gives one short pulse (0.287 ns, at vdig 1.43 V) at
+ff_cold and 39 at ss_cold (revision 4e4e67b). At ff_cold bias-good blocks the
+carrier near vdig 1.43 V, and the last pulse is cut because at that vdig the
+flip-flops' clock-to-output delay pushes gate_en's fall past the next rise of
+the carrier. At ss_cold the pulses narrow by more than a tenth from vdig 1.53 V
+on, before bias-good acts. request falls near vdig 1.42 V, but gate_en stays
+high, so the carrier passes ungated until vdig reaches 1.16 V, and gate_cs is
+left near 0.57 V when vdig reaches 0.
