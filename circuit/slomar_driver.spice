@@ -155,7 +155,6 @@ xclock2 clock_b clock vdig vss slomar_driver_inv
 xsync1 clock clock_b request hold_b en_hold sync1 vdig vss slomar_driver_dff
 xsync2 clock clock_b sync1 hold_b en_hold sync2 vdig vss slomar_driver_dff
 xlatch clock clock_b sync2 gate_en vdig vss slomar_driver_latch
-xlatch_c gate_en vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the carrier gate's input kicks gate_en through its overlap capacitance
 xlimit_en gate_en gate_en_b vdig vss slomar_driver_inv_wide
 xlimit_ec gate_en_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs edge feedthrough
 
