@@ -47,7 +47,8 @@ extracted layout.
   pass gate is 0.84 um wide so that it still charges the store within the
   carrier's low phase at ss_cold. The nfet half opens first, and the load
   sets the kick it gives a high store. The latch output inverter (pfet 12 um,
-  nfet 3 um) holds gate_en against the carrier gate's kicks.
+  nfet 3 um) holds gate_en against the carrier gate's kicks without a MIM
+  absorber.
 * The chain is the carrier gate (8 um devices), 19 um, 60 um, then the
   155 um last inverter of the core (pfet_01v8 w=120 nf=24, nfet_01v8 w=35
   nf=7). The first pfet is narrower than the taper to bring the duty near
@@ -118,7 +119,7 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/slomar.toml driver --corner
-CORNER --samples 0`` at revision 4e4e67b, with the merged extraction of the core
+CORNER --samples 0`` at revision f7967d4, with the merged extraction of the core
 and the schematics of the driver, the bias and the load, at each corner's
 supplies, temperature and resistor and capacitor parameters. The last column
 is the driver's own worst device, from the same waveforms.
@@ -126,10 +127,10 @@ is the driver's own worst device, from the same waveforms.
 ======= ======== ========= ========= ========== ============ ========== ===============================================
 Corner  Duty (%) Rise (ps) Fall (ps) Power (mW) Leakage (uA) Stress (V) Driver's worst device
 ======= ======== ========= ========= ========== ============ ========== ===============================================
-tt      50.8     125       90        3.94       0.036        1.863      --
+tt      50.7     125       90        3.94       0.036        1.863      --
 ss_hot  50.9     151       112       3.50       0.096        1.776      vgs of xlimit_n, 1.776 V
-ss_cold 51.9     152       101       3.43       0.073        1.774      --
-ff_cold 50.0     106       70        4.48       0.025        1.949      vdg of xsync2.xmaster_nand.xpa, 1.947 V
+ss_cold 51.9     152       101       3.43       0.072        1.774      vgs of xsync1.xmaster_pass.xn, 1.774 V
+ff_cold 49.9     106       70        4.48       0.025        1.949      vdg of xsync2.xmaster_nand.xpa, 1.947 V
 ff_hot  49.9     112       91        4.58       0.571        1.948      vdg of xsync2.xmaster_nand.xpa, 1.948 V
 ======= ======== ========= ========= ========== ============ ========== ===============================================
 
@@ -139,13 +140,19 @@ of its nfet). The driver's worst device is the master nand of the second
 flip-flop as the carrier restarts after being stopped, with vdig 10 to 30 mV
 above its nominal value against the die's ground.
 
+With this driver the tx bench at ff_cold gives 1.946 V on the driver and
+1.933 V on the last stage (1.950 V on the bias's xhold_p), and the burst bench's
+26 cases at ff_cold give at most 1.949 V, on the limiter's xlimit_i2 at 55 %
+carrier duty (``signoff sim signoff/slomar.toml tx`` and ``burst --corner
+ff_cold --samples 0``, revision f7967d4).
+
 The power is the driver's alone, and most of it charges the switch's gate and
 the last stage's input. These two alone take about 2.9 mW at tt (about 0.75 pF
 on gate_cs and 0.23 pF on drive at 1.8 V and 900 MHz), so the 3 mW budget is
 not met, and the rise at ss (151 ps) stays over the 60 ps budget.
 
-The vdig collapse bench gives one short pulse (0.287 ns, at vdig 1.43 V) at
-ff_cold and 39 at ss_cold (revision 4e4e67b). At ff_cold bias-good blocks the
+The vdig collapse bench gives one short pulse (0.213 ns, at vdig 1.43 V) at
+ff_cold and 42 at ss_cold (revision f7967d4). At ff_cold bias-good blocks the
 carrier near vdig 1.43 V, and the last pulse is cut because at that vdig the
 flip-flops' clock-to-output delay pushes gate_en's fall past the next rise of
 the carrier. At ss_cold the pulses narrow by more than a tenth from vdig 1.53 V
