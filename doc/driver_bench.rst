@@ -141,7 +141,7 @@ flip-flop as the carrier restarts after being stopped, with vdig 10 to 30 mV
 above its nominal value against the die's ground.
 
 With this driver the tx bench at ff_cold gives 1.946 V on the driver and
-1.933 V on the last stage (1.950 V on the bias's xhold_p), and the burst bench's
+1.933 V on the last stage (1.9497 V on the bias's xhold_p), and the burst bench's
 26 cases at ff_cold give at most 1.949 V, on the limiter's xlimit_i2 at 55 %
 carrier duty (``signoff sim signoff/slomar.toml tx`` and ``burst --corner
 ff_cold --samples 0``, revision f7967d4).
