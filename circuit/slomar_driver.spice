@@ -136,10 +136,30 @@ xgood_n2 good_s good_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.
 xgood_sc good_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the vcg and bias_good edges from pulling the diode node below vss
 xgood_i good_x vss vss vdig vdig bias_good sky130_fd_sc_hd__inv_1
 xenable_r rf_en enable_slow vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, slows the buffer's edge so it kicks request_b less
-xgood_nand enable_slow bias_good request_b vdig vss slomar_driver_nand2
+xgood_nand enable_late bias_good request_b vdig vss slomar_driver_nand2
 xgood_nc request_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the rf_en edge
 xgood_inv request_b request vdig vss slomar_driver_inv
 xgood_c request vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs clock feedthrough
+
+* burst end
+* When rf_en falls the header turns off at once, while enable_late holds the request for
+* about 17 ns more. The pulses go on from vdrv as its decoupling empties, so the load's
+* energy leaves over a dozen periods and the drain does not ring below vss into a
+* capacitive antenna. The header turns on again once the latch has closed. A fall of
+* bias_good still closes the latch after two carrier periods.
+xlate_p late_top enable_slow vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only charges late_rc
+xlate_r late_top late_rc vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 17 ns with late_c at ff_cold
+xlate_n late_rc enable_slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release on rising rf_en
+xlate_c late_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xlate_i late_rc vss vss vdig vdig enable_late sky130_fd_sc_hd__inv_1
+xfade_i enable_slow vss vss vdig vdig enable_b sky130_fd_sc_hd__inv_1
+xfade_nand enable_b gate_en fade_b vdig vss slomar_driver_nand2 $ gate_en next to the rail, so its edges do not kick the stack node below vss
+xfade_c fade_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the gate_en edge
+xhead_up header_g en_hold vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ header off at once
+xhead_fade header_g fade_b vdig vdig sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow, so the header's gate edge kicks en_hold little
+xhead_stop header_g fade_b head_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhead_stack_c head_stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ holds the stack node against the fade_b edge
+xhead_down head_stack en_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ soft start next to the rail, so it holds the stack node when fade_b falls
 
 * carrier input
 * The poly resistor slows the carrier edges at the gate inputs, which keeps
@@ -185,7 +205,7 @@ xchain2_p drive chain1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=7.2
 xchain2_n drive chain1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ taper 2.6 into the last inverter
 
 * header and decoupling
-xheader vdrv hold_b vdig vdig sky130_fd_pr__pfet_01v8_hvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=126 ps=132 $ hvt for sleep leakage, wide for the average current
+xheader vdrv header_g vdig vdig sky130_fd_pr__pfet_01v8_hvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=126 ps=132 $ hvt for sleep leakage, wide for the average current
 xdecap1 vss vdrv vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ about 3.3 pF each, 20 pF in all
 xdecap2 vss vdrv vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xdecap3 vss vdrv vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -205,6 +225,9 @@ cwire_good_x good_x vss 1f
 cwire_bias_good bias_good vss 1f
 cwire_request request vss 2f
 cwire_enable_slow enable_slow vss 1f
+cwire_enable_late enable_late vss 1f
+cwire_fade_b fade_b vss 1f
+cwire_header_g header_g vss 5f
 cwire_carrier carrier vss 4f
 cwire_clock_b clock_b vss 4f
 cwire_clock clock vss 4f
