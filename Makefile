@@ -91,11 +91,14 @@ build/layout/slomar_core.gds: layout/slomar_core.tcl
 	test -s $@
 
 # every net on a MOS terminal of the driver bench's die: driver, core and the kit cells
-# The deck includes the list itself, so an empty one stands in while it is read.
+# The deck includes the list itself, so an empty one stands in while it is read. The deck's own includes
+# are left out of the copy that is read, because the first definition of a cell wins and the core must be
+# the merged extraction that signoff simulates.
 build/bench/driver_save.spice: bench/driver.sp $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
 	test -f $@ || : > $@
-	$(PYTHON) -m measure.savelist bench/driver.sp $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
+	grep -v '^\.include' bench/driver.sp > build/bench/driver_stage.sp
+	$(PYTHON) -m measure.savelist build/bench/driver_stage.sp $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) $(KIT_CELLS) \
 	  --cell driver_stage --instance xdut --also 'v(vss)' --output $@.tmp || { rm -f $@ $@.tmp; exit 1; }
 	mv $@.tmp $@
 

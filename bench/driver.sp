@@ -35,6 +35,7 @@ cwire_rf_en rf_en vss 10f
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 {vdig}
 vlevel rail_level 0 {vdig}
 

@@ -37,6 +37,7 @@ cwire_rf_en rf_en vss 10f
 vvdd vdd_supply 0 {vdd}
 lvdd vdd_supply vdd_bond 1n
 rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
 vvdig vdig_supply 0 pwl(0 {vdig} {tfall} {vdig} {tfall+tramp} 0)
 
 xdut rf_in bias_en rf_en drv_en vdd vdig_supply 0 rf_load vdig vss collapse_stage pad_cap={pad_cap}
