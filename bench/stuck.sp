@@ -17,7 +17,12 @@ Slomar stuck bench: the tx run with the carrier held high for 10 ns mid-burst an
 .param pad_cap=0.52p
 .param f0=900e6 tclk=31.25n
 .param twake=40n tcarrier=150n tsleep=380n tstop=580n
-.param thold_mid=300n thold_end=443n
+.param thold_mid=300n
+
+* second hold from hold_low into the low phase of carrier period hold_period, the last
+* before wake falls, so that the hold spans the fall of rf_en
+.param hold_low=0.222n hold_period=207
+.param thold_end={tcarrier+(hold_period+0.5)/f0+hold_low}
 
 * supplies
 * vdd reaches the board node at lfeed through 1 nH and 0.1 ohm of supply lead. vdig and

@@ -1,4 +1,4 @@
-"""gate_cs pulses that the driver's on-time limiter shortened, counted from a driver bench transient."""
+"""gate_cs pulses that the driver's on-time limiter shortened, counted from a driver or limiter bench transient."""
 
 import argparse
 import os
@@ -28,12 +28,20 @@ def high_times(time, values, level, start, stop):
     return rises, np.array(lengths)
 
 
-def cut_pulses(vectors, start, stop):
-    """(count, pulses, largest shortfall in s) of gate_cs pulses shorter than the carrier pulse before them."""
+def cut_pulses(vectors, start, stop, ground=None, frequency=None):
+    """(count, pulses, largest shortfall in s) of gate_cs pulses shorter than the carrier pulse before them.
+    Both are taken against the ground vector where one is named, and the carrier's period is checked against
+    frequency where one is given."""
     time = vector(vectors, "time")
     level = 0.5 * float(np.max(vector(vectors, "rail_level")))
-    carrier_starts, carrier_lengths = high_times(time, vector(vectors, "rf_in"), level, start - 2e-9, stop)
-    pulse_starts, pulse_lengths = high_times(time, vector(vectors, "gate_cs"), level, start, stop)
+    reference = vector(vectors, ground) if ground else 0.0
+    carrier = vector(vectors, "rf_in") - reference
+    carrier_starts, carrier_lengths = high_times(time, carrier, level, start - 2e-9, stop)
+    pulse_starts, pulse_lengths = high_times(time, vector(vectors, "gate_cs") - reference, level, start, stop)
+    if frequency is not None:
+        periods = np.diff(carrier_starts)
+        if not len(periods) or np.max(np.abs(periods * frequency - 1)) > 0.02:
+            raise MeasureError(f"the carrier between {start * 1e9:.3f} and {stop * 1e9:.3f} ns does not run steadily at {frequency / 1e6:.6g} MHz")
     if not len(pulse_starts):
         raise MeasureError(f"gate_cs has no pulse between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     shortfalls = []
@@ -58,9 +66,13 @@ def main(argv=None):
     parser.add_argument("--raw", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "driver.raw"))
     parser.add_argument("--from", dest="start", required=True, help="start of steady running (95n)")
     parser.add_argument("--to", dest="stop", required=True, help="end of steady running (150n)")
+    parser.add_argument("--ground", help="the die's ground vector, where the bench has one (vss)")
+    parser.add_argument("--frequency", type=float, default=os.environ.get("SIGNOFF_F0"),
+                        help="the carrier frequency that the window must hold; signoff's f0 where a row sets it")
     args = parser.parse_args(argv)
     try:
-        count, pulses, shortfall = cut_pulses(rawfile.read(args.raw), seconds(args.start), seconds(args.stop))
+        count, pulses, shortfall = cut_pulses(rawfile.read(args.raw), seconds(args.start), seconds(args.stop),
+                                              args.ground, args.frequency)
     except (MeasureError, rawfile.RawError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -57,3 +57,27 @@ def test_window_with_no_pulse_fails():
 def test_window_outside_the_run_fails():
     with pytest.raises(MeasureError, match="never ends|no pulse|outside"):
         limiter.cut_pulses(vectors([0.6e-9] * 8), 11.9e-9, 20e-9)
+
+
+def test_pulses_are_timed_against_the_named_ground():
+    # gate_cs with slow edges and both signals 0.6 V below their own ground: read against node 0,
+    # gate_cs would lose about 65 ps a pulse and the carrier only about 13 ps
+    found = vectors([0.6e-9] * 8)
+    time = found["time"]
+    starts = 1e-9 + PERIOD * np.arange(8) + 150e-12
+    slow = np.zeros_like(time)
+    for start in starts:
+        slow += np.clip((time - start) / 100e-12, 0, 1) - np.clip((time - start - 0.6e-9) / 100e-12, 0, 1)
+    found["vss"] = np.full_like(time, -0.6)
+    found["gate_cs"] = RAIL * slow - 0.6
+    found["rf_in"] = found["rf_in"] - 0.6
+    assert limiter.cut_pulses(found, 1e-9, 10e-9, ground="vss")[:2] == (0, 8)
+    assert limiter.cut_pulses(found, 1e-9, 10e-9)[0] == 8
+
+
+def test_carrier_at_the_given_frequency_passes_and_another_fails():
+    found = vectors([0.6e-9] * 8)
+    count, _, _ = limiter.cut_pulses(found, 1e-9, 10e-9, frequency=1 / PERIOD)
+    assert count == 0
+    with pytest.raises(MeasureError, match="steadily"):
+        limiter.cut_pulses(found, 1e-9, 10e-9, frequency=0.5 / PERIOD)
