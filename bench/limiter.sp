@@ -50,7 +50,7 @@ xrg vcg gate_cg vss sky130_fd_pr__res_high_po w=1 l=5
 * carrier through 50 ohm, held high from its rising edge at thold
 vcarrier carrier vss pulse(0 {vdig} {tcarrier} 100p 100p {duty/f0-100p} {1/f0})
 vhold hold vss pwl(0 0 {thold} 0 {thold+100p} {vdig})
-brf rf_source vss v = max(v(carrier,vss), v(hold,vss))
+brf rf_source vss v = v(hold,vss) + v(carrier,vss)*(1 - v(hold,vss)/{vdig})
 rcarrier carrier vss 1meg
 rhold hold vss 1meg
 rrf rf_source rf_in 50
@@ -74,7 +74,7 @@ rload rf_load 0 50
 
 .save v(rail_level) v(rf_in) v(gate_cs) v(vss) v(drain) v(rf_en) v(vdrv)
 .save v(xdriver.gate_en) v(xdriver.carrier_b) v(xdriver.chain1)
-.save v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok)
+.save v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok) v(xdriver.low_ok_b) v(xdriver.pulse_b) v(xdriver.limit_top)
 .tran 2p {tstop} 0 10p
 
 .control
@@ -82,7 +82,7 @@ run
 let gate = v(gate_cs) - v(vss)
 let rail = v(rail_level)[0]
 let half = rail/2
-write limiter.raw v(rail_level) v(rf_in) v(gate_cs) v(vss) v(drain) v(rf_en) v(vdrv) v(xdriver.gate_en) v(xdriver.carrier_b) v(xdriver.chain1) v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok)
+write limiter.raw v(rail_level) v(rf_in) v(gate_cs) v(vss) v(drain) v(rf_en) v(vdrv) v(xdriver.gate_en) v(xdriver.carrier_b) v(xdriver.chain1) v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok) v(xdriver.low_ok_b) v(xdriver.pulse_b) v(xdriver.limit_top)
 
 * the held pulse and the normal pulse before it
 let stuck_from = thold

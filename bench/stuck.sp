@@ -46,7 +46,7 @@ rwake wake_source wake 50
 vcarrier carrier vss pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 vhold hold vss pwl(0 0 {thold_mid} 0 {thold_mid+100p} {vdig} {thold_mid+10n} {vdig} {thold_mid+10.1n} 0
 + {thold_end} 0 {thold_end+100p} {vdig} {thold_end+10n} {vdig} {thold_end+10.1n} 0)
-brf rf_source vss v = max(v(carrier,vss), v(hold,vss))
+brf rf_source vss v = v(hold,vss) + v(carrier,vss)*(1 - v(hold,vss)/{vdig})
 rcarrier carrier vss 1meg
 rhold hold vss 1meg
 vrf rf_drive rf_source 0
