@@ -42,8 +42,8 @@ xrf_en_r rf_en_source rf_en_slow vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrf_en_c rf_en_slow vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xbuf_rf rf_en_slow vss vss vdig vdig rf_en sky130_fd_sc_hd__buf_2
 
-* common-gate bias at the low end of bias-good's trip
-vbias bias_source vss 1.30
+* common-gate bias just above bias-good's trip, which reaches 1.32 V at ss_cold
+vbias bias_source vss 1.35
 rbias bias_source vcg 50
 xrg vcg gate_cg vss sky130_fd_pr__res_high_po w=1 l=5
 
@@ -74,7 +74,7 @@ rload rf_load 0 50
 
 .save v(rail_level) v(rf_in) v(gate_cs) v(vss) v(drain) v(rf_en) v(vdrv)
 .save v(xdriver.gate_en) v(xdriver.carrier_b) v(xdriver.chain1)
-.save v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok) v(xdriver.low_ok_b) v(xdriver.pulse_b) v(xdriver.limit_top)
+.save v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok) v(xdriver.low_ok_b) v(xdriver.limit_top)
 .tran 2p {tstop} 0 10p
 
 .control
@@ -82,7 +82,7 @@ run
 let gate = v(gate_cs) - v(vss)
 let rail = v(rail_level)[0]
 let half = rail/2
-write limiter.raw v(rail_level) v(rf_in) v(gate_cs) v(vss) v(drain) v(rf_en) v(vdrv) v(xdriver.gate_en) v(xdriver.carrier_b) v(xdriver.chain1) v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok) v(xdriver.low_ok_b) v(xdriver.pulse_b) v(xdriver.limit_top)
+write limiter.raw v(rail_level) v(rf_in) v(gate_cs) v(vss) v(drain) v(rf_en) v(vdrv) v(xdriver.gate_en) v(xdriver.carrier_b) v(xdriver.chain1) v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok) v(xdriver.low_ok_b) v(xdriver.limit_top)
 
 * the held pulse and the normal pulse before it
 let stuck_from = thold

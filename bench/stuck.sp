@@ -59,6 +59,7 @@ rload rf_load 0 50
 
 rready ready vss 1meg
 
+.options method=gear
 .tran 50p {tstop}
 .control
 run

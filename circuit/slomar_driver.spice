@@ -162,16 +162,15 @@ xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs carrier feedt
 * until it rises again, so every normal low phase starts the next pulse from vss and a
 * carrier that rises again early finds limit_rc still charged and closes the switch only
 * briefly.
-xlimit_start_p pulse_b gate_cs vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlimit_start_n pulse_b gate_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlimit_r vdig limit_top vss sky130_fd_pr__res_high_po w=0.35 l=6.3 $ the stuck rows at ss_cold set the limit
-xlimit_p limit_rc pulse_b limit_top vdig sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, so its turn-on adds little to the limit at ss
+xlimit_r vdrv limit_top vss sky130_fd_pr__res_high_po w=0.35 l=6.2 $ the stuck rows at ss set the limit
+xlimit_p limit_rc drive limit_top vdrv sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlimit_c vdig limit_rc vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate capacitance, whose corners spread less than a mim's
 xlimit_clear limit_rc low_ok vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears within 40 ps at ss_hot
 xlimit_dummy limit_rc low_ok_b limit_rc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels the clear's gate kick on limit_rc
-xlimit_i1 limit_rc limit_x vdig vss slomar_driver_inv_wide
+xlimit_i1_p limit_x limit_rc vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlimit_i1_n limit_x limit_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_strong $ holds limit_trip at vss when xlimit_cut's overlap kicks it as chain1 falls
-xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=1.74 as=2.32 pd=12.58 ps=17.16 $ outruns the chain's first pfet
+xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ outruns the chain's first pfet
 
 * minimum low time
 * low_rc is precharged while the carrier is high and discharged through the poly resistor
@@ -179,22 +178,22 @@ xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad
 * after a carrier that rises again 0.22 ns into its low phase and before the shortest
 * normal low phase ends (928 MHz, 55 %). The gate capacitance on low_rc has a thinner
 * oxide at ff, which offsets part of the resistor's spread.
-xlow_p low_rc carrier_b vdig vdig sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ slow precharge, or its edge kicks low_wait above vdig
+xlow_p low_rc carrier_b vdig vdig sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow precharge, or its edge kicks low_wait above vdig
 xlow_n low_rc carrier_b low_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlow_r low_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5
 xlow_c vss low_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlow_cm low_rc vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds low_rc near vss against the carrier_b edge, where the gate capacitance is small
 xlow_sense_p low_wait low_rc vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, to drive its load fast at ss_hot
 xlow_sense_n low_wait low_rc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlow_wait_c low_wait vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ absorbs the low_rc edge
+xlow_wait_c low_wait vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the low_rc edge
 xlow_nand_pa low_ok_b low_wait vdig vdig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow_nand_pb low_ok_b carrier_b vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlow_nand_na low_ok_b low_wait low_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlow_nand_nb low_stack carrier_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carrier_b next to the rail, so low_ok falls as the carrier rises
 xlow_stack_c low_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ keeps the carrier_b edge off the stack node
 xlow_ok_bc low_ok_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the low_wait edge
-xlow_ok_p low_ok low_ok_b vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlow_ok_n low_ok low_ok_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlow_ok_p low_ok low_ok_b vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlow_ok_n low_ok low_ok_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * tapered chain on vdrv
 xchain1_p chain1 carrier_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ narrower than the taper, to bring the duty at gate_cs near 50 %
@@ -230,7 +229,6 @@ cwire_sync2 sync2 vss 2f
 cwire_gate_en gate_en vss 3f
 cwire_gate_en_b gate_en_b vss 2f
 cwire_carrier_b carrier_b vss 3f
-cwire_pulse_b pulse_b vss 1f
 cwire_limit_rc limit_rc vss 1f
 cwire_limit_x limit_x vss 1f
 cwire_limit_trip limit_trip vss 2f
