@@ -155,28 +155,30 @@ xgate carrier gate_en gate_en_b carrier_b vdig vss slomar_driver_carrier_gate
 xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs carrier feedthrough
 
 * on-time limiter
-* limit_rc charges from the rise of gate_cs and, once it trips, the pull-down on chain1
-* overrides the chain's first pfet until limit_rc is cleared, so a pulse that the limiter
-* has ended stays ended while the carrier is held high. limit_rc is cleared only while
-* low_ok is high, that is once the carrier has been low for the minimum low time and
-* until it rises again, so every normal low phase starts the next pulse from vss and a
+* limit_rc charges from vdrv while drive is low, that is through each gate_cs pulse. Once
+* it trips, the pull-down on chain1 overrides the chain's first pfet until limit_rc is
+* cleared, so a pulse that the limiter has ended stays ended while the carrier is held
+* high. limit_rc is cleared only while low_ok is high, from the minimum low time into a
+* low phase until the carrier rises again, so every normal pulse starts from vss, and a
 * carrier that rises again early finds limit_rc still charged and closes the switch only
 * briefly.
 xlimit_r vdrv limit_top vss sky130_fd_pr__res_high_po w=0.35 l=6.2 $ the stuck rows at ss set the limit
-xlimit_p limit_rc drive limit_top vdrv sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlimit_p limit_rc drive limit_top vdrv sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, so that its turn-on adds little to the limit at ss
 xlimit_c vdig limit_rc vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate capacitance, whose corners spread less than a mim's
 xlimit_clear limit_rc low_ok vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears within 40 ps at ss_hot
 xlimit_dummy limit_rc low_ok_b limit_rc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels the clear's gate kick on limit_rc
 xlimit_i1_p limit_x limit_rc vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlimit_i1_n limit_x limit_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlimit_i2 limit_x limit_trip vdig vss slomar_driver_inv_strong $ holds limit_trip at vss when xlimit_cut's overlap kicks it as chain1 falls
+xlimit_i2_p limit_trip limit_x vdig vdig sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xlimit_i2_n limit_trip limit_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, holds limit_trip at vss when xlimit_cut's overlap kicks it as chain1 falls
 xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ outruns the chain's first pfet
 
 * minimum low time
 * low_rc is precharged while the carrier is high and discharged through the poly resistor
-* while it is low. low_ok rises 0.25 ns (ff_cold) to 0.38 ns (ss_hot) into a low phase,
-* after a carrier that rises again 0.22 ns into its low phase and before the shortest
-* normal low phase ends (928 MHz, 55 %). The gate capacitance on low_rc has a thinner
+* while it is low. low_ok rises 0.25 ns (ff_cold) to 0.33 ns (ss_hot) after carrier_b,
+* later than a carrier that rises again 0.22 ns into its low phase (carrier_b high for
+* 0.18 ns at ff_cold) and before the shortest normal low phase ends (928 MHz at 55 %,
+* carrier_b high for 0.42 ns at ss_hot). The gate capacitance on low_rc has a thinner
 * oxide at ff, which offsets part of the resistor's spread.
 xlow_p low_rc carrier_b vdig vdig sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow precharge, or its edge kicks low_wait above vdig
 xlow_n low_rc carrier_b low_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
