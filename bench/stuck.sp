@@ -60,7 +60,7 @@ rload rf_load 0 50
 rready ready vss 1meg
 
 .options method=gear
-.tran 50p {tstop}
+.tran 50p {tstop} 0 20p
 .control
 run
 write tx.raw

@@ -162,15 +162,16 @@ xgate_c carrier_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ absorbs carrier feedt
 * low phase until the carrier rises again, so every normal pulse starts from vss, and a
 * carrier that rises again early finds limit_rc still charged and closes the switch only
 * briefly.
-xlimit_r vdrv limit_top vss sky130_fd_pr__res_high_po w=0.35 l=6.2 $ the stuck rows at ss set the limit
+xlimit_r vdrv limit_top vss sky130_fd_pr__res_high_po w=0.35 l=5.4 $ the stuck rows at ss set the limit
 xlimit_p limit_rc drive limit_top vdrv sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, so that its turn-on adds little to the limit at ss
 xlimit_c vdig limit_rc vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate capacitance, whose corners spread less than a mim's
 xlimit_clear limit_rc low_ok vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears within 40 ps at ss_hot
 xlimit_dummy limit_rc low_ok_b limit_rc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels the clear's gate kick on limit_rc
-xlimit_i1_p limit_x limit_rc vdig vdig sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlimit_i1_n limit_x limit_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlimit_i1_p limit_x limit_rc vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlimit_i1_n limit_x limit_rc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimit_i2_p limit_trip limit_x vdig vdig sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xlimit_i2_n limit_trip limit_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, holds limit_trip at vss when xlimit_cut's overlap kicks it as chain1 falls
+xlimit_trip_c limit_trip vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the limit_x edge when the clear empties limit_rc
 xlimit_cut chain1 limit_trip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ outruns the chain's first pfet
 
 * minimum low time
