@@ -140,8 +140,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - V1
      - Independent review of R5 to R8: limit_rc is not emptied in a normal low phase (about 0.2 V remains), so at ff_cold with resistors low the limiter trips 48 ps after a normal pulse ends in the review's deck. With a 53 % carrier duty every normal pulse is cut again.
      - high
-     - Not mended. A full clear with a longer limit gave 2.02 to 2.08 V in the stuck testbench at ff_cold, because the slow clear is what cuts an early-rising stuck pulse short. A minimum-low-time detector is the way out. On the pending list with its figure.
-     - Row driver_limit_margin: 0.091 ns at ff_cold (sign-off run at be3c431, extracted core, schematic driver). A carrier duty other than 50 % is not run in the sign-off. Four variants with a minimum-low-time timer are recorded in On-time limiter with a minimum low time; none was taken in (W1, W2).
+     - Mended in part. limit_rc is cleared fully once the carrier has been low for a minimum time (0.25 ns at ff_cold, 0.33 ns at ss_hot), so no charge is left between normal pulses, and a carrier that rises again earlier gets only the rest of the limit. The limit is bounded by the stuck row at ss_hot, so the margin stays on the pending list with its figure.
+     - Row driver_limit_margin on the limiter testbench: 0.072 ns at ff_cold, 0.138 ns at ff_hot (signoff sim, revision a30f5f3, schematic driver, extracted core). Its cut count over 45 to 55 % duty and 863 to 928 MHz: 0 at ff_hot, 0 at ff_cold except 55 % at 863 and 900 MHz. Stuck rows with the second hold 0.222 to 0.5 ns into a low phase: 1.968 V ff_cold, 1.808 V ss_cold and 1.899 V ss_hot at vdd 1.1 V. Record On-time limiter with a minimum low time, variants 1 to 5.
    * - V2
      - Independent review: at ff_cold with vdig at 1.89 V, several driver devices see 1.95 to 1.96 V (xlimit_i2 pfet 1.964 V with limit_trip kicked to -0.074 V, the latch's output and storage nodes 1.950 to 1.953 V) and the bias's xhold_p 1.958 V when bias_en falls, over the 1.95 V aim and below the 1.98 V limit.
      - medium
@@ -201,7 +201,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Independent review of the same variant: every normal low phase ends with a full clear, so a carrier that rises again 0.15 to 0.5 ns into a low phase closes the switch longer than before at ff (0.258 ns against none at ff_cold for a 0.2 ns low phase).
      - high
      - None. The variant was not taken in. A stuck case swept over the low time at ff_cold and ff_hot is asked for before any such change.
-     - Not run on the macro.
+     - Stuck rows with the second hold at 0.222, 0.3, 0.4 and 0.5 ns into a low phase at ff_cold, and at ss_cold and ss_hot with vdd 1.1 V: 1.968, 1.808 and 1.899 V at revision a30f5f3 (record On-time limiter with a minimum low time).
    * - W3
      - Independent review of the same variant: between 0.45 and 0.50 ns of low phase the timer's output only reaches 0.19 to 1.14 V, so the clear depends steeply on mismatch, and it overlaps the start of gate_cs.
      - medium

@@ -25,13 +25,15 @@ sequencer's enable buffers, are simulated from the kit's extracted layout.
 * In the carrier gate the carrier device is next to vss and the enable device
   above it, so the stack node follows the output. A tie holds the stack node
   between bursts.
-* The on-time limiter starts when gate_cs rises. limit_rc charges through a
-  res_high_po and MIM node and is cleared through a small nfet while the
-  carrier is low. When it trips, an 8 um nfet pulls chain1 low and holds it
-  there until the carrier falls, so a long pulse ends in the chain and the
-  carrier gate never sees its enable and its carrier fall together. The clear
-  is slow on purpose. A carrier that rises again early in its low phase finds
-  limit_rc still partly charged, and that pulse is cut early.
+* The on-time limiter charges limit_rc from vdrv through a res_high_po while
+  drive is low, that is through each gate_cs pulse. When it trips, an 8 um
+  nfet pulls chain1 low and holds it there until limit_rc is cleared, so a
+  long pulse ends in the chain and the carrier gate never sees its enable and
+  its carrier fall together. limit_rc is cleared to vss only once the carrier
+  has been low for a minimum time (0.25 ns at ff_cold, 0.33 ns at ss_hot),
+  so a carrier that rises again earlier finds it still charged. Its figures
+  come from the limiter testbench (record On-time limiter with a minimum low
+  time).
 * Bias-good is an lvt stack sensing vcg by its gate only.
 * The chain is the carrier gate (8 um devices), 19 um, 60 um, then the
   155 um last inverter of the core (pfet_01v8 w=120 nf=24, nfet_01v8 w=35

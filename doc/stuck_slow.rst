@@ -3,8 +3,10 @@ Stuck carrier at slow process
 
 The row stuck_device_voltage_slow runs the stuck testbench at ss_cold and
 ss_hot with vdd at 1.1 V. The carrier is held high for 10 ns twice: once from
-a rising edge in mid-burst, and once from 0.2 ns into a low phase, across the
-fall of rf_en. The second case is the hard one. The carrier rises while the
+a rising edge in mid-burst, and once from hold_low into the last low phase
+before wake falls, across the fall of rf_en. The rows run hold_low at 0.222,
+0.3, 0.4 and 0.5 ns, before and after the limiter's minimum low time. The
+early second hold is the hard case. The carrier rises while the
 drain is still near its peak, so the switch closes on a charged shunt
 capacitor, and the on-time limiter then decides how much current Lfeed
 gathers before the switch opens again. At slow process the limit is longest,
@@ -84,3 +86,8 @@ Rise into the low phase            Device voltage
 At these offsets the drain has fallen further before the switch closes, and
 the highest figure of the run is no longer set by the second hold. The 0.2 ns
 case of the row stays the worst.
+
+The second hold was placed at 443 ns until revision 8668b3e. Since rf_en falls
+with wake, without the clock, rf_en fell at 381.7 ns and gate_en at 384.3 ns
+(ff_cold), so that hold came after the burst and tested nothing. It now starts
+in the low phase of carrier period 207 (380.56 ns plus hold_low).

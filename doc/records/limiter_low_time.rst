@@ -206,21 +206,124 @@ revision fe2f2c5). Over the four mismatch samples the margin was 0.154 to
 0.176 ns, the stuck pulse 0.712 to 0.733 ns and the device voltage 1.955
 to 1.958 V.
 
+Variant 5
+---------
+
+The limiter taken in, revision ``a30f5f3``. limit_rc is charged from vdrv
+through a res_high_po and an lvt pfet that drive turns on, so it charges
+through each gate_cs pulse and holds its charge when the pulse ends. Its
+capacitance is the gate of a pfet, whose oxide spreads less over the corners
+than a MIM. The slow clear is gone. A single 4 um clear, with a dummy that
+cancels its gate kick, empties limit_rc while low_ok is high. low_ok is the
+AND of carrier_b and a timer: low_rc is precharged while the carrier is high
+and discharged through a res_high_po onto the gate of an nfet while it is low,
+so low_ok rises 0.25 ns (ff_cold) to 0.33 ns (ss_hot) after carrier_b and
+falls as soon as the carrier rises. Every normal pulse therefore starts from
+vss. A carrier that rises again before the timer finds limit_rc still charged
+and gets only the rest of the limit, and one that rises after it gets the
+whole limit.
+
+The limiter testbench (bench/limiter.sp, bench ``limiter``) holds the driver,
+the extracted core, the load, the package with every bond wire and the die's
+ground, the board and the vdig decoupling, with vcg from a 50 ohm source at
+1.35 V and the enables through sky130_fd_sc_hd__buf_2. The carrier runs from
+1 ns, rf_en rises at 12 ns, and the carrier is held high from its 42nd rising
+edge until the run stops 4 ns later. pulse_ns is the last gate_cs pulse
+before the hold, stuck_pulse_ns the held one, both against the die's ground,
+and ``python3 -m measure.limiter`` counts the pulses from 25 ns to the hold
+that are over 10 ps shorter than their carrier pulse. One run takes about 6 s
+of CPU.
+
+The stuck testbench's second hold was at 443 ns, which since rf_en falls with
+wake came after the burst had ended (gate_en fell at 384.3 ns at ff_cold), so
+it tested nothing. It now starts hold_low into the low phase of carrier period
+207, across the fall of rf_en, and the stuck rows run hold_low at 0.222, 0.3,
+0.4 and 0.5 ns. The testbench also takes a 20 ps step, since runs with the
+minimum-low-time circuit ended with a timestep failure on vdd_bond at several
+holds, and so did one run of the old driver with the moved hold.
+
+The limit is set by the stuck rows at slow process, not by the margin. At
+ss_hot with vdd at 1.1 V a carrier that rises again 0.222 ns into a low phase
+leaves carrier_b high for only 0.15 ns, the switch does not open fully, and
+the merged pulse lasts about the whole limit. The limit spreads by 1.55 from
+ff_cold to ss_hot, so a limit long enough for the margin at ff_cold is too
+long there.
+
+================================================ =========== ========= ============
+Change (limiter testbench figures at ff_cold)    Limit (ns)  Margin    Stuck rows
+================================================ =========== ========= ============
+limit charged from gate_cs through an inverter,  0.747       0.19 ns   2.23 V at
+MIM or pfet gate capacitance (659630e)           (1.26 ss)              ss_cold
+same, lvt charge pfet, resistor shortened        0.688       0.13 ns   2.005 V at
+(ed80bf5)                                        (1.08 ss)             ff_cold
+pfet-strong first trip inverter                  ratio 1.60  no gain   not run
+nfet gate capacitance on limit_rc                ratio 1.59  no gain   not run
+charge while low_ok is low, through the early    0.653       0.10 ns   2.06 V at
+low phase                                        (1.02 ss)             ff_cold
+drive-gated, early-rise block on chain1          0.691       0.136 ns  2.03 V at
+                                                 (1.07 ss)             ss_hot
+drive-gated, resistor 7.2 um                     0.682       0.126 ns  2.05 V at
+                                                 (1.05 ss)             ss_hot
+drive-gated, resistor 6.2 um (af0355e)           0.635       0.078 ns  tx 1.9815 V
+                                                 (0.98 ss)             at ff_cold
+drive-gated, resistor 5.4 um, mim on limit_trip  0.629       0.072 ns  see below
+(a30f5f3)                                        (1.01 ss)
+================================================ =========== ========= ============
+
+The limit in brackets is the one at ss_hot. In the second row the inverter
+that drove the charge pfet kicked its gate 48 mV above vdig and the pfet saw
+2.005 V. With the charge continued through the early low phase, normal pulses
+tripped the limiter in the low phase at ss_cold, which at 928 MHz and 55 %
+was not undone before the next rise, and the charge pfet's gate kicked
+limit_rc to 2.06 V at the end of a hold. The early-rise block needs drive
+high, which the merged pulse at ss_hot never reaches. At 6.2 um every normal
+pulse at ff_cold trips the limiter just after it ends, and the clear of the
+tripped limit_rc kicked limit_trip to 1.98 V through the second inverter,
+which the MIM on limit_trip now absorbs.
+
+Figures of revision a30f5f3, each by ``signoff sim signoff/slomar.toml BENCH
+--samples 0`` with the corners and parameters given (schematic driver, bias
+and load, extracted core).
+
+======================================= ========== ============= ===========
+Limiter testbench, 863/900/928 MHz      ff_cold    ff_hot        cut pulses
+======================================= ========== ============= ===========
+45 % duty, margin (ns)                  0.106 to   0.171 to      0 and 0
+                                        0.143      0.209
+50 % duty, margin (ns)                  0.051 to   0.113 to      0 and 0
+                                        0.089      0.155
+55 % duty, margin (ns)                  0.022 to   0.059 to      ff_cold: 16
+                                        0.043      0.101         and 17 at 863
+                                                                 and 900 MHz
+======================================= ========== ============= ===========
+
+At 55 % duty and ff_cold the pulses at 863 and 900 MHz end 30 and 15 ps early
+(16 and 17 of the pulses counted), and every other case cuts none. The held
+pulse is 0.629 ns at ff_cold, 0.691 ns at ff_hot, 0.796 ns at tt, 0.967 ns at
+ss_cold and 1.008 ns at ss_hot (row driver_limit_margin: 0.072, 0.138, 0.229,
+0.387 and 0.441 ns). Under mismatch at ff_cold (a row of samples = 5 added to
+a copy of the configuration, default seed) the margin is 0.062 to 0.082 ns.
+
+The stuck rows give 1.968 V at ff_cold for every hold (Vds of xlow_p in steady
+running at 229.0 ns; the switch itself reaches 1.918 V on the last inverter's
+nfet, and the drain 3.10 V after the 0.3 ns hold). At vdd 1.1 V they give
+1.808 V (0.222 ns) and 1.794 V (0.3 to 0.5 ns) at ss_cold and 1.899 V
+(0.222 ns) and 1.793 V at ss_hot, each on the common-gate device. The tx
+testbench gives 1.969 V at ff_cold (xlow_p) and 1.963 V at ff_hot (the
+latch). The burst testbench at ss_hot with 928 MHz and 55 % duty together
+gives 9.22, 9.01 and 8.79 dBm with the pads at 0.42, 0.52 and 0.62 pF, with
+125 regular pulses of 0.593 to 0.606 ns.
+
 Outcome
 -------
 
-The fourth variant (revision fe2f2c5) met the 50 % target and kept every row
-of the driver, stuck and tx testbenches that were run, but not the 0.15 ns
-asked for with a 53 % and a 55 % carrier (0.119 and 0.059 ns). An independent
-review of it, with driver-only decks of its own and a stand-in for the core's
-last stage, found that at ff_cold with resistors and MIM low the timer fires
-only after about 0.48 ns of low phase, so a 55 % carrier still has every
-normal pulse cut by about 15 ps, and that with MIM nominal the timer does not
-fire at all (finding W1). It also found that every normal low phase now ends
-with a full clear, so a carrier that rises again 0.15 to 0.5 ns into a low
-phase closes the switch for longer than before at ff (0.258 ns against none at
-ff_cold, 0.308 ns against 0.178 ns at ff_hot, for a 0.2 ns low phase), which
-the stuck testbench, run only at one low time, does not show (finding W2).
-The variants were therefore not taken into the product, whose limiter is the
-one of the reference above. The item stays open on the pending list.
-
+The fourth variant (revision fe2f2c5) was not taken in: an independent review
+found that its timer fired too late at ff_cold to clear a 55 % carrier's low
+phase (finding W1) and that its full clear let a carrier that rises again
+0.15 to 0.5 ns into a low phase close the switch for longer at ff (finding
+W2). The fifth variant is taken in. It clears limit_rc fully in every normal
+low phase, keeps the pulses at ss_hot with 928 MHz and 55 % duty regular and
+meets every stuck row with the late holds, but its limit is bounded by the
+early hold at ss_hot, so the margin at ff_cold is 0.072 ns against the
+0.15 ns asked for, and two of the nine carrier cases at ff_cold still have
+their pulses cut. The item stays open on the pending list.

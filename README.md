@@ -27,7 +27,7 @@ While the switch conducts, the drain sits near 0.2 V and the feed inductor store
 
 The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see Design failures).
 
-The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter starts with each rise of gate_cs and, if the carrier stays high, ends the pulse after 0.65 ns (ff_cold) to 0.92 ns (ss_cold) by pulling the chain's first node low until the carrier falls. It clears slowly, so a carrier that rises again early in its low phase is cut sooner. The first clock gate is held by the driver's enable, so a carrier that runs while the driver is off clocks nothing. Bias-good blocks the carrier until vcg passes its trip (1.27 to 1.32 V with vcg rising, from the model bench's driver runs in the sign-off run), and a clamp holds gate_cs low while the driver is off. The header, the clamp and the bias switch off about 10 ns after their enables fall, so a pulse held by the latch finishes first when an asynchronous reset drops every enable at once.
+The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter charges through each gate_cs pulse and, if the carrier stays high, ends the pulse after 0.63 ns (ff_cold) to 1.01 ns (ss_hot) by pulling the chain's first node low. It is cleared only once the carrier has been low for a minimum time (0.25 to 0.33 ns), so every normal pulse gets the whole limit and a carrier that rises again earlier closes the switch only briefly. The first clock gate is held by the driver's enable, so a carrier that runs while the driver is off clocks nothing. Bias-good blocks the carrier until vcg passes its trip (1.27 to 1.32 V with vcg rising, from the model bench's driver runs in the sign-off run), and a clamp holds gate_cs low while the driver is off. The header, the clamp and the bias switch off about 10 ns after their enables fall, so a pulse held by the latch finishes first when an asynchronous reset drops every enable at once.
 
 The bias is a res_high_po-fed diode reference on vdig with a pfet pass device onto vcg, four switched copies that boost its current for about 45 ns after bias_en, 3.4 pF of decoupling and a clamp that pulls vcg to vss while it is off. The sequencer gates its own clock, so in sleep only its first synchroniser flop and the kit clock gate see clk.
 
