@@ -17,7 +17,12 @@ Slomar stuck bench: the tx run with the carrier held high for 10 ns mid-burst an
 .param pad_cap=0.52p
 .param f0=900e6 tclk=31.25n
 .param twake=40n tcarrier=150n tsleep=380n tstop=580n
-.param thold_mid=300n thold_end=443n
+.param thold_mid=300n
+
+* second hold from hold_low into the low phase of carrier period hold_period, the last
+* before wake falls, so that the hold spans the fall of rf_en
+.param hold_low=0.222n hold_period=207
+.param thold_end={tcarrier+(hold_period+0.5)/f0+hold_low}
 
 * supplies
 * vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead. vdig and
@@ -42,7 +47,7 @@ rwake wake_source wake 50
 vcarrier carrier vss pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
 vhold hold vss pwl(0 0 {thold_mid} 0 {thold_mid+100p} {vdig} {thold_mid+10n} {vdig} {thold_mid+10.1n} 0
 + {thold_end} 0 {thold_end+100p} {vdig} {thold_end+10n} {vdig} {thold_end+10.1n} 0)
-brf rf_source vss v = max(v(carrier,vss), v(hold,vss))
+brf rf_source vss v = v(hold,vss) + v(carrier,vss)*(1 - v(hold,vss)/{vdig})
 rcarrier carrier vss 1meg
 rhold hold vss 1meg
 vrf rf_drive rf_source 0
@@ -55,7 +60,8 @@ rload rf_load 0 50
 
 rready ready vss 1meg
 
-.tran 50p {tstop}
+.options method=gear
+.tran 50p {tstop} 0 20p
 .control
 run
 write tx.raw
