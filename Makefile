@@ -170,17 +170,18 @@ sequencer-bench:
 sequencer-reset: build/seq/slomar_seq.json
 	$(PYTHON) tests/reset/run_reset.py --out build/sequencer/reset --netlist build/seq/slomar_seq_netlist.v
 
-# both configurations run even when the first fails
+# every configuration runs even when one before it fails
 signoff: all
 	status=0; \
 	$(SIGNOFF) run signoff/slomar.toml || status=1; \
 	$(SIGNOFF) run signoff/slomar_core.toml || status=1; \
+	$(SIGNOFF) run signoff/slomar_driver.toml || status=1; \
 	exit $$status
 
 test: pytest signoff
 
 # the README's results table and the datasheet's characteristics, from the same sign-off runs
-RUNS ?= build/signoff/slomar build/signoff/slomar_core
+RUNS ?= build/signoff/slomar build/signoff/slomar_core build/signoff/slomar_driver
 readme:
 	$(PYTHON) scripts/readme_results.py $(RUNS:%=--run %) $(if $(REVISION),--revision $(REVISION))
 	$(PYTHON) scripts/datasheet_tables.py $(RUNS:%=--run %) $(if $(REVISION),--revision $(REVISION))

@@ -60,7 +60,8 @@ rload rf_load 0 50
 
 rready ready vss 1meg
 
-.options method=gear
+* a 20 ps largest step: with 50 ps some holds stopped with a timestep too small, and gear
+* integration stopped every run at a clock edge once the burst ends by fading
 .tran 50p {tstop} 0 20p
 .control
 run
