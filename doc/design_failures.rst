@@ -36,6 +36,27 @@ Coupling-capacitor fault seen only with an antenna
 Pad capacitance that the rows could not set
   The pads' capacitance was first a global parameter read inside slomar_load, and signoff refused the rows that set pad_cap, because the burst testbench itself never used {pad_cap} (``signoff sim signoff/slomar.toml burst``, revision 1d74a5c). pad_cap is now a parameter of slomar and slomar_load that every testbench passes down, and the runs at 0.42 and 0.62 pF give different figures.
 
+Die's ground and package
+------------------------
+
+Match left off the output
+  When the bond wires moved out of the load into a package cell of their own, the output pad's bond was joined to a new board node instead of rf_out, so the match's shunt capacitor hung on a bond wire with nothing beyond it. tx at ff_cold gave 7.99 dBm against 11.30 dBm before and 2.009 V on bias-good (``signoff sim signoff/slomar.toml tx --corner ff_cold``, working tree after revision 8668b3e). Runs with the bonds uncoupled and with the ground bonds at 1 pH gave the same, which pointed at the netlist. The package's output bond now ends at rf_out, and the same run gives 11.18 dBm and 1.962 V.
+
+Supply lead with no capacitance
+  With the ground bonds in place, one burst run (ff_cold, vswr 2:1 at 90 degrees, pads 0.62 pF) stopped with a timestep too small at a carrier edge, naming the node between the supply lead's inductor and its resistor, which touched nothing else. Each testbench's supply lead now carries 1 pF of trace there, and all 26 burst runs at ff_cold finish.
+
+Enable edge 0.5 fs from a carrier edge
+  The model bench's driver run stopped at 5 ns with a timestep too small on vdig once the decoupling was thin-oxide gate. Its rf_en step at 5 ns fell 0.5 fs from a carrier edge, because the period was written as 1.111111 ns. The step is now at 5.2 ns, and the five corners run (0.10 to 0.19 dB from the transistors). The driver's own testbenches met the same trap and now write the period as 1/f0 and keep every step at least 40 ps from a carrier edge.
+
+Decoupling impedance at ss_hot
+  The first thin-oxide decoupling (five direct units) gave 2.37 ohm at 863 MHz at ss_hot against the 2.4 ohm row, with no margin for the oxide's own spread. A sixth direct unit brings it to 2.03 ohm.
+
+Damping resistor's heads left out
+  The kit's res_generic_po model holds the poly body alone, so the first damping resistor (w=16, l=1) simulated 3.0 ohm while its two contact heads would add 2 to 11 ohm over the corners, found by the independent review of the ground. The resistor is now 40 um wide and 1.5 um long, and the deck adds its heads through the model's r term (1.3 ohm with the kit's spread of poly heads). The decoupling bench then gives at most 2.03 ohm in the band, and 2.19 ohm with the review's highest head estimate at ss_hot.
+
+Gear integration at a clock edge
+  With the burst ending by fading, every stuck run stopped at 443.4 ns with a timestep too small on the clock's source, where the stuck testbench integrated by gear (added against earlier timestep failures). Trapezoidal integration with the 20 ps largest step runs all twelve stuck cases.
+
 Driver
 ------
 
@@ -83,6 +104,39 @@ Low-time timer too slow
 
 Limiter clear kicked limit_top below vss
   With 1 um clear devices on limit_rc and limit_top, the fall of clear as the carrier rose kicked limit_top to -0.048 V while pulse_b was kicked 40 mV above vdig, and the tx testbench at ff_hot gave 1.966 V as Vdg of xlimit_p (revision 8e9a0ae, extracted core). Clear devices of 0.42 um alone let clear overshoot vdig, and xlow_i2.xn saw 1.959 V in the driver testbench at ff_cold (revision 54ce1c7). The clear devices are 0.42 um and clear carries a 2 by 2 um MIM, and the highest device voltage is on the latch again (revision fe2f2c5). The margin with a 55 % carrier at ff_cold fell from 0.130 ns to 0.059 ns, because the smaller devices leave limit_rc partly charged in the shorter low phase. None of the timer variants is in the product (On-time limiter with a minimum low time, Outcome).
+
+Kit flip-flops overshoot on vdig
+  With the synchroniser and latch built from the kit's sky130_fd_sc_hd__dfrtp_1 and dlrtn_2, simulated from their extracted layout, a keeper node rose 0.29 V above vdig: 2.187 V on the driver testbench and 2.188 V on tx at ff_cold. A version of static kit gates (nand2 and nand3) kicked its stack nodes to -0.29 V, 2.163 V. The synchroniser and latch stay the driver's own gates, whose stack nodes carry MIM loads.
+
+Latch too slow at ss_cold
+  A 3 by 3 um store capacitor behind the 0.42 um pass gate could not charge within the carrier's low phase at ss_cold, so gate_en never rose. The pass gate's pfet half is now 0.84 um.
+
+Bias-good's trip too low as vdig falls
+  A poly load of l=1200 let the carrier run until vdig 1.08 V, with 82 short or partial pulses in the vdig collapse testbench at ff_cold, because below about 1.3 V the flip-flops stop following their input. l=700 blocks near vdig 1.43 V.
+
+Bias-good's feedback
+  The hysteresis pfet first drew 1 uA from vdig in sleep. Gating it through a switch left a long pfet's drain floating, and ngspice drove it to -20 to -40 V. It is now one pfet fed from en_hold. Its gate kicked the diode node to -0.17 V as bias_good fell (2.06 V on the pfet), mended with a 5 by 5 um MIM on the diode node.
+
+rf_en's edge on the request gate
+  Moving rf_en next to the rail of the request gate moved the buffer's kick onto bias_good (1.972 V). rf_en now reaches the gate through 20 kohm of poly.
+
+Drain below vss after the last pulse
+  Into a capacitive antenna (vswr 2:1 at 270 degrees, pads 0.62 pF, ff_cold) the drain and mid went to -0.340 V on the die's ground in the ring-down after the last pulse (-0.391 V with 55 % duty), because the switch stayed open while the load's energy swung back through the drain. The driver now ends a burst by fading: the header turns off when rf_en falls, the latch stays open about 17 ns longer, and the pulses shrink as vdrv empties. The same cases give +0.016 to +0.041 V (``signoff sim signoff/slomar.toml burst --corner ff_cold`` at revision 4e50496).
+
+Fade gates kicked past the aim
+  The first fade circuit kicked the NAND's stack node below vss as gate_en rose (1.968 V), its fast pull-up on the header's gate kicked en_hold (1.957 V), and its soft pull-down's stack node went below vss as fade_b fell (1.955 V). gate_en now drives the NAND's device next to the rail, the pull-up is 0.5 um wide, and the stack is reordered with a 3 by 3 um MIM, which leaves the fade's devices within 1.95 V.
+
+Stuck testbench's second hold after the burst
+  The second hold began at 443 ns, but rf_en falls with wake at 380 ns, so gate_en had closed (384.3 ns at ff_cold) and the drain reached only 1.10 V. The hold now starts hold_low into the low phase of carrier period 207, across the fall of rf_en, and is swept over 0.222, 0.3, 0.4 and 0.5 ns.
+
+Minimum-low-time timer spread over corners
+  A timer of MIM and poly fired 0.22 ns into a low phase at ff_cold but 0.42 ns at ss_hot, so at 928 MHz and 55 % duty the clear never ran, limit_rc stayed tripped and every pulse was cut. The timer now charges a MOS gate capacitance with a faster sense and fires 0.25 ns (ff_cold) to 0.33 ns (ss_hot) into a low phase.
+
+Limit long enough for the margin overstresses a stuck switch
+  A limit that gave 0.19 ns of margin at ff_cold was 1.26 ns at ss_cold, and the mid-burst hold at vdd 1.1 V gave 2.23 V on the common-gate device. A carrier that rises again 0.222 ns into a low phase merges two pulses at ss_hot, which gives 2.03 to 2.05 V once the limit passes about 1.05 ns there. That case sets the limit, and the margin at ff_cold is 0.072 ns (record On-time limiter with a minimum low time).
+
+Kicks on the limiter's new nodes
+  low_wait reached 2.04 V, the timer's NAND stack node 2.10 V, the charge pfet's driver 2.005 V and limit_trip 1.98 V in tx. MIM loads, a slower timer precharge, gating the charge pfet from drive and a MIM on limit_trip brought them within 1.98 V. The timer's xlow_p still reaches 1.969 V at ff_cold, over the 1.95 V aim (pending).
 
 Bias
 ----

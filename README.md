@@ -27,7 +27,11 @@ While the switch conducts, the drain sits near 0.2 V and the feed inductor store
 
 The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see Design failures).
 
-The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter charges through each gate_cs pulse and, if the carrier stays high, ends the pulse after 0.63 ns (ff_cold) to 1.01 ns (ss_hot) by pulling the chain's first node low. It is cleared only once the carrier has been low for a minimum time (0.25 to 0.33 ns), so every normal pulse gets the whole limit and a carrier that rises again earlier closes the switch only briefly. The first clock gate is held by the driver's enable, so a carrier that runs while the driver is off clocks nothing. Bias-good blocks the carrier until vcg passes its trip (1.27 to 1.32 V with vcg rising, from the model bench's driver runs in the sign-off run), and a clamp holds gate_cs low while the driver is off. The header, the clamp and the bias switch off about 10 ns after their enables fall, so a pulse held by the latch finishes first when an asynchronous reset drops every enable at once.
+The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter charges through each gate_cs pulse and, if the carrier stays high, ends the pulse after 0.63 ns (ff_cold) to 1.01 ns (ss_hot) by pulling the chain's first node low. It is cleared only once the carrier has been low for a minimum time (0.25 to 0.33 ns), so every normal pulse gets the whole limit and a carrier that rises again earlier closes the switch only briefly. The first clock gate is held by the driver's enable, so a carrier that runs while the driver is off clocks nothing. Bias-good blocks the carrier until vcg passes its trip. It senses vcg on a high-resistance poly load, so its trip holds as vdig falls, and a small feedback pfet gives it 40 to 60 mV of hysteresis, so its edge stays sharp however slowly vcg moves (about 1.29 V with vcg rising at ss_cold, 1.17 V with vcg falling at ff_cold, from a dc sweep of the stage). A clamp holds gate_cs low while the driver is off. The header, the clamp and the bias switch off about 10 ns after their enables fall, so a pulse held by the latch finishes first when an asynchronous reset drops every enable at once.
+
+A burst ends by fading. When rf_en falls, the driver turns its header off at once, while a delay on the falling edge holds the request for about 17 ns more. The chain keeps passing the carrier from vdrv as its 20 pF of decoupling empties, so gate_cs and the drain swing shrink over a dozen periods, and the latch then closes on a whole pulse and the header turns on again. The load's energy leaves through the switch, so the drain does not ring below vss into a capacitive antenna. A fall of bias_good, by contrast, closes the latch within two carrier periods at full swing.
+
+The die has one ground, vss, which leaves it through six bond wires placed between the vdig, drain, series and output pads (Datasheet, Pads and bonds). Every testbench models each bond as 1 nH with 0.1 ohm, coupled to its neighbours along the edge, and takes the carrier, clk, wake, rst_n and the enables against the die's vss, since they come from other blocks on the die. The drain pad's only path to ground on the die is the switch's n+ drain junction, and the drain and mid nodes are held above -0.3 V against the die's vss in every tx, burst and stuck run (rows drain_junction_off, antenna_junction_off, band_junction_off, duty_junction_off, pad_junction_off, stuck_junction_off and stuck_junction_off_slow), so that junction stays reverse biased. vdig is decoupled on the die by thin-oxide gate capacitance, about 95 pF direct and about 110 pF through a 3 ohm damping resistor, 26,000 um2 of gate against 50,000 um2 for the 100 pF of MIM it replaces. With the vdig bond and the ground bonds in place its impedance stays at or below 2.03 ohm from 863 to 928 MHz, and the bond loop resonates near 370 to 400 MHz with a peak of 6.8 ohm at most (decoupling testbench, every corner).
 
 The bias is a res_high_po-fed diode reference on vdig with a pfet pass device onto vcg, four switched copies that boost its current for about 45 ns after bias_en, 3.4 pF of decoupling and a clamp that pulls vcg to vss while it is off. The sequencer gates its own clock, so in sleep only its first synchroniser flop and the kit clock gate see clk.
 
@@ -37,7 +41,7 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 |---|---|---|---|
 | vdd | supply | 0.9 to 1.1 V | the board's drain supply, which reaches the drain pad through Lfeed; no pin on the die |
 | vdig | supply | 1.71 to 1.89 V | sequencer, bias, driver |
-| vss | ground | | |
+| vss | ground | | the die's one ground, six bond wires |
 | clk | input | vdig | 32 MHz clock |
 | rst_n | input | vdig | asynchronous reset, active low, released synchronously |
 | wake | input | vdig | transmit request, level |
@@ -61,7 +65,7 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 
 ## Results
 
-The tables below come from the whole sign-off (`make test`, which runs both configurations) on a clean clone. The amplifier's benches simulate the extracted core (the drawn layout of slomar_core, flattened with its parallel fingers merged into 4 MOS, with its wiring capacitance and the straps' resistance as three lumped resistors) together with the schematic driver, bias and load, and the kit's enable buffers from their extracted layout. signoff labels such a mixed run "schematic" in its values, so the Netlist column of the first table says schematic although the core in it is extracted. The second table is the core alone, from its layout. The corners are those of the specification: tt (1.0 V, 27 C), ss_hot and ss_cold (0.9 V, vdig 1.71 V, 70 C and 0 C, passives high) and ff_cold and ff_hot (1.1 V, vdig 1.89 V, passives low). A row marked pending is on the pending list with its reason and best figure, and rows of parts not built yet show as not run.
+The tables below come from the whole sign-off (`make test`, which runs the three configurations) on a clean clone. The amplifier's benches simulate the extracted core (the drawn layout of slomar_core, flattened with its parallel fingers merged into 4 MOS, with its wiring capacitance and the straps' resistance as three lumped resistors) together with the schematic driver, bias, load and decoupling, the package's coupled bond wires and the board's parts, and the kit's enable buffers from their extracted layout. signoff labels such a mixed run "schematic" in its values, so the Netlist column of the first table says schematic although the core in it is extracted. The second table is the core alone, from its layout, and the third the driver's configuration, whose driver is not drawn yet. The corners are those of the specification: tt (1.0 V, 27 C), ss_hot and ss_cold (0.9 V, vdig 1.71 V, 70 C and 0 C, passives high) and ff_cold and ff_hot (1.1 V, vdig 1.89 V, passives low). A row marked pending is on the pending list with its reason and best figure, and rows of parts not built yet show as not run.
 
 <!-- results: generated by scripts/readme_results.py, do not edit by hand -->
 
@@ -127,7 +131,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | Command | What it does |
 |---|---|
 | `make tx` | draws the core and writes its merged extraction, builds the sequencer and the save lists, then runs the tx bench at tt and its 10 mismatch samples side by side and prints their figures (1 minute 42 s of wall time and 8.5 minutes of CPU in a fresh clone on 8 cores; `SIM_JOBS=N` caps the runs at once) |
-| `make test` | the Python tests (pytest), then `signoff run signoff/slomar.toml` and `signoff run signoff/slomar_core.toml` |
+| `make test` | the Python tests (pytest), then `signoff run` on signoff/slomar.toml, signoff/slomar_core.toml and signoff/slomar_driver.toml |
 | `make layout` | runs layout/slomar_core.tcl in Magic and writes build/layout/slomar_core.mag and .gds, and the flattened extraction with parallel fingers merged and the straps' resistance lumped that the benches simulate (build/layout/slomar_core_merged.spice) |
 | `make pad-cap` | extracts the rf pad (sky130_ef_io__analog_noesd_pad) in Magic and prints its capacitance, the benches' pad_cap |
 | `make straps` | the straps' current table of the Core layout page, from a tx run at ff_hot (`STRAP_CORNER`) with the core's device currents saved |
@@ -154,14 +158,14 @@ The integrator supplies three inductors of Q at least 30 at 900 MHz (Lfeed 15 nH
 
 | Path | Contents |
 |---|---|
-| circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load, and the top level slomar |
+| circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load (the die's part of the load), slomar_decap (vdig decoupling), the package's bond wires slomar_package, the board's parts slomar_board, and the top level slomar |
 | layout/ | the Magic script that draws slomar_core, the one that writes its merged extraction, and its resistance extraction |
 | rtl/ | the sequencer slomar_seq and its build rules |
 | flow/ | the sequencer's OpenROAD flow: its script, config.mk, constraints, the sleep power script and the reader of its figures |
 | model/ | the real-number SystemVerilog model of the macro and its tt parameters (Real-number model page) |
-| bench/ | ngspice benches: tx, burst, sleep, bias, stuck, driver and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
+| bench/ | ngspice benches: tx, burst, sleep, bias, stuck, driver, limiter, vdig_collapse, decap and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
 | measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, lowest drain voltage, wake-up time, burst edges, pulses cut by the on-time limiter) and the save lists |
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the merged core netlist, the rf pad's capacitance, the straps' currents, the model bench and its records, the recorded runs, the README's results table and the Datasheet's tables, figures |
-| signoff/ | both sign-off configurations, the copies of the locked limits and the pending list |
+| signoff/ | the three sign-off configurations (the amplifier, the drawn core and the driver), the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement and the scripts (inputs in tests/cases), the sequencer's cocotb bench (tests/cocotb) and reset test (tests/reset), and the planted faults (tests/faults) |
 | doc/ | datasheet, design review, design failures, core layout, real-number model, wake-up sequencer, sequencer flow, driver bench, stuck carrier at slow process, and the recorded runs (doc/records) |
