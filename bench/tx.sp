@@ -48,7 +48,9 @@ rload rf_load 0 50
 
 rready ready vss 1meg
 
-.tran 50p {tstop}
+* a 20 ps largest step: with the default one, a mismatch sample at ff_cold stopped once with a
+* timestep too small in the quiet sleep sequence, and did not when run again by itself
+.tran 50p {tstop} 0 20p
 .control
 run
 write tx.raw

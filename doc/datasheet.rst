@@ -832,8 +832,11 @@ as 1 nH with 0.1 ohm.
      - the switch's n+ drain junction to vss (the 960 um common-gate device),
        and Lfeed to the board's supply once mounted. A diode to vdig or vdd
        would conduct at every drain peak. The junction stays reverse biased:
-       the drain's lowest voltage over the tx run is held above -0.3 V at every
-       corner (row drain_junction_off).
+       the drain's and mid's lowest voltage against the die's vss is held above
+       -0.3 V in the tx run at every corner and in every burst and stuck run
+       (rows drain_junction_off, antenna_junction_off, band_junction_off,
+       duty_junction_off, pad_junction_off, stuck_junction_off and
+       stuck_junction_off_slow).
    * - series
      - -2.22 to 2.17 V (-2.77 to 3.33 V)
      - Lser and Lesd to ground on the board. The pad touches only Cser's plate
@@ -846,20 +849,27 @@ as 1 nH with 0.1 ohm.
 The swings into 50 ohm are from the stuck testbench at ff_cold (the carrier
 held high twice, which gives the largest drain peak into 50 ohm), and those in
 brackets are the extremes over the burst testbench's sixteen antenna runs at
-ff_cold, both from the sign-off run at revision 033a9c0. On the capacitive
-side of vswr 2:1 the drain rings below vss for one carrier period after the
-burst ends, to -0.42 V at worst, which forward biases the drain junction by
-less than its turn-on voltage for under a nanosecond. None of the pads has
-been simulated against an esd pulse.
+ff_cold, both from the sign-off run at revision 033a9c0. The burst ends by
+fading over about a dozen carrier periods, so on the capacitive side of vswr
+2:1 the drain no longer rings below vss after the last pulse. None of the pads
+has been simulated against an esd pulse.
 
-Bond wires and decoupling. vdig enters through its own bond wire, taken as
-1 nH with 0.1 ohm, and has 100 pF of MIM decoupling on the die, which puts the
-bond wire's resonance near 500 MHz. vdd is a board supply only: it feeds Lfeed
-and needs the 1 nF at Lfeed's supply end. vss is the reference of every
-testbench, so it needs an exposed pad with many down bonds to keep the switch
-current from bouncing the die's ground. vdig must never exceed 1.89 V,
-ringing included. Lesd shorts any dc voltage on the antenna line, so the
-board must not bias rf_out.
+Bond wires and decoupling. vdig enters through its own bond wire at the end of
+the pad row, and vss leaves through six (Pads and bonds). The decoupling on the
+die is thin-oxide nfet gate capacitance, six direct units of about 16 pF and
+seven more behind a 3 ohm res_generic_po that damps the loop of the vdig bond
+and the ground bonds, 26,000 um2 of gate in all against 50,000 um2 for the
+100 pF of MIM it replaces. With the bonds in place its impedance from vdig to
+the die's vss is at most 2.03 ohm from 863 to 928 MHz at every corner (the MIM
+gave 2.76, 2.55 and 2.40 ohm at 863, 900 and 928 MHz), and the loop resonates at
+368 to 399 MHz with a peak of 6.8 ohm at most, against 80 ohm undamped (the
+decoupling testbench, rows vdig_decap_impedance, vdig_loop_resonance and
+vdig_loop_peak). The kit's models do not spread the thin oxide over the
+corners and model no gate tunnelling, so the decoupling's capacitance is the
+same at every corner and its gate leakage is counted in no sleep row (pending
+list). vdd is a board supply only: it feeds Lfeed and needs the 1 nF at
+Lfeed's supply end. vdig must never exceed 1.89 V at the board. Lesd shorts
+any dc voltage on the antenna line, so the board must not bias rf_out.
 
 Supply order. rst_n must be held low until vdig is within its range and clk
 runs, and wake must be driven to a known level, low, before rst_n is

@@ -249,7 +249,7 @@ def main(argv=None):
                                             "tau_rise": bias["half_ns"] * 1e-9 / math.log(2)},
                          ["good_ns", "good_trip_v", "driver_start_ns", "driver_hold_ns", "duty", "rise_ps", "fall_ps",
                           "driver_current_a", "rf_drive_w", "gate_high_v"])
-        if driver["good_ns"] > 50:
+        if driver["good_ns"] > 90:
             raise BenchError(f"bias-good rose at {driver['good_ns']:.1f} ns in the driver run, after its steady window starts")
         load = ngspice(folder, "load", {}, [f"{name}{harmonic}" for harmonic in (1, 2, 3) for name in
                                              ("feed_r", "feed_x", "rest_r", "rest_x", "beyond_r", "beyond_x",

@@ -20,9 +20,9 @@ vsupply_seq vseq vss {vdig}
 vcarrier rf_source vss pulse(0 {vdig} 0 100p 100p {period/2-100p} {period})
 rrf rf_source rf_in 50
 
-* enables through kit buffers, both on early and off together at 80 ns
-venable_drv drv_seq vss pwl(0 0 2n 0 2.5n {vdig} 80n {vdig} 80.5n 0)
-venable_rf rf_seq vss pwl(0 0 5.2n 0 5.7n {vdig} 80n {vdig} 80.5n 0) $ at 5 ns it fell 0.5 fs from a carrier edge, and the step collapsed
+* enables through kit buffers, both on early and off together at 120 ns
+venable_drv drv_seq vss pwl(0 0 2n 0 2.5n {vdig} 120.2n {vdig} 120.7n 0)
+venable_rf rf_seq vss pwl(0 0 5.2n 0 5.7n {vdig} 120.2n {vdig} 120.7n 0) $ at 5 ns it fell 0.5 fs from a carrier edge, and the step collapsed
 xbuf_drv drv_seq vss vss vseq vseq drv_en sky130_fd_sc_hd__buf_2
 xbuf_rf rf_seq vss vss vseq vseq rf_en sky130_fd_sc_hd__buf_2
 
@@ -43,7 +43,7 @@ bduty duty_flag 0 v = 0.5*(1+tanh(40*(v(gate_cs,vss)-{gate_half})/{vdig}))
 
 .save v(rf_in) v(rf_source) i(vcarrier) v(vdig) v(vss) v(supply_dig) v(gate_cs) v(vcg) v(drv_en) v(vdrv) v(duty_flag) i(vsupply_dig)
 .save v(xdriver.bias_good) v(xdriver.hold_b)
-.tran 2p 95n 0 10p
+.tran 2p 135n 0 10p
 
 .control
 run
@@ -69,18 +69,18 @@ meas tran good_trip_v find vcg_die at=$&good_s
 meas tran drv_on_s when drv_en_die=$&half rise=1
 meas tran vdrv_s when vdrv_die=$&vdrv_level rise=1
 meas tran drv_off_s when drv_en_die=$&half fall=1
-meas tran hold_s when hold_die=$&half rise=1 td=75n
+meas tran hold_s when hold_die=$&half rise=1 td=115n
 let driver_start_ns = 1e9*(vdrv_s-drv_on_s)
 let driver_hold_ns = 1e9*(hold_s-drv_off_s)
 
 * steady carrier, the last 20 whole periods before the enables fall
-meas tran duty avg v(duty_flag) from=55.5556n to=77.7778n
-meas tran rise_s trig gate_die val=$&low_level rise=1 td=60n targ gate_die val=$&high_level rise=1 td=60n
-meas tran fall_s trig gate_die val=$&high_level fall=1 td=60n targ gate_die val=$&low_level fall=1 td=60n
-meas tran supply_a avg i(vsupply_dig) from=55.5556n to=77.7778n
+meas tran duty avg v(duty_flag) from=95.5556n to=117.7778n
+meas tran rise_s trig gate_die val=$&low_level rise=1 td=100n targ gate_die val=$&high_level rise=1 td=100n
+meas tran fall_s trig gate_die val=$&high_level fall=1 td=100n targ gate_die val=$&low_level fall=1 td=100n
+meas tran supply_a avg i(vsupply_dig) from=95.5556n to=117.7778n
 let drive_power = -(v(rf_in)-v(vss))*i(vcarrier)
-meas tran rf_drive_w avg drive_power from=55.5556n to=77.7778n
-meas tran gate_high_v max gate_die from=55.5556n to=77.7778n
+meas tran rf_drive_w avg drive_power from=95.5556n to=117.7778n
+meas tran gate_high_v max gate_die from=95.5556n to=117.7778n
 let driver_current_a = -supply_a
 let rise_ps = 1e12*rise_s
 let fall_ps = 1e12*fall_s
