@@ -253,3 +253,48 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - low
      - The stack is 2.8 by 2.14 um with two via4 cuts, and its cuts are a row of the strap table.
      - The Core layout page's strap table (scripts/strap_currents.py from the tx run at ff_hot): 48 via1, 30 via2, 30 via3 and 2 via4 cuts on gate_cg.
+   * - K1
+     - Independent review of the die's ground (it read the specification and the changed circuits and ran its own ngspice decks on the schematic core): the kit's res_generic_po model holds no contact heads, so the damping resistor (then w=16, l=1, 3.0 ohm) would carry 2 to 11 ohm more over the corners and the band impedance would pass the 2.4 ohm row at tt and ss_hot.
+     - medium
+     - The resistor is 40 um wide and 1.5 um long, and its heads are added through the model's r term (1.3 ohm with the kit's spread of poly heads).
+     - Decoupling testbench at every corner: at most 2.03 ohm from 863 to 928 MHz, resonance 368 to 399 MHz, peak 6.8 ohm (``signoff sim signoff/slomar.toml decap`` at revision 4075f30's decoupling); 2.19 ohm at ss_hot with the review's highest head estimate.
+   * - K2
+     - Independent review of the die's ground: the kit's nfet_01v8 models leave the thin oxide's corner spread out, so the decoupling's capacitance is the same at every corner (a 3.4 % lower capacitance at ss_hot gives 2.08 ohm with 1 nH bonds in the reviewer's deck).
+     - low
+     - None. The row keeps 0.37 ohm to its 2.4 ohm limit at ss_hot.
+     - Reviewer's decks only.
+   * - K3
+     - Independent review of the die's ground: the kit's models switch gate tunnelling off and make it fatal to switch on, so the sleep rows count nothing through 26,000 um2 of thin oxide at vdig.
+     - low
+     - None in the circuit. Written down in the Datasheet and on the pending list (decap_gate_leakage).
+     - Not run.
+   * - N1
+     - Independent review of the rebuilt driver (it read the specification and the changed circuits and ran its own decks with the extracted core): a carrier that sticks high during the fade, once the header is off, leaves the limiter charged from a fading vdrv below its trip; gate_cs stays at 0.86 V for 84 ns with 32 mA in the switch at ff_hot, and on-times stretch to 2.6 to 2.7 ns at tt and ss_cold (common-gate Vds at most 1.77 V).
+     - high
+     - None yet. Charging the limiter from vdig, or latching its trip, is the review's suggestion.
+     - Not run in the project's benches; open.
+   * - N2
+     - Independent review of the rebuilt driver: rst_n dropping drv_en and rf_en together clears the flip-flops while the fade still holds the request high, and the master's kick gives 1.988 V at ff_hot (1.978 V at ff_cold) on xsync1's pass gates.
+     - high
+     - None yet. A hold delay longer than the fade was tried (res_high_po l=500) but not run through the benches before this landing and was taken out.
+     - Reviewer's decks; the recorded run of a reset mid-burst was not rerun. Open.
+   * - N3
+     - Independent review of the rebuilt driver: the same reset cuts the fade short, and into 50 ohm behind 2 pF the drain reaches -0.451 V at ff_cold.
+     - high (rests on the reviewer's antenna model)
+     - As N2.
+     - Open.
+   * - N4
+     - Independent review of the rebuilt driver: at ff_cold the limiter trips 72 to 124 ps before gate_cs falls on every pulse at 900 MHz with 50 % and 863 MHz with 55 % duty, so the limit, not the carrier, ends them.
+     - medium
+     - None. The limit is set by the stuck rows at ss_hot (Design failures, Limit long enough for the margin overstresses a stuck switch).
+     - Limiter testbench: cut_pulses 16 and 17 at 863 and 900 MHz with 55 % duty at ff_cold, printed figure of the pending row limiter_margin_ff.
+   * - N5
+     - Independent review of the rebuilt driver: the limiter's timer nodes and the clock gate reach 1.953 to 1.972 V at ff, over the 1.95 V aim.
+     - low
+     - None yet.
+     - Rows device_voltage_aim, device_voltage_aim_stuck and device_voltage_aim_burst, pending.
+   * - N6
+     - Independent review of the rebuilt driver: the first gate_cs pulse of a burst is short at tt, ss_hot and ss_cold (0.41 to 0.52 ns against 0.58 ns), because the latch's clock lags the carrier at the carrier gate, and at ss_cold the latch took 8 periods to write.
+     - high
+     - None yet.
+     - Reviewer's decks; open.
