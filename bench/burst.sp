@@ -63,6 +63,8 @@ lantenna antenna_in antenna_series {antenna_l}
 cantenna antenna_series antenna_r {antenna_c}
 rantenna antenna_r 0 {antenna_r}
 
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
 .tran 50p {tstop} 0 {max_step}
 .control
 run

@@ -13,6 +13,8 @@ slomar driver bench
 .param f0=900e6 duty=0.5
 * gmin ten times the default: the transient otherwise stalls in its first step at ss_cold
 .options num_threads=1 gmin=1e-11
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
 
 * the die without its sequencer, in its package on the board
 .subckt driver_stage rf_in bias_en rf_en drv_en vdd vdig_board board rf_out vdig vdig_driver vss pad_cap=0.52p

@@ -75,6 +75,8 @@ rload rf_load 0 50
 .save v(rail_level) v(rf_in) v(gate_cs) v(vss) v(drain) v(rf_en) v(vdrv)
 .save v(xdriver.gate_en) v(xdriver.carrier_b) v(xdriver.chain1)
 .save v(xdriver.limit_rc) v(xdriver.limit_trip) v(xdriver.low_rc) v(xdriver.low_wait) v(xdriver.low_ok) v(xdriver.low_ok_b) v(xdriver.limit_top)
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
 .tran 2p {tstop} 0 10p
 
 .control

@@ -62,6 +62,8 @@ rready ready vss 1meg
 
 * a 20 ps largest step: with 50 ps some holds stopped with a timestep too small, and gear
 * integration stopped every run at a clock edge once the burst ends by fading
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
 .tran 50p {tstop} 0 20p
 .control
 run

@@ -50,6 +50,11 @@ rready ready vss 1meg
 
 * a 20 ps largest step: with the default one, a mismatch sample at ff_cold stopped once with a
 * timestep too small in the quiet sleep sequence, and did not when run again by itself
+* breakpoints closer than 0.1 ps taken as one, and 100 iterations a time point: runs at tt, ss_hot
+* and one ff_cold mismatch sample stopped mid-burst with a timestep too small on the clock's source,
+* each a few attoseconds before a carrier breakpoint, which depended on the order of the extracted
+* core's capacitors
+.options itl4=100 minbreak=1e-13
 .tran 50p {tstop} 0 20p
 .control
 run

@@ -14,6 +14,8 @@ slomar vdig collapse bench: vdig falls from its top to 0 V in 1 us during a burs
 .param tfall=200.3n tramp=1u
 * gmin ten times the default: the transient otherwise stalls in its first step at ss_cold
 .options num_threads=1 gmin=1e-11
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
 
 * the die without its sequencer, in its package on the board
 * vcg comes from the bias on vdig, so bias-good sees vcg fall with vdig.

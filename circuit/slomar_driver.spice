@@ -91,7 +91,7 @@ xout2 q_b q vdd vss slomar_driver_inv
 * and the wider pfet half charges the load within the low phase at ss_cold.
 xpass_p store clk d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpass_n store clk_b d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv store store_b vdd vss slomar_driver_inv
+xinv store store_b vdd vss slomar_driver_inv_wide $ store_b must turn before the keeper closes, in the 0.39 ns low phase at 928 MHz with 55 % duty at ss_hot
 xkeep store_b store clk clk_b vdd vss slomar_driver_keeper
 xstore_c store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xout_p q store_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ holds gate_en against the carrier gate's kicks

@@ -57,6 +57,9 @@ Damping resistor's heads left out
 Gear integration at a clock edge
   With the burst ending by fading, every stuck run stopped at 443.4 ns with a timestep too small on the clock's source, where the stuck testbench integrated by gear (added against earlier timestep failures). Trapezoidal integration with the 20 ps largest step runs all twelve stuck cases.
 
+Time points a few attoseconds before a carrier breakpoint
+  A clean-clone CI run stopped tx at tt at 235.556 ns, mid-burst, with a timestep too small on the clock's source (revision e987df7). The last accepted time point lay 18 as before a breakpoint of the carrier's pulse source, and the steps that followed shrank to 2.5e-23 s, where the matrix no longer converges. Whether a run meets such a point depends on rounding, which moved with the order in which Magic wrote the extracted core's capacitors between two builds: the same deck then passed at tt, and a 20 fF load added on clk moved the stop to ss_hot and to one ff_cold mismatch sample. Every testbench that holds the carrier now takes breakpoints closer than 0.1 ps as one (minbreak) and allows 100 iterations a time point (itl4), and the tx testbench then runs its five corners and twenty mismatch samples.
+
 Driver
 ------
 
@@ -110,6 +113,9 @@ Kit flip-flops overshoot on vdig
 
 Latch too slow at ss_cold
   A 3 by 3 um store capacitor behind the 0.42 um pass gate could not charge within the carrier's low phase at ss_cold, so gate_en never rose. The pass gate's pfet half is now 0.84 um.
+
+Latch never written at the upper band edge with 55 % duty
+  At ss_hot with the carrier at 928 MHz and high 55 % of each period, the low phase is about 0.39 ns between its edges. The latch's store was written, but its small inverter had not turned store_b when the carrier rose again, and the keeper then restored the old state, so gate_en never rose and the burst sent nothing (-98.5 dBm, burst testbench at ss_hot, both pad capacitances, revision e987df7 with the row edge_duty_pout added). The same store written into the wide inverter (2 and 1 um) turns in time: gate_en rises at 39.6 ns and the burst gives 9.10 and 8.70 dBm at 0.42 and 0.62 pF. A store capacitor of 2 by 2 um also mended it (gate_en at 37.4 ns) and was not taken, because that capacitor sets the pass gate's kick on a high store.
 
 Bias-good's trip too low as vdig falls
   A poly load of l=1200 let the carrier run until vdig 1.08 V, with 82 short or partial pulses in the vdig collapse testbench at ff_cold, because below about 1.3 V the flip-flops stop following their input. l=700 blocks near vdig 1.43 V.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. W1 to W4 come from an independent review of a limiter variant that was then not taken in, which ran driver-only decks of its own with a stand-in for the core's last stage. S1 to S4 come from an independent review of the sequencer after ready was given its own register. R11 to R14 come from a reading of the design as it stood after its third landing, with tx runs of the whole amplifier into an antenna at vswr 2:1, at 868 and 928 MHz and at 45 and 55 % carrier duty. X1 to X4 come from an independent review of the change that mends R11 to R14, which read the specification and the changed circuits and ran its own ngspice decks on the schematic core at ff_cold and ss_hot and its own Icarus testbench of the sequencer. It did not simulate the extracted layout, the tx testbench or mismatch. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. W1 to W4 come from an independent review of a limiter variant that was then not taken in, which ran driver-only decks of its own with a stand-in for the core's last stage. S1 to S4 come from an independent review of the sequencer after ready was given its own register. R11 to R14 come from a reading of the design as it stood after its third landing, with tx runs of the whole amplifier into an antenna at vswr 2:1, at 868 and 928 MHz and at 45 and 55 % carrier duty. X1 to X4 come from an independent review of the change that mends R11 to R14, which read the specification and the changed circuits and ran its own ngspice decks on the schematic core at ff_cold and ss_hot and its own Icarus testbench of the sequencer. It did not simulate the extracted layout, the tx testbench or mismatch. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. K1 to K3 come from an independent review of the die's ground and N1 to N6 from an independent review of the rebuilt driver, each of which read the specification and the changed circuits and ran its own ngspice decks. R15 to R21 come from a reading of the package landing with burst decks that returned the die's ground through a bond, and G1 to G5 from a reading of the plan that followed it, worked by hand. The figures in rows R15 to G5 come from the clean-clone CI run at revision e987df7 unless a row names another run. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
 
 .. list-table::
    :header-rows: 1
@@ -298,3 +298,63 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - high
      - None yet.
      - Reviewer's decks; open.
+   * - R15
+     - Review of the package landing: the die's ground was ideal in every testbench. With vss returned through one 1 nH bond the burst at ff_cold reached 2.014 V on a synchroniser pass gate, and vdig rang to 1.929 V against the die's vss.
+     - high
+     - Every testbench returns the die's ground to the board through six bonds of 1 nH and 0.1 ohm, placed along the edge as vdig, vss, vss, drain, vss, series, vss, out, vss, vss and coupled by place. The switch's sources share the die's vss. The vdig decoupling is damped thin-oxide gate (R21).
+     - Every row runs with the bonds. tx at ff_cold: 1.968 V (vds of the limiter's xlow_p) within the 1.98 V limit. The 1.95 V aim is missed by 18 mV and stays on the pending list (device_voltage_aim rows).
+   * - R16
+     - Review of the package landing: the drain and the mid node went to -0.419 V in the ring-down after a burst into a capacitive antenna, while drain_junction_off was judged on tx into 50 ohm only.
+     - medium
+     - The burst ends by fading. The header turns off when rf_en falls and the pulses go on from vdrv for about 17 ns, so the load's energy leaves over a dozen periods. The drain and mid junctions are judged on every burst and stuck run.
+     - Rows antenna_junction_off, band_junction_off, duty_junction_off, pad_junction_off, stuck_junction_off and stuck_junction_off_slow: lowest -0.041 V (ff_cold, vswr 2:1), against -0.3 V.
+   * - R17
+     - Review of the package landing: the 'tool:' row core_wire_resistance rested on a wrong mechanism. The kit's combined models already hold each finger's path from its contact to its gate, so Magic's resistance extraction counts it twice.
+     - medium
+     - The merged core carries the straps as three lumped resistors from the resistance extraction with each finger's terminals shorted, written by make layout. The row gives both bounds.
+     - Record Core with wire resistance (tx at ff_hot and ss_hot): 0.109 and 0.116 dB for the straps, 0.393 and 0.435 dB at the upper bound, which keeps 8.580 dBm at ss_hot. Pending row core_wire_resistance.
+   * - R18
+     - Review of the package landing: at ss_hot with 928 MHz and 55 % duty the limiter's slow clear gave irregular pulses, and duty_pout moved between runs of the same circuits.
+     - low
+     - The limiter's timer is cleared fully once the carrier has been low for a minimum time, so every normal pulse starts from vss. The README and the Datasheet are generated from the sign-off run.
+     - Row edge_duty_pout (burst testbench at ss_hot, 928 MHz with 55 % duty at both pad capacitances, at least 8 dBm).
+   * - R19
+     - Review of the package landing: beyond vswr 2:1 the margin ends in the ring-down after the last pulse, 2.298 V on the common-gate device at vswr 3:1, 270 degrees, ff_cold.
+     - medium
+     - The fade at the burst's end (R16).
+     - Not run. Rows at vswr 3:1 at eight phases are on the pending list (antenna_vswr_3).
+   * - R20
+     - Review of the package landing: the antenna, band and duty rows read the driver's peak in every case, so they show nothing of the switch.
+     - low
+     - The burst testbench prints the switch's own peak (switch_stress_v) beside the whole macro's, and the Datasheet's antenna table gives both.
+     - Burst testbench: the switch peaks at 1.691 to 1.888 V over the 26 runs at ff_cold.
+   * - R21
+     - Review of the package landing: 100 pF of MIM on vdig against a 1 nH bond rang near 500 MHz with a Q near 30, and took 0.05 mm2.
+     - medium
+     - Thin-oxide gate capacitance, six direct and seven damped units of nfet_01v8 (w=1000 l=2 nf=200), with a res_generic_po branch in the damped half. 26,000 um2 of gate, about half the MIM's area.
+     - Rows vdig_decap_impedance (2.03 ohm at worst from 863 to 928 MHz), vdig_loop_resonance (368 to 399 MHz) and vdig_loop_peak (6.75 ohm). vdig in tx at ff_cold stays between 1.877 and 1.902 V.
+   * - G1
+     - Review of the ground and driver plan: decoupling sized from the driver's charge per cycle (about 40 pF) resonates with the bonds near 670 MHz and amplifies the ground's bounce onto vdig in the band.
+     - high
+     - As R21. The decoupling keeps the impedance of 100 pF of MIM in the band, with its resonance below 400 MHz and damped.
+     - As R21.
+   * - G2
+     - Review of the ground and driver plan: a carrier that rises again 0.35 to 0.55 ns into a low phase, after the minimum-low-time qualifier has passed, and then sticks, takes the whole limit, and the stuck testbench held only from 0.22 ns.
+     - high
+     - The stuck testbench also holds from 0.3, 0.4 and 0.5 ns into a low phase, and the stuck rows set the limit. The cut count is printed, and becomes a row only once the stuck rows are met with a limit that gives the margin.
+     - Rows stuck_device_voltage (1.9675 V at ff_cold) and stuck_device_voltage_slow (1.892 V) over the four holds. Limiter testbench cut counts in the pending row limiter_margin_ff.
+   * - G3
+     - Review of the ground and driver plan: coupling only the bonds of one ground hides the series and output bonds' carrier current coupled into a neighbouring vdig bond.
+     - medium
+     - Every bond couples to its neighbours by 0.3 and to its second neighbours by 0.15, whatever its net. vdig sits at the end of the row, two places from the drain bond and with ground bonds between it and the series and output bonds.
+     - Every testbench, through the package netlist.
+   * - G4
+     - Review of the ground and driver plan: 60 ps gate_cs edges at ss need about 4.3 mW at tt and give 43 ps edges at ff_cold, against the 3 mW budget and the 1.95 V aim.
+     - medium
+     - The budget and the aim rule the driver, and faster edges are recorded as attempts.
+     - Rows driver_power_budget (4.36 mW at tt) and driver_edge_budget (153.6 ps at the slow corners), both pending with their attempts.
+   * - G5
+     - Review of the ground and driver plan: the new runs would take the sign-off past 15 minutes on 8 cores.
+     - medium
+     - The carrier cases run on the short limiter deck at ff_cold and ff_hot only.
+     - CI wall time on a clean clone (README).

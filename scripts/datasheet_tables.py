@@ -188,7 +188,7 @@ def case(values):
 
 
 def burst_table(runs):
-    """One row a burst run: its conditions, corner, pad capacitance, device voltage and output power."""
+    """One row a burst run: its conditions, corner, pad capacitance, device voltages and output power."""
     folders = sorted(path for path in (runs["slomar"] / "spec" / "burst").glob("*") if path.is_dir())
     if not folders:
         raise Missing(f"no burst runs under {runs['slomar'] / 'spec'}")
@@ -196,22 +196,24 @@ def burst_table(runs):
     for folder in folders:
         corner, values = conditions(folder.name)
         figures = printed(folder)
-        for figure in ("stress_v", "pout_dbm"):
+        for figure in ("stress_v", "switch_stress_v", "pout_dbm"):
             if figure not in figures:
                 raise Missing(f"burst.{figure} is not in {folder}")
         pad = f"{values['pad_cap'] * 1e12:.2f}" if "pad_cap" in values else "0.52"
         order = (values.get("antenna_vswr", 1.0), "f0" in values, "duty" in values, values.get("antenna_phase", 0.0),
                  values.get("f0", 0.0), values.get("duty", 0.0), corner, pad)
-        rows.append((order, [case(values), corner, pad, f"{figures['stress_v']:.4g}", f"{figures['pout_dbm']:.4g}"]))
+        rows.append((order, [case(values), corner, pad, f"{figures['stress_v']:.4g}", f"{figures['switch_stress_v']:.4g}",
+                             f"{figures['pout_dbm']:.4g}"]))
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 46 12 12 15 15",
+        "   :widths: 40 11 10 13 13 13",
         "",
         "   * - Case",
         "     - Corner",
         "     - Pads (pF)",
-        "     - Highest device voltage (V)",
+        "     - Highest device voltage, whole macro (V)",
+        "     - Highest device voltage, switch (V)",
         "     - Output power (dBm)",
     ]
     for _, cells in sorted(rows, key=lambda row: row[0]):
