@@ -114,6 +114,9 @@ Kit flip-flops overshoot on vdig
 Latch too slow at ss_cold
   A 3 by 3 um store capacitor behind the 0.42 um pass gate could not charge within the carrier's low phase at ss_cold, so gate_en never rose. The pass gate's pfet half is now 0.84 um.
 
+Clock nets of a first driver layout
+  A first layout of the driver placed every device in rows from the schematic and joined each net by a metal3 strap in a channel shared by two rows, with metal2 spines between channels. It was clean in signoff's drc and matched in lvs at 123.6 by 243.6 um, but its extraction put 63 fF on clock_b, 57 fF on clock and 46 fF on carrier, against 4 fF estimated for each. The clock gate's 1 um pfets then swung clock_b to 1.19 V only, the synchroniser's master never took the request, and the driver testbench at ff_cold sent no pulse (``signoff sim signoff/slomar_driver.toml driver --corner ff_cold`` on that layout, extracted). The layout was not taken in. The clock gates, the two flip-flops and the latch must sit together with clock wires of a few fF, or the clock gates be sized for the drawn loads.
+
 Latch never written at the upper band edge with 55 % duty
   At ss_hot with the carrier at 928 MHz and high 55 % of each period, the low phase is about 0.39 ns between its edges. The latch's store was written, but its small inverter had not turned store_b when the carrier rose again, and the keeper then restored the old state, so gate_en never rose and the burst sent nothing (-98.5 dBm, burst testbench at ss_hot, both pad capacitances, revision e987df7 with the row edge_duty_pout added). The same store written into the wide inverter (2 and 1 um) turns in time: gate_en rises at 39.6 ns and the burst gives 9.10 and 8.70 dBm at 0.42 and 0.62 pF. A store capacitor of 2 by 2 um also mended it (gate_en at 37.4 ns) and was not taken, because that capacitor sets the pass gate's kick on a high store.
 
