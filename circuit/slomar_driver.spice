@@ -153,7 +153,8 @@ xlate_n late_rc enable_slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xlate_c late_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xlate_i late_rc vss vss vdig vdig enable_late sky130_fd_sc_hd__inv_1
 xfade_i enable_slow vss vss vdig vdig enable_b sky130_fd_sc_hd__inv_1
-xfade_nand enable_b gate_en fade_b vdig vss slomar_driver_nand2 $ gate_en next to the rail, so its edges do not kick the stack node below vss
+xfade_r gate_en gate_en_slow vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm; gate_en's first rise overshoots vdig and pulled the stack below vss
+xfade_nand enable_b gate_en_slow fade_b vdig vss slomar_driver_nand2 $ gate_en next to the rail, so its edges do not kick the stack node below vss
 xfade_c fade_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the gate_en edge
 xhead_up header_g en_hold vdig vdig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ header off at once
 xhead_fade header_g fade_b vdig vdig sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow, so the header's gate edge kicks en_hold little

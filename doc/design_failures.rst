@@ -118,7 +118,10 @@ Clock nets of a first driver layout
   A first layout of the driver placed every device in rows from the schematic and joined each net by a metal3 strap in a channel shared by two rows, with metal2 spines between channels. It was clean in signoff's drc and matched in lvs at 123.6 by 243.6 um, but its extraction put 63 fF on clock_b, 57 fF on clock and 46 fF on carrier, against 4 fF estimated for each. The clock gate's 1 um pfets then swung clock_b to 1.19 V only, the synchroniser's master never took the request, and the driver testbench at ff_cold sent no pulse (``signoff sim signoff/slomar_driver.toml driver --corner ff_cold`` on that layout, extracted). The layout was not taken in. The clock gates, the two flip-flops and the latch must sit together with clock wires of a few fF, or the clock gates be sized for the drawn loads.
 
 Latch never written at the upper band edge with 55 % duty
-  At ss_hot with the carrier at 928 MHz and high 55 % of each period, the low phase is about 0.39 ns between its edges. The latch's store was written, but its small inverter had not turned store_b when the carrier rose again, and the keeper then restored the old state, so gate_en never rose and the burst sent nothing (-98.5 dBm, burst testbench at ss_hot, both pad capacitances, revision e987df7 with the row edge_duty_pout added). The same store written into the wide inverter (2 and 1 um) turns in time: gate_en rises at 39.6 ns and the burst gives 9.10 and 8.70 dBm at 0.42 and 0.62 pF. A store capacitor of 2 by 2 um also mended it (gate_en at 37.4 ns) and was not taken, because that capacitor sets the pass gate's kick on a high store.
+  At ss_hot with the carrier at 928 MHz and high 55 % of each period, the low phase is about 0.39 ns between its edges. The latch's store was written, but its small inverter had not turned store_b when the carrier rose again, and the keeper then restored the old state, so gate_en never rose and the burst sent nothing (-98.5 dBm, burst testbench at ss_hot, both pad capacitances, revision e987df7 with the row edge_duty_pout added). The same store written into the wide inverter (2 and 1 um) turns in time: gate_en rises at 39.6 ns and the burst gives 9.10 and 8.70 dBm at 0.42 and 0.62 pF. A store capacitor of 2 by 2 um with the small inverter wrote the latch (gate_en at 37.4 ns at 0.42 pF) but gave only -10.9 dBm at 0.62 pF, and was not taken.
+
+Fade gate kicked by the faster gate_en
+  With the latch's wide inverter, gate_en rises faster and overshoots to 1.926 V at its first rise. The fade gate's stack node, left near 1.5 V while both its inputs were low, was then pulled to -0.077 V, and the gate_en device of the fade gate saw 2.002 V from drain to gate at ff_cold with 45 % duty, both pad capacitances (clean-clone CI run at revision 7a43762, row duty_device_voltage). gate_en now reaches the fade gate through 20 kohm of poly, which delays only the fade's start by about 0.1 ns. The same two burst runs give 1.965 and 1.965 V, set by the limiter's low-time timer as before (burst decks of that run with the resistor added).
 
 Bias-good's trip too low as vdig falls
   A poly load of l=1200 let the carrier run until vdig 1.08 V, with 82 short or partial pulses in the vdig collapse testbench at ff_cold, because below about 1.3 V the flip-flops stop following their input. l=700 blocks near vdig 1.43 V.
