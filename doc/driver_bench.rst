@@ -161,3 +161,31 @@ the carrier. At ss_cold the pulses narrow by more than a tenth from vdig 1.53 V
 on, before bias-good acts. request falls near vdig 1.42 V, but gate_en stays
 high, so the carrier passes ungated until vdig reaches 1.16 V, and gate_cs is
 left near 0.57 V when vdig reaches 0.
+
+vdig decoupling
+---------------
+
+vdig is decoupled on the die by thin-oxide nfet_01v8 gate capacitance (circuit/slomar_decap.spice), six direct units of w=1000 l=2 nf=200 and seven more behind a res_generic_po of 40 by 1.5 um that damps the loop of the vdig bond and the ground bonds. The gate area is 26,000 um2, about half the 50,000 um2 that 100 pF of MIM took. The decoupling testbench drives the die's vdig against its vss through the package's bond wires and reads the impedance that the driver sees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - Worst
+     - Limit
+   * - Impedance from 863 to 928 MHz (ohm)
+     - 1.87
+     - 2.03 (ss_hot)
+     - at most 2.4
+   * - Loop resonance (MHz)
+     - 381
+     - 399 (ss_hot)
+     - at most 500
+   * - Impedance at the resonance (ohm)
+     - 6.41
+     - 6.75 (ff_cold)
+     - at most 10
+
+In the tx run at ff_cold vdig against the die's vss stays between 1.877 and 1.902 V through the burst, with its supply at 1.89 V, and within 1.877 and 1.902 V over the ten mismatch samples there. All figures are from the clean-clone CI run at revision 3ab411e (decoupling testbench and tx testbench, schematic decoupling with the extracted core).
