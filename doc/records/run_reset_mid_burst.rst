@@ -3,7 +3,7 @@ rst_n asserted mid-burst
 
 The tx testbench at ff_cold (bench/records/reset_mid_burst.sp) asserts rst_n for good 320 ns into the run, during the burst, delayed by a share of the carrier period in each run. The reset clears the sequencer at once, rf_en falls and the driver's latch must still end the burst on a whole pulse. The last peak is the highest drain voltage in the five periods after the last gate_cs pulse, against the steady peak of the 36 periods before rf_en falls. A short pulse is narrower than 0.9 of a steady one at half height, and a partial pulse rises above a fifth of the gate_cs swing without reaching half.
 
-Made by ``make run_reset_mid_burst`` at revision ``4c1acc6-dirty``. The figures are from the extracted core and the other blocks' schematics, with the kit's models through ``signoff sim`` and the corners of bench/records/records.toml.
+Made by ``make run_reset_mid_burst`` at revision ``540374f``. The figures are from the extracted core and the other blocks' schematics, with the kit's models through ``signoff sim`` and the corners of bench/records/records.toml.
 
 ===================== =============== ============= ============= ========== ============ ============== ==========
 rst_n delay (periods) steady peak (V) last peak (V) last / steady last width short pulses partial pulses device (V)
