@@ -113,12 +113,12 @@ xstack_c stack vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the stack when the
 .subckt slomar_driver rf_in rf_en drv_en vcg drive gate_cs vdrv vdig vss
 
 * hold delay
-* The falling edge of drv_en reaches the header and the clamp about 25 ns late
+* The falling edge of drv_en reaches the header and the clamp about 12 ns (ff_cold) to 24 ns (ss_cold) late
 * through a starved pull-up, so a pulse held by the latch and the load's ring-down
 * finish first. The rising edge acts at once, and hold_b then falls over a few
 * ns so that the header charges vdrv without ringing vdig through its bond wire.
 xhold_p hold_top drv_en vdig vdig sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only charges hold_rc
-xhold_r hold_top hold_rc vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 25 ns with hold_c, longer than the fade, so a reset that drops drv_en with rf_en clears the flip-flops only after the fade
+xhold_r hold_top hold_rc vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 12 ns at ff_cold with hold_c, so a reset that drops drv_en with rf_en clears the flip-flops after bias-good has ended the request
 xhold_n hold_rc drv_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release on rising drv_en
 xhold_c hold_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF
 xhold_i1 hold_rc vss vss vdig vdig en_hold sky130_fd_sc_hd__inv_1

@@ -121,7 +121,7 @@ Latch never written at the upper band edge with 55 % duty
   At ss_hot with the carrier at 928 MHz and high 55 % of each period, the low phase is about 0.39 ns between its edges. The latch's store was written, but its small inverter had not turned store_b when the carrier rose again, and the keeper then restored the old state, so gate_en never rose and the burst sent nothing (-98.5 dBm, burst testbench at ss_hot, both pad capacitances, revision e987df7 with the row edge_duty_pout added). The same store written into the wide inverter (2 and 1 um) turns in time: gate_en rises at 39.6 ns and the burst gives 9.10 and 8.70 dBm at 0.42 and 0.62 pF. A store capacitor of 2 by 2 um with the small inverter wrote the latch (gate_en at 37.4 ns at 0.42 pF) but gave only -10.9 dBm at 0.62 pF, and was not taken.
 
 Reset cleared the flip-flops during the fade
-  rst_n drops drv_en and rf_en together. The hold delay took the header off and cleared the flip-flops about 10 ns later, while enable_late still held the request for about 17 ns, so the master's pass gate was kicked as the clear forced it, and a reset mid-burst gave 2.000 V (vdg of xsync1's master pass pfet) at ff_cold with rst_n at the carrier's rise (record rst_n asserted mid-burst, revision 4c1acc6). The hold delay's resistor is now 300 um long, about 25 ns with its capacitor, longer than the fade, and the same record gives 1.967 to 1.968 V at the five reset phases. The record's short-pulse misses are the fade's own narrowing pulses, whose drain peaks stay below the steady peak.
+  rst_n drops drv_en and rf_en together. The hold delay took the header off and cleared the flip-flops about 10 ns later, while enable_late still held the request for about 17 ns, so the master's pass gate was kicked as the clear forced it, and a reset mid-burst gave 2.000 V (vdg of xsync1's master pass pfet) at ff_cold with rst_n at the carrier's rise (record rst_n asserted mid-burst, revision 4c1acc6). The hold delay's resistor is now 300 um long. At ff_cold the request then falls 11.3 ns after the reset, when bias-good drops with the bias, and hold_b clears the flip-flops 12.5 ns after it, so the clear no longer meets a held request. The same record gives 1.967 to 1.968 V at the five reset phases. The margin between the two is only 1.2 ns at ff_cold, and a delay longer than the whole fade (l=500) is untried. The record's short-pulse misses are the fade's own narrowing pulses, whose drain peaks stay below the steady peak.
 
 Fade gate kicked by the faster gate_en
   With the latch's wide inverter, gate_en rises faster and overshoots to 1.926 V at its first rise. The fade gate's stack node, left near 1.5 V while both its inputs were low, was then pulled to -0.077 V, and the gate_en device of the fade gate saw 2.002 V from drain to gate at ff_cold with 45 % duty, both pad capacitances (clean-clone CI run at revision 7a43762, row duty_device_voltage). gate_en now reaches the fade gate through 20 kohm of poly, which delays only the fade's start by about 0.1 ns. The same two burst runs give 1.965 and 1.965 V, set by the limiter's low-time timer as before (burst decks of that run with the resistor added).

@@ -276,12 +276,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - N2
      - Independent review of the rebuilt driver: rst_n dropping drv_en and rf_en together clears the flip-flops while the fade still holds the request high, and the master's kick gives 1.988 V at ff_hot (1.978 V at ff_cold) on xsync1's pass gates.
      - high
-     - The hold delay is about 25 ns (res_high_po l=300), longer than the fade, so the flip-flops are cleared only after the fade has ended.
+     - The hold delay's resistor is 300 um long (12.5 ns at ff_cold), so the flip-flops are cleared 1.2 ns after bias-good has ended the request. A delay longer than the whole fade is untried.
      - Record rst_n asserted mid-burst at ff_cold: 2.000 V before the change (revision 4c1acc6), 1.967 to 1.968 V after it at all five reset phases. ff_hot, the reviewer's worst corner, is not run, since the records' configuration holds no ff_hot corner.
    * - N3
      - Independent review of the rebuilt driver: the same reset cuts the fade short, and into 50 ohm behind 2 pF the drain reaches -0.451 V at ff_cold.
      - high (rests on the reviewer's antenna model)
-     - As N2. The fade now runs its course after a reset.
+     - As N2.
      - Not run into 50 ohm behind 2 pF. The record into 50 ohm at ff_cold keeps the last drain peak at 0.66 to 0.77 of the steady one.
    * - N4
      - Independent review of the rebuilt driver: at ff_cold the limiter trips 72 to 124 ps before gate_cs falls on every pulse at 900 MHz with 50 % and 863 MHz with 55 % duty, so the limit, not the carrier, ends them.

@@ -43,7 +43,8 @@ bduty duty_flag 0 v = 0.5*(1+tanh(40*(v(gate_cs,vss)-{gate_half})/{vdig}))
 
 .save v(rf_in) v(rf_source) i(vcarrier) v(vdig) v(vss) v(supply_dig) v(gate_cs) v(vcg) v(drv_en) v(vdrv) v(duty_flag) i(vsupply_dig)
 .save v(xdriver.bias_good) v(xdriver.hold_b)
-.tran 2p 135n 0 10p
+* long enough for the hold delay at ss_cold, about twice its length at ff_cold
+.tran 2p 175n 0 10p
 
 .control
 run

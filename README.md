@@ -27,7 +27,7 @@ While the switch conducts, the drain sits near 0.2 V and the feed inductor store
 
 The common-gate gate averages vcg (1.40 V) because the drain averages vdd and the gate network passes no dc. Cc (1 pF) against the 2 pF capacitor Cg from gate_cg to vss makes the gate follow about a third of the drain swing. When the switch is open, the common-source device is off and the mid node follows the common-gate gate less one threshold, so the drain swing divides between the two devices. Cg is needed because the common-gate device's own gate capacitance goes to its floating source in that phase and holds nothing down (see Design failures).
 
-The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter charges through each gate_cs pulse and, if the carrier stays high, ends the pulse after 0.63 ns (ff_cold) to 1.01 ns (ss_hot) by pulling the chain's first node low. It is cleared only once the carrier has been low for a minimum time (0.25 to 0.33 ns), so every normal pulse gets the whole limit and a carrier that rises again earlier closes the switch only briefly. The first clock gate is held by the driver's enable, so a carrier that runs while the driver is off clocks nothing. Bias-good blocks the carrier until vcg passes its trip. It senses vcg on a high-resistance poly load, so its trip holds as vdig falls, and a small feedback pfet gives it 40 to 60 mV of hysteresis, so its edge stays sharp however slowly vcg moves (about 1.29 V with vcg rising at ss_cold, 1.17 V with vcg falling at ff_cold, from a dc sweep of the stage). A clamp holds gate_cs low while the driver is off. The header and the clamp switch off about 25 ns after drv_en falls, and the bias about 10 ns after bias_en, so a reset that drops every enable at once still lets the fade run its course.
+The driver runs from vdig through a header that drv_en turns on. rf_en is synchronised to the carrier by two flip-flops and a latch that is transparent while rf_in is low, so only whole pulses reach the switch. An RC on-time limiter charges through each gate_cs pulse and, if the carrier stays high, ends the pulse after 0.63 ns (ff_cold) to 1.01 ns (ss_hot) by pulling the chain's first node low. It is cleared only once the carrier has been low for a minimum time (0.25 to 0.33 ns), so every normal pulse gets the whole limit and a carrier that rises again earlier closes the switch only briefly. The first clock gate is held by the driver's enable, so a carrier that runs while the driver is off clocks nothing. Bias-good blocks the carrier until vcg passes its trip. It senses vcg on a high-resistance poly load, so its trip holds as vdig falls, and a small feedback pfet gives it 40 to 60 mV of hysteresis, so its edge stays sharp however slowly vcg moves (about 1.29 V with vcg rising at ss_cold, 1.17 V with vcg falling at ff_cold, from a dc sweep of the stage). A clamp holds gate_cs low while the driver is off. The header and the clamp switch off about 12 ns (ff_cold) or more after drv_en falls, and the bias about 10 ns after bias_en. A reset that drops every enable at once ends the burst when bias-good falls, and the flip-flops are cleared only after that.
 
 A burst ends by fading. When rf_en falls, the driver turns its header off at once, while a delay on the falling edge holds the request for about 17 ns more. The chain keeps passing the carrier from vdrv as its 20 pF of decoupling empties, so gate_cs and the drain swing shrink over a dozen periods, and the latch then closes on a whole pulse and the header turns on again. The load's energy leaves through the switch, so the drain does not ring below vss into a capacitive antenna. A fall of bias_good, by contrast, closes the latch within two carrier periods at full swing.
 
@@ -61,7 +61,7 @@ The bias is a res_high_po-fed diode reference on vdig with a pfet pass device on
 | clk stops after wake falls | rf_en and ready are already low, and the enables still on stay on until clk runs or rst_n falls |
 | wake falls mid-sequence | the sleep order starts from the step reached |
 | wake low briefly | rf_en and ready fall at once, and rf_en rises again on the third clock edge after wake returns at the earliest, ready one cycle later |
-| rst_n falls | every enable falls at once; the driver holds on for about 25 ns, past the fade, and the bias for about 10 ns |
+| rst_n falls | every enable falls at once; the bias holds on for about 10 ns and the driver for about 12 ns or more |
 
 ## Results
 
