@@ -43,11 +43,12 @@ xdut vdd vdig_supply 0 vdig vss clk rst_n wake ready rf_in rf_load slomar pad_ca
 rload rf_load 0 50
 rready ready vss 1meg
 
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
+
 * one 250 ns window from 300 ns
 * The current of each clock period beats with the carrier over 8 clock periods (225 carrier periods), so the
 * window is exactly one beat. From 300 ns, 280 ns after reset, each period repeats the last beat within 0.1 %.
-* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
-.options itl4=100 minbreak=1e-13
 .tran 50p 550n
 .control
 run
