@@ -1,6 +1,6 @@
 # Slomar: 900 MHz class-E transmit power amplifier for SKY130
 
-Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.3 dBm into 50 ohm at 1.0 V (9.0 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, keeps every device within 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with a carrier duty of 45 to 55 %, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.3 uA in sleep (figures from the sign-off run at revision 033a9c0 in Results, with the extracted core, pads, bond wires and board inductors).
+Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.2 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, keeps every device within 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with a carrier duty of 45 to 55 %, wakes from its bias enable to a steady burst in about 100 ns and draws about 1.4 uA in sleep (figures from the sign-off run at revision ca54b5a in Results, with the extracted core, pads, bond wires and board inductors).
 
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a match to 50 ohm sits outside the core: its capacitors are MIM on the die and its three inductors are board parts, each reached through an rf pad and a bond wire. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
