@@ -50,6 +50,12 @@ xp y on_b a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xn y on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
+* the same with a wider pfet half, for a node that must rise within the low phase at ss_cold
+.subckt slomar_driver_pass_rise a y on on_b vdd vss
+xp y on_b a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
 * keeper, drives y with the inverse of a while on is high
 * A static inverter and a long pass gate, so no stack node is left floating
 * and the pass gate sets the weakness.
@@ -65,7 +71,7 @@ xa_b_c a_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ clock feedthrough from the p
 * The clear forces master and slave into the states that a low d leaves, so
 * neither toggles with the carrier while cleared.
 .subckt slomar_driver_dff clk clk_b d clear clear_b q vdd vss
-xmaster_pass d master clk_b clk vdd vss slomar_driver_pass
+xmaster_pass d master clk_b clk vdd vss slomar_driver_pass_rise
 xmaster_nand master clear_b master_b vdd vss slomar_driver_nand2
 xmaster_keep master_b master clk clk_b vdd vss slomar_driver_keeper
 xslave_pass master_b slave clk clk_b vdd vss slomar_driver_pass
@@ -82,14 +88,14 @@ xq_b_c q_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the slave_b kick throu
 * output buffer
 * Two inverters delay q so that the next stage has closed before q moves.
 xout1 slave_b q_b vdd vss slomar_driver_inv
-xout2 q_b q vdd vss slomar_driver_inv
+xout2 q_b q vdd vss slomar_driver_inv_wide $ holds q near vdig while it charges the next stage's storage node
 .ends
 
 * latch transparent while clk is low
 .subckt slomar_driver_latch clk clk_b d q vdd vss
 * The nfet half opens first and kicks a high store upward, so the load sets that kick
 * and the wider pfet half charges the load within the low phase at ss_cold.
-xpass_p store clk d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpass_p store clk d vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ writes the store and turns the keeper within a 0.4 ns low phase at ss_cold
 xpass_n store clk_b d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv store store_b vdd vss slomar_driver_inv_wide $ store_b must turn before the keeper closes, in the 0.39 ns low phase at 928 MHz with 55 % duty at ss_hot
 xkeep store_b store clk clk_b vdd vss slomar_driver_keeper

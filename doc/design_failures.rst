@@ -120,6 +120,9 @@ Clock nets of a first driver layout
 Latch never written at the upper band edge with 55 % duty
   At ss_hot with the carrier at 928 MHz and high 55 % of each period, the low phase is about 0.39 ns between its edges. The latch's store was written, but its small inverter had not turned store_b when the carrier rose again, and the keeper then restored the old state, so gate_en never rose and the burst sent nothing (-98.5 dBm, burst testbench at ss_hot, both pad capacitances, revision e987df7 with the row edge_duty_pout added). The same store written into the wide inverter (2 and 1 um) turns in time: gate_en rises at 39.6 ns and the burst gives 9.10 and 8.70 dBm at 0.42 and 0.62 pF. A store capacitor of 2 by 2 um with the small inverter wrote the latch (gate_en at 37.4 ns at 0.42 pF) but gave only -10.9 dBm at 0.62 pF, and was not taken.
 
+Latch and synchroniser not written at ss_cold
+  At ss_cold the burst sent nothing with the carrier at 900 MHz and 55 % duty or at 863 and 928 MHz with 55 % (-100.1 to -99.9 dBm on the burst testbench at both pad capacitances), and 4 of 40 mismatch samples at 900 MHz and 50 % passed no gate_cs pulse in the first 15 ns of a burst (burst start testbench, ``signoff sim`` at revision 0f45d7a). The clock reaches the latch about 0.30 ns after the carrier falls and 0.23 ns after it rises, so the latch is open for about 0.44 ns of a 0.50 ns low phase. In that time the latch's 0.84 um pfet half, fed by the flip-flop's small output inverter, charged the store's 3 by 3 um MIM to only about 0.9 V, and sync2 sagged from 1.53 to 1.35 V. store_b had not turned when the clock rose, so the keeper pulled the store back to vss in every period. The duty and band rows held output power at ss_hot only. The latch's pfet half is now 1.5 um and each flip-flop's q comes from the wide inverter. The flip-flops' master was then the limit, at a 0.47 ns low phase, so its pass gate has a 0.84 um pfet half too. gate_en now rises at ss_cold with the carrier at 900 MHz and 64 % duty (a 0.40 ns low phase), though not at 66 %, the eight burst runs at ss_cold give 8.75 to 9.59 dBm, and each of the 40 mismatch samples passes 9 or 10 pulses at 900 MHz with 50 % and at 928 MHz with 55 % (``signoff sim`` of the burst and burst start testbenches at ss_cold, schematic driver with the core's extraction). The nfet halves and the store's MIM were kept, because a high node is kicked upward as the nfet half opens first: with the nfet halves widened too (0.75 um in the latch, 0.84 um in the flip-flops) the latch's inverter saw 1.951 V and the master's nand 1.955 V at ff_cold, against 1.938 and 1.944 V with the sizes taken (1.930 and 1.944 V before). A clock with a faster falling edge, from 2 um pull-ups in the clock gate and a 1 um pull-down in its inverter, opened the latch 0.11 ns earlier but kicked the flip-flops' slave nodes below vss, and the slave's pass nfet saw 1.966 V at ff_cold, so it was not taken (burst testbench at 45 and 55 % duty, ``signoff sim`` on working copies).
+
 Reset cleared the flip-flops during the fade
   rst_n drops drv_en and rf_en together. The hold delay took the header off and cleared the flip-flops about 10 ns later, while enable_late still held the request for about 17 ns, so the master's pass gate was kicked as the clear forced it, and a reset mid-burst gave 2.000 V (vdg of xsync1's master pass pfet) at ff_cold with rst_n at the carrier's rise (record rst_n asserted mid-burst, revision 4c1acc6). The hold delay's resistor is now 300 um long. At ff_cold the request then falls 11.3 ns after the reset, when bias-good drops with the bias, and hold_b clears the flip-flops 12.5 ns after it, so the clear no longer meets a held request. The same record gives 1.967 to 1.968 V at the five reset phases. The margin between the two is only 1.2 ns at ff_cold, and a delay longer than the whole fade (l=500) is untried. The record's short-pulse misses are the fade's own narrowing pulses, whose drain peaks stay below the steady peak.
 

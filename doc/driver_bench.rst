@@ -45,12 +45,18 @@ extracted layout.
   as it trips. The pfet is fed from en_hold, so it draws nothing in sleep.
 * rf_en reaches the request gate through 20 kohm of poly, which slows the
   enable buffer's edge so that it kicks request_b less.
-* The latch's store node carries 3 x 3 um of MIM, and the pfet half of its
-  pass gate is 0.84 um wide so that it still charges the store within the
-  carrier's low phase at ss_cold. The nfet half opens first, and the load
-  sets the kick it gives a high store. The latch output inverter (pfet 12 um,
-  nfet 3 um) holds gate_en against the carrier gate's kicks without a MIM
-  absorber.
+* The flip-flops' masters and the latch are written while the carrier is
+  low. The clock lags the carrier by about 0.3 ns on its fall and 0.23 ns on
+  its rise at ss_cold, so the shortest low phase of the carrier range (0.485
+  ns at 928 MHz and 55 %) leaves them about 0.42 ns. The latch's store node
+  carries 3 x 3 um of MIM, and the pfet half of its pass gate is 1.5 um wide,
+  so that the store, store_b and the keeper all turn within a 0.40 ns low
+  phase at ss_cold. The masters' pass gates have a 0.84 um pfet half for the
+  same reason, and each flip-flop's q comes from a wide inverter, which holds
+  it near vdig while it charges the next storage node. The nfet halves stay
+  0.42 um, because the nfet half opens first and kicks a high node upward,
+  and the load sets that kick. The latch output inverter (pfet 12 um, nfet 3
+  um) holds gate_en against the carrier gate's kicks without a MIM absorber.
 * The chain is the carrier gate (8 um devices), 19 um, 60 um, then the
   155 um last inverter of the core (pfet_01v8 w=120 nf=24, nfet_01v8 w=35
   nf=7). The first pfet is narrower than the taper to bring the duty near

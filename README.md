@@ -185,8 +185,8 @@ The integrator supplies three inductors of Q at least 30 at 900 MHz (Lfeed 15 nH
 | rtl/ | the sequencer slomar_seq and its build rules |
 | flow/ | the sequencer's OpenROAD flow: its script, config.mk, constraints, the sleep power script and the reader of its figures |
 | model/ | the real-number SystemVerilog model of the macro and its tt parameters (Real-number model page) |
-| bench/ | ngspice benches: tx, burst, sleep, bias, stuck, driver, limiter, vdig_collapse, decap and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
-| measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, lowest drain voltage, wake-up time, burst edges, pulses cut by the on-time limiter) and the save lists |
+| bench/ | ngspice benches: tx, burst, burst_start, sleep, bias, stuck, driver, limiter, vdig_collapse, decap and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
+| measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, lowest drain voltage, wake-up time, burst edges, pulses cut by the on-time limiter, pulses at a burst's start) and the save lists |
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the merged core netlist, the rf pad's capacitance, the straps' currents, the model bench and its records, the recorded runs, the README's results table and the Datasheet's tables, figures |
 | signoff/ | the three sign-off configurations (the amplifier, the drawn core and the driver), the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement and the scripts (inputs in tests/cases), the sequencer's cocotb bench (tests/cocotb) and reset test (tests/reset), and the planted faults (tests/faults) |
