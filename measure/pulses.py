@@ -25,7 +25,7 @@ def count(vectors, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.pulses", description=__doc__)
     parser.add_argument("--raw", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "burst_start.raw"))
-    parser.add_argument("--from", dest="start", required=True, help="rf_en's rise (20n)")
+    parser.add_argument("--from", dest="start", required=True, help="rf_en's rise (15n)")
     args = parser.parse_args(argv)
     try:
         found = count(rawfile.read(args.raw), seconds(args.start))

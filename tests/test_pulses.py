@@ -4,7 +4,6 @@ import pytest
 from measure import pulses
 from measure.tx import MeasureError
 
-PERIOD = 1.1e-9
 WIDTH = 0.55e-9
 RF_EN = 3e-9
 
