@@ -12,12 +12,13 @@ CIRCUITS := $(wildcard circuit/*.spice)
 
 # kit cells that signoff simulates from their extracted layout, as listed in signoff/slomar.toml
 # Their inner nets lose the # of the kit's netlist, so the save lists are made from the same extraction.
-EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1
+SEQ_CELL_NAMES := and2_0 and3_1 clkinv_1 conb_1 dfrtp_1 dlclkp_1 mux2_1 nor3_1 o21ai_0 or2_0
+EXTRACTED_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 $(SEQ_CELL_NAMES:%=sky130_fd_sc_hd__%)
 EXTRACTED := $(EXTRACTED_CELLS:%=build/extracted/%.spice)
 
 .PHONY: all venv layout extract tx core pad-cap flow flow-figure flow-corners model model-parameters test pytest signoff readme clean sequencer sequencer-bench sequencer-reset
 
-all: venv build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/core_save.spice build/bench/driver_save.spice build/bench/burst_save.spice layout build/records/slomar_analog.spice
+all: venv build/seq/slomar_seq.vvp build/seq/slomar_seq.spice build/bench/tx_save.spice build/bench/tx_gates_save.spice build/bench/core_save.spice build/bench/driver_save.spice build/bench/burst_save.spice layout build/records/slomar_analog.spice
 
 include rtl/seq.mk
 
@@ -60,6 +61,11 @@ TX_SAVE := circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) bench/seq_cosim.spic
 build/bench/tx_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) bench/seq_cosim.spice measure/netlist.py measure/savelist.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.savelist $(TX_SAVE) --output $@
+
+# the same with the sequencer as its synthesised cells, for the tx_gates testbench
+build/bench/tx_gates_save.spice: circuit/slomar.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) build/seq/slomar_seq.spice measure/netlist.py measure/savelist.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.savelist $(subst bench/seq_cosim.spice,build/seq/slomar_seq.spice,$(TX_SAVE)) --output $@
 
 # the same with the current of each device of the merged core, for the straps' currents only
 # The device names are the merged netlist's, and ngspice writes no waveform at all when a saved vector is missing.

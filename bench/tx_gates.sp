@@ -1,0 +1,63 @@
+Slomar tx_gates bench: the tx run with the sequencer as its synthesised cells on transistors
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/slomar_core.spice
+.include ../circuit/slomar_driver.spice
+.include ../circuit/slomar_bias.spice
+.include ../circuit/slomar_load.spice
+.include ../circuit/slomar_decap.spice
+.include ../circuit/slomar_package.spice
+.include ../circuit/slomar_board.spice
+.include ../circuit/slomar.spice
+.include ../build/seq/slomar_seq.spice
+.include ../build/bench/tx_gates_save.spice
+
+.param vdd=1.0 vdig=1.8
+
+* capacitance of each rf pad, sky130_ef_io__analog_noesd_pad in the pad ring, extracted
+.param pad_cap=0.52p
+.param f0=900e6 tclk=31.25n
+.param twake=40n tcarrier=150n tsleep=380n tstop=580n
+
+* supplies
+* vdd reaches the board node at lfeed through 1 nH, 0.1 ohm and 1 pF of supply lead. vdig and
+* the die's ground reach the board through their bond wires in the package.
+vvdd vdd_supply 0 {vdd}
+lvdd vdd_supply vdd_bond 1n
+rvdd vdd_bond vdd 0.1
+cvdd_bond vdd_bond 0 1p
+vvdig vdig_supply 0 {vdig}
+
+* clock, reset and wake through 50 ohm
+* They come from other blocks on the die, so they return to the die's ground.
+vclk clk_source vss pulse(0 {vdig} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk clk_source clk 50
+vrst rst_source vss pwl(0 0 20n 0 20.5n {vdig})
+rrst rst_source rst_n 50
+vwake wake_source vss pwl(0 0 {twake} 0 {twake+0.5n} {vdig} {tsleep} {vdig} {tsleep+0.5n} 0)
+rwake wake_source wake 50
+
+* carrier through 50 ohm
+* it starts shortly before rf_en so that the step can stay coarse during the bias wake-up
+vrf rf_source vss pulse(0 {vdig} {tcarrier} 100p 100p {0.5/f0-100p} {1/f0})
+rrf rf_source rf_in 50
+
+xdut vdd vdig_supply 0 vdig vss clk rst_n wake ready rf_in rf_load slomar pad_cap={pad_cap}
+
+* antenna, the board's 50 ohm
+rload rf_load 0 50
+
+rready ready vss 1meg
+
+* a 20 ps largest step: with the default one, a mismatch sample at ff_cold stopped once with a
+* timestep too small in the quiet sleep sequence, and did not when run again by itself
+* breakpoints closer than 0.1 ps taken as one, and 100 iterations a time point: runs at tt, ss_hot
+* and one ff_cold mismatch sample stopped mid-burst with a timestep too small on the clock's source,
+* each a few attoseconds before a carrier breakpoint, which depended on the order of the extracted
+* core's capacitors
+.options itl4=100 minbreak=1e-13
+.tran 50p {tstop} 0 20p
+.control
+run
+write tx_gates.raw
+.endc
+.end
