@@ -228,8 +228,8 @@ straps: all build/bench/tx_straps_save.spice
 build/records/slomar_analog.spice: circuit/slomar.spice
 	mkdir -p $(dir $@)
 	sed -e 's/^\.subckt slomar vdd vdig_board board vdig vss clk rst_n wake ready rf_in rf_out pad_cap=0.52p$$/.subckt slomar_analog vdd vdig_board board vdig vss seq_bias_en seq_drv_en seq_rf_en rf_in rf_out pad_cap=0.52p/' \
-	  -e '/^xseq /d' -e 's/^\.ends slomar$$/.ends slomar_analog/' $< > $@.tmp
-	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -q slomar_seq $@.tmp
+	  -e '/^xseq /d' -e '/^xbuf_ready /d' -e '/^xready_[rc] /d' -e 's/^\.ends slomar$$/.ends slomar_analog/' $< > $@.tmp
+	grep -q '^\.subckt slomar_analog ' $@.tmp && grep -q '^\.ends slomar_analog' $@.tmp && ! grep -qw slomar_seq $@.tmp && ! grep -qw seq_ready $@.tmp && ! grep -qw ready_slow $@.tmp
 	mv $@.tmp $@
 
 build/records/analog_save.spice: build/records/slomar_analog.spice $(EXTRACTED_CORE) $(BLOCKS) $(EXTRACTED) measure/netlist.py measure/savelist.py

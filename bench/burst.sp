@@ -5,6 +5,7 @@ Slomar burst bench: one burst of the macro without its sequencer, bias settled, 
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
 .include ../circuit/slomar_decap.spice
+.include ../circuit/slomar_seq_supply.spice
 .include ../circuit/slomar_package.spice
 .include ../circuit/slomar_board.spice
 .include ../build/records/slomar_analog.spice

@@ -16,6 +16,7 @@ alogic [clk_d rst_n_d wake_d] [bias_en_d drv_en_d rf_en_d ready_d] seq_model
 .model seq_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/seq/slomar_seq.vvp"])
 
 * output drivers
+* They swing to vdig, where the cells themselves swing to vseq (the tx_gates testbench runs the cells).
 aoutputs [bias_en_d drv_en_d rf_en_d ready_d] [%vd(bias_en vss) %vd(drv_en vss) %vd(rf_en vss) %vd(ready vss)] seq_output
 .model seq_output dac_bridge(out_low=0 out_high={vdig} out_undef={vdig/2} input_load=1f t_rise=100p t_fall=100p)
 

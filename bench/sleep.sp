@@ -7,6 +7,7 @@ Slomar sleep bench: supply current in sleep with the clock running
 .include ../circuit/slomar_package.spice
 .include ../circuit/slomar_board.spice
 .include ../circuit/slomar_decap.spice
+.include ../circuit/slomar_seq_supply.spice
 .include ../circuit/slomar.spice
 .include ../build/seq/slomar_seq.spice
 

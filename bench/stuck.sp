@@ -5,6 +5,7 @@ Slomar stuck bench: the tx run with the carrier held high for 10 ns mid-burst an
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
 .include ../circuit/slomar_decap.spice
+.include ../circuit/slomar_seq_supply.spice
 .include ../circuit/slomar_package.spice
 .include ../circuit/slomar_board.spice
 .include ../circuit/slomar.spice

@@ -5,6 +5,7 @@ Slomar tx bench: reset, wake-up, transmission and the sleep sequence
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
 .include ../circuit/slomar_decap.spice
+.include ../circuit/slomar_seq_supply.spice
 .include ../circuit/slomar_package.spice
 .include ../circuit/slomar_board.spice
 .include ../circuit/slomar.spice

@@ -5,6 +5,7 @@ Slomar tx_gates bench: the tx run with the sequencer as its synthesised cells on
 .include ../circuit/slomar_bias.spice
 .include ../circuit/slomar_load.spice
 .include ../circuit/slomar_decap.spice
+.include ../circuit/slomar_seq_supply.spice
 .include ../circuit/slomar_package.spice
 .include ../circuit/slomar_board.spice
 .include ../circuit/slomar.spice
@@ -59,5 +60,9 @@ rready ready vss 1meg
 .control
 run
 write tx_gates.raw
+* the sequencer's supply against the die's ground, from the end of reset
+let vseq_die = v(xdut.vseq) - v(vss)
+meas tran vseq_min_v min vseq_die from=20n to=580n
+meas tran vseq_max_v max vseq_die from=20n to=580n
 .endc
 .end

@@ -3,10 +3,18 @@
 * The die in its package on the board. vdd, vdig_board, board and rf_out are board nodes;
 * vdig and vss are the die's own, for the sources of the blocks around it on the die.
 
-* sequencer and its enable buffers
-* Each enable reaches its buffer through about 20 kohm and a small MIM load. The slower input
-* edge keeps the Miller kick on the buffer's inner node small, and the 31 ns steps need no faster edge.
-xseq clk rst_n wake seq_bias_en seq_drv_en seq_rf_en ready vdig vss slomar_seq
+* sequencer on its own supply, and its output buffers
+* The cells run from vseq (about 1.1 to 1.4 V), so the kicks on the inner nodes of their pfet stacks
+* stay within 1.98 V. clk, rst_n and wake reach them at vdig's levels, which their gates bear.
+* Each output reaches a buffer on vdig through about 20 kohm and a small MIM load. The buffer restores
+* vdig's levels, since its hvt input pfet sees only vdig less vseq (0.4 to 0.8 V) and stays nearly off.
+* The slower input edge keeps the Miller kick on the buffer's inner node small, and the 31 ns steps
+* need no faster edge.
+xseq_supply vdig vseq vss slomar_seq_supply
+xseq clk rst_n wake seq_bias_en seq_drv_en seq_rf_en seq_ready vseq vss slomar_seq
+xready_r seq_ready ready_slow vss sky130_fd_pr__res_high_po w=0.35 l=20
+xready_c ready_slow vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbuf_ready ready_slow vss vss vdig vdig ready sky130_fd_sc_hd__buf_2
 xbias_en_r seq_bias_en bias_en_slow vss sky130_fd_pr__res_high_po w=0.35 l=20
 xbias_en_c bias_en_slow vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xbuf_bias bias_en_slow vss vss vdig vdig bias_en sky130_fd_sc_hd__buf_2

@@ -16,7 +16,9 @@ finite dc-feed inductance and a match to 50 ohm turns the antenna into the
 drain's load. Its capacitors are MIM on the die and its three inductors are
 board parts, reached through three rf pads and their bond wires. A
 SystemVerilog sequencer brings up the bias, the driver and the carrier in turn
-and takes them down in reverse order.
+and takes them down in reverse order. Its cells run from vseq, about 1.1 to
+1.4 V, which slomar_seq_supply takes from vdig through an nfet_01v8_lvt
+follower, and its outputs reach kit buffers on vdig.
 
 Block diagram
 -------------
@@ -58,7 +60,7 @@ Pins
    * - vdig
      - supply
      - 1.71 to 1.89 V
-     - sequencer, bias and driver
+     - bias, driver, and the sequencer through its own supply vseq
    * - vss
      - ground
      -
@@ -740,8 +742,12 @@ gate voltage. The sequencer gates its own clock, so only its first
 synchroniser flop and the kit clock gate see clk, and the carrier input is
 gated while the driver is off, so a carrier left running costs nothing. The
 sleep current is measured at ff_hot, the specification's corner, with clk
-running, with rf_in low, toggling at 900 MHz and parked at vdig/2. Nearly all
-of it is the leakage of vdig's logic and driver.
+running, with rf_in low, toggling at 900 MHz and parked at vdig/2, and with
+the sequencer's cells from their extracted layout. About
+2 uA of it is the bleeder of the sequencer's supply (a dc sweep of
+slomar_seq_supply at ff_hot), whose current rises steeply at ff because it
+holds vseq down there. The rest is the sequencer's clocked flop and clock gate
+and the leakage of the driver.
 
 Device-voltage margins
 ----------------------

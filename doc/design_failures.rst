@@ -219,6 +219,9 @@ Points of 30 kV at the antenna port
 Limiter count taken from the trip node
   The driver bench's count of pulses cut by the on-time limiter first counted each rise of the limiter's trip node through half of vdig. At ff_cold with a 50 % carrier it counted every pulse (50 of 50), although gate_cs stayed as long as the carrier's own pulse (0.558 against 0.556 ns), because the trip rises just as the pulse ends by itself (``signoff sim signoff/slomar.toml driver --corner ff_cold --at duty=0.45,0.5,0.55``, revision 1d74a5c). measure.limiter now counts a pulse as cut when gate_cs ends more than 10 ps before the carrier's pulse before it would: none at 45 and 50 %, every pulse by 15 ps at 55 %.
 
+Sequencer's cells over 1.98 V on vdig
+  With the sequencer as its synthesised cells on transistors, each from its extracted layout, the tx_gates testbench gave 2.501 V at ff_cold (``signoff sim signoff/slomar.toml tx_gates --corner ff_cold``, revision 5ad8b2a), vds of the C pfet of its nor3_1. The tx, stuck and burst testbenches had run the sequencer through d_cosim, so none of its MOS had been measured. In a series pfet stack of these cells an inner node floats once the devices on both sides are off. The hvt pfets turn off early in a gate's rise, the rest of the edge kicks the node above the supply, and the p+ to n-well junction holds it about 0.5 to 0.6 V higher, so the off device below carries the supply and that drop. On a fixed supply in a testbench of the sequencer alone (outside the project's benches) the cells stay within 1.98 V up to 1.45 V at ff_cold (1.975 V) and 1.5 V at ff_hot (1.954 V), and work down to 1.05 V at ss_cold and 0.95 V at ss_hot, while 1.0 V at ss_cold leaves bias_en low. Three supplies for the cells were tried in that testbench and in dc sweeps. A native nfet_03v3_nvt follower under a replica of an hvt pfet diode gave 1.19 to 1.39 V at every corner, but it is a 3.3 V device, which the specification rules out, and its gate's 0.2 pF took about 700 ns to charge at tt. A divider of an lvt pfet diode over an hvt pfet diode gave 1.48 V at ff_cold and 1.57 V at ff_hot with no load and drew 2 to 3 uA. The sequencer now runs from vseq, an nfet_01v8_lvt follower in its own p-well with its gate on vdig, an hvt pfet diode as bleeder and 4 pF of MIM (slomar_seq_supply). tx_gates then gives 1.964 V at ff_cold, on the driver, with the sequencer's own devices at 1.949 V at most, and 1.796 V at ss_cold, where vseq stays above 1.094 V while the amplifier transmits. The bleeder adds about 2 uA to the sleep current at ff_hot (3.74 uA on the sleep testbench, ``signoff sim`` at ff_hot), and the flow now times its slow corner at the kit's lowest supply (ss_n40C_1v28).
+
 Recorded runs
 -------------
 

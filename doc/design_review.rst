@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. W1 to W4 come from an independent review of a limiter variant that was then not taken in, which ran driver-only decks of its own with a stand-in for the core's last stage. S1 to S4 come from an independent review of the sequencer after ready was given its own register. R11 to R14 come from a reading of the design as it stood after its third landing, with tx runs of the whole amplifier into an antenna at vswr 2:1, at 868 and 928 MHz and at 45 and 55 % carrier duty. X1 to X4 come from an independent review of the change that mends R11 to R14, which read the specification and the changed circuits and ran its own ngspice decks on the schematic core at ff_cold and ss_hot and its own Icarus testbench of the sequencer. It did not simulate the extracted layout, the tx testbench or mismatch. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. K1 to K3 come from an independent review of the die's ground and N1 to N6 from an independent review of the rebuilt driver, each of which read the specification and the changed circuits and ran its own ngspice decks. R15 to R21 come from a reading of the package landing with burst decks that returned the die's ground through a bond, and G1 to G5 from a reading of the plan that followed it, worked by hand. L1 comes from burst runs at ss_cold with 53 to 55 % duty and under mismatch. The figures in rows R15 to G5 come from the clean-clone CI run at revision e987df7 unless a row names another run. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. Each finding below gives the failing case, its severity, the fix taken into the design and the test or run that covers it. DR1 to DR11 come from that review, R1 to R4 from a second reading of the plan against the specification, D1 from the design work itself, and D1a to D1c from an independent review of D1, done by hand calculation and a small numpy model with no circuit simulator. R5 to R10 come from a reading of the first landing's netlists and tx waveforms. V1 to V5 come from an independent review of the driver and bias change that mends R5 to R8. It read the specification and the changed circuits, and ran small decks of its own around the driver alone, with a stand-in for the core's last stage and an ideal vdig, at ff_cold, ff_hot and the slow corners. It did not simulate the core, the load, the bond wires or mismatch. W1 to W4 come from an independent review of a limiter variant that was then not taken in, which ran driver-only decks of its own with a stand-in for the core's last stage. S1 to S4 come from an independent review of the sequencer after ready was given its own register. R11 to R14 come from a reading of the design as it stood after its third landing, with tx runs of the whole amplifier into an antenna at vswr 2:1, at 868 and 928 MHz and at 45 and 55 % carrier duty. X1 to X4 come from an independent review of the change that mends R11 to R14, which read the specification and the changed circuits and ran its own ngspice decks on the schematic core at ff_cold and ss_hot and its own Icarus testbench of the sequencer. It did not simulate the extracted layout, the tx testbench or mismatch. It read the specification and the sequencer's RTL, and ran its own Icarus testbenches on the RTL and on a netlist mapped to the kit, and its own OpenROAD runs with OpenSTA power. It did not read the project's flow, benches or model, nor simulate transistors. K1 to K3 come from an independent review of the die's ground and N1 to N6 from an independent review of the rebuilt driver, each of which read the specification and the changed circuits and ran its own ngspice decks. R15 to R21 come from a reading of the package landing with burst decks that returned the die's ground through a bond, and G1 to G5 from a reading of the plan that followed it, worked by hand. L1 comes from burst runs at ss_cold with 53 to 55 % duty and under mismatch. Q1 comes from the tx_gates testbench. An independent review of its fix read the specification and the changed circuits, ran seven ngspice decks of its own on the sequencer and its buffers and found no fault. It did not run vdig's ripple while transmitting, mismatch or the deep n-well's junctions. The figures in rows R15 to G5 come from the clean-clone CI run at revision e987df7 unless a row names another run. A run marked "not run" has not been done, and its case is on the pending list. Unless a row says otherwise, a figure comes from the whole sign-off run at revision be3c431 (``signoff run signoff/slomar.toml`` in ``.ci/run`` on a clean clone), whose benches simulate the extracted core with the schematic driver, bias and load.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +363,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - high
      - Wider latch and master pass pfets, wide flip-flop output.
      - duty_pout_cold, band_pout_cold, burst_start_mismatch.
+   * - Q1
+     - On vdig the sequencer's kit cells put 2.50 V across an off pfet at ff_cold, from inner stack nodes kicked above the supply.
+     - high
+     - Cells on vseq from an lvt follower, bleeder and MIM.
+     - device_voltage_gates, seq_supply_floor.

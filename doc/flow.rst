@@ -15,7 +15,7 @@ are not kept in the repository. ``make flow`` runs the script.
    The routed sequencer from build/flow/results/sky130hd/slomar_seq/base/6_final.gds:
    diffusion, poly, local interconnect and metal1 to metal5, with the power
    stripes across the core and the pins on the left and right edges. Drawn by
-   ``make flow-figure`` (scripts/plot_layout.py) at revision 521307c.
+   ``make flow-figure`` (scripts/plot_layout.py) from the flow run with the slow corner at ss_n40C_1v28.
 
 Settings
 --------
@@ -83,8 +83,10 @@ repair covers that skew with delay cells (see Cells).
 Corners and derate
 ------------------
 
-The kit has no Liberty inside the range of vdig (1.71 to 1.89 V, 0 to 70 C),
-so the nearest corners outside it are timed.
+The cells run from vseq, about 1.1 V at ss_cold to 1.4 V at ff, and the kit
+has no Liberty in that range within 0 to 70 C. The slow corner is the kit's
+lowest supply and the fast corner its highest, which is faster than vseq ever
+makes the cells.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +95,8 @@ so the nearest corners outside it are timed.
      - Liberty
      - Process, temperature, supply
    * - slow
-     - sky130_fd_sc_hd__ss_100C_1v60.lib
-     - ss, 100 C, 1.60 V
+     - sky130_fd_sc_hd__ss_n40C_1v28.lib
+     - ss, -40 C, 1.28 V
    * - fast
      - sky130_fd_sc_hd__ff_n40C_1v95.lib
      - ff, -40 C, 1.95 V
@@ -156,8 +158,9 @@ Sleep current
 
 After the flow, flow/sleep_power.tcl loads the routed block with its
 extracted wiring (6_final.odb, 6_final.sdc and 6_final.spef) in OpenROAD with
-the kit's sky130_fd_sc_hd__ff_100C_1v95.lib, the nearest kit corner above the
-sleep row's fast process, 70 C and 1.89 V. clk runs at the constraint's
+the kit's sky130_fd_sc_hd__ff_100C_1v95.lib, a kit corner above the sleep
+row's fast process, 70 C and 1.89 V of vdig and so above the cells' own
+vseq. clk runs at the constraint's
 31.25 ns, wake is held low and rst_n high with no activity, and the clock
 gate's output (``clock_gate.latch_gate/GCLK``) is set to zero activity. The
 output is set explicitly because the activity that OpenSTA propagates through
@@ -176,9 +179,8 @@ number.
 Results
 -------
 
-The figures below are from ``make flow`` at revision ab6fd36, which runs the
-same script as the bench. No whole sign-off run has been made on this
-revision. They are timed on the routed block with the wiring that OpenRCX
+The figures below are from ``flow/run.sh``, the bench's own script, on the
+tree that moved the slow corner to ss_n40C_1v28, the commit after 5ad8b2a. They are timed on the routed block with the wiring that OpenRCX
 extracted from it (6_final.spef). The run takes about a minute on 4 cores
 (58 s of wall time).
 
@@ -190,21 +192,21 @@ extracted from it (6_final.spef). The run takes about a minute on 4 cores
      - Limit
      - Worst path
    * - flow.setup_slack_ns
-     - 0.880 ns
+     - 0.895 ns
      - at least 0
      - wake to RESET_B of rf_arm_meta (1 ns bound), fast corner
    * - flow.hold_slack_ns
-     - 0.192 ns
+     - 0.182 ns
      - at least 0
-     - wake_meta to the GATE pin of the clock gate, fast corner
+     - rf_armed to the D pin of rf_en, fast corner
    * - flow.violations
      - 0
      - at most 0
      - routing DRC after detailed routing
    * - flow.sleep_current_ua
-     - 1.730 uA
+     - 1.711 uA
      - at most 5
-     - 3.37 uW at ff_100C_1v95
+     - 3.34 uW at ff_100C_1v95
 
 The slacks are the worst over both corners, taken from the flow's final
 metrics (logs/sky130hd/slomar_seq/base/6_report.json, finish__timing__setup__ws
@@ -226,9 +228,9 @@ flow. It is 1.74 ns at the slow corner and 0.57 ns at the fast corner, through
 the port buffer, the and2, the clear arc of rf_en's dfrtp_1 (0.50 ns slow) and
 the output buffer, and the path to ready is the same within 0.04 ns.
 
-Of the 3.37 uW in sleep, wake_meta takes 1.60 uW and the clock gate 1.03 uW,
+Of the 3.34 uW in sleep, wake_meta takes 1.60 uW and the clock gate 1.03 uW,
 nearly all of it internal power of their clock pins, and the leakage of the
-block is 0.75 uW. The two flops of the release chain are held in their clear
+block is 0.72 uW. The two flops of the release chain are held in their clear
 in sleep and leak 0.07 uW together. The same bench run on the flow's default tree (revision
 22e3eb0, the clock tree settings above left out, ``--out
 build/flow_bench_stock``) gives the figures below, and the row

@@ -31,6 +31,12 @@ chains can resolve the same change of wake on different edges, and rf_en
 must not be set while a low of wake is still on its way to the step
 register.
 
+The synthesised cells run from vseq (slomar_seq_supply, about 1.1 to 1.4 V),
+not from vdig, because a kick on the inner node of a cell's pfet stack puts
+the supply and about 0.5 V across the off device below it (Datasheet,
+Device-voltage margins). clk, rst_n and wake arrive at vdig's levels, and
+every output drives a kit buffer on vdig through about 20 kohm.
+
 ==========  =========  ==============================================
 Port        Direction  Function
 ==========  =========  ==============================================

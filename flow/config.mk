@@ -11,10 +11,11 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 
 # timing corners
-# The kit has no Liberty inside vdig's 1.71 to 1.89 V and 0 to 70 C, so the
-# nearest corners outside that range are timed instead.
+# The cells run from vseq, about 1.1 to 1.3 V, and the kit has no Liberty there
+# within 0 to 70 C. The slow corner is the kit's lowest supply, 1.28 V at -40 C;
+# the fast one is its highest, 1.95 V at -40 C, faster than vseq ever makes them.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # repair margins

@@ -3,7 +3,7 @@ set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # the flow's two corners
 define_corners slow fast
-read_liberty -corner slow $cells/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner slow $cells/sky130_fd_sc_hd__ss_n40C_1v28.lib
 read_liberty -corner fast $cells/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # routed block with its extracted parasitics

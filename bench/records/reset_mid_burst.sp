@@ -5,6 +5,7 @@ Slomar record: the tx run with rst_n asserted mid-burst at a share of the carrie
 .include ../../circuit/slomar_bias.spice
 .include ../../circuit/slomar_load.spice
 .include ../../circuit/slomar_decap.spice
+.include ../../circuit/slomar_seq_supply.spice
 .include ../../circuit/slomar_package.spice
 .include ../../circuit/slomar_board.spice
 .include ../../circuit/slomar.spice

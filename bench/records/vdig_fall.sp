@@ -5,6 +5,7 @@ Slomar record: vdig falling from its top to 0 V in 1 us during a burst
 .include ../../circuit/slomar_bias.spice
 .include ../../circuit/slomar_load.spice
 .include ../../circuit/slomar_decap.spice
+.include ../../circuit/slomar_seq_supply.spice
 .include ../../circuit/slomar_package.spice
 .include ../../circuit/slomar_board.spice
 .include ../../circuit/slomar.spice

@@ -5,6 +5,7 @@ Slomar record: vdig rising from 0 V to its top in 1 us with vdd already up
 .include ../../circuit/slomar_bias.spice
 .include ../../circuit/slomar_load.spice
 .include ../../circuit/slomar_decap.spice
+.include ../../circuit/slomar_seq_supply.spice
 .include ../../circuit/slomar_package.spice
 .include ../../circuit/slomar_board.spice
 .include ../../circuit/slomar.spice

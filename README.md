@@ -5,7 +5,7 @@ Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a b
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a match to 50 ohm sits outside the core: its capacitors are MIM on the die and its three inductors are board parts, each reached through an rf pad and a bond wire. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
 ```
-                 vdig (1.8 V: sequencer, bias, driver)              vdd (0.9 to 1.1 V, board)
+                 vdig (1.8 V: bias, driver, vseq)                   vdd (0.9 to 1.1 V, board)
                     |                                                  |  1 nF
  clk  ---+          |                                                Lfeed 15 nH
  rst_n --+--> slomar_seq --bias_en--> slomar_bias --vcg--Rg--+         |
@@ -35,12 +35,14 @@ The die has one ground, vss, which leaves it through six bond wires placed betwe
 
 The bias is a res_high_po-fed diode reference on vdig with a pfet pass device onto vcg, four switched copies that boost its current for about 45 ns after bias_en, 3.4 pF of decoupling and a clamp that pulls vcg to vss while it is off. The sequencer gates its own clock, so in sleep only its first synchroniser flop and the kit clock gate see clk.
 
+The sequencer's cells run from their own supply, vseq, which slomar_seq_supply takes from vdig through an nfet_01v8_lvt follower with its gate on vdig, an hvt pfet diode as its bleeder and 4 pF of MIM. vseq is vdig less one lvt threshold, about 1.1 V at ss_cold to 1.4 V at ff. The kit's cells have series pfet stacks whose inner nodes float once both neighbours are off, and the rest of an input edge kicks such a node above the cell's supply until the p+ to n-well junction holds it about 0.5 V higher. On vdig that put up to 2.5 V across an off device, and on vseq the same kick stays within 1.98 V. clk, rst_n and wake reach the cells at vdig's levels, which their gates bear, and each output passes a kit buffer on vdig, which restores vdig's levels. The bleeder draws about 2 uA at ff_hot, most of the sleep current.
+
 ## Signals
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd | supply | 0.9 to 1.1 V | the board's drain supply, which reaches the drain pad through Lfeed; no pin on the die |
-| vdig | supply | 1.71 to 1.89 V | sequencer, bias, driver |
+| vdig | supply | 1.71 to 1.89 V | bias, driver, and the sequencer through slomar_seq_supply |
 | vss | ground | | the die's one ground, six bond wires |
 | clk | input | vdig | 32 MHz clock |
 | rst_n | input | vdig | asynchronous reset, active low, released synchronously |
@@ -183,12 +185,12 @@ The integrator supplies three inductors of Q at least 30 at 900 MHz (Lfeed 15 nH
 
 | Path | Contents |
 |---|---|
-| circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load (the die's part of the load), slomar_decap (vdig decoupling), the package's bond wires slomar_package, the board's parts slomar_board, and the top level slomar |
+| circuit/ | one subcircuit a block: slomar_core, slomar_driver, slomar_bias, slomar_load (the die's part of the load), slomar_decap (vdig decoupling), slomar_seq_supply (the sequencer's supply vseq), the package's bond wires slomar_package, the board's parts slomar_board, and the top level slomar |
 | layout/ | the Magic script that draws slomar_core, the one that writes its merged extraction, and its resistance extraction |
 | rtl/ | the sequencer slomar_seq and its build rules |
 | flow/ | the sequencer's OpenROAD flow: its script, config.mk, constraints, the sleep power script and the reader of its figures |
 | model/ | the real-number SystemVerilog model of the macro and its tt parameters (Real-number model page) |
-| bench/ | ngspice benches: tx, burst, burst_start, sleep, bias, stuck, driver, limiter, vdig_collapse, decap and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
+| bench/ | ngspice benches: tx, tx_gates (tx with the sequencer as its cells), burst, burst_start, sleep, bias, stuck, driver, limiter, vdig_collapse, decap and core (sign-off), the sequencer's d_cosim wrapper, the model bench's decks and Icarus testbenches in bench/model, and the recorded runs' decks in bench/records |
 | measure/ | the measurement of the transients (output power, efficiency, PAE, device voltage, lowest drain voltage, wake-up time, burst edges, pulses cut by the on-time limiter, pulses at a burst's start) and the save lists |
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the merged core netlist, the rf pad's capacitance, the straps' currents, the model bench and its records, the recorded runs, the README's results table and the Datasheet's tables, figures |
 | signoff/ | the three sign-off configurations (the amplifier, the drawn core and the driver), the copies of the locked limits and the pending list |
