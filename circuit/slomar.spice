@@ -4,7 +4,7 @@
 * vdig and vss are the die's own, for the sources of the blocks around it on the die.
 
 * sequencer on its own supply, and its output buffers
-* The cells run from vseq (about 1.1 to 1.4 V), so the kicks on the inner nodes of their pfet stacks
+* The cells run from vseq (about 1.1 to 1.45 V), so the kicks on the inner nodes of their pfet stacks
 * stay within 1.98 V. clk, rst_n and wake reach them at vdig's levels, which their gates bear.
 * Each output reaches a buffer on vdig through about 20 kohm and a small MIM load. The buffer restores
 * vdig's levels, since its hvt input pfet sees only vdig less vseq (0.4 to 0.8 V) and stays nearly off.

@@ -11,7 +11,7 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 
 # timing corners
-# The cells run from vseq, about 1.1 to 1.3 V, and the kit has no Liberty there
+# The cells run from vseq, about 1.1 to 1.45 V, and the kit has no Liberty there
 # within 0 to 70 C. The slow corner is the kit's lowest supply, 1.28 V at -40 C;
 # the fast one is its highest, 1.95 V at -40 C, faster than vseq ever makes them.
 export CORNERS = slow fast
