@@ -60,6 +60,9 @@ Gear integration at a clock edge
 Time points a few attoseconds before a carrier breakpoint
   A clean-clone CI run stopped tx at tt at 235.556 ns, mid-burst, with a timestep too small on the clock's source (revision e987df7). The last accepted time point lay 18 as before a breakpoint of the carrier's pulse source, and the steps that followed shrank to 2.5e-23 s, where the matrix no longer converges. Whether a run meets such a point depends on rounding, which moved with the order in which Magic wrote the extracted core's capacitors between two builds: the same deck then passed at tt, and a 20 fF load added on clk moved the stop to ss_hot and to one ff_cold mismatch sample. Every testbench that holds the carrier now takes breakpoints closer than 0.1 ps as one (minbreak) and allows 100 iterations a time point (itl4), and the tx testbench then runs its five corners and twenty mismatch samples.
 
+Model bench's decks without the breakpoint options
+  A clean-clone CI run stopped the model bench's whole-amplifier run at ss_cold at 131.9 ns with a timestep too small on seq_bias_en (revision f8c62af), so model_pout and model_agreement had no figure there; the same deck had finished in a build at revision b2209bd, whose circuits are the same, since such a stop turns on rounding (the entry above). The model bench's decks had been left out when the testbenches took minbreak and itl4. Its whole-amplifier and driver decks now have both, and the stopped run's own deck then finishes at ss_cold with 9.19 dBm from the transistors. The recorded runs' decks in bench/records still run without them.
+
 Driver
 ------
 

@@ -33,6 +33,9 @@ xdut vdd vdig_supply 0 vdig vss seq_bias_en seq_drv_en seq_rf_en rf_in rf_load s
 * antenna, the board's 50 ohm
 rload rf_load 0 50
 
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
+
 .save v(rf_load) v(rf_in) v(vdd_supply) v(vdig_supply) i(vvdd) i(vvdig) i(vrf)
 .save v(xdut.rf_en) v(xdut.drain) v(xdut.gate_cg) v(xdut.gate_cs) v(xdut.vcg) v(xdut.series) v(xdut.out) v(vss) v(vdig)
 

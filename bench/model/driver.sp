@@ -41,6 +41,9 @@ vvdd vdd 0 {vdd}
 * share of the time that gate_cs spends above the switch's half-conductance level, smooth for the step control
 bduty duty_flag 0 v = 0.5*(1+tanh(40*(v(gate_cs,vss)-{gate_half})/{vdig}))
 
+* breakpoints closer than 0.1 ps taken as one and 100 iterations a time point, as on the tx testbench
+.options itl4=100 minbreak=1e-13
+
 .save v(rf_in) v(rf_source) i(vcarrier) v(vdig) v(vss) v(supply_dig) v(gate_cs) v(vcg) v(drv_en) v(vdrv) v(duty_flag) i(vsupply_dig)
 .save v(xdriver.bias_good) v(xdriver.hold_b)
 * long enough for the hold delay at ss_cold, about twice its length at ff_cold
