@@ -20,5 +20,6 @@ build/seq/slomar_seq.json: rtl/slomar_seq.sv scripts/seq_synth.ys
 	ln -sf $(SEQ_LIBERTY) build/seq/cells.lib
 	TMPDIR=/tmp yosys -q -l build/seq/synth.log -s scripts/seq_synth.ys
 
+# SEQ_CELL_NAMES (Makefile) lists the cell types that the benches take from their extracted layout
 build/seq/slomar_seq.spice: build/seq/slomar_seq.json scripts/seq_spice.py
-	python3 scripts/seq_spice.py $< $(SEQ_KIT_SPICE) $@ --top slomar_seq --ports $(SEQ_PORTS)
+	python3 scripts/seq_spice.py $< $(SEQ_KIT_SPICE) $@ --top slomar_seq --ports $(SEQ_PORTS) --cells $(SEQ_CELL_NAMES)

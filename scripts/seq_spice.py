@@ -104,6 +104,19 @@ def convert(design, kit_pins, top, ports, power, ground):
     return "\n".join(lines) + "\n"
 
 
+def check_cell_types(design, top, listed):
+    """Exits unless the netlist's kit cell types are exactly the listed ones (names without the kit prefix).
+
+    The benches simulate each listed type from its extracted layout; a type outside the list would be
+    simulated from the kit's own netlist, with no junction areas or wiring, and nothing would tell.
+    """
+    used = {cell["type"].removeprefix("sky130_fd_sc_hd__") for cell in design["modules"][top]["cells"].values()}
+    unlisted = sorted(used - set(listed))
+    unused = sorted(set(listed) - used)
+    if unlisted or unused:
+        sys.exit(f"the netlist's cell types differ from the extracted ones: not listed {unlisted}, listed but unused {unused}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="yosys write_json output")
@@ -113,10 +126,13 @@ def main():
     parser.add_argument("--ports", required=True, nargs="+")
     parser.add_argument("--power", default="vdig")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--cells", nargs="+", help="the kit cell types that the benches extract, without the kit prefix")
     arguments = parser.parse_args()
 
     with open(arguments.netlist) as netlist:
         design = json.load(netlist)
+    if arguments.cells is not None:
+        check_cell_types(design, arguments.top, arguments.cells)
     text = convert(
         design,
         read_kit_pins(arguments.kit),
