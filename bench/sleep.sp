@@ -52,12 +52,16 @@ rready ready vss 1meg
 * window is exactly one beat. From 300 ns, 280 ns after reset, each period repeats the last beat within 0.1 %.
 .tran 50p 550n
 .control
+* the bleeder of the sequencer's supply, whose current is part of idd_ua
+save all @m.xdut.xseq_supply.xbleed.msky130_fd_pr__pfet_01v8_hvt[id]
 run
 meas tran ivdd avg i(vvdd) from=300n to=550n
 meas tran ivdig avg i(vvdig) from=300n to=550n
+meas tran ibleed avg @m.xdut.xseq_supply.xbleed.msky130_fd_pr__pfet_01v8_hvt[id] from=300n to=550n
 let idd_ua = -(ivdd + ivdig) * 1e6
 let idd_vdd_ua = -ivdd * 1e6
 let idd_vdig_ua = -ivdig * 1e6
-print idd_ua idd_vdd_ua idd_vdig_ua
+let bleeder_ua = abs(ibleed) * 1e6
+print idd_ua idd_vdd_ua idd_vdig_ua bleeder_ua
 .endc
 .end

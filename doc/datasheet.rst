@@ -6,7 +6,11 @@ battery sensor chip that wakes, sends a short constant-envelope burst and
 sleeps. It delivers at least 7 dBm into 50 ohm from a 0.9 to 1.1 V supply over
 0 to 70 C with 1.8 V devices only, wakes from its bias enable to a steady
 burst in about 100 ns and draws about 3.7 uA in sleep at ff_hot with its clock
-running.
+running, 2.0 uA of it in the bleeder of the sequencer's supply. That figure
+simulates the project's own synthesis of the sequencer, each cell from its
+extracted layout; the routed sequencer's added port, hold and clock-tree
+buffers are not in it, and the routed sequencer alone draws 1.711 uA by its
+Liberty power at 1.95 V (Sleep).
 
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The
 common-gate gate takes its dc level from the bias through a 2 kohm resistor
@@ -762,21 +766,38 @@ With every enable low the bias clamp holds vcg at vss, the driver clamp holds
 gate_cs at vss and the switch leaks only through a common-gate device with no
 gate voltage. The sequencer gates its own clock, so only its first
 synchroniser flop and the kit clock gate see clk, and the carrier input is
-gated while the driver is off, so a carrier left running costs nothing. The
-sleep current is measured at ff_hot, the specification's corner, with clk
-running, with rf_in low, toggling at 900 MHz and parked at vdig/2, and with
-the sequencer's cells from their extracted layout. About
-2 uA of it is the bleeder of the sequencer's supply (a dc sweep of
-slomar_seq_supply at ff_hot), whose current rises steeply at ff because it
-holds vseq down there. The rest is the sequencer's clocked flop and clock gate
-and the leakage of the driver.
+gated while the driver is off, so a carrier left running costs nothing.
+
+The sleep current is measured at ff_hot, the specification's corner, with clk
+running and with rf_in low, toggling at 900 MHz or parked at vdig/2: 3.739 uA,
+all but 5 nA of it from vdig (sleep testbench, Electrical characteristics). 2.00 uA of it is the bleeder
+of the sequencer's supply (bleeder_ua of the same runs), whose current rises
+steeply at ff because it holds vseq down there. The rest is drawn by the
+sequencer's cells, the kit buffers on vdig, the driver and the bias.
+
+The sequencer in the sleep testbench is the project's own synthesis of the RTL,
+24 kit cells, each from its extracted layout, so the junctions and wiring
+inside each cell are counted, the clock's switching current in the first
+synchroniser flop and the clock gate included. The wires between the cells
+are not in it. In sleep only clk's wire switches, and the chip's clock driver
+charges it, not vdd or vdig. The routed block (Sequencer flow page) is the flow's
+own synthesis of the same RTL, with larger and2, or2 and mux2 cells, and adds
+six port buffers, seven hold delay cells and four clock-tree cells. These are
+quiet in sleep, but their leakage is not in the figure. The routed block alone
+draws 1.711 uA by its Liberty power at ff_100C_1v95, with its cells at 1.95 V
+where vseq is about 1.44 V at ff_hot, and that figure is held to the 5 uA
+limit on its own (row flow_sleep_current).
 
 Device-voltage margins
 ----------------------
 
-Every MOS of the macro (600 in the tx_gates testbench, the sequencer's 378
-among them) is held below 1.98 V on \|Vds\|, \|Vdg\| and \|Vgs\| over the
-whole run, wake-up and the sleep sequence included. The highest voltage is on
+Every MOS of the tx_gates testbench (600, the sequencer's 378 among them) is
+held below 1.98 V on \|Vds\|, \|Vdg\| and \|Vgs\| over the whole run,
+wake-up and the sleep sequence included. Its sequencer is the project's own
+synthesis of the RTL (24 cells). The routed block's netlist, the flow's own
+synthesis with larger and2, or2 and mux2 cells and with port buffers, hold
+delay cells and clock-tree cells added, is not simulated on transistors, so
+the voltages on its cells are not measured. The highest voltage is on
 the vdig devices of the driver at every corner, where vdig's top leaves little
 to the limit for overshoot. The sequencer's cells run from vseq, because a
 kick on the inner node of one of their pfet stacks is held by the p+ to

@@ -43,7 +43,8 @@ ANALOG = [
     ("slomar", "stuck", "stress_v", "Highest device voltage, carrier stuck high", "V", "at most 1.98", ["ff_cold"], MIXED),
     ("slomar", "tx", "drain_min_v", "Lowest drain voltage, the drain pad's junction to vss", "V", "at least -0.3", CORNERS, MIXED),
     ("slomar", "limiter", "limit_margin_ns", "On-time limit less a normal gate_cs pulse", "ns", "at least 0.05", CORNERS, "schematic driver"),
-    ("slomar", "sleep", "idd_ua", "Sleep current, vdd and vdig, clk running", "uA", "at most 5 at ff_hot", ["ff_hot"], MIXED),
+    ("slomar", "sleep", "idd_ua", "Sleep current, vdd and vdig, clk running", "uA", "at most 5 at ff_hot", ["ff_hot"], MIXED + ", extracted kit cells"),
+    ("slomar", "sleep", "bleeder_ua", "Of the sleep current, the bleeder of vseq", "uA", "", ["ff_hot"], MIXED + ", extracted kit cells"),
     ("slomar", "model", "pout_dbm", "Output power, real-number model", "dBm", "at least 7", CORNERS, "model"),
     ("slomar", "model", "pout_error_db", "Model against transistors, output power", "dB", "at most 0.5", CORNERS, "model and " + MIXED),
 ]

@@ -1,6 +1,6 @@
 # Slomar: 900 MHz class-E transmit power amplifier for SKY130
 
-Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.2 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, keeps every device within 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with a carrier duty of 45 to 55 %, wakes from its bias enable to a steady burst in about 100 ns and draws about 3.7 uA in sleep, about 2 uA of it in the bleeder of the sequencer's own supply (figures from the sign-off run at revision b2209bd in Results, with the extracted core, pads, bond wires and board inductors).
+Slomar is a single-ended 900 MHz class-E power amplifier macro in SKY130 for a battery sensor chip that wakes, sends a short constant-envelope burst and sleeps. It delivers about 10.2 dBm into 50 ohm at 1.0 V (8.9 dBm at worst) from a 0.9 to 1.1 V supply with 1.8 V devices only, keeps every device within 1.98 V into an antenna at VSWR 2:1 at any phase, at 863 and 928 MHz and with a carrier duty of 45 to 55 %, wakes from its bias enable to a steady burst in about 100 ns and draws about 3.7 uA in sleep with its clock running, 2.0 uA of it in the bleeder of the sequencer's own supply (figures from the sign-off run at revision b2209bd in Results, with the extracted core, pads, bond wires and board inductors). The sleep figure simulates the project's own synthesis of the sequencer, each cell from its extracted layout; the routed sequencer's added port, hold and clock-tree buffers are not in it, and the routed sequencer alone draws 1.711 uA by its Liberty power at 1.95 V (Datasheet, Sleep).
 
 The switch is a common-source nfet_01v8_lvt under a common-gate nfet_01v8. The common-gate gate takes its dc level from the bias through a 2 kohm resistor and is coupled to the drain by a MIM capacitor, so it rises with the drain and the two devices share a drain swing of about three times the supply. A class-E load with a finite dc-feed inductance and a match to 50 ohm sits outside the core: its capacitors are MIM on the die and its three inductors are board parts, each reached through an rf pad and a bond wire. A small SystemVerilog sequencer brings up the bias, the driver and the carrier in turn and takes them down in reverse order.
 
@@ -35,7 +35,7 @@ The die has one ground, vss, which leaves it through six bond wires placed betwe
 
 The bias is a res_high_po-fed diode reference on vdig with a pfet pass device onto vcg, four switched copies that boost its current for about 45 ns after bias_en, 3.4 pF of decoupling and a clamp that pulls vcg to vss while it is off. The sequencer gates its own clock, so in sleep only its first synchroniser flop and the kit clock gate see clk.
 
-The sequencer's cells run from their own supply, vseq, which slomar_seq_supply takes from vdig through an nfet_01v8_lvt follower with its gate on vdig, an hvt pfet diode as its bleeder and 4 pF of MIM. vseq is vdig less one lvt threshold, about 1.1 V at ss_cold to 1.4 V at ff. The kit's cells have series pfet stacks whose inner nodes float once both neighbours are off, and the rest of an input edge kicks such a node above the cell's supply until the p+ to n-well junction holds it about 0.5 V higher. On vdig that put up to 2.5 V across an off device, and on vseq the same kick stays within 1.98 V. clk, rst_n and wake reach the cells at vdig's levels, which their gates bear, and each output passes a kit buffer on vdig, which restores vdig's levels. The bleeder draws about 2 uA at ff_hot, most of the sleep current.
+The sequencer's cells run from their own supply, vseq, which slomar_seq_supply takes from vdig through an nfet_01v8_lvt follower with its gate on vdig, an hvt pfet diode as its bleeder and 4 pF of MIM. vseq is vdig less one lvt threshold, about 1.1 V at ss_cold to 1.4 V at ff. The kit's cells have series pfet stacks whose inner nodes float once both neighbours are off, and the rest of an input edge kicks such a node above the cell's supply until the p+ to n-well junction holds it about 0.5 V higher. On vdig that put up to 2.5 V across an off device, and on vseq the same kick stays within 1.98 V. clk, rst_n and wake reach the cells at vdig's levels, which their gates bear, and each output passes a kit buffer on vdig, which restores vdig's levels. The bleeder draws 2.0 uA at ff_hot in the sleep testbench, more than half of the sleep current.
 
 ## Signals
 
