@@ -777,9 +777,9 @@ gated while the driver is off, so a carrier left running costs nothing.
 
 The sleep current is measured at ff_hot, the specification's corner, with clk
 running and with rf_in low, toggling at 900 MHz or parked at vdig/2: 3.739 uA,
-all but 5 nA of it from vdig (sleep testbench, Electrical characteristics). 2.00 uA of it is the bleeder
-of the sequencer's supply (bleeder_ua of the same runs), whose current rises
-steeply at ff because it holds vseq down there. The rest is drawn by the
+all but 5 nA of it from vdig (sleep testbench, Electrical characteristics).
+2.00 uA of it is the bleeder of the sequencer's supply (bleeder_ua of the same
+runs), whose current rises steeply at ff because it holds vseq down there. The rest is drawn by the
 sequencer's cells, the kit buffers on vdig, the driver and the bias.
 
 The sequencer in the sleep testbench is the project's own synthesis of the RTL,
@@ -787,8 +787,8 @@ The sequencer in the sleep testbench is the project's own synthesis of the RTL,
 inside each cell are counted, the clock's switching current in the first
 synchroniser flop and the clock gate included. The wires between the cells
 are not in it. In sleep only clk's wire switches, and the chip's clock driver
-charges it, not vdd or vdig. The routed block (Sequencer flow page) is the flow's
-own synthesis of the same RTL, with larger and2, or2 and mux2 cells, and adds
+charges it, not vdd or vdig. The routed block (Sequencer flow page) is the
+flow's own synthesis of the same RTL, with larger and2, or2 and mux2 cells, and adds
 six port buffers, seven hold delay cells and four clock-tree cells. These are
 quiet in sleep, but their leakage is not in the figure. The routed block alone
 draws 1.711 uA by its Liberty power at ff_100C_1v95, with its cells at 1.95 V
@@ -801,10 +801,9 @@ Device-voltage margins
 Every MOS of the tx_gates testbench (600, the sequencer's 378 among them) is
 held below 1.98 V on \|Vds\|, \|Vdg\| and \|Vgs\| over the whole run,
 wake-up and the sleep sequence included. Its sequencer is the project's own
-synthesis of the RTL (24 cells). The routed block's netlist, the flow's own
-synthesis with larger and2, or2 and mux2 cells and with port buffers, hold
-delay cells and clock-tree cells added, is not simulated on transistors, so
-the voltages on its cells are not measured. The highest voltage is on
+synthesis of the RTL (24 cells). The routed block's netlist, which differs
+from it as the Sleep section gives, is not simulated on transistors, so the
+voltages on its cells are not measured. The highest voltage is on
 the vdig devices of the driver at every corner, where vdig's top leaves little
 to the limit for overshoot. The sequencer's cells run from vseq, because a
 kick on the inner node of one of their pfet stacks is held by the p+ to
